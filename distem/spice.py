@@ -1,0 +1,49 @@
+"""Run ngspice in batch, one thread a run, with the kit's continuous models.
+
+Every deck includes $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+(section tt, ss, ...), which loads several times faster than the ngspice
+folder's and is continuous across W and L. A `.spiceinit` beside the deck
+carries the kit's combined/spinit settings plus `set num_threads=1`.
+"""
+from __future__ import annotations
+
+import subprocess
+from pathlib import Path
+
+from . import paths
+from .corners import Corner
+from .errors import DistemError
+
+# Node charges at 0.5 V are about a femtocoulomb: tighter than the defaults.
+OPTIONS = ".option chgtol=1e-17 abstol=1e-15 reltol=1e-4 method=gear"
+
+
+def spiceinit_text() -> str:
+    spinit = paths.sky130a() / "libs.tech" / "combined" / "spinit"
+    base = spinit.read_text() if spinit.is_file() else ""
+    return base.rstrip() + "\nset num_threads=1\n"
+
+
+def model_lines(corner: Corner) -> str:
+    return (f".lib {paths.spice_models()} {corner.model}\n"
+            f".temp {corner.temp}\n{OPTIONS}\n")
+
+
+def clean_netlist(text: str) -> str:
+    """ext2spice may append '**FLOATING' to capacitor lines; ngspice rejects it."""
+    return "\n".join(ln.split("**FLOATING")[0].rstrip() for ln in text.splitlines()) + "\n"
+
+
+def run(deck: Path, log: Path | None = None) -> str:
+    """Run `ngspice -b deck` in the deck's folder; return stdout+stderr."""
+    ngspice = paths.tool("ngspice")
+    (deck.parent / ".spiceinit").write_text(spiceinit_text())
+    proc = subprocess.run([ngspice, "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=3600)
+    out = proc.stdout + proc.stderr
+    if log is not None:
+        log.write_text(out)
+    if proc.returncode != 0 or "Error" in proc.stdout and "simulation(s) aborted" in out:
+        tail = "\n".join(out.splitlines()[-15:])
+        raise DistemError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
+    return out
