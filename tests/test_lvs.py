@@ -1,0 +1,232 @@
+"""LVS: netgen report parsing on real report snippets (tests/cases/lvs_*.rpt),
+the xschem reference netlist, and the real check on every registered cell,
+intact and damaged (each diffusion contact removed in turn, wrong sizes)."""
+from __future__ import annotations
+
+import dataclasses
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from distem import cells, lvs, paths, schematic
+from distem.artifacts import Run
+from distem.errors import DistemError, ReportError
+
+CASES = Path(__file__).parent / "cases"
+REGISTRY = cells.registry()
+
+
+@pytest.fixture
+def scratch(request) -> Path:
+    """A fresh folder under build/ for this test (never committed)."""
+    d = paths.BUILD / "_pytest" / Path(__file__).stem / re.sub(r"[^\w.-]", "_", request.node.name)
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    return d
+
+
+def parse_case(name: str) -> lvs.LvsResult:
+    p = CASES / name
+    return lvs.parse_report(p.read_text(), p)
+
+
+# ---- report parser
+
+def test_parse_clean_match_passes():
+    r = parse_case("lvs_match.rpt")
+    assert r.ok and not r.property_errors
+    assert r.summary == "Circuits match uniquely."
+
+
+def test_parse_device_mismatch_fails():
+    r = parse_case("lvs_mismatch.rpt")
+    assert not r.ok
+    assert r.summary == "Netlists do not match."
+
+
+def test_parse_pin_mismatch_fails():
+    r = parse_case("lvs_pinfail.rpt")
+    assert not r.ok
+    assert r.summary == "Top level cell failed pin matching."
+
+
+def test_parse_property_error_fails_despite_unique_match():
+    r = parse_case("lvs_property.rpt")
+    assert r.summary == "Circuits match uniquely."
+    assert r.property_errors and not r.ok
+
+
+def test_parse_missing_summary_fails_loudly():
+    with pytest.raises(ReportError, match="Final result"):
+        parse_case("lvs_nosummary.rpt")
+
+
+def test_parse_unknown_verdict_fails_loudly():
+    text = (CASES / "lvs_match.rpt").read_text().replace("Circuits match uniquely.", "Something else.")
+    with pytest.raises(ReportError, match="neither"):
+        lvs.parse_report(text, Path("edited_match.rpt"))
+
+
+# ---- guards
+
+def test_compare_refuses_netlist_without_the_subckt(scratch):
+    # netgen would make an empty placeholder of the missing cell and "match".
+    empty = scratch / "empty.spice"
+    empty.write_text("* no subcircuit here\n.end\n")
+    other = scratch / "other.spice"
+    other.write_text(".subckt other A Y\n.ends\n")
+    for lay, sch in ((empty, other), (other, empty)):
+        with pytest.raises(DistemError, match="has no '.subckt other'"):
+            lvs.compare(lay, sch, "other", scratch / "r.rpt")
+
+
+def test_extract_refuses_missing_mag(scratch):
+    run = Run.of(REGISTRY["inv_2"], scratch)
+    with pytest.raises(DistemError, match="missing"):
+        lvs.extract(run)
+
+
+def test_set_defaults_names_missing_parameter():
+    line = ".subckt distem__inv_2 A VGND VNB VPB VPWR Y WN=0.5 WP=1"
+    assert schematic.set_defaults(line, {"WN": "0.6", "WP": "1"}, "x").endswith("WN=0.6 WP=1")
+    with pytest.raises(DistemError, match="NF"):
+        schematic.set_defaults(line, {"WN": "0.6", "NF": "2"}, "x")
+
+
+def test_xschem_missing_symbol_is_an_error(scratch):
+    folder = scratch / "cells" / "bad_1"
+    folder.mkdir(parents=True)
+    (folder / "distem__bad_1.sym").write_text((REGISTRY["inv_2"].symbol).read_text())
+    (folder / "distem__bad_1.sch").write_text(
+        "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+        "C {sky130_fd_pr/no_such_device.sym} 0 0 0 0 {name=M1}\n"
+        "C {ipin.sym} -100 0 0 0 {name=p1 lab=A}\n")
+    base = REGISTRY["inv_2"]
+    cell = dataclasses.replace(base, key="bad_1", name="distem__bad_1", folder=folder)
+    with pytest.raises(DistemError, match="xschem"):
+        schematic.netlist(Run.of(cell, scratch / "run"))
+
+
+# ---- schematic vs committed point
+
+def symbol_defaults(sym: Path) -> dict[str, str]:
+    m = re.search(r'template="([^"]*)"', sym.read_text())
+    assert m, f"{sym} has no template"
+    return dict(re.findall(r"(\w+)=(\S+)", m.group(1)))
+
+
+@pytest.mark.parametrize("key", sorted(REGISTRY))
+def test_symbol_defaults_equal_point(key):
+    cell = REGISTRY[key]
+    defaults = symbol_defaults(cell.symbol)
+    for k, v in cell.point.items():
+        assert float(defaults[k.upper()]) == pytest.approx(v), k
+
+
+@pytest.mark.parametrize("key", sorted(REGISTRY))
+def test_netlist_carries_the_run_point(key, scratch):
+    cell = REGISTRY[key]
+    point = {k: (v + 1 if isinstance(v, int) else round(v + 0.05, 3)) for k, v in cell.point.items()}
+    out = schematic.netlist(Run.of(dataclasses.replace(cell, point=point), scratch))
+    line = next(ln for ln in out.read_text().splitlines() if ln.startswith(".subckt"))
+    for k, v in schematic.parameter_values(point).items():
+        assert f" {k}={v}" in line, (k, line)
+    text = out.read_text()
+    for root in (str(paths.REPO), str(paths.pdk_root())):
+        assert root not in text, f"machine path {root} leaked into the netlist"
+
+
+# ---- the real check on every registered cell
+
+def built(cell) -> Run:
+    run = Run.of(cell)
+    assert run.mag.is_file(), f"{run.mag} missing: run `python3 -m distem.cli layout {cell.key}` first"
+    return run
+
+
+@pytest.mark.parametrize("key", sorted(REGISTRY))
+def test_built_cell_passes_lvs(key):
+    step = lvs.check(built(REGISTRY[key]))
+    assert step.step == "lvs"
+    assert step.ok, f"{step.line()}: {step.detail}"
+    assert step.figure == "Circuits match uniquely."
+
+
+@pytest.mark.parametrize("key", sorted(REGISTRY))
+def test_pex_keeps_parasitics(key):
+    out = lvs.extract_pex(built(REGISTRY[key]))
+    text = out.read_text()
+    assert "**FLOATING" not in text
+    caps = [ln for ln in text.splitlines() if ln.startswith("C")]
+    assert caps, "no parasitic capacitor survived cthresh 0"
+
+
+def _wrong_point(cell, key: str) -> dict:
+    """The point with `key` moved one step inside its bounds."""
+    kind, lo, hi = cells.POINT_SCHEMA[cell.template][key]
+    step = 1 if kind == "int" else 0.05
+    v = cell.point[key]
+    v = v + step if v + step <= hi else v - step
+    return {**cell.point, key: round(v, 3) if kind != "int" else v}
+
+
+@pytest.mark.parametrize("key", sorted(REGISTRY))
+def test_lvs_fails_on_sizes_other_than_drawn(key, scratch):
+    cell = REGISTRY[key]
+    layout = lvs.extract(built(cell))
+    for pkey in cell.point:
+        wrong = dataclasses.replace(cell, point=_wrong_point(cell, pkey))
+        schem = schematic.netlist(Run.of(wrong, scratch / pkey))
+        res = lvs.compare(layout, schem, cell.name, scratch / pkey / "lvs.rpt")
+        assert not res.ok, f"{pkey}={wrong.point[pkey]} passed LVS against the layout drawn at {cell.point}"
+        assert res.property_errors, res.figure
+
+
+def diffusion_contacts(mag_text: str) -> list[tuple[str, str]]:
+    """(contact section, rect line) of every ndiffc/pdiffc rectangle."""
+    out, section = [], None
+    for line in mag_text.splitlines():
+        m = re.match(r"<< (\w+) >>", line)
+        if m:
+            section = m.group(1)
+        elif section in ("ndiffc", "pdiffc") and line.startswith("rect "):
+            out.append((section, line))
+    return out
+
+
+def without_contact(mag_text: str, section: str, rect: str) -> str:
+    """The layout with one diffusion contact replaced by bare diffusion and li1.
+
+    Edited as text so Magic cannot shrink or move the labels as an erase does:
+    the only change is the missing cut between diffusion and li1.
+    """
+    diff = {"ndiffc": "ndiff", "pdiffc": "pdiff"}[section]
+    lines = mag_text.splitlines()
+    start = lines.index(f"<< {section} >>")
+    at = lines.index(rect, start)
+    del lines[at]
+    for layer in (diff, "locali"):
+        if f"<< {layer} >>" not in lines:
+            raise AssertionError(f"layout has no {layer} section")
+        lines.insert(lines.index(f"<< {layer} >>") + 1, rect)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("key", sorted(REGISTRY))
+def test_lvs_fails_with_any_diffusion_contact_removed(key, scratch):
+    cell = REGISTRY[key]
+    run = built(cell)
+    schem = schematic.netlist(Run.of(cell, scratch / "schem"))
+    text = run.mag.read_text()
+    contacts = diffusion_contacts(text)
+    assert contacts, f"{run.mag} has no diffusion contacts"
+    for n, (section, rect) in enumerate(contacts):
+        d = scratch / f"c{n}"
+        mag = d / run.mag.name
+        d.mkdir()
+        mag.write_text(without_contact(text, section, rect))
+        layout = lvs.extract_mag(mag, d / "ext" / f"{cell.name}.spice")
+        res = lvs.compare(layout, schem, cell.name, d / "lvs.rpt")
+        assert not res.ok, f"LVS passed with {section} '{rect}' removed: {res.figure}"
