@@ -1,0 +1,99 @@
+"""`distem check CELL`: every per-cell sign-off step, one line each.
+
+Steps run in phases; the steps of a phase are independent and share the
+machine's cores (each ngspice run is one thread). A step that raises is a
+FAIL whose figure is the error, never a skip.
+"""
+from __future__ import annotations
+
+import json
+import os
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from typing import Callable
+
+from .artifacts import Run
+from .cells import Cell
+from .corners import all_corners
+from .result import StepResult
+
+Step = Callable[[], "StepResult | list[StepResult]"]
+
+
+def workers() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+def _guard(name: str, fn: Step) -> list[StepResult]:
+    try:
+        r = fn()
+    except Exception as exc:  # a crashed step is a failed step, with its cause
+        msg = f"{type(exc).__name__}: {exc}".replace("\n", " ")
+        return [StepResult(name, False, msg[:300], traceback.format_exc())]
+    return r if isinstance(r, list) else [r]
+
+
+def _phase(steps: list[tuple[str, Step]]) -> list[StepResult]:
+    with ThreadPoolExecutor(max_workers=min(workers(), len(steps))) as pool:
+        futures = [pool.submit(_guard, name, fn) for name, fn in steps]
+        out: list[StepResult] = []
+        for f in futures:
+            out.extend(f.result())
+    return out
+
+
+def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
+    """The phases of a cell's sign-off, in order."""
+    from . import (bench, characterize, draw, drc_magic, kit_xor, klayout_drc,
+                   lef_check, liberty, lvs, paths, verilog)
+    corners = list(all_corners())
+    drc_done: dict[str, drc_magic.DrcResult] = {}
+
+    def magic_drc() -> list[StepResult]:
+        out = []
+        for which in drc_magic.LAYOUTS:
+            drc_done[which] = r = drc_magic.run_layout(run, which)
+            out.append(drc_magic.judge(r))
+        return out
+
+    def klayout(which: str) -> Step:
+        def f():
+            r = drc_done[which]
+            return klayout_drc.check(r.gds, r.top, f"drc.klayout.{which}")
+        return f
+
+    def pex() -> StepResult:
+        p = lvs.extract_pex(run)
+        return StepResult("extract.pex", p.is_file(), p.name)
+
+    phases: list[list[tuple[str, Step]]] = [
+        [("draw", lambda: draw.draw(run))],
+        [("drc.magic", magic_drc),
+         ("lvs", lambda: lvs.check(run)),
+         ("extract.pex", pex),
+         ("kit_xor", lambda: kit_xor.check(run)),
+         ("lef", lambda: lef_check.check(run))],
+        [(f"drc.klayout.{w}", klayout(w)) for w in ("tapped", "array")]
+        + [(f"sim.{c}", (lambda c=c: bench.check(run, c))) for c in corners]
+        + [(f"characterize.{c}", (lambda c=c: characterize.check(run, c))) for c in corners],
+        [("liberty", lambda: liberty.check(run)),
+         ("verilog.specify", lambda: verilog.check(run))],
+    ]
+    return phases
+
+
+def check(cell: Cell, echo: Callable[[str], None] | None = print) -> list[StepResult]:
+    run = Run.of(cell)
+    results: list[StepResult] = []
+    for phase in steps_for(run):
+        got = _phase(phase)
+        for r in got:
+            if echo:
+                echo(r.line())
+        results.extend(got)
+        if any(r.step == "draw" and not r.ok for r in got):
+            break   # nothing to check without a layout
+    (run.root / "check.json").write_text(json.dumps(
+        [{"step": r.step, "ok": r.ok, "figure": r.figure, "detail": r.detail} for r in results],
+        indent=1) + "\n")
+    return results

@@ -1,0 +1,167 @@
+"""Fault drills: damage a copy, run the real check on it, demand that it fails.
+
+Each drill works in its own folder build/<cell>/drills/<drill>/ and never
+touches the cell's own layout, LEF or Liberty. A drill passes (is "caught")
+only when the check reports the damage; a check that lets it through fails CI.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import drc_magic, generate, layout, magic
+from .artifacts import Run
+from .errors import DistemError
+from .layout import B
+from . import tech as T
+from .magic import tcl_path
+from .result import StepResult
+
+
+@dataclass(frozen=True)
+class Drill:
+    name: str
+    what: str
+
+
+def _folder(run: Run, name: str) -> Path:
+    d = run.root / "drills" / name
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    return d
+
+
+def _damaged_mag(run: Run, folder: Path, edits: list[tuple[str, str]]) -> Path:
+    """Copy the cell's .mag into folder/mag and apply (box, Magic command) edits with Magic."""
+    folder = folder / "mag"
+    folder.mkdir()
+    src = run.mag
+    if not src.is_file():
+        raise DistemError(f"no layout {src}: draw the cell first")
+    shutil.copyfile(src, folder / src.name)
+    lines = [f"cd {tcl_path(folder)}", f"load {run.cell.name}"]
+    for box, cmd in edits:
+        lines += [f"box {box}", cmd]
+    lines += [f"save {run.cell.name}", "quit -noprompt"]
+    script = folder / "damage.tcl"
+    text = "\n".join(lines) + "\n"
+    generate.check_units(text, script.name)
+    script.write_text(text)
+    magic.run(script, folder / "damage.log")
+    return folder
+
+
+def _plan(run: Run) -> dict:
+    return layout.plan(run.cell.template, run.cell.point)
+
+
+def spacing_cut(run: Run) -> tuple[bool, str]:
+    """An li1 bar 0.10 um from the A pad (li.3 asks 0.17), in a flat tapped copy."""
+    from . import klayout_drc
+    folder = _folder(run, "spacing_cut")
+    p = _plan(run)
+    a = p["a_li"]
+    bar = B(a.x0, a.y1 + 0.10, a.x1, a.y1 + 0.10 + T.LI_W)
+    mags = _damaged_mag(run, folder, [(bar.um(), "paint locali")])
+    r = drc_magic.run_layout(run, "tapped", folder / "tapped", mag_dir=mags)
+    k = klayout_drc.run_deck(r.gds, r.top, folder / "tapped" / "klayout.lyrdb")
+    caught = r.count > 0 and k.count > 0
+    return caught, f"magic count total {r.count} ({', '.join(r.rules)}); klayout {k.count} ({', '.join(k.rules)})"
+
+
+def _lvs_of_damaged(run: Run, name: str, edits) -> tuple[bool, str]:
+    from . import lvs
+    folder = _folder(run, name)
+    mags = _damaged_mag(run, folder, edits)
+    drun = Run.of(run.cell, folder)
+    # The damaged .mag stands where the drill's Run expects the layout.
+    drun.mag.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(mags / run.mag.name, drun.mag)
+    res = lvs.check(drun)
+    return (not res.ok), f"LVS {'passed' if res.ok else 'failed'}: {res.figure}"
+
+
+def removed_contact(run: Run) -> tuple[bool, str]:
+    """The A poly contact (the only contact of node A) removed: LVS must fail."""
+    pc = _plan(run)["pc"]
+    return _lvs_of_damaged(run, "removed_contact",
+                           [(pc.um(), "erase pc"), (pc.um(), "paint poly")])
+
+
+def cut_inner_node(run: Run) -> tuple[bool, str]:
+    """The Y strap cut between the n and p devices: LVS must fail."""
+    p = _plan(run)
+    y = p["y_strap"]
+    mid = T.snap((p["ndiff"].y1 + p["pdiff"].y0) / 2)
+    cut = B(y.x0, mid - 0.1, y.x1, mid + 0.1)
+    return _lvs_of_damaged(run, "cut_inner_node", [(cut.um(), "erase locali")])
+
+
+def moved_lef_pin(run: Run) -> tuple[bool, str]:
+    """Pin A's rectangle moved 0.5 um off its shape: the LEF pin check must fail."""
+    from . import lef_check
+    folder = _folder(run, "moved_lef_pin")
+    text = run.lef.read_text()
+    m = re.search(r"(PIN A\b.*?RECT )([\d.\-]+) ([\d.\-]+) ([\d.\-]+) ([\d.\-]+)", text, re.S)
+    if not m:
+        raise DistemError(f"{run.lef}: no RECT for pin A")
+    x0, y0, x1, y1 = (float(m.group(i)) for i in range(2, 6))
+    moved = f"{m.group(1)}{x0 + 0.5:.3f} {y0:.3f} {x1 + 0.5:.3f} {y1:.3f}"
+    bad = folder / run.lef.name
+    bad.write_text(text[:m.start()] + moved + text[m.end():])
+    problems = lef_check.pins_on_geometry(bad, run.gds, run.cell.name)
+    return bool(problems), f"{len(problems)} pin problem(s): {'; '.join(map(str, problems))[:200]}"
+
+
+def halved_delay(run: Run) -> tuple[bool, str]:
+    """One cell_rise table of the committed Liberty halved: the Liberty check must fail."""
+    from . import liberty, paths
+    folder = _folder(run, "halved_delay")
+    committed = paths.LIB / "distem__tt_025C_0v50.lib"
+    text = committed.read_text()
+    m = re.search(r"cell_rise\s*\([^)]*\)\s*\{.*?values\s*\((.*?)\)\s*;", text, re.S)
+    if not m:
+        raise DistemError(f"{committed}: no cell_rise values")
+
+    def half(num: re.Match) -> str:
+        return f"{float(num.group(0)) / 2:.6g}"
+    vals = re.sub(r"\d+\.\d+(e[-+]?\d+)?", half, m.group(1))
+    bad = folder / committed.name
+    bad.write_text(text[:m.start(1)] + vals + text[m.end(1):])
+    problems = liberty.compare(committed, bad)
+    return bool(problems), f"{len(problems)} figure(s) out of tolerance"
+
+
+def bare_coordinate(run: Run) -> tuple[bool, str]:
+    """A coordinate written without um in the generated script: the generator refuses it."""
+    folder = _folder(run, "bare_coordinate")
+    script = generate.render(run, folder)
+    lines = script.read_text().splitlines()
+    for i, ln in enumerate(lines):
+        if ln.startswith("box ") and "um" in ln:
+            lines[i] = ln.replace("um", "", 1)
+            break
+    else:
+        raise DistemError("no box line to damage")
+    try:
+        generate.check_units("\n".join(lines), script.name)
+    except DistemError as exc:
+        return True, str(exc)[:160]
+    return False, "a bare number went through"
+
+
+DRILLS = {
+    "spacing_cut": spacing_cut,
+    "removed_contact": removed_contact,
+    "cut_inner_node": cut_inner_node,
+    "moved_lef_pin": moved_lef_pin,
+    "halved_delay": halved_delay,
+    "bare_coordinate": bare_coordinate,
+}
+
+
+def run_drill(run: Run, name: str) -> StepResult:
+    caught, detail = DRILLS[name](run)
+    return StepResult(f"drill.{name}", caught, "caught" if caught else "MISSED", detail)

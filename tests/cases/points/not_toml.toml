@@ -1,0 +1,2 @@
+[widths
+wn = 0.5

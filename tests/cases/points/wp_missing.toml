@@ -1,0 +1,3 @@
+[widths]
+wn = 0.50
+nf = 2

@@ -1,0 +1,4 @@
+[widths]
+wn = 0.50
+wp = "wide"
+nf = 2

@@ -1,0 +1,37 @@
+"""Shared fixtures: the kit guard and one sign-off run of every registered cell."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import pytest
+
+from distem import cells, paths
+from distem.errors import NoKit
+
+
+def pytest_sessionstart(session):
+    # Without the kit nothing here means anything: report nokit and fail the run.
+    try:
+        paths.pdk_root()
+    except NoKit as exc:
+        pytest.exit(f"nokit: {exc}", returncode=3)
+
+
+REGISTRY = cells.registry()
+CELL_KEYS = list(REGISTRY)
+
+
+@pytest.fixture(scope="session")
+def signoff() -> dict[str, dict]:
+    """cell key -> {step: StepResult}: every cell rebuilt from source and checked once."""
+    from distem import check
+    out = {}
+    for key, cell in REGISTRY.items():
+        out[key] = {r.step: r for r in check.check(cell, echo=None)}
+    return out
+
+
+@pytest.fixture(params=CELL_KEYS)
+def cell(request) -> cells.Cell:
+    return REGISTRY[request.param]
