@@ -1,0 +1,596 @@
+"""Post-extraction functional and performance bench at 0.5 V.
+
+One bench run = one cell (its SPICE subcircuit) at one corner:
+
+1. Vectors: distem.vectors.sequence(cell.inputs), every input combination and
+   every transition between two combinations.
+2. Expected outputs: the cell's Verilog model under Icarus (iverilog + vvp),
+   with and without USE_POWER_PINS; both must agree with each other and with
+   the registry's logic function. Missing lines or X/Z fail loudly.
+3. ngspice on the subcircuit (for our cells the extracted netlist with
+   parasitic C, Run.pex_spice). Inputs are PWL ramps, each output carries
+   LOAD_CAP_F plus FANOUT inputs of the kit's sky130_fd_sc_hd__inv_2 (powered
+   from their own source, so their current is not billed to the cell).
+4. Each output is sampled at the end of every vector period; it must sit
+   within 10% of a rail, must not move by more than SETTLE_TOL of VDD over
+   the last SETTLE_WINDOW of the period, and must equal Icarus' value.
+
+Timing window and input slew are sized from measurement, never guessed: a
+calibration run drives fast input steps with a generous period (grown
+CAL_GROWTH-fold, at most CAL_TRIES runs, until every output settles), measures the output
+20-80% transitions and settling times, then the real run uses
+  - input ramps with the same 20-80% transition as the cell's own output
+    (rise for rising inputs, fall for falling): the slew a chain of the same
+    cell would deliver, so the input slew is realistic for that cell;
+  - period = nice_ceil(longest ramp + PERIOD_MARGIN x longest settling time).
+
+Figures (thresholds like the kit's Liberty: delay 50%-50%, slew 20%-80%):
+  tpd_r / tpd_f   worst delay over edges where the output rises / falls,
+                  from the 50% crossing of the latest switching input
+  trans_r/trans_f worst output 20-80% transition
+  E_r / E_f       energy drawn from the cell's supply source (VPWR and VPB,
+                  one source) over the period that starts at an input edge,
+                  minus that period's static leakage (mean supply current
+                  over its last SETTLE_WINDOW times the period), averaged
+                  over edges in the same output direction. E_r includes the
+                  C V^2 that charges the load; E_f is short-circuit charge and
+                  can be slightly negative: a rising input pushes charge back
+                  into VPWR through the pfet gate-source capacitance, which
+                  the next falling input draws again.
+  E               (E_r + E_f) / 2: energy per output transition, the only
+                  split-free figure (a rise-fall pair returns every node).
+  P_leak          mean static supply power over all vectors.
+"""
+from __future__ import annotations
+
+import json
+import math
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import paths, spice, vectors
+from .artifacts import Run
+from .corners import Corner, all_corners, corner as get_corner
+from .errors import DistemError, ReportError
+from .result import StepResult
+
+# ---- bench constants (why each value: see the module docstring) --------------
+LOAD_CAP_F = 2e-15          # wire load on every output
+FANOUT = 4                  # kit sky130_fd_sc_hd__inv_2 inputs on every output
+FANOUT_CELL = "sky130_fd_sc_hd__inv_2"
+RAIL_FRACTION = 0.10        # settled output within 10% of VDD of a rail
+SETTLE_TOL = 0.01           # max movement (fraction of VDD) near the sample point
+SETTLE_WINDOW = 0.10        # ... over this last fraction of the period
+SLEW_LO, SLEW_HI = 0.20, 0.80
+CAL_RAMP_S = 1e-9           # calibration input edge (0-100%)
+CAL_PERIOD_S = 1e-6         # first calibration period; x CAL_GROWTH if unsettled
+CAL_GROWTH = 4
+CAL_TRIES = 5               # 1 us .. 256 us
+PERIOD_MARGIN = 3.0         # period >= ramp + margin x measured settling time
+POINTS_PER_RAMP = 40        # bench max time step = shortest ramp / this ...
+POINTS_PER_PERIOD = 1000    # ... or period / this, whichever is shorter
+CAL_POINTS_PER_PERIOD = 2000  # calibration max step = period / this (only sizes the bench)
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+TB_STEP_NS = 100000         # Icarus vector period: zero delay (no -gspecify), but long
+                            # enough for any 0.5 V path delay if specify is ever on
+
+
+@dataclass(frozen=True)
+class Dut:
+    """The device under test: a SPICE subcircuit plus its Verilog model."""
+    name: str                           # subckt and Verilog module name
+    netlist: Path                       # SPICE file holding `.subckt name`
+    verilog: tuple[Path, ...]           # Verilog sources of the model
+    defines: tuple[str, ...]            # extra `-D` for iverilog
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    functions: dict[str, str] = field(hash=False)
+    parasitics: bool                    # netlist carries extracted parasitics
+    clean: bool                         # pass through spice.clean_netlist first
+
+
+def dut_of(run: Run) -> Dut:
+    """Our cell as extracted (Run.pex_spice) with its committed Verilog model."""
+    c = run.cell
+    if not run.pex_spice.is_file():
+        raise DistemError(f"{c.name}: extracted netlist {run.pex_spice} is missing "
+                          "(run the extraction first)")
+    if not c.verilog.is_file():
+        raise DistemError(f"{c.name}: Verilog model {c.verilog} is missing")
+    return Dut(c.name, run.pex_spice, (c.verilog,), (), c.inputs, c.outputs,
+               dict(c.functions), parasitics=True, clean=True)
+
+
+def kit_dut(name: str = "sky130_fd_sc_hd__inv_2", inputs: tuple[str, ...] = ("A",),
+            outputs: tuple[str, ...] = ("Y",), functions: dict[str, str] | None = None) -> Dut:
+    """A kit hd cell read in place: its pre-layout netlist (no parasitics) and
+    the kit's functional Verilog model."""
+    ref = paths.hd_ref()
+    vdir = ref / "verilog"
+    return Dut(name, ref / "spice" / "sky130_fd_sc_hd.spice",
+               (vdir / "primitives.v", vdir / "sky130_fd_sc_hd.v"),
+               ("FUNCTIONAL", "UNIT_DELAY="), tuple(inputs), tuple(outputs),
+               dict(functions or {"Y": "!A"}), parasitics=False, clean=False)
+
+
+# ---- netlist ------------------------------------------------------------------
+
+def subckt_pins(text: str, name: str) -> tuple[str, ...]:
+    """Pin order of `.subckt name` (continuation lines included)."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        words = ln.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            pins = words[2:]
+            for cont in lines[i + 1:]:
+                if not cont.startswith("+"):
+                    break
+                pins += cont[1:].split()
+            pins = [p for p in pins if "=" not in p]     # parameters are not pins
+            if not pins:
+                raise DistemError(f".subckt {name} has no pins")
+            return tuple(pins)
+    raise DistemError(f"no '.subckt {name}' line in the netlist")
+
+
+def _node(pin: str) -> str:
+    return pin.lower()
+
+
+def _pin_nodes(dut: Dut, pins: tuple[str, ...]) -> list[str]:
+    """The deck node for every subckt pin; every pin must be known and present."""
+    known = {**{p: _node(p) for p in dut.inputs + dut.outputs},
+             "VPWR": "vdut", "VPB": "vdut", "VGND": "0", "VNB": "0"}
+    unknown = [p for p in pins if p not in known]
+    missing = [p for p in known if p not in pins]
+    if unknown or missing:
+        raise DistemError(f".subckt {dut.name} pins {' '.join(pins)}: "
+                          f"unknown {unknown or 'none'}, missing {missing or 'none'} "
+                          f"(expected {' '.join(known)})")
+    return [known[p] for p in pins]
+
+
+# ---- Icarus -------------------------------------------------------------------
+
+def testbench(dut: Dut, seq: list[vectors.Vector]) -> str:
+    """A Verilog testbench that applies seq and prints one line per vector."""
+    ins, outs = dut.inputs, dut.outputs
+    conns = [f".{p}({p})" for p in ins + outs]
+    pp = ", ".join(f".{p}({'vpwr' if p in ('VPWR', 'VPB') else 'vgnd'})" for p in SUPPLIES)
+    fmt = " ".join(f"{p}=%b" for p in ins + outs)
+    lines = ["// Generated by distem.bench: applies the bench vectors to the model.",
+             "`timescale 1ns / 1ps", "module distem_bench_tb;",
+             "    supply1 vpwr;", "    supply0 vgnd;"]
+    lines += [f"    reg {p};" for p in ins] + [f"    wire {p};" for p in outs]
+    lines += [f"    {dut.name} dut ({', '.join(conns)}",
+              "`ifdef USE_POWER_PINS", f"        , {pp}", "`endif", "    );",
+              "    initial begin"]
+    for k, vec in enumerate(seq):
+        lines += [f"        {p} = 1'b{vec[p]};" for p in ins]
+        lines += [f"        #{TB_STEP_NS} $display(\"VEC {k} {fmt}\", "
+                  f"{', '.join(ins + outs)});"]
+    lines += [f"        $display(\"END {len(seq)}\");", "        $finish;",
+              "    end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def parse_icarus(text: str, n: int, inputs: tuple[str, ...], outputs: tuple[str, ...],
+                 seq: list[vectors.Vector] | None = None) -> list[dict[str, int]]:
+    """Output values per vector from the testbench's printout.
+
+    ReportError when the END line or any vector line is missing, repeated or
+    out of order, when an input echo disagrees with seq, or when a value is
+    not 0/1 (X or Z).
+    """
+    if f"END {n}" not in text.splitlines():
+        raise ReportError(f"Icarus output lacks 'END {n}' (simulation did not finish)")
+    rows = [ln.split() for ln in text.splitlines() if ln.startswith("VEC ")]
+    if len(rows) != n:
+        raise ReportError(f"Icarus printed {len(rows)} vector lines, expected {n}")
+    out = []
+    for k, row in enumerate(rows):
+        if row[1] != str(k):
+            raise ReportError(f"Icarus vector line {k} is numbered {row[1]}")
+        vals = {}
+        for item in row[2:]:
+            pin, _, v = item.partition("=")
+            vals[pin] = v
+        for pin in inputs + outputs:
+            if pin not in vals:
+                raise ReportError(f"Icarus vector {k}: no value for {pin}")
+            if vals[pin] not in ("0", "1"):
+                raise ReportError(f"Icarus vector {k}: {pin}={vals[pin]} is not 0/1 (X or Z)")
+        if seq is not None and any(int(vals[p]) != seq[k][p] for p in inputs):
+            raise ReportError(f"Icarus vector {k}: inputs echo {row[2:]} differ from {seq[k]}")
+        out.append({p: int(vals[p]) for p in outputs})
+    return out
+
+
+def icarus_expected(dut: Dut, seq: list[vectors.Vector], folder: Path) -> list[dict[str, int]]:
+    """Expected outputs: the model with and without power pins must agree with
+    each other and with the logic function."""
+    tb = folder / "tb.v"
+    tb.write_text(testbench(dut, seq))
+    results = []
+    for variant, defs in (("pp", dut.defines + ("USE_POWER_PINS",)), ("nopp", dut.defines)):
+        exe = folder / f"tb_{variant}.vvp"
+        cmd = [paths.tool("iverilog"), "-g2005", "-o", str(exe)]
+        cmd += [f"-D{d}" for d in defs] + [str(p) for p in dut.verilog] + [str(tb)]
+        comp = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if comp.returncode != 0:
+            raise DistemError(f"iverilog failed on {dut.name} ({variant}):\n"
+                              + (comp.stdout + comp.stderr)[-2000:])
+        sim = subprocess.run([paths.tool("vvp"), "-n", str(exe)], capture_output=True,
+                             text=True, stdin=subprocess.DEVNULL, cwd=folder)
+        (folder / f"tb_{variant}.log").write_text(sim.stdout + sim.stderr)
+        if sim.returncode != 0:
+            raise DistemError(f"vvp failed on {dut.name} ({variant}, exit {sim.returncode}):\n"
+                              + (sim.stdout + sim.stderr)[-2000:])
+        results.append(parse_icarus(sim.stdout, len(seq), dut.inputs, dut.outputs, seq))
+    if results[0] != results[1]:
+        raise DistemError(f"{dut.name}: Verilog model differs with and without USE_POWER_PINS")
+    for k, (vec, got) in enumerate(zip(seq, results[0])):
+        for o in dut.outputs:
+            want = vectors.evaluate(dut.functions[o], vec)
+            if got[o] != want:
+                raise DistemError(f"{dut.name}: Verilog model gives {o}={got[o]} for {vec}, "
+                                  f"function {o} = {dut.functions[o]} gives {want}")
+    return results[0]
+
+
+# ---- SPICE deck ---------------------------------------------------------------
+
+def pwl(values: list[int], period: float, ramp_r: float, ramp_f: float, vdd: float) -> str:
+    """PWL points: value k held from k*period; each change ramps linearly."""
+    pts = [(0.0, values[0] * vdd)]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t0 = k * period
+            ramp = ramp_r if values[k] else ramp_f
+            pts += [(t0, values[k - 1] * vdd), (t0 + ramp, values[k] * vdd)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+
+
+def deck_text(dut: Dut, netlist: Path, pins: tuple[str, ...], seq: list[vectors.Vector],
+              corner: Corner, period: float, ramp_r: float, ramp_f: float, tmax: float) -> str:
+    vdd = corner.vdd
+    tstop = len(seq) * period
+    kit_hd = paths.hd_ref() / "spice" / "sky130_fd_sc_hd.spice"
+    lines = [f"* distem.bench: {dut.name} at {corner.name}, generated",
+             spice.model_lines(corner).rstrip()]
+    lines.append(f".include {kit_hd}")
+    if netlist != kit_hd:
+        lines.append(f".include {netlist}")
+    lines += [f"VDUT vdut 0 {vdd}", f"VLOAD vload 0 {vdd}"]
+    for p in dut.inputs:
+        points = pwl([v[p] for v in seq], period, ramp_r, ramp_f, vdd)
+        lines.append(f"V_{p} {_node(p)} 0 PWL({points})")
+    lines.append(f"XDUT {' '.join(_pin_nodes(dut, pins))} {dut.name}")
+    fo_pins = subckt_pins(kit_hd.read_text(), FANOUT_CELL)
+    for o in dut.outputs:
+        n = _node(o)
+        lines.append(f"CLOAD_{o} {n} 0 {LOAD_CAP_F:.3e}")
+        for i in range(FANOUT):
+            nodes = {"A": n, "Y": f"fo_{n}_{i}", "VPWR": "vload", "VPB": "vload",
+                     "VGND": "0", "VNB": "0"}
+            lines.append(f"XFO_{o}_{i} {' '.join(nodes[q] for q in fo_pins)} {FANOUT_CELL}")
+    probes = [f"v({_node(p)})" for p in dut.inputs + dut.outputs] + ["i(VDUT)"]
+    lines += [f".tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_wave(path: Path, names: list[str]) -> dict[str, np.ndarray]:
+    """Columns of an ngspice `wrdata` file (wr_singlescale, wr_vecnames)."""
+    if not path.is_file():
+        raise ReportError(f"ngspice wrote no waveform file {path.name}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise ReportError(f"waveform {path.name} is empty")
+    header = [h.lower() for h in lines[0].split()]
+    want = ["time"] + [n.lower() for n in names]
+    if header != want:
+        raise ReportError(f"waveform {path.name} columns {header}, expected {want}")
+    rows = [ln.split() for ln in lines[1:] if ln.strip()]
+    short = [i + 2 for i, r in enumerate(rows) if len(r) != len(want)]
+    if short:
+        raise ReportError(f"waveform {path.name}: malformed rows (line {short[0]} has the wrong "
+                          f"number of columns)")
+    try:
+        data = np.array([[float(x) for x in r] for r in rows])
+    except ValueError as exc:
+        raise ReportError(f"waveform {path.name}: non-numeric data ({exc})") from exc
+    if data.ndim != 2 or data.shape[1] != len(want) or not np.all(np.isfinite(data)):
+        raise ReportError(f"waveform {path.name}: malformed rows")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ReportError(f"waveform {path.name}: time is not monotonic")
+    return {n: data[:, i] for i, n in enumerate(want)}
+
+
+# ---- analysis -----------------------------------------------------------------
+
+def _crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t_from: float,
+              t_to: float) -> float | None:
+    """First time in [t_from, t_to] v crosses level in the given direction."""
+    i0, i1 = np.searchsorted(t, t_from), np.searchsorted(t, t_to, side="right")
+    tt, vv = t[max(i0 - 1, 0):i1], v[max(i0 - 1, 0):i1]
+    s = (vv >= level) if rising else (vv <= level)
+    idx = np.nonzero(~s[:-1] & s[1:])[0]
+    for j in idx:
+        a, b = vv[j], vv[j + 1]
+        tc = tt[j] + (level - a) / (b - a) * (tt[j + 1] - tt[j])
+        if t_from <= tc <= t_to:
+            return float(tc)
+    return None
+
+
+def _integral(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
+    """Trapezoid integral of y over [a, b] with the ends interpolated."""
+    i0, i1 = np.searchsorted(t, a, side="right"), np.searchsorted(t, b)
+    tt = np.concatenate(([a], t[i0:i1], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[i0:i1], [np.interp(b, t, y)]))
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2)
+
+
+@dataclass
+class Analysis:
+    sampled: list[dict[str, int | None]]
+    unsettled: list[str]          # output moving, off the rails or edge incomplete
+    mismatches: list[str]         # settled value differs from Icarus
+    edges: list[dict]             # one per output change
+    settle_s: float               # longest edge start -> output within SETTLE_TOL of final
+    leak_w: float
+
+    @property
+    def faults(self) -> list[str]:
+        return self.unsettled + self.mismatches
+
+
+def analyse(w: dict[str, np.ndarray], dut: Dut, seq: list[vectors.Vector],
+            expected: list[dict[str, int]], period: float, vdd: float) -> Analysis:
+    t = w["time"]
+    i_supply = -w["i(vdut)"]          # ngspice: source current flows + to -
+    if t[-1] < len(seq) * period * (1 - 1e-6):
+        raise ReportError(f"waveform ends at {t[-1]:.3e} s, before {len(seq) * period:.3e} s")
+    unsettled, mismatches, sampled, edges = [], [], [], []
+    leaks = []
+    settle = 0.0
+    for k in range(len(seq)):
+        ts = (k + 1) * period
+        tw = ts - SETTLE_WINDOW * period
+        leaks.append(_integral(t, i_supply, tw, ts) / (ts - tw))
+        row = {}
+        for o in dut.outputs:
+            v = w[f"v({_node(o)})"]
+            vs = float(np.interp(ts, t, v))
+            sel = (t >= tw) & (t <= ts)
+            move = float(np.max(np.abs(v[sel] - vs))) if np.any(sel) else 0.0
+            if move > SETTLE_TOL * vdd:
+                unsettled.append(f"vector {k}: {o} still moves {move * 1e3:.1f} mV in the last "
+                              f"{SETTLE_WINDOW:.0%} of the period")
+            if vs >= (1 - RAIL_FRACTION) * vdd:
+                val = 1
+            elif vs <= RAIL_FRACTION * vdd:
+                val = 0
+            else:
+                val = None
+                unsettled.append(f"vector {k}: {o} = {vs:.3f} V is not within "
+                              f"{RAIL_FRACTION:.0%} of a rail")
+            if val is not None and val != expected[k][o]:
+                mismatches.append(f"vector {k} {seq[k]}: {o} = {val} in SPICE, "
+                              f"{expected[k][o]} expected (Icarus)")
+            row[o] = val
+        sampled.append(row)
+        if k == 0:
+            continue
+        t0 = k * period
+        changed = [p for p in dut.inputs if seq[k][p] != seq[k - 1][p]]
+        t_in = []
+        for p in changed:
+            tc = _crossing(t, w[f"v({_node(p)})"], vdd / 2, bool(seq[k][p]), t0, ts)
+            if tc is None:
+                raise ReportError(f"vector {k}: input {p} never crosses 50%")
+            t_in.append(tc)
+        for o in dut.outputs:
+            if expected[k][o] == expected[k - 1][o]:
+                continue
+            rising = bool(expected[k][o])
+            v = w[f"v({_node(o)})"]
+            t50 = _crossing(t, v, vdd / 2, rising, t0, ts)
+            lo, hi = (SLEW_LO, SLEW_HI) if rising else (SLEW_HI, SLEW_LO)
+            ta = _crossing(t, v, lo * vdd, rising, t0, ts)
+            tb = _crossing(t, v, hi * vdd, rising, t0, ts)
+            if t50 is None or ta is None or tb is None:
+                unsettled.append(f"vector {k}: {o} does not complete its "
+                              f"{'rise' if rising else 'fall'} within the period")
+                continue
+            final = vdd if rising else 0.0
+            sel = (t >= t0) & (t <= ts) & (np.abs(v - final) > SETTLE_TOL * vdd)
+            t_settle = (float(t[sel][-1]) if np.any(sel) else t0) - t0
+            settle = max(settle, t_settle)
+            energy = vdd * (_integral(t, i_supply, t0, ts) - leaks[k] * (ts - t0))
+            edges.append({"vector": k, "output": o, "rising": rising,
+                          "inputs": changed, "tpd_s": t50 - max(t_in),
+                          "trans_s": tb - ta, "energy_j": energy, "settle_s": t_settle})
+    return Analysis(sampled, unsettled, mismatches, edges, settle, float(np.mean(leaks)) * vdd)
+
+
+# ---- one bench run ------------------------------------------------------------
+
+def _nice_ceil(x: float) -> float:
+    """Round up to 1, 2 or 5 times a power of ten (readable periods)."""
+    e = 10 ** math.floor(math.log10(x))
+    for m in (1, 2, 5, 10):
+        if m * e >= x * (1 - 1e-9):
+            return m * e
+    return 10 * e
+
+
+def _simulate(dut, netlist, pins, seq, expected, corner, period, ramp_r, ramp_f, tmax,
+              folder, tag):
+    deck = folder / f"{tag}.spice"
+    wave = folder / "wave.txt"
+    if wave.exists():
+        wave.unlink()
+    deck.write_text(deck_text(dut, netlist, pins, seq, corner, period, ramp_r, ramp_f, tmax))
+    spice.run(deck, log=folder / f"{tag}.ngspice.log")
+    names = [f"v({_node(p)})" for p in dut.inputs + dut.outputs] + ["i(vdut)"]
+    w = parse_wave(wave, names)
+    wave.rename(folder / f"{tag}.wave.txt")
+    return analyse(w, dut, seq, expected, period, corner.vdd)
+
+
+def _worst(edges, rising, key):
+    vals = [e[key] for e in edges if e["rising"] == rising]
+    return max(vals) if vals else None
+
+
+def _mean(edges, rising, key):
+    vals = [e[key] for e in edges if e["rising"] == rising]
+    return float(np.mean(vals)) if vals else None
+
+
+def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
+    """Run the bench of dut at one corner in folder; return the result record."""
+    start = time.monotonic()
+    corner = get_corner(corner_name)
+    folder.mkdir(parents=True, exist_ok=True)
+    seq = vectors.sequence(dut.inputs)
+    expected = icarus_expected(dut, seq, folder)
+    if not any(expected[k] != expected[k - 1] for k in range(1, len(seq))):
+        raise DistemError(f"{dut.name}: no output ever changes on the bench vectors")
+    src = dut.netlist
+    if not src.is_file():
+        raise DistemError(f"{dut.name}: netlist {src} is missing")
+    netlist = src
+    if dut.clean:
+        netlist = folder / f"{dut.name}.spice"
+        netlist.write_text(spice.clean_netlist(src.read_text()))
+    pins = subckt_pins(netlist.read_text(), dut.name)
+
+    # Calibration: fast steps, period doubled until every output settles.
+    period = CAL_PERIOD_S
+    for _ in range(CAL_TRIES):
+        cal = _simulate(dut, netlist, pins, seq, expected, corner, period,
+                        CAL_RAMP_S, CAL_RAMP_S, period / CAL_POINTS_PER_PERIOD, folder, "cal")
+        if not cal.unsettled:
+            if cal.mismatches:      # settled on the wrong value: no longer period helps
+                raise DistemError(f"{dut.name} at {corner_name}: SPICE disagrees with the "
+                                  f"Verilog model: {cal.mismatches[:3]}")
+            break
+        period *= CAL_GROWTH
+    else:
+        raise DistemError(f"{dut.name} at {corner_name}: outputs do not settle even with a "
+                          f"{period / CAL_GROWTH * 1e6:.0f} us period: {cal.unsettled[:3]}")
+    ramp_r = _worst(cal.edges, True, "trans_s") / (SLEW_HI - SLEW_LO)
+    ramp_f = _worst(cal.edges, False, "trans_s") / (SLEW_HI - SLEW_LO)
+    final_period = _nice_ceil(max(ramp_r, ramp_f) + PERIOD_MARGIN * cal.settle_s)
+
+    tmax = min(min(ramp_r, ramp_f) / POINTS_PER_RAMP, final_period / POINTS_PER_PERIOD)
+    res = _simulate(dut, netlist, pins, seq, expected, corner, final_period,
+                    ramp_r, ramp_f, tmax, folder, "bench")
+    ns, fj = 1e9, 1e15
+    e_r, e_f = _mean(res.edges, True, "energy_j"), _mean(res.edges, False, "energy_j")
+    record = {
+        "cell": dut.name,
+        "corner": corner.name, "model": corner.model, "vdd": corner.vdd, "temp": corner.temp,
+        "netlist": _portable(src),
+        "parasitics": dut.parasitics,
+        "models": "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (continuous)",
+        "load": f"{LOAD_CAP_F * fj:g} fF + {FANOUT} x {FANOUT_CELL} input (pre-layout kit netlist)",
+        "thresholds": {"delay": "50%-50%", "slew": f"{SLEW_LO:.0%}-{SLEW_HI:.0%}"},
+        "energy_definition": "E_r/E_f: energy from the cell's VPWR/VPB source over the period "
+                             "after an input edge minus that period's leakage, mean over edges "
+                             "of one output direction; E = (E_r + E_f) / 2",
+        "calibration_period_ns": period * ns,
+        # Same cell, same load, inputs stepped in CAL_RAMP_S: compares cells
+        # independently of the slew each one produces.
+        "step_input": {"ramp_ns": CAL_RAMP_S * ns,
+                       "tpd_rise_ns": _worst(cal.edges, True, "tpd_s") * ns,
+                       "tpd_fall_ns": _worst(cal.edges, False, "tpd_s") * ns,
+                       "trans_rise_ns": _worst(cal.edges, True, "trans_s") * ns,
+                       "trans_fall_ns": _worst(cal.edges, False, "trans_s") * ns},
+        "input_ramp_0_100_ns": {"rise": ramp_r * ns, "fall": ramp_f * ns},
+        "period_ns": final_period * ns,
+        "vectors": seq, "expected": expected, "sampled": res.sampled,
+        "tpd_rise_ns": _worst(res.edges, True, "tpd_s") * ns if res.edges else None,
+        "tpd_fall_ns": _worst(res.edges, False, "tpd_s") * ns if res.edges else None,
+        "trans_rise_ns": _worst(res.edges, True, "trans_s") * ns if res.edges else None,
+        "trans_fall_ns": _worst(res.edges, False, "trans_s") * ns if res.edges else None,
+        "energy_rise_fj": e_r * fj if e_r is not None else None,
+        "energy_fall_fj": e_f * fj if e_f is not None else None,
+        "energy_fj": (e_r + e_f) / 2 * fj if e_r is not None and e_f is not None else None,
+        "leakage_nw": res.leak_w * 1e9,
+        "settle_ns": res.settle_s * ns,
+        "edges": res.edges,
+        "faults": res.faults,
+        "ok": not res.faults and e_r is not None and e_f is not None,
+        "runtime_s": round(time.monotonic() - start, 1),
+    }
+    return record
+
+
+def _portable(p: Path) -> str:
+    """A path without machine prefixes: repo-relative or $PDK_ROOT/..."""
+    p = Path(p).resolve()
+    for base, name in ((paths.REPO, ""), (paths.pdk_root().resolve(), "$PDK_ROOT/")):
+        try:
+            return name + str(p.relative_to(base))
+        except ValueError:
+            pass
+    return p.name
+
+
+def figure(rec: dict) -> str:
+    def f(x, fmt):
+        return "n/a" if x is None else format(x, fmt)
+    return (f"tpd_r={f(rec['tpd_rise_ns'], '.1f')}ns tpd_f={f(rec['tpd_fall_ns'], '.1f')}ns "
+            f"E={f(rec['energy_fj'], '.2f')}fJ")
+
+
+def _step(step: str, dut: Dut, corner_name: str, folder: Path, json_path: Path) -> StepResult:
+    try:
+        rec = bench(dut, corner_name, folder)
+    except DistemError as exc:
+        json_path.write_text(json.dumps({"cell": dut.name, "corner": corner_name, "ok": False,
+                                         "error": str(exc)}, indent=1) + "\n")
+        return StepResult(step, False, "error", str(exc))
+    json_path.write_text(json.dumps(rec, indent=1) + "\n")
+    return StepResult(step, rec["ok"], figure(rec), "; ".join(rec["faults"][:5]))
+
+
+def check(run: Run, corner: str) -> StepResult:
+    """Bench our extracted cell at one corner: step 'sim.<corner>'.
+
+    Work files in build/<cell>/sim/<corner>/, the record in
+    build/<cell>/sim/<corner>.json.
+    """
+    sim = run.sub("sim")
+    get_corner(corner)
+    try:
+        dut = dut_of(run)
+    except DistemError as exc:
+        return StepResult(f"sim.{corner}", False, "error", str(exc))
+    return _step(f"sim.{corner}", dut, corner, sim / corner, sim / f"{corner}.json")
+
+
+def check_kit(corner: str, dut: Dut | None = None) -> StepResult:
+    """The same bench on a kit hd cell (default inv_2, pre-layout netlist):
+    build/kit/<name>/sim/<corner>.json, step 'sim.kit.<name>.<corner>'."""
+    dut = dut or kit_dut()
+    get_corner(corner)
+    sim = paths.run_dir("kit", dut.name, "sim")
+    return _step(f"sim.kit.{dut.name}.{corner}", dut, corner, sim / corner, sim / f"{corner}.json")
+
+
+def check_all(run: Run, corners: list[str] | None = None, jobs: int = 2) -> list[StepResult]:
+    """Every corner of one cell, `jobs` ngspice runs (one thread each) at a time."""
+    names = corners or list(all_corners())
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda c: check(run, c), names))

@@ -1,0 +1,352 @@
+"""The post-extraction bench: vector generator, logic functions, Icarus and
+waveform parsers (on recorded outputs in tests/cases/bench_*), the
+measurements on a synthetic waveform with known answers, and the real bench
+of every registered cell at every corner, drawn and extracted in a scratch
+folder, plus damaged inputs it must reject."""
+from __future__ import annotations
+
+import itertools
+import json
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from distem import bench, cells, draw, lvs, paths, vectors
+from distem.artifacts import Run
+from distem.corners import all_corners
+from distem.errors import DistemError, ReportError
+
+CASES = Path(__file__).parent / "cases"
+REGISTRY = cells.registry()
+CORNERS = list(all_corners())
+VDD = 0.5
+
+
+def _scratch(*parts: str) -> Path:
+    d = paths.BUILD / "_pytest" / Path(__file__).stem / Path(*parts)
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    return d
+
+
+@pytest.fixture
+def scratch(request) -> Path:
+    return _scratch(re.sub(r"[^\w.-]", "_", request.node.name))
+
+
+# ---- vector sequence ------------------------------------------------------------
+
+def test_one_input_sequence():
+    assert vectors.sequence(["A"]) == [{"A": 0}, {"A": 1}, {"A": 0}]
+
+
+@pytest.mark.parametrize("n", [1, 2, 3])
+def test_sequence_covers_every_combination_and_transition_once(n):
+    names = [f"I{i}" for i in range(n)]
+    seq = vectors.sequence(names)
+    m = 1 << n
+    assert all(list(v) == names for v in seq)
+    assert {tuple(v.values()) for v in seq} == set(itertools.product((0, 1), repeat=n))
+    pairs = [(tuple(a.values()), tuple(b.values())) for a, b in zip(seq, seq[1:])]
+    assert all(a != b for a, b in pairs), "a vector repeats its predecessor"
+    assert len(pairs) == len(set(pairs)) == m * (m - 1)
+    assert seq[0] == seq[-1] == dict.fromkeys(names, 0)
+    assert vectors.transitions(seq) == set(pairs)
+    assert vectors.sequence(names) == seq        # deterministic
+
+
+@pytest.mark.parametrize("inputs", [[], ["A", "A"], ["A", "B", "C", "D", "E"]])
+def test_sequence_refuses_bad_inputs(inputs):
+    with pytest.raises(DistemError, match="vector sequence"):
+        vectors.sequence(inputs)
+
+
+# ---- logic functions ------------------------------------------------------------
+
+@pytest.mark.parametrize("function,table", [
+    ("!A", {(0,): 1, (1,): 0}),
+    ("A'", {(0,): 1, (1,): 0}),
+    ("A&B", {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1}),
+    ("A B", {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1}),
+    ("A|B", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}),
+    ("A^B", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("!(A*B)+0", {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("A|B&!B", {(0, 0): 0, (0, 1): 0, (1, 0): 1, (1, 1): 1}),   # & binds tighter
+])
+def test_evaluate_truth_tables(function, table):
+    names = ["A", "B"][:len(next(iter(table)))]
+    for combo, want in table.items():
+        assert vectors.evaluate(function, dict(zip(names, combo))) == want, (function, combo)
+
+
+@pytest.mark.parametrize("function", ["!C", "A&", "(A", "A)", "A # B", ""])
+def test_evaluate_refuses_bad_functions(function):
+    with pytest.raises(DistemError, match="logic function"):
+        vectors.evaluate(function, {"A": 1, "B": 0})
+
+
+# ---- Icarus printout --------------------------------------------------------------
+
+SEQ1 = [{"A": 0}, {"A": 1}, {"A": 0}]
+
+
+def _icarus(name: str):
+    return bench.parse_icarus((CASES / name).read_text(), 3, ("A",), ("Y",), SEQ1)
+
+
+def test_parse_icarus_ok():
+    assert _icarus("bench_icarus_ok.txt") == [{"Y": 1}, {"Y": 0}, {"Y": 1}]
+
+
+@pytest.mark.parametrize("case,msg", [("bench_icarus_x.txt", "Y=x is not 0/1"),
+                                      ("bench_icarus_z.txt", "Y=z is not 0/1"),
+                                      ("bench_icarus_noend.txt", "lacks 'END 3'")])
+def test_parse_icarus_fails_loudly(case, msg):
+    with pytest.raises(ReportError, match=re.escape(msg)):
+        _icarus(case)
+
+
+def test_parse_icarus_missing_output_and_lines():
+    with pytest.raises(ReportError, match="lacks"):
+        bench.parse_icarus("", 3, ("A",), ("Y",))
+    with pytest.raises(ReportError, match="printed 2 vector lines"):
+        bench.parse_icarus("VEC 0 A=0 Y=1\nVEC 1 A=1 Y=0\nEND 3\n", 3, ("A",), ("Y",))
+    with pytest.raises(ReportError, match="no value for Y"):
+        bench.parse_icarus("VEC 0 A=0\nEND 1\n", 1, ("A",), ("Y",))
+    with pytest.raises(ReportError, match="differ from"):
+        bench.parse_icarus("VEC 0 A=1 Y=0\nEND 1\n", 1, ("A",), ("Y",), [{"A": 0}])
+
+
+# ---- ngspice waveform ----------------------------------------------------------------
+
+NAMES = ["v(a)", "v(y)", "i(vdut)"]
+
+
+def test_parse_wave_ok():
+    w = bench.parse_wave(CASES / "bench_wave_ok.txt", NAMES)
+    assert list(w) == ["time"] + NAMES
+    assert len(w["time"]) == 5 and w["v(y)"][0] == pytest.approx(0.4999988156)
+
+
+@pytest.mark.parametrize("case,msg", [("bench_wave_badheader.txt", "columns"),
+                                      ("bench_wave_nan.txt", "malformed rows"),
+                                      ("bench_wave_truncated.txt", "malformed rows"),
+                                      ("bench_wave_empty.txt", "is empty"),
+                                      ("no_such_wave.txt", "no waveform file")])
+def test_parse_wave_fails_loudly(case, msg):
+    with pytest.raises(ReportError, match=msg):
+        bench.parse_wave(CASES / case, NAMES)
+
+
+# ---- netlist pins and stimulus ----------------------------------------------------
+
+def _dut(inputs=("A",), outputs=("Y",), functions=None) -> bench.Dut:
+    return bench.Dut("dut", Path("dut.spice"), (), (), inputs, outputs,
+                     functions or {"Y": "!A"}, parasitics=False, clean=False)
+
+
+def test_subckt_pins_with_continuation_and_parameters():
+    text = "* x\n.subckt other P Q\n.ends\n.SUBCKT dut A Y\n+ VGND VNB\n+ VPB VPWR W=1\nX0 a b\n"
+    assert bench.subckt_pins(text, "dut") == ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
+    with pytest.raises(DistemError, match="no '.subckt missing'"):
+        bench.subckt_pins(text, "missing")
+
+
+def test_pin_nodes_refuse_unknown_or_missing_pins():
+    d = _dut()
+    assert bench._pin_nodes(d, ("A", "VGND", "VNB", "VPB", "VPWR", "Y")) == \
+        ["a", "0", "0", "vdut", "vdut", "y"]
+    with pytest.raises(DistemError, match=r"unknown \['B'\]"):
+        bench._pin_nodes(d, ("A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"))
+    with pytest.raises(DistemError, match=r"missing \['VNB'\]"):
+        bench._pin_nodes(d, ("A", "Y", "VGND", "VPB", "VPWR"))
+
+
+def test_pwl_ramps_only_on_changes():
+    text = bench.pwl([0, 1, 1, 0], 1e-6, 2e-8, 4e-8, VDD)
+    pts = [float(x) for x in text.split()]
+    assert pts == pytest.approx([0, 0, 1e-6, 0, 1.02e-6, 0.5, 3e-6, 0.5, 3.04e-6, 0])
+
+
+# ---- measurements on a synthetic inverter with known answers -----------------------
+
+P = 1e-6
+
+
+def _synthetic(y_fall=(1.02e-6, 1.06e-6), y_rise=(2.03e-6, 2.07e-6), pulse=1e-7, leak=1e-12):
+    """Input ramps 10 ns at 1 us (rise) and 2 us (fall); the output moves
+    linearly over the given windows; the supply gives `pulse` A while the
+    output rises plus a constant `leak` A."""
+    t = np.round(np.arange(0, 3 * P + 1e-12, 1e-9), 15)
+    a = np.interp(t, [0, 1e-6, 1.01e-6, 2e-6, 2.01e-6, 3e-6], [0, 0, VDD, VDD, 0, 0])
+    y = np.interp(t, [0, *y_fall, *y_rise, 3e-6], [VDD, VDD, 0, 0, VDD, VDD])
+    i = leak + np.where((t >= y_rise[0]) & (t <= y_rise[1]), pulse, 0.0)
+    return {"time": t, "v(a)": a, "v(y)": y, "i(vdut)": -i}
+
+
+def test_analyse_measures_known_delays_slews_energy():
+    res = bench.analyse(_synthetic(), _dut(), SEQ1, [{"Y": 1}, {"Y": 0}, {"Y": 1}], P, VDD)
+    assert res.faults == []
+    assert res.sampled == [{"Y": 1}, {"Y": 0}, {"Y": 1}]
+    fall, rise = res.edges
+    assert not fall["rising"] and rise["rising"]
+    assert fall["tpd_s"] == pytest.approx(1.04e-6 - 1.005e-6, abs=1e-12)
+    assert rise["tpd_s"] == pytest.approx(2.05e-6 - 2.005e-6, abs=1e-12)
+    assert fall["trans_s"] == pytest.approx(0.6 * 40e-9, abs=1e-12)
+    # 100 nA for 40 ns at 0.5 V (trapezoid edges at 1 ns add one step: 41 ns)
+    assert rise["energy_j"] == pytest.approx(VDD * 1e-7 * 40e-9, rel=0.03)
+    assert fall["energy_j"] == pytest.approx(0.0, abs=1e-20)     # leakage subtracted
+    assert res.leak_w == pytest.approx(VDD * 1e-12)
+
+
+def test_analyse_catches_a_wrong_expected_vector():
+    res = bench.analyse(_synthetic(), _dut(), SEQ1, [{"Y": 1}, {"Y": 1}, {"Y": 1}], P, VDD)
+    assert any("vector 1" in m and "1 expected" in m for m in res.mismatches)
+    assert res.faults
+
+
+def test_analyse_catches_output_still_moving():
+    # The rise ends 10 ns before the sample point: inside the settle window.
+    res = bench.analyse(_synthetic(y_rise=(2.5e-6, 2.99e-6)), _dut(), SEQ1,
+                        [{"Y": 1}, {"Y": 0}, {"Y": 1}], P, VDD)
+    assert any("still moves" in u for u in res.unsettled)
+
+
+def test_analyse_catches_output_off_the_rails():
+    w = _synthetic()
+    w["v(y)"] = np.where(w["time"] > 1.5e-6, np.minimum(w["v(y)"], 0.3), w["v(y)"])
+    res = bench.analyse(w, _dut(), SEQ1, [{"Y": 1}, {"Y": 0}, {"Y": 1}], P, VDD)
+    assert any("0.300 V is not within 10% of a rail" in u for u in res.unsettled)
+
+
+def test_analyse_refuses_short_waveform():
+    w = {k: v[:1000] for k, v in _synthetic().items()}
+    with pytest.raises(ReportError, match="waveform ends"):
+        bench.analyse(w, _dut(), SEQ1, [{"Y": 1}, {"Y": 0}, {"Y": 1}], P, VDD)
+
+
+# ---- the Verilog model under Icarus ------------------------------------------------
+
+@pytest.mark.parametrize("key", list(REGISTRY))
+def test_verilog_model_matches_function(key, scratch):
+    c = REGISTRY[key]
+    d = bench.Dut(c.name, Path("unused"), (c.verilog,), (), c.inputs, c.outputs,
+                  dict(c.functions), parasitics=True, clean=True)
+    seq = vectors.sequence(c.inputs)
+    got = bench.icarus_expected(d, seq, scratch)
+    assert got == [{o: vectors.evaluate(c.functions[o], v) for o in c.outputs} for v in seq]
+    text = c.verilog.read_text()
+    assert "// BEGIN specify" in text and "// END specify" in text
+
+
+def _model_variant(scratch: Path, old: str, new: str) -> bench.Dut:
+    c = REGISTRY["inv_2"]
+    src = c.verilog.read_text()
+    assert old in src
+    bad = scratch / c.verilog.name
+    bad.write_text(src.replace(old, new))
+    return bench.Dut(c.name, Path("unused"), (bad,), (), c.inputs, c.outputs,
+                     dict(c.functions), parasitics=True, clean=True)
+
+
+def test_wrong_verilog_model_is_caught(scratch):
+    d = _model_variant(scratch, "not inv0 (y_logic, A);", "buf inv0 (y_logic, A);")
+    with pytest.raises(DistemError, match=re.escape("Verilog model gives Y=0 for {'A': 0}")):
+        bench.icarus_expected(d, SEQ1, scratch)
+
+
+def test_verilog_model_x_output_fails_loudly(scratch):
+    d = _model_variant(scratch, "assign Y = power_good ? y_logic : 1'bx;",
+                       "assign Y = power_good ? 1'bx : y_logic;")
+    with pytest.raises(ReportError, match="is not 0/1"):
+        bench.icarus_expected(d, SEQ1, scratch)
+
+
+# ---- the real bench: every registered cell, every corner ---------------------------
+
+@pytest.fixture(scope="module")
+def benched() -> dict[str, tuple[Run, dict]]:
+    """key -> (scratch run, corner -> StepResult): drawn, extracted, benched
+    at both corners, two ngspice runs at a time (one thread each)."""
+    out = {}
+    for key, cell in REGISTRY.items():
+        run = Run.of(cell, _scratch(key))
+        draw.draw(run)
+        lvs.extract_pex(run)
+        out[key] = (run, dict(zip(CORNERS, bench.check_all(run, CORNERS, jobs=2))))
+    return out
+
+
+@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bench_passes(benched, key, corner):
+    run, results = benched[key]
+    r = results[corner]
+    print(r.line())
+    assert r.step == f"sim.{corner}"
+    assert r.ok, f"{r.figure}\n{r.detail}"
+    rec = json.loads((run.root / "sim" / f"{corner}.json").read_text())
+    assert rec["ok"] and rec["parasitics"] and rec["faults"] == []
+    assert rec["sampled"] == rec["expected"]
+    cell = REGISTRY[key]
+    assert rec["expected"] == [{o: vectors.evaluate(cell.functions[o], v) for o in cell.outputs}
+                               for v in rec["vectors"]]
+    for k in ("tpd_rise_ns", "tpd_fall_ns", "trans_rise_ns", "trans_fall_ns", "energy_fj"):
+        assert rec[k] > 0, k
+    # the period leaves the measured settling time PERIOD_MARGIN-fold room
+    assert rec["period_ns"] >= bench.PERIOD_MARGIN * rec["step_input"]["tpd_rise_ns"]
+    assert re.fullmatch(r"tpd_r=\d+\.\dns tpd_f=\d+\.\dns E=\d+\.\d\dfJ", r.figure)
+
+
+@pytest.mark.parametrize("key", list(REGISTRY))
+def test_real_waveform_comparison_catches_wrong_expected(benched, key):
+    """The recorded bench waveform, judged against flipped expectations."""
+    run, _ = benched[key]
+    corner = CORNERS[0]
+    rec = json.loads((run.root / "sim" / f"{corner}.json").read_text())
+    cell = REGISTRY[key]
+    names = [f"v({p.lower()})" for p in cell.inputs + cell.outputs] + ["i(vdut)"]
+    w = bench.parse_wave(run.root / "sim" / corner / "bench.wave.txt", names)
+    d = bench.dut_of(run)
+    ok = bench.analyse(w, d, rec["vectors"], rec["expected"], rec["period_ns"] * 1e-9, VDD)
+    assert ok.faults == []
+    flipped = [{o: 1 - v for o, v in e.items()} for e in rec["expected"]]
+    bad = bench.analyse(w, d, rec["vectors"], flipped, rec["period_ns"] * 1e-9, VDD)
+    assert len(bad.mismatches) == len(rec["vectors"]) * len(cell.outputs)
+
+
+def test_bench_fails_on_a_netlist_without_pulldown(benched):
+    """inv_2 with its nfets removed: Y never falls, the bench must say so."""
+    run, _ = benched["inv_2"]
+    broken = Run.of(run.cell, _scratch("inv_2_no_nfet"))
+    broken.pex_spice.parent.mkdir(parents=True, exist_ok=True)
+    lines = run.pex_spice.read_text().splitlines()
+    kept = [ln for ln in lines if "nfet" not in ln]
+    assert len(kept) < len(lines)
+    broken.pex_spice.write_text("\n".join(kept) + "\n")
+    r = bench.check(broken, CORNERS[0])
+    assert not r.ok
+    # A stuck output cannot be told from a very slow one by a bounded run:
+    # the calibration grows the period CAL_TRIES times, then names the edge.
+    assert "do not settle" in r.detail and "Y does not complete its fall" in r.detail
+    rec = json.loads((broken.root / "sim" / f"{CORNERS[0]}.json").read_text())
+    assert rec["ok"] is False
+
+
+def test_check_reports_missing_extraction():
+    run = Run.of(REGISTRY["inv_2"], _scratch("no_pex"))
+    r = bench.check(run, CORNERS[0])
+    assert not r.ok and "extracted netlist" in r.detail
+
+
+def test_kit_inv_2_same_bench():
+    """The bench is not tied to our pin order: the kit's pre-layout inv_2
+    (pins A VGND VNB VPB VPWR Y) passes at tt."""
+    r = bench.check_kit(CORNERS[0])
+    assert r.ok, f"{r.figure}\n{r.detail}"
+    rec = json.loads((paths.BUILD / "kit" / "sky130_fd_sc_hd__inv_2" / "sim"
+                      / f"{CORNERS[0]}.json").read_text())
+    assert rec["parasitics"] is False and rec["sampled"] == rec["expected"]
