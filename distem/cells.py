@@ -24,6 +24,7 @@ class Cell:
     outputs: tuple[str, ...]
     functions: dict[str, str]  # output -> Liberty function
     folder: Path
+    kit_peer: str | None       # sky130_fd_sc_hd cell compared with in the report
     point: dict = field(hash=False, compare=False)
 
     @property
@@ -122,6 +123,7 @@ def load_cell(folder: Path) -> Cell:
         outputs=tuple(meta["outputs"]),
         functions=dict(meta["function"]),
         folder=folder,
+        kit_peer=meta.get("kit_peer"),
         point=point,
     )
 

@@ -62,6 +62,18 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
             return klayout_drc.check(r.gds, r.top, f"drc.klayout.{which}")
         return f
 
+    def characterize_one(c: str) -> StepResult:
+        data = characterize.characterize(run.cell, c)
+        n = sum(1 for _ in data.get("arcs", [])) if isinstance(data, dict) else 0
+        return StepResult(f"characterize.{c}", True, f"{n} arc(s) characterised")
+
+    def liberty_regen(c: str) -> StepResult:
+        """This cell's group of lib/ against one written from this run's characterisation."""
+        out = liberty.write(c, run.sub("lib") / liberty.lib_path(c).name, [run.cell])
+        probs = liberty.compare(liberty.lib_path(c), out, [run.cell.name])
+        return StepResult(f"liberty.{c}.regen", not probs,
+                          f"{len(probs)} figures outside 1 % / 0.5 ps", "\n".join(probs[:20]))
+
     def pex() -> StepResult:
         p = lvs.extract_pex(run)
         return StepResult("extract.pex", p.is_file(), p.name)
@@ -75,9 +87,12 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
          ("lef", lambda: lef_check.check(run))],
         [(f"drc.klayout.{w}", klayout(w)) for w in ("tapped", "array")]
         + [(f"sim.{c}", (lambda c=c: bench.check(run, c))) for c in corners]
-        + [(f"characterize.{c}", (lambda c=c: characterize.check(run, c))) for c in corners],
-        [("liberty", lambda: liberty.check(run)),
-         ("verilog.specify", lambda: verilog.check(run))],
+        + [(f"characterize.{c}", (lambda c=c: characterize_one(c))) for c in corners],
+        [(f"liberty.{c}.regen", (lambda c=c: liberty_regen(c))) for c in corners]
+        + [(f"liberty.offgrid.{c}", (lambda c=c: liberty.offgrid_check(run, c))) for c in corners]
+        + [("liberty.sta", lambda: liberty.sta_check([liberty.lib_path(c) for c in corners],
+                                                       run.sub("lib_sta"))),
+           ("verilog.specify", lambda: verilog.check([run.cell]))],
     ]
     return phases
 

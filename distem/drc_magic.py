@@ -136,18 +136,20 @@ def _width(mag: Path) -> float:
     return round((int(m.group(3)) - int(m.group(1))) * scale, 3)
 
 
+LAYOUTS = ("lone", "tapped", "array")
+# The hd row keeps its taps in tap cells: on a lone cell only these may fire.
+LONE_ALLOWED = re.compile(r"\((nwell\.4|LU\.2|LU\.3)\)")
+
+
+def judge(r: DrcResult) -> StepResult:
+    """Tapped and array must be 0; the lone count is reported, and only tap rules may fire there."""
+    rules = ", ".join(f"{k} x{v}" for k, v in sorted(r.rules.items())) or "none"
+    if r.layout == "lone":
+        ok = all(LONE_ALLOWED.search(k) for k in r.rules)
+    else:
+        ok = r.count == 0
+    return StepResult(f"drc.magic.{r.layout}", ok, f"count total {r.count}", f"rules: {rules}")
+
+
 def check(run: Run) -> list[StepResult]:
-    """The lone count is reported (tap rules fire on a cell without taps); tapped and array must be 0."""
-    results = []
-    for which in ("lone", "tapped", "array"):
-        r = run_layout(run, which)
-        rules = ", ".join(f"{k} x{v}" for k, v in sorted(r.rules.items())) or "none"
-        if which == "lone":
-            # The hd row has no taps in its cells: only tap and latch-up rules may fire here.
-            other = [k for k in r.rules if not re.search(r"\((nwell\.4|LU\.2|LU\.3)\)", k)]
-            ok = not other
-        else:
-            ok = r.count == 0
-        results.append(StepResult(f"drc.magic.{which}", ok, f"count total {r.count}",
-                                  f"rules: {rules}"))
-    return results
+    return [judge(run_layout(run, which)) for which in LAYOUTS]

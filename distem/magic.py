@@ -19,7 +19,11 @@ def run(script: Path, log: Path | None = None) -> str:
     command fails, so errors are read from the output.
     """
     magic = paths.tool("magic")
-    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(paths.magicrc()), str(script)]
+    # The kit's rcfile, then file locking off: parallel steps read the same
+    # .mag, and a locked file opens read-only and half-loaded in the second run.
+    rc = script.parent / f".{script.stem}.magicrc"
+    rc.write_text(f"source {tcl_path(paths.magicrc())}\nlocking disable\n")
+    cmd = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
     proc = subprocess.run(cmd, cwd=script.parent, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, timeout=1800)
     out = proc.stdout + proc.stderr

@@ -1,0 +1,504 @@
+"""A real OpenROAD block with the Distem inverter, and its sign-off.
+
+flow/inv_block/ holds the design: hd flops (sky130_fd_sc_hd, timed from hd's
+tt_025C_1v80 Liberty; hd has no Liberty near 0.5 V) feed eight hand-placed
+distem__inv_2 (timed from lib/distem__tt_025C_0v50.lib) that feed hd flops.
+ORFS (sky130hd) builds it in build/block/; then five steps sign it off:
+
+  block.flow          the flow finished, final GDS/ODB exist, every
+                      distem__inv_2 of the source survived into 6_final.v
+  block.drc.klayout   kit deck (feol, beol, offgrid) on 6_final.gds, pins
+                      copied from datatype 16 to 20 first
+  block.drc.magic     Magic drc(full), euclidean, on the flattened GDS
+  block.lvs           Magic extraction of 6_final.gds vs OpenROAD's
+                      power-aware Verilog + kit cell SPICE + our reference
+  block.sta           OpenSTA with routed netlist and SPEF
+
+run_all() runs them in that order and returns their StepResults. A tool that
+breaks, or a report without the summary a parser expects, raises.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from . import artifacts, cells, klayout_drc, magic, paths
+from .errors import DistemError, ReportError
+from .result import StepResult
+
+DESIGN = "inv_block"
+CELL_KEY = "inv_2"
+CORNER_LIB = "distem__tt_025C_0v50.lib"
+HD_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"   # hd's only corner in ORFS's platform
+OR_SEED = 42                                   # fixed: placement/routing are repeatable
+# OpenROAD writes the supplies under these names (platform pdn.tcl, our
+# pre_floorplan.tcl).
+POWER, GROUND = "VDD", "VSS"
+
+
+def design_dir() -> Path:
+    return paths.REPO / "flow" / DESIGN
+
+
+def results_dir(root: Path) -> Path:
+    return root / "results" / "sky130hd" / DESIGN / "base"
+
+
+def corner_lib() -> Path:
+    return paths.LIB / CORNER_LIB
+
+
+def hd_lib() -> Path:
+    return paths.flow_home() / "platforms" / "sky130hd" / "lib" / HD_LIB
+
+
+def hd_spice() -> Path:
+    return paths.hd_ref() / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def _need(p: Path, what: str) -> Path:
+    if not p.is_file():
+        raise DistemError(f"block: {what} {p} does not exist")
+    return p
+
+
+def _tail(text: str, n: int = 15) -> str:
+    return "\n".join(text.splitlines()[-n:])
+
+
+def _run(cmd: list[str], cwd: Path, log: Path, what: str, env: dict | None = None,
+         timeout: int = 3600) -> str:
+    proc = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True, timeout=timeout, env=env)
+    out = proc.stdout + proc.stderr
+    log.write_text(out)
+    if proc.returncode != 0:
+        raise DistemError(f"block: {what} failed (exit {proc.returncode}), log {log}:\n{_tail(out)}")
+    return out
+
+
+# ---------------------------------------------------------------- the flow
+
+INSTANCE_RE = re.compile(r"^\s*(?:\(\*[^)]*\*\)\s*)?distem__inv_2\s+(\\?\S+)\s*\(", re.M)
+
+
+def distem_instances(verilog_text: str) -> list[str]:
+    """Names of distem__inv_2 instances in a (structural) Verilog text."""
+    return sorted(m.group(1) for m in INSTANCE_RE.finditer(verilog_text))
+
+
+def num_cores() -> int:
+    """NUM_CORES for the flow: $NUM_CORES if set (the 2-core budget), else nproc."""
+    v = os.environ.get("NUM_CORES", "").strip()
+    if v:
+        if not v.isdigit() or int(v) < 1:
+            raise DistemError(f"block: NUM_CORES='{v}' is not a positive integer")
+        return int(v)
+    return len(os.sched_getaffinity(0))
+
+
+def flow(root: Path, lib: Path | None = None) -> StepResult:
+    """Run ORFS from scratch in `root`; PASS when the final views exist and
+    every distem__inv_2 of flow/inv_block/inv_block.v is in 6_final.v.
+
+    `lib` is the distem Liberty handed to the flow (ADDITIONAL_LIBS); it is
+    the committed corner lib/distem__tt_025C_0v50.lib unless a caller passes
+    another one.
+    """
+    lib = _need(lib or corner_lib(), "distem Liberty")
+    run = artifacts.Run.of(cells.get(CELL_KEY))
+    _need(run.lef, "distem cell LEF (draw the cell first)")
+    _need(run.gds, "distem cell GDS (draw the cell first)")
+    config = _need(design_dir() / "config.mk", "design config")
+    # A fresh run every time: ORFS reuses any result it finds, so a stale
+    # folder would hide a change in the cell or the design.
+    for sub in ("results", "logs", "objects", "reports"):
+        shutil.rmtree(root / sub, ignore_errors=True)
+    root.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, DISTEM_REPO=str(paths.REPO))
+    cores = num_cores()
+    cmd = ["make", "-f", str(paths.flow_home() / "Makefile"), f"DESIGN_CONFIG={config}",
+           f"NUM_CORES={cores}", f"OR_SEED={OR_SEED}", f"ADDITIONAL_LIBS={lib}"]
+    t0 = time.monotonic()
+    _run(cmd, root, root / "make.log", "ORFS flow (make)", env=env)
+    secs = time.monotonic() - t0
+    res = results_dir(root)
+    missing = [n for n in ("6_final.gds", "6_final.odb", "6_final.v", "6_final.spef", "6_final.sdc")
+               if not (res / n).is_file()]
+    if missing:
+        return StepResult("block.flow", False, f"missing {', '.join(missing)}", detail=str(res))
+    want = distem_instances((design_dir() / f"{DESIGN}.v").read_text())
+    if not want:
+        raise DistemError(f"block: {design_dir() / (DESIGN + '.v')} instantiates no distem__inv_2")
+    got = distem_instances((res / "6_final.v").read_text())
+    lost = sorted(set(want) - set(got))
+    ok = not lost and len(got) == len(want)
+    fig = f"distem__inv_2 {len(got)}/{len(want)}, {secs:.0f} s on {cores} cores"
+    return StepResult("block.flow", ok, fig, detail=f"lost: {', '.join(lost)}" if lost else str(res))
+
+
+# ------------------------------------------------------------ KLayout DRC
+
+PIN_COPY = r'''
+import json, sys
+import klayout.db as db
+args = json.load(open(sys.argv[1]))
+ly = db.Layout()
+ly.read(args["gds"])
+tops = ly.top_cells()
+if len(tops) != 1 or tops[0].name != args["top"]:
+    raise SystemExit("expected one top cell %s, found %s" % (args["top"], [c.name for c in tops]))
+top = tops[0]
+copied = {}
+# ORFS writes the block's own pins on <layer>/16 only; the deck checks
+# <layer>/20. Only the top cell: library cells carry their own drawing.
+for li in list(ly.layer_indexes()):
+    info = ly.get_info(li)
+    if info.datatype != 16 or info.layer not in args["layers"]:
+        continue
+    shapes = top.shapes(li)
+    if shapes.size():
+        top.shapes(ly.layer(info.layer, 20)).insert(shapes)
+        copied["%d/16" % info.layer] = shapes.size()
+ly.write(args["out"])
+json.dump({"copied": copied}, open(sys.argv[2], "w"))
+'''
+# li1, met1..met5 (sky130 GDS layer numbers, drawing datatype 20, pin 16)
+ROUTING_GDS_LAYERS = [67, 68, 69, 70, 71, 72]
+
+
+def drc_klayout(root: Path) -> StepResult:
+    final = _need(results_dir(root) / "6_final.gds", "final GDS")
+    folder = root / "drc_klayout"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    pinned = folder / f"{DESIGN}.pins.gds"
+    out = klayout_drc.run_klayout_python(PIN_COPY, {"gds": str(final), "out": str(pinned), "top": DESIGN,
+                                                    "layers": ROUTING_GDS_LAYERS}, folder, "pins_16_to_20")
+    if not out.get("copied"):
+        raise DistemError(f"block: no pin shapes on datatype 16 in {final}: is it ORFS's final GDS?")
+    t0 = time.monotonic()
+    res = klayout_drc.run_deck(pinned, DESIGN, folder / f"{DESIGN}.lyrdb")
+    secs = time.monotonic() - t0
+    detail = ", ".join(f"{r} {n}" for r, n in res.rules.items())
+    return StepResult("block.drc.klayout", res.count == 0, f"count {res.count} ({secs:.1f} s)", detail=detail)
+
+
+# -------------------------------------------------------------- Magic DRC
+
+MAGIC_DRC = """\
+cd {folder}
+gds readonly true
+gds read {gds}
+load {top}
+set t0 [::tcl::clock::milliseconds]
+select top cell
+flatten {top}_flat
+load {top}_flat
+set t1 [::tcl::clock::milliseconds]
+if {{[llength [cellname list children {top}_flat]] != 0}} {{
+  puts "DISTEM_DRC error: {top}_flat still has subcells"
+}}
+select top cell
+set bb [box values]
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+set n [drc list count total]
+set t2 [::tcl::clock::milliseconds]
+puts "DISTEM_DRC bbox $bb"
+foreach {{why boxes}} [drc listall why] {{ puts "DISTEM_WHY [llength $boxes] $why" }}
+puts "DISTEM_DRC count $n flatten_ms [expr {{$t1 - $t0}}] drc_ms [expr {{$t2 - $t1}}]"
+quit -noprompt
+"""
+
+DRC_COUNT_RE = re.compile(r"^DISTEM_DRC count (\d+) flatten_ms (\d+) drc_ms (\d+)", re.M)
+DRC_BBOX_RE = re.compile(r"^DISTEM_DRC bbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)", re.M)
+
+
+def parse_magic_drc(out: str, log: Path) -> tuple[int, dict[str, int], float]:
+    """(count, rule -> boxes, seconds) from the Magic script's output."""
+    if "DISTEM_DRC error" in out:
+        raise DistemError(f"block: Magic DRC: flattening left subcells, see {log}")
+    m = DRC_COUNT_RE.search(out)
+    b = DRC_BBOX_RE.search(out)
+    if not m or not b:
+        raise ReportError(f"block: Magic DRC log {log} lacks its 'DISTEM_DRC count/bbox' summary")
+    x0, y0, x1, y1 = map(int, b.groups())
+    if x1 <= x0 or y1 <= y0:
+        raise DistemError(f"block: Magic DRC: flattened cell is empty (bbox {b.group(0)}), see {log}")
+    why = {}
+    for w in re.finditer(r"^DISTEM_WHY (\d+) (.*)$", out, re.M):
+        why[w.group(2).strip()] = int(w.group(1))
+    return int(m.group(1)), why, (int(m.group(2)) + int(m.group(3))) / 1000.0
+
+
+def drc_magic(root: Path) -> StepResult:
+    final = _need(results_dir(root) / "6_final.gds", "final GDS")
+    folder = root / "drc_magic"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    script = folder / "drc.tcl"
+    script.write_text(MAGIC_DRC.format(folder=magic.tcl_path(folder), gds=magic.tcl_path(final), top=DESIGN))
+    t0 = time.monotonic()
+    out = magic.run(script, folder / "drc.log")
+    secs = time.monotonic() - t0
+    n, why, _ = parse_magic_drc(out, folder / "drc.log")
+    detail = ", ".join(f"{w} {k}" for w, k in sorted(why.items()))
+    return StepResult("block.drc.magic", n == 0, f"count total {n} ({secs:.1f} s)", detail=detail)
+
+
+# -------------------------------------------------------------------- LVS
+
+WRITE_PWR_VERILOG = """\
+read_db {odb}
+write_verilog -include_pwr_gnd {out}
+"""
+
+MAGIC_EXTRACT = """\
+cd {folder}
+gds flatglob *VIA*
+gds flatglob *via*
+gds readonly true
+gds read {gds}
+load {top}
+extract no all
+extract all
+ext2spice lvs
+ext2spice -o {out}
+quit -noprompt
+"""
+
+NETGEN = """\
+set layout [readnet spice {layout}]
+set ref [readnet spice {hd}]
+readnet spice {distem} $ref
+readnet verilog {verilog} $ref
+lvs "$layout {top}" "$ref {top}" {setup} {report}
+"""
+
+NETGEN_MATCH = "Final result: Circuits match uniquely."
+NETGEN_PROPERTY = ("Property errors were found", "The following cells had property errors")
+FLATTENED_RE = re.compile(r"^Flattening unmatched subcell (\S+) in circuit", re.M)
+COMPARED_RE = re.compile(r"^Circuit 1: (\S+)\s+\|Circuit 2: (\S+)", re.M)
+PLACEHOLDER_RE = re.compile(r"cell (\S+) is a placeholder", re.M)
+
+
+def empty_subckts(spice: Path) -> set[str]:
+    """Subcircuits of a SPICE file that hold no element lines (fill, tap):
+    netgen flattens them away, and that is the only flattening allowed."""
+    empty, cur, body = set(), None, 0
+    for ln in spice.read_text().splitlines():
+        s = ln.strip()
+        low = s.lower()
+        if low.startswith(".subckt"):
+            cur, body = s.split()[1], 0
+        elif low.startswith(".ends"):
+            if cur is not None and body == 0:
+                empty.add(cur)
+            cur = None
+        elif cur is not None and s and s[0] not in "*+.":
+            body += 1
+    return empty
+
+
+def parse_netgen(text: str, report: Path, must_compare: tuple[str, ...],
+                 may_flatten: set[str]) -> tuple[bool, str, str]:
+    """(ok, figure, detail) from netgen's lvs report.
+
+    PASS needs the final unique match, no property error, every cell in
+    `must_compare` compared as a subcircuit, only device-less cells
+    flattened, and no non-primitive cell left as an empty placeholder (a
+    cell whose netlist was never read "matches" as a placeholder).
+    """
+    idx = text.rfind("Final result:")
+    if idx < 0:
+        raise ReportError(f"netgen report {report} has no 'Final result:' line (truncated?)")
+    verdict = text[idx:].splitlines()[0].strip()
+    if verdict == "Final result:":   # the verdict may follow on the next line
+        rest = [ln.strip() for ln in text[idx:].splitlines()[1:] if ln.strip()]
+        if not rest:
+            raise ReportError(f"netgen report {report}: 'Final result:' carries no verdict")
+        verdict = f"Final result: {rest[0]}"
+    problems = []
+    if verdict != NETGEN_MATCH:
+        problems.append(verdict)
+    if any(p in text for p in NETGEN_PROPERTY):
+        problems.append("property errors")
+    if "Netlists do not match" in text:
+        problems.append("a subcircuit does not match")
+    compared = {a for a, b in COMPARED_RE.findall(text) if a == b}
+    # netgen pads names to a column; long ones are cut, so compare prefixes.
+    for name in must_compare:
+        if not any(name.startswith(c) or c.startswith(name) for c in compared):
+            problems.append(f"{name} was never compared")
+    flattened = sorted(set(FLATTENED_RE.findall(text)))
+    bad_flat = [c for c in flattened if c not in may_flatten]
+    if bad_flat:
+        problems.append(f"flattened cells with devices: {', '.join(bad_flat)}")
+    holders = sorted({c for c in PLACEHOLDER_RE.findall(text) if not c.startswith("sky130_fd_pr__")})
+    if holders:
+        problems.append(f"no netlist read for: {', '.join(holders)}")
+    ok = not problems
+    fig = ("match uniquely" if ok else "MISMATCH") + f", {len(compared)} circuits compared"
+    detail = "; ".join(problems) if problems else f"flattened (no devices): {', '.join(flattened) or 'none'}"
+    return ok, fig, detail
+
+
+def lvs(root: Path) -> StepResult:
+    res = results_dir(root)
+    odb = _need(res / "6_final.odb", "final ODB")
+    final = _need(res / "6_final.gds", "final GDS")
+    run = artifacts.Run.of(cells.get(CELL_KEY))
+    ref_note = ""
+    distem_ref = run.schem_spice
+    if not distem_ref.is_file():
+        # The schematic netlist is the reference; the extracted one stands in
+        # (and says so) only until distem.schematic has written it.
+        distem_ref = _need(run.lvs_spice, "distem reference netlist (schematic or extracted)")
+        ref_note = f"; distem reference: EXTRACTED {distem_ref.name} (no schematic netlist yet)"
+    folder = root / "lvs"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    t0 = time.monotonic()
+
+    verilog = folder / f"{DESIGN}.pwr.v"
+    tcl = folder / "write_pwr_verilog.tcl"
+    tcl.write_text(WRITE_PWR_VERILOG.format(odb=odb, out=verilog))
+    _run([paths.tool("openroad"), "-exit", "-no_init", "-threads", "1", str(tcl)], folder,
+         folder / "write_pwr_verilog.log", "OpenROAD write_verilog")
+    _need(verilog, "power-aware Verilog")
+    vtext = verilog.read_text()
+    if f"inout {POWER};" not in vtext or f"inout {GROUND};" not in vtext:
+        raise DistemError(f"block: {verilog} lacks the {POWER}/{GROUND} ports (-include_pwr_gnd)")
+
+    layout = folder / f"{DESIGN}.ext.spice"
+    script = folder / "extract.tcl"
+    script.write_text(MAGIC_EXTRACT.format(folder=magic.tcl_path(folder), gds=magic.tcl_path(final),
+                                           top=DESIGN, out=magic.tcl_path(layout)))
+    magic.run(script, folder / "extract.log")
+    _need(layout, "extracted layout netlist")
+
+    report = folder / f"{DESIGN}.lvs.rpt"
+    ntcl = folder / "lvs.tcl"
+    ntcl.write_text(NETGEN.format(layout=layout, hd=hd_spice(), distem=distem_ref, verilog=verilog,
+                                  top=DESIGN, setup=paths.netgen_setup(), report=report))
+    out = _run([paths.tool("netgen"), "-batch", "source", str(ntcl)], folder, folder / "netgen.log", "netgen")
+    if "LVS Done." not in out or not report.is_file():
+        raise ReportError(f"block: netgen did not finish (no 'LVS Done.' / no {report}):\n{_tail(out)}")
+    secs = time.monotonic() - t0
+    ok, fig, detail = parse_netgen(report.read_text(), report, (DESIGN, run.cell.name),
+                                   empty_subckts(hd_spice()))
+    return StepResult("block.lvs", ok, f"{fig} ({secs:.1f} s)", detail=detail + ref_note)
+
+
+# -------------------------------------------------------------------- STA
+
+STA = """\
+read_liberty {hd_lib}
+read_liberty {lib}
+read_verilog {verilog}
+link_design {top}
+read_sdc {sdc}
+read_spef {spef}
+puts "DISTEM_STA annotation"
+report_parasitic_annotation
+puts "DISTEM_STA setup"
+report_checks -path_delay max -digits 3
+puts "DISTEM_STA hold"
+report_checks -path_delay min -digits 3
+puts "DISTEM_STA distem"
+report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name == {cell}" *] -filter "direction == output"]
+puts "DISTEM_STA limits"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "DISTEM_STA done"
+"""
+
+SLACK_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)", re.M)
+UNANNOTATED_RE = re.compile(r"^Found (\d+) unannotated drivers\.", re.M)
+PARTIAL_RE = re.compile(r"^Found (\d+) partially unannotated drivers\.", re.M)
+SECTIONS = ("annotation", "setup", "hold", "distem", "limits", "done")
+
+
+def _sections(text: str, log: Path) -> dict[str, str]:
+    parts: dict[str, str] = {}
+    pos = []
+    for name in SECTIONS:
+        m = re.search(rf"^DISTEM_STA {name}$", text, re.M)
+        if not m:
+            raise ReportError(f"STA log {log} lacks 'DISTEM_STA {name}': the run stopped early")
+        pos.append((name, m.start(), m.end()))
+    for (name, _, end), (_, nxt, _) in zip(pos, pos[1:]):
+        parts[name] = text[end:nxt]
+    return parts
+
+
+def parse_sta(text: str, log: Path) -> dict:
+    """Slacks and checks from the STA script's log; ReportError if any
+    section or summary line is missing."""
+    errors = [ln for ln in text.splitlines() if re.match(r"^(Error|\[ERROR)", ln)]
+    sec = _sections(text, log)
+    un, part = UNANNOTATED_RE.search(sec["annotation"]), PARTIAL_RE.search(sec["annotation"])
+    if not un or not part:
+        raise ReportError(f"STA log {log}: report_parasitic_annotation summary is missing")
+
+    def slack(name: str) -> float:
+        m = SLACK_RE.search(sec[name])
+        if not m:
+            raise ReportError(f"STA log {log}: no slack line in the {name} report")
+        return float(m.group(1))
+
+    slews = re.findall(r"^\S+\s+\S+\s+\S+\s+\S+ \(VIOLATED\)", sec["limits"], re.M)
+    return {
+        "errors": errors,
+        "unannotated": int(un.group(1)) + int(part.group(1)),
+        "setup": slack("setup"),
+        "hold": slack("hold"),
+        "distem_setup": slack("distem"),
+        "limit_violations": len(slews),
+        "limits": sec["limits"].strip(),
+    }
+
+
+def sta(root: Path, lib: Path | None = None) -> StepResult:
+    lib = _need(lib or corner_lib(), "distem Liberty")
+    res = results_dir(root)
+    for n in ("6_final.v", "6_final.sdc", "6_final.spef"):
+        _need(res / n, "routed view")
+    folder = root / "sta"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    script = folder / "sta.tcl"
+    script.write_text(STA.format(hd_lib=hd_lib(), lib=lib, verilog=res / "6_final.v", top=DESIGN,
+                                 sdc=res / "6_final.sdc", spef=res / "6_final.spef",
+                                 cell=cells.get(CELL_KEY).name))
+    log = folder / "sta.log"
+    out = _run([paths.tool("sta"), "-exit", str(script)], folder, log, "OpenSTA")
+    r = parse_sta(out, log)
+    ok = not r["errors"] and r["unannotated"] == 0 and min(r["setup"], r["hold"], r["distem_setup"]) >= 0
+    fig = (f"setup {r['setup']:.3f} ns, hold {r['hold']:.3f} ns, via distem {r['distem_setup']:.3f} ns, "
+           f"unannotated {r['unannotated']}, limit violations {r['limit_violations']}")
+    detail = "; ".join(r["errors"][:3]) if r["errors"] else r["limits"].replace("\n", " | ")
+    return StepResult("block.sta", ok, fig, detail=detail)
+
+
+# ---------------------------------------------------------------- all
+
+def run_all(root: Path | None = None) -> list[StepResult]:
+    """`make block`: the flow in build/block/ and the four sign-off steps."""
+    root = Path(root) if root is not None else paths.run_dir("block")
+    first = flow(root)
+    results = [first]
+    if not first.ok:
+        # Without the block's final views the sign-off has nothing to read.
+        raise DistemError(f"block: flow failed: {first.figure} {first.detail}")
+    results.append(drc_klayout(root))
+    results.append(drc_magic(root))
+    results.append(lvs(root))
+    results.append(sta(root))
+    return results
