@@ -148,7 +148,10 @@ def judge(r: DrcResult) -> StepResult:
         ok = all(LONE_ALLOWED.search(k) for k in r.rules)
     else:
         ok = r.count == 0
-    return StepResult(f"drc.magic.{r.layout}", ok, f"count total {r.count}", f"rules: {rules}")
+    # Rule names (the part in parentheses of Magic's text) go in the figure itself.
+    names = sorted({(re.search(r"\(([^()]+)\)\s*$", k) or re.search(r"(.*)", k)).group(1) for k in r.rules})
+    figure = f"count total {r.count}" + (f" ({', '.join(names)})" if names else "")
+    return StepResult(f"drc.magic.{r.layout}", ok, figure, f"rules: {rules}")
 
 
 def check(run: Run) -> list[StepResult]:
