@@ -11,6 +11,6 @@ def test_every_cell_has_its_views(cell):
     assert (paths.LIB / f"{cell.name}.lef").is_file()
     for corner in ("tt_025C_0v50", "ss_025C_0v50"):
         text = (paths.LIB / f"distem__{corner}.lib").read_text()
-        assert f"cell ({cell.name})" in text or f"cell({cell.name})" in text
+        assert f'cell ("{cell.name}")' in text
     assert (cell.folder / "report.md").is_file()
     assert f"module {cell.name}" in (paths.LIB / "distem.v").read_text()
