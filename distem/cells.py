@@ -50,11 +50,12 @@ class Cell:
 
 # What each template's width vector holds: key -> (kind, low, high).
 # Widths in um on the 0.005 um manufacturing grid; bounds from the row: an n
-# diffusion wider than 0.65 um leaves the nsdm stripe (nsd.5a), a p diffusion
-# wider than 1.0 um leaves the n-well (diff/tap.8) (see distem/layout.py).
+# diffusion wider than 0.515 um comes within licon.14 of the A contact in the
+# npc stripe, a p diffusion wider than 1.0 um leaves the n-well (diff/tap.8)
+# (see distem/layout.py and distem/tech.py).
 POINT_SCHEMA = {
     "inv": {
-        "wn": ("um", 0.42, 0.65),
+        "wn": ("um", 0.42, 0.515),
         "wp": ("um", 0.42, 1.00),
         "nf": ("int", 1, 2),
     },

@@ -85,7 +85,7 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
          ("extract.pex", pex),
          ("kit_xor", lambda: kit_xor.check(run)),
          ("lef", lambda: lef_check.check(run))],
-        [(f"drc.klayout.{w}", klayout(w)) for w in ("tapped", "array")]
+        [(f"drc.klayout.{w}", klayout(w)) for w in ("tapped", "array", "mixed")]
         + [(f"sim.{c}", (lambda c=c: bench.check(run, c))) for c in corners]
         + [(f"characterize.{c}", (lambda c=c: characterize_one(c))) for c in corners],
         [(f"liberty.{c}.regen", (lambda c=c: liberty_regen(c))) for c in corners]

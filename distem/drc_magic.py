@@ -12,7 +12,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import generate, magic, paths
+from . import generate, kitcells, magic, paths
 from . import tech as T
 from .artifacts import Run
 from .errors import DistemError, ReportError
@@ -64,8 +64,32 @@ def _row(cell: str, w: float, y: float, flip_y: bool, mirrored_pair: bool, tag: 
     return row
 
 
+# Kit neighbours for the mixed layout: a full-width npc stripe (clkbuf_4), a flop,
+# an inverter with hvt pfets.
+MIXED_ROW1 = ("sky130_fd_sc_hd__clkbuf_4", None, "sky130_fd_sc_hd__dfxtp_1")
+MIXED_ROW2 = ("sky130_fd_sc_hd__inv_2", None, "sky130_fd_sc_hd__clkbuf_4")
+
+
+def _mixed(cell: str, w: float) -> tuple[list[Place], float, float]:
+    """Two rows of kit cells around ours; row 2 (flipped) puts a copy of ours corner
+    to corner with row 1's, the placement an OpenROAD block produced."""
+    places, widths = [], []
+    for r, names in enumerate((MIXED_ROW1, MIXED_ROW2)):
+        y, flip = r * T.ROW_HEIGHT, r == 1
+        x = 0.0
+        places.append(Place(f"tapL{r}", TAP, x, y, TAP_W, False, flip))
+        x += TAP_W
+        for i, name in enumerate(names):
+            cw = w if name is None else kitcells.size(name)[0]
+            places.append(Place(f"m{r}_{i}", name or cell, x, y, cw, False, flip))
+            x += cw
+        places.append(Place(f"tapR{r}", TAP, x, y, TAP_W, False, flip))
+        widths.append(x + TAP_W)
+    return places, max(widths), 2 * T.ROW_HEIGHT
+
+
 def layouts(cell: str, w: float) -> dict[str, tuple[list[Place], float, float]]:
-    """name -> (placements, width, height) for lone, tapped and array."""
+    """name -> (placements, width, height) for lone, tapped, array and mixed."""
     H = T.ROW_HEIGHT
     tapped = _row(cell, w, 0.0, False, False, "")
     array = _row(cell, w, 0.0, False, True, "a") + _row(cell, w, H, True, True, "b")
@@ -73,6 +97,7 @@ def layouts(cell: str, w: float) -> dict[str, tuple[list[Place], float, float]]:
         "lone": ([Place("c0", cell, 0.0, 0.0, w)], w, H),
         "tapped": (tapped, 2 * TAP_W + w, H),
         "array": (array, 2 * TAP_W + 2 * w, 2 * H),
+        "mixed": _mixed(cell, w),
     }
 
 
@@ -136,7 +161,7 @@ def _width(mag: Path) -> float:
     return round((int(m.group(3)) - int(m.group(1))) * scale, 3)
 
 
-LAYOUTS = ("lone", "tapped", "array")
+LAYOUTS = ("lone", "tapped", "array", "mixed")
 # The hd row keeps its taps in tap cells: on a lone cell only these may fire.
 LONE_ALLOWED = re.compile(r"\((nwell\.4|LU\.2|LU\.3)\)")
 

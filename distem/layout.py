@@ -89,11 +89,12 @@ def inv_plan(point: dict) -> dict:
     width = round(sites * T.SITE_WIDTH, 3)
     x0 = T.snap((width - diff_len) / 2)
 
-    # n diffusion: its poly end cap (poly.8) stays half a poly space (poly.2) above
-    # the row edge, so a row mirrored below keeps its distance.
-    ny0 = T.snap(T.POLY_SPACE / 2 + T.POLY_EXT_GATE)
+    # Poly end caps (poly.8) stay half a poly space (poly.2) from the row edges, so a
+    # mirrored row keeps its distance; the lvt gates also keep lvtn.4b inside LVTN_KEEP_IN.
+    cap = T.POLY_SPACE / 2 + T.POLY_EXT_GATE
+    ny0 = T.snap(max(cap, T.LVTN_KEEP_IN + T.LVTN_ENC_GATE))
     ny1 = T.snap(ny0 + wn)
-    py1 = T.snap(H - ny0)
+    py1 = T.snap(H - cap)
     py0 = T.snap(py1 - wp)
     if ny1 > T.NWELL_Y0 - T.NDIFF_NWELL_SPACE + 1e-9:
         raise DistemError(f"inv: wn = {wn} puts n diffusion within diff/tap.9 of the n-well")
@@ -124,19 +125,21 @@ def inv_plan(point: dict) -> dict:
     nfet = [B(g, ny0, g + T.POLY_W, ny1) for g in gates]
     pfet = [B(g, py0, g + T.POLY_W, py1) for g in gates]
 
-    # A: poly contact in the band between the diffusions, above column 0.
-    lo = ny1 + T.PC_DIFF_SPACE
-    hi = py0 - T.PC_DIFF_SPACE
-    if hi - lo < T.LICON:
-        raise DistemError("inv: no room for the poly contact between the diffusions (licon.14)")
-    pcy = T.snap((ny1 + py0) / 2 - T.LICON / 2)
-    pcy = min(max(pcy, T.snap(lo)), T.snap(hi - T.LICON))
+    # A: poly contact above column 0, inside the row's npc stripe (licon.15).
+    pcy = T.snap(T.NPC_Y0 + T.NPC_ENC_PC)
     pc = B(cols[0], pcy, cols[0] + col, pcy + T.LICON)
+    if pc.y1 > T.NPC_Y1 - T.NPC_ENC_PC + 1e-9:
+        raise DistemError("inv: poly contact outside the npc stripe (licon.15)")
+    if pc.y0 < ny1 + T.PC_DIFF_SPACE - 1e-9 or pc.y1 > py0 - T.PC_DIFF_SPACE + 1e-9:
+        raise DistemError(f"inv: poly contact within licon.14 of a diffusion; wn={wn} wp={wp}")
     # Poly pad: licon.8a (0.08) above and below, licon.8 (0.05) at the side.
     pad = B(pc.x0 - T.POLY_ENC_LICON, pc.y0 - T.POLY_ENC_LICON_1D,
             poly_gates[-1].x1, pc.y1 + T.POLY_ENC_LICON_1D)
-    # li1 over A: li.5 (0.08) past the contact left and right; 0.05 above and below.
-    a_li = B(pc.x0 - T.LI_ENC_LICON_1D, pc.y0 - 0.05, pc.x1 + T.LI_ENC_LICON_1D, pc.y1 + 0.05)
+    # li1 over A: li.5 (0.08) past the contact left and right, flush above and below
+    # (the source straps' li ends li.3 below it); li.6 area holds at 0.33 x 0.17.
+    a_li = B(pc.x0 - T.LI_ENC_LICON_1D, pc.y0, pc.x1 + T.LI_ENC_LICON_1D, pc.y1)
+    if a_li.w * a_li.h < T.LI_AREA_MIN - 1e-9:
+        raise DistemError("inv: A pad below li.6 minimum area")
 
     sources = [i for i in range(nf + 1) if i % 2 == 0]
     drains = [i for i in range(nf + 1) if i % 2 == 1]
@@ -152,9 +155,12 @@ def inv_plan(point: dict) -> dict:
     # kit's tap cells see one continuous nsdm/psdm (nsd.5a/psd.5a around diffusion).
     nsdm = B(0, -T.SDM_OVERHANG, width, T.NSDM_Y1)
     psdm = B(0, T.PSDM_Y0, width, H + T.SDM_OVERHANG)
-    lvtn = B(0, 0, width, T.LVTN_Y1)
-    if ny1 + T.LVTN_ENC_GATE > lvtn.y1 + 1e-9:
-        raise DistemError(f"inv: lvt gate closer than lvtn.4b to the lvtn stripe edge; wn={wn}")
+    npc = B(0, T.NPC_Y0, width, T.NPC_Y1)
+    hvtp = [B(0, T.HVTP_Y0, T.HVTP_EDGE, H), B(width - T.HVTP_EDGE, T.HVTP_Y0, width, H)]
+    if min(gates[0] - T.HVTP_EDGE, width - T.HVTP_EDGE - (gates[-1] + T.POLY_W)) < T.HVTP_GATE_SPACE - 1e-9:
+        raise DistemError("inv: a p gate within hvtp.4 of the edge hvtp strips")
+    if gates[0] - T.LVTN_ENC_GATE < T.LVTN_KEEP_IN - 1e-9:
+        raise DistemError("inv: lvtn of the first gate closer than LVTN_KEEP_IN to the cell edge")
     if ny1 + T.SDM_ENC_DIFF > nsdm.y1 + 1e-9 or py0 - T.SDM_ENC_DIFF < psdm.y0 - 1e-9:
         raise DistemError(f"inv: diffusion outside its implant stripe (nsd.5a/psd.5a); wn={wn} wp={wp}")
     return {
@@ -165,7 +171,7 @@ def inv_plan(point: dict) -> dict:
         "poly_gates": poly_gates, "nfet": nfet, "pfet": pfet,
         "pc": pc, "poly_pad": pad, "a_li": a_li,
         "gnd_straps": gnd_straps, "pwr_straps": pwr_straps, "y_strap": y_strap,
-        "nsdm": nsdm, "psdm": psdm, "lvtn": lvtn,
+        "nsdm": nsdm, "psdm": psdm, "npc": npc, "hvtp": hvtp,
     }
 
 

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import json
 
-from . import bench, paths
+from . import bench, kitcells, paths
 from .artifacts import Run
 from .cells import Cell
 from .corners import all_corners
@@ -17,16 +17,8 @@ def _load(path) -> dict:
 
 
 def _kit_area(name: str) -> float:
-    lef = paths.hd_ref() / "lef" / "sky130_fd_sc_hd.lef"
-    text = lef.read_text()
-    i = text.find(f"MACRO {name}\n")
-    if i < 0:
-        raise DistemError(f"{name} not in {lef.name}")
-    for line in text[i:].splitlines():
-        parts = line.split()
-        if parts[:1] == ["SIZE"]:
-            return float(parts[1]) * float(parts[3])
-    raise DistemError(f"{name}: no SIZE in {lef.name}")
+    w, h = kitcells.size(name)
+    return w * h
 
 
 def write(cell: Cell) -> "paths.Path":

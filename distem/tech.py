@@ -65,11 +65,30 @@ NSDM_Y1 = round(TAP_NSDM_Y0 - SDM_SPACE, 3)   # 1.015
 # row edge: our stripes run to the same lines so they merge with it (nsd.2/psd.2).
 SDM_OVERHANG = 0.19
 PSDM_Y0 = round(TAP_PSDM_Y1 + SDM_SPACE, 3)   # 1.355
-LVTN_ENC_GATE = 0.18         # lvtn.4b     lvtn enclosure of the lvt gate
-# lvtn is drawn as a stripe across the whole cell, over the n half, so that
-# abutting and row-mirrored distem cells merge theirs (lvtn.2 spacing 0.38).
-LVTN_Y1 = NSDM_Y1
-PWELL_Y1 = NSDM_Y1           # p-well marker (VNB) covers the n half of the row
+LVTN_ENC_GATE = 0.18         # lvtn.4b     lvtn enclosure of the lvt gate (Magic draws lvtn so)
+LVTN_SPACE = 0.38            # lvtn.2      lvtn spacing
+# Every cell keeps its lvtn half a spacing inside each edge, so two distem cells
+# placed side by side, mirrored across a rail or corner to corner keep lvtn.2,
+# and the lvtn stays clear of a neighbouring row's hd gates.
+LVTN_KEEP_IN = round(LVTN_SPACE / 2, 3)
+PWELL_Y1 = NSDM_Y1
+
+# hvtp: every hd cell, fill and tap included, carries hvtp from y = 1.25 up to the
+# VPWR edge across its whole width. Ours has none over its pfet_01v8 devices, so
+# two hd cells could meet corner to corner at ours (hvtp.1/hvtp.2, 0.38). A strip
+# half a width wide at each side edge, over the same rows, merges with the
+# neighbour's hvtp (or with the mirrored strip of a distem neighbour: 0.38).
+HVTP_W = 0.38                # hvtp.1      hvtp width
+HVTP_Y0 = 1.25               # row convention: hd hvtp bottom edge
+HVTP_EDGE = round(HVTP_W / 2, 3)
+HVTP_GATE_SPACE = 0.18       # hvtp.4      hvtp to a non-hvt pfet gate
+
+# npc: the hd cells draw it as a full-width stripe, most of them (289 of 432)
+# from 0.975 to 1.345; ours is the same stripe so it merges with theirs
+# (npc.1 width / npc.2 spacing 0.27) and the A poly contact sits inside it.
+NPC_ENC_PC = 0.10            # licon.15    npc enclosure of poly contact
+NPC_Y0 = 0.975
+NPC_Y1 = 1.345           # p-well marker (VNB) covers the n half of the row
 
 
 def on_grid(x: float) -> bool:

@@ -5,8 +5,8 @@ from distem.corners import all_corners
 
 CORNERS = list(all_corners())
 STEPS = (
-    ["draw", "drc.magic.lone", "drc.magic.tapped", "drc.magic.array",
-     "drc.klayout.tapped", "drc.klayout.array", "lvs", "extract.pex", "kit_xor",
+    ["draw", "drc.magic.lone", "drc.magic.tapped", "drc.magic.array", "drc.magic.mixed",
+     "drc.klayout.tapped", "drc.klayout.array", "drc.klayout.mixed", "lvs", "extract.pex", "kit_xor",
      "lef.equal", "lef.pins", "liberty.sta", "verilog.specify"]
     + [f"sim.{c}" for c in CORNERS]
     + [f"liberty.{c}.regen" for c in CORNERS]
