@@ -19,6 +19,7 @@ breaks, or a report without the summary a parser expects, raises.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -407,7 +408,7 @@ link_design {top}
 read_sdc {sdc}
 read_spef {spef}
 puts "DISTEM_STA annotation"
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 puts "DISTEM_STA setup"
 report_checks -path_delay max -digits 3
 puts "DISTEM_STA hold"
@@ -454,15 +455,28 @@ def parse_sta(text: str, log: Path) -> dict:
         return float(m.group(1))
 
     slews = re.findall(r"^\S+\s+\S+\s+\S+\s+\S+ \(VIOLATED\)", sec["limits"], re.M)
+    # -report_unannotated lists each driver pin, indented, under its summary line.
+    listed = re.findall(r"^\s+(\S+/\S+)\s*$", sec["annotation"], re.M)
     return {
         "errors": errors,
         "unannotated": int(un.group(1)) + int(part.group(1)),
+        "unannotated_pins": listed,
         "setup": slack("setup"),
         "hold": slack("hold"),
         "distem_setup": slack("distem"),
         "limit_violations": len(slews),
         "limits": sec["limits"].strip(),
     }
+
+
+def _unconnected(netlist: str, pin: str) -> bool:
+    """True when instance `inst` of pin 'inst/P' is in the netlist without a connection on P."""
+    inst, port = pin.rsplit("/", 1)
+    m = re.search(r"^\s*\S+\s+" + re.escape(inst) + r"\s*\((.*?)\);", netlist, re.M | re.S)
+    if not m:
+        raise ReportError(f"unannotated driver {pin}: instance {inst} not in the routed netlist")
+    conn = re.search(r"\." + re.escape(port) + r"\s*\(\s*([^)]*?)\s*\)", m.group(1))
+    return conn is None or conn.group(1) == ""
 
 
 def sta(root: Path, lib: Path | None = None) -> StepResult:
@@ -480,9 +494,18 @@ def sta(root: Path, lib: Path | None = None) -> StepResult:
     log = folder / "sta.log"
     out = _run([paths.tool("sta"), "-exit", str(script)], folder, log, "OpenSTA")
     r = parse_sta(out, log)
-    ok = not r["errors"] and r["unannotated"] == 0 and min(r["setup"], r["hold"], r["distem_setup"]) >= 0
+    if len(r["unannotated_pins"]) != r["unannotated"]:
+        raise ReportError(f"STA log {log}: {r['unannotated']} unannotated drivers but "
+                          f"{len(r['unannotated_pins'])} listed")
+    # A driver whose output is connected to nothing (a clock-tree dummy load) has no
+    # net to annotate; any other unannotated driver fails the step.
+    netlist = (res / "6_final.v").read_text()
+    floating = [pin for pin in r["unannotated_pins"] if _unconnected(netlist, pin)]
+    missing = len(r["unannotated_pins"]) - len(floating)
+    ok = not r["errors"] and missing == 0 and min(r["setup"], r["hold"], r["distem_setup"]) >= 0
     fig = (f"setup {r['setup']:.3f} ns, hold {r['hold']:.3f} ns, via distem {r['distem_setup']:.3f} ns, "
-           f"unannotated {r['unannotated']}, limit violations {r['limit_violations']}")
+           f"unannotated {missing} (+{len(floating)} unconnected outputs), "
+           f"limit violations {r['limit_violations']}")
     detail = "; ".join(r["errors"][:3]) if r["errors"] else r["limits"].replace("\n", " | ")
     return StepResult("block.sta", ok, fig, detail=detail)
 
@@ -492,6 +515,14 @@ def sta(root: Path, lib: Path | None = None) -> StepResult:
 def run_all(root: Path | None = None) -> list[StepResult]:
     """`make block`: the flow in build/block/ and the four sign-off steps."""
     root = Path(root) if root is not None else paths.run_dir("block")
+    # The cell's GDS/LEF and schematic reference are rebuilt from source first, so
+    # the block never reads views left by an older layout.
+    from . import draw, schematic
+    run = artifacts.Run.of(cells.get(CELL_KEY))
+    drawn = draw.draw(run)
+    if not drawn.ok:
+        raise DistemError(f"block: {drawn.line()}")
+    schematic.netlist(run)
     first = flow(root)
     results = [first]
     if not first.ok:
@@ -501,4 +532,7 @@ def run_all(root: Path | None = None) -> list[StepResult]:
     results.append(drc_magic(root))
     results.append(lvs(root))
     results.append(sta(root))
+    (root / "block.json").write_text(json.dumps(
+        [{"step": r.step, "ok": r.ok, "figure": r.figure, "detail": r.detail} for r in results],
+        indent=1) + "\n")
     return results

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from distem import block, cells, draw, paths, schematic
-from distem.artifacts import Run
+from distem import block, cells, paths
 from distem.errors import ReportError
 
 CASES = Path(__file__).parent / "cases"
@@ -17,15 +16,8 @@ STEPS = ("block.flow", "block.drc.klayout", "block.drc.magic", "block.lvs", "blo
 
 @pytest.fixture(scope="session")
 def block_run() -> dict:
-    """step -> StepResult of one fresh `make block` run in build/block/.
-
-    The cell's GDS/LEF and its schematic reference netlist are rebuilt from
-    source first, so the block never reads views left by an older layout.
-    """
-    run = Run.of(cells.get(block.CELL_KEY))
-    drawn = draw.draw(run)
-    assert drawn.ok, drawn.line()
-    schematic.netlist(run)
+    """step -> StepResult of one fresh `make block` run in build/block/
+    (run_all redraws the cell and rewrites its schematic netlist first)."""
     results = block.run_all()
     return {r.step: r for r in results}
 
@@ -137,3 +129,12 @@ def test_magic_drc_truncated_raises():
 def test_instance_counter():
     text = "(* keep *) distem__inv_2 u_a (.A(x), .Y(y));\n distem__inv_2 \\u_b[0]  (.A(y));\n"
     assert block.distem_instances(text) == ["\\u_b[0]", "u_a"]
+
+
+def test_unconnected_output_is_told_from_a_routed_one():
+    netlist = (" sky130_fd_sc_hd__clkbuf_8 clkload0 (.A(clknet_1_0__leaf_clk));\n"
+               " sky130_fd_sc_hd__clkbuf_8 clkbuf0 (.A(clk),\n    .X(clknet_0_clk));\n")
+    assert block._unconnected(netlist, "clkload0/X")
+    assert not block._unconnected(netlist, "clkbuf0/X")
+    with pytest.raises(ReportError):
+        block._unconnected(netlist, "nosuch/X")
