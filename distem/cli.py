@@ -104,9 +104,11 @@ def main(argv: list[str] | None = None) -> int:
         p.set_defaults(fn=fn, cells=[], all=True)
     args = ap.parse_args(argv)
     try:
+        from . import paths
+        paths.pdk_root()    # every command needs the kit: say nokit before anything runs
         ok = args.fn(args)
     except NoKit as exc:
-        print(f"nokit: {exc}", file=sys.stderr)
+        print(exc, file=sys.stderr)   # the message starts with "nokit"
         return 3
     except DistemError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -15,7 +15,7 @@ def pytest_sessionstart(session):
     try:
         paths.pdk_root()
     except NoKit as exc:
-        pytest.exit(f"nokit: {exc}", returncode=3)
+        pytest.exit(str(exc), returncode=3)   # the message starts with "nokit"
 
 
 REGISTRY = cells.registry()
