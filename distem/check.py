@@ -45,7 +45,7 @@ def _phase(steps: list[tuple[str, Step]]) -> list[StepResult]:
 def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
     """The phases of a cell's sign-off, in order."""
     from . import (bench, characterize, draw, drc_magic, kit_xor, klayout_drc,
-                   lef_check, liberty, lvs, paths, verilog)
+                   lef_check, liberty, lvs, verilog)
     corners = list(all_corners())
     drc_done: dict[str, drc_magic.DrcResult] = {}
 

@@ -156,7 +156,8 @@ def inv_plan(point: dict) -> dict:
     nsdm = B(0, -T.SDM_OVERHANG, width, T.NSDM_Y1)
     psdm = B(0, T.PSDM_Y0, width, H + T.SDM_OVERHANG)
     npc = B(0, T.NPC_Y0, width, T.NPC_Y1)
-    hvtp = [B(0, T.HVTP_Y0, T.HVTP_EDGE, H), B(width - T.HVTP_EDGE, T.HVTP_Y0, width, H)]
+    e = T.HVTP_EDGE
+    hvtp = [B(-e, T.HVTP_Y0, e, H), B(width - e, T.HVTP_Y0, width + e, H)]
     if min(gates[0] - T.HVTP_EDGE, width - T.HVTP_EDGE - (gates[-1] + T.POLY_W)) < T.HVTP_GATE_SPACE - 1e-9:
         raise DistemError("inv: a p gate within hvtp.4 of the edge hvtp strips")
     if gates[0] - T.LVTN_ENC_GATE < T.LVTN_KEEP_IN - 1e-9:

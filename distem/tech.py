@@ -76,8 +76,9 @@ PWELL_Y1 = NSDM_Y1
 # hvtp: every hd cell, fill and tap included, carries hvtp from y = 1.25 up to the
 # VPWR edge across its whole width. Ours has none over its pfet_01v8 devices, so
 # two hd cells could meet corner to corner at ours (hvtp.1/hvtp.2, 0.38). A strip
-# half a width wide at each side edge, over the same rows, merges with the
-# neighbour's hvtp (or with the mirrored strip of a distem neighbour: 0.38).
+# one hvtp width wide, centred on each side edge over the same rows, merges with
+# the neighbour's hvtp (a distem neighbour has the same strip there) and stands
+# alone at a row end; it stays clear of our gates (hvtp.4).
 HVTP_W = 0.38                # hvtp.1      hvtp width
 HVTP_Y0 = 1.25               # row convention: hd hvtp bottom edge
 HVTP_EDGE = round(HVTP_W / 2, 3)

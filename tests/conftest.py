@@ -1,13 +1,13 @@
 """Shared fixtures: the kit guard and one sign-off run of every registered cell."""
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import pytest
 
 from distem import cells, paths
 from distem.errors import NoKit
+from scratchdirs import scratch_dir
 
 
 def pytest_sessionstart(session):
@@ -30,6 +30,12 @@ def signoff() -> dict[str, dict]:
     for key, cell in REGISTRY.items():
         out[key] = {r.step: r for r in check.check(cell, echo=None)}
     return out
+
+
+@pytest.fixture
+def scratch(request) -> Path:
+    """A fresh folder build/_pytest/<test file>/<test name> (never committed)."""
+    return scratch_dir(request.node.path.name, request.node.name)
 
 
 @pytest.fixture(params=CELL_KEYS)

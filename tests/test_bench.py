@@ -8,7 +8,6 @@ from __future__ import annotations
 import itertools
 import json
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +16,7 @@ import pytest
 from distem import bench, cells, draw, lvs, paths, vectors
 from distem.artifacts import Run
 from distem.corners import all_corners
+from scratchdirs import scratch_dir
 from distem.errors import DistemError, ReportError
 
 CASES = Path(__file__).parent / "cases"
@@ -26,15 +26,7 @@ VDD = 0.5
 
 
 def _scratch(*parts: str) -> Path:
-    d = paths.BUILD / "_pytest" / Path(__file__).stem / Path(*parts)
-    shutil.rmtree(d, ignore_errors=True)
-    d.mkdir(parents=True)
-    return d
-
-
-@pytest.fixture
-def scratch(request) -> Path:
-    return _scratch(re.sub(r"[^\w.-]", "_", request.node.name))
+    return scratch_dir(__file__, *parts)
 
 
 # ---- vector sequence ------------------------------------------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from distem import block, cells, paths
+from distem import block, paths
 from distem.errors import ReportError
 
 CASES = Path(__file__).parent / "cases"

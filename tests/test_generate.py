@@ -1,5 +1,4 @@
 """Generator, width vectors and layout plans: unit checks that can fail."""
-import shutil
 from pathlib import Path
 
 import pytest

@@ -5,14 +5,12 @@ from __future__ import annotations
 
 import json
 import os
-import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from distem import cells, kit_xor, paths
+from distem import cells, kit_xor
 from distem.artifacts import Run
 from distem.errors import DistemError
 
@@ -20,13 +18,6 @@ CASES = Path(__file__).parent / "cases"
 INV2 = "sky130_fd_sc_hd__inv_2"
 
 
-@pytest.fixture
-def scratch(request) -> Path:
-    """A fresh folder under build/ for this test (never committed)."""
-    d = paths.BUILD / "_pytest" / Path(__file__).stem / re.sub(r"[^\w.-]", "_", request.node.name)
-    shutil.rmtree(d, ignore_errors=True)
-    d.mkdir(parents=True)
-    return d
 
 
 def make_gds(folder: Path, spec: dict) -> Path:

@@ -5,8 +5,6 @@ from __future__ import annotations
 
 import json
 import os
-import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -19,13 +17,6 @@ from distem.errors import DistemError, ReportError
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture
-def scratch(request) -> Path:
-    """A fresh folder under build/ for this test (never committed)."""
-    d = paths.BUILD / "_pytest" / Path(__file__).stem / re.sub(r"[^\w.-]", "_", request.node.name)
-    shutil.rmtree(d, ignore_errors=True)
-    d.mkdir(parents=True)
-    return d
 
 
 def make_gds(folder: Path, spec: dict) -> Path:

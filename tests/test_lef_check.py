@@ -6,8 +6,6 @@ from __future__ import annotations
 
 import json
 import os
-import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -32,13 +30,6 @@ LEF_T_RECTS = [
 ]
 
 
-@pytest.fixture
-def scratch(request) -> Path:
-    """A fresh folder under build/ for this test (never committed)."""
-    d = paths.BUILD / "_pytest" / Path(__file__).stem / re.sub(r"[^\w.-]", "_", request.node.name)
-    shutil.rmtree(d, ignore_errors=True)
-    d.mkdir(parents=True)
-    return d
 
 
 def make_gds(folder: Path, spec: dict) -> Path:

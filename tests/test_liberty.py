@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -17,6 +16,7 @@ from distem import cells, liberty, lvs, paths, verilog
 from distem.artifacts import Run
 from distem.cells import Cell
 from distem.corners import all_corners, corner
+from scratchdirs import scratch_dir
 from distem.errors import DistemError
 
 CASES = Path(__file__).parent / "cases"
@@ -26,15 +26,7 @@ SMALL = json.loads((CASES / "liberty_small.json").read_text())
 
 
 def _scratch(*parts: str) -> Path:
-    d = paths.BUILD / "_pytest" / Path(__file__).stem / Path(*parts)
-    shutil.rmtree(d, ignore_errors=True)
-    d.mkdir(parents=True)
-    return d
-
-
-@pytest.fixture
-def scratch(request) -> Path:
-    return _scratch(re.sub(r"[^\w.-]", "_", request.node.name))
+    return scratch_dir(__file__, *parts)
 
 
 def small_lib(folder: Path, edit=None, name: str = "small.lib") -> Path:

@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import dataclasses
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,13 +17,6 @@ CASES = Path(__file__).parent / "cases"
 REGISTRY = cells.registry()
 
 
-@pytest.fixture
-def scratch(request) -> Path:
-    """A fresh folder under build/ for this test (never committed)."""
-    d = paths.BUILD / "_pytest" / Path(__file__).stem / re.sub(r"[^\w.-]", "_", request.node.name)
-    shutil.rmtree(d, ignore_errors=True)
-    d.mkdir(parents=True)
-    return d
 
 
 def parse_case(name: str) -> lvs.LvsResult:
