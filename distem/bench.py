@@ -120,23 +120,6 @@ def kit_dut(name: str = "sky130_fd_sc_hd__inv_2", inputs: tuple[str, ...] = ("A"
 
 # ---- netlist ------------------------------------------------------------------
 
-def subckt_pins(text: str, name: str) -> tuple[str, ...]:
-    """Pin order of `.subckt name` (continuation lines included)."""
-    lines = text.splitlines()
-    for i, ln in enumerate(lines):
-        words = ln.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            pins = words[2:]
-            for cont in lines[i + 1:]:
-                if not cont.startswith("+"):
-                    break
-                pins += cont[1:].split()
-            pins = [p for p in pins if "=" not in p]     # parameters are not pins
-            if not pins:
-                raise DistemError(f".subckt {name} has no pins")
-            return tuple(pins)
-    raise DistemError(f"no '.subckt {name}' line in the netlist")
-
 
 def _node(pin: str) -> str:
     return pin.lower()
@@ -271,7 +254,7 @@ def deck_text(dut: Dut, netlist: Path, pins: tuple[str, ...], seq: list[vectors.
         points = pwl([v[p] for v in seq], period, ramp_r, ramp_f, vdd)
         lines.append(f"V_{p} {_node(p)} 0 PWL({points})")
     lines.append(f"XDUT {' '.join(_pin_nodes(dut, pins))} {dut.name}")
-    fo_pins = subckt_pins(kit_hd.read_text(), FANOUT_CELL)
+    fo_pins = spice.subckt_pins(kit_hd.read_text(), FANOUT_CELL)
     for o in dut.outputs:
         n = _node(o)
         lines.append(f"CLOAD_{o} {n} 0 {LOAD_CAP_F:.3e}")
@@ -472,7 +455,7 @@ def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
     if dut.clean:
         netlist = folder / f"{dut.name}.spice"
         netlist.write_text(spice.clean_netlist(src.read_text()))
-    pins = subckt_pins(netlist.read_text(), dut.name)
+    pins = spice.subckt_pins(netlist.read_text(), dut.name)
 
     # Calibration: fast steps, period doubled until every output settles.
     period = CAL_PERIOD_S

@@ -91,20 +91,10 @@ class Netlist:
 
 
 def subckt_pins(path: Path, name: str) -> tuple[str, ...]:
-    """Port order of `.subckt name ...` (continuation lines joined); parameters dropped."""
+    """Port order of `.subckt name ...` in a netlist file (distem.spice.subckt_pins)."""
     if not path.is_file():
         raise DistemError(f"netlist {path} does not exist")
-    lines = path.read_text().splitlines()
-    for i, ln in enumerate(lines):
-        words = ln.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            toks = words[2:]
-            for cont in lines[i + 1:]:
-                if not cont.startswith("+"):
-                    break
-                toks += cont[1:].split()
-            return tuple(t for t in toks if "=" not in t)
-    raise DistemError(f"{path}: no '.subckt {name}' line")
+    return spice.subckt_pins(path.read_text(), name)
 
 
 def provenance_path(path: Path) -> str:

@@ -47,3 +47,21 @@ def run(deck: Path, log: Path | None = None) -> str:
         tail = "\n".join(out.splitlines()[-15:])
         raise DistemError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
     return out
+
+
+def subckt_pins(text: str, name: str) -> tuple[str, ...]:
+    """Pin order of `.subckt name` (continuation lines included)."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        words = ln.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            pins = words[2:]
+            for cont in lines[i + 1:]:
+                if not cont.startswith("+"):
+                    break
+                pins += cont[1:].split()
+            pins = [p for p in pins if "=" not in p]     # parameters are not pins
+            if not pins:
+                raise DistemError(f".subckt {name} has no pins")
+            return tuple(pins)
+    raise DistemError(f"no '.subckt {name}' line in the netlist")

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from distem import bench, cells, draw, lvs, paths, vectors
+from distem import bench, cells, draw, lvs, paths, spice, vectors
 from distem.artifacts import Run
 from distem.corners import all_corners
 from scratchdirs import scratch_dir
@@ -142,9 +142,9 @@ def _dut(inputs=("A",), outputs=("Y",), functions=None) -> bench.Dut:
 
 def test_subckt_pins_with_continuation_and_parameters():
     text = "* x\n.subckt other P Q\n.ends\n.SUBCKT dut A Y\n+ VGND VNB\n+ VPB VPWR W=1\nX0 a b\n"
-    assert bench.subckt_pins(text, "dut") == ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
+    assert spice.subckt_pins(text, "dut") == ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
     with pytest.raises(DistemError, match="no '.subckt missing'"):
-        bench.subckt_pins(text, "missing")
+        spice.subckt_pins(text, "missing")
 
 
 def test_pin_nodes_refuse_unknown_or_missing_pins():

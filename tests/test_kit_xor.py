@@ -3,31 +3,17 @@ itself, moved and mirrored; finds nothing for a changed copy or our cells;
 refuses to pass when nothing was compared."""
 from __future__ import annotations
 
-import json
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from distem import cells, kit_xor
 from distem.artifacts import Run
+from gdscases import make_gds
 from distem.errors import DistemError
 
 CASES = Path(__file__).parent / "cases"
 INV2 = "sky130_fd_sc_hd__inv_2"
-
-
-
-
-def make_gds(folder: Path, spec: dict) -> Path:
-    """Draw a GDS with tests/cases/klayout_make_gds.py under $PYTHON_EXE."""
-    spec_file = folder / f"{spec['top']}.json"
-    spec_file.write_text(json.dumps(spec))
-    out = folder / f"{spec['top']}.gds"
-    subprocess.run([os.environ["PYTHON_EXE"], str(CASES / "klayout_make_gds.py"), str(spec_file), str(out)],
-                   check=True, capture_output=True, text=True)
-    return out
 
 
 def kit_copy(folder: Path, top: str, **copy) -> Path:

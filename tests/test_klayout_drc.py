@@ -3,30 +3,16 @@ GDS made at test time (klayout runs as a subprocess), the kit's inv_2 read
 in place, and every registered cell's built GDS."""
 from __future__ import annotations
 
-import json
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from distem import cells, klayout_drc, paths
 from distem.artifacts import Run
+from gdscases import make_gds
 from distem.errors import DistemError, ReportError
 
 CASES = Path(__file__).parent / "cases"
-
-
-
-
-def make_gds(folder: Path, spec: dict) -> Path:
-    """Draw a GDS with tests/cases/klayout_make_gds.py under $PYTHON_EXE."""
-    spec_file = folder / f"{spec['top']}.json"
-    spec_file.write_text(json.dumps(spec))
-    out = folder / f"{spec['top']}.gds"
-    subprocess.run([os.environ["PYTHON_EXE"], str(CASES / "klayout_make_gds.py"), str(spec_file), str(out)],
-                   check=True, capture_output=True, text=True)
-    return out
 
 
 # ---- parser

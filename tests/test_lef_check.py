@@ -4,15 +4,13 @@ hand-written LEF with a GDS drawn at test time, on the kit's inv_2 (in
 place) and on every registered cell."""
 from __future__ import annotations
 
-import json
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from distem import cells, lef_check, paths
 from distem.artifacts import Run
+from gdscases import make_gds
 from distem.errors import DistemError
 
 CASES = Path(__file__).parent / "cases"
@@ -28,18 +26,6 @@ LEF_T_RECTS = [
     [64, 20, -0.19, 1.305, 2.19, 2.91],
     [67, 20, 0.0, 2.635, 2.0, 2.805],
 ]
-
-
-
-
-def make_gds(folder: Path, spec: dict) -> Path:
-    """Draw a GDS with tests/cases/klayout_make_gds.py under $PYTHON_EXE."""
-    spec_file = folder / f"{spec['top']}.json"
-    spec_file.write_text(json.dumps(spec))
-    out = folder / f"{spec['top']}.gds"
-    subprocess.run([os.environ["PYTHON_EXE"], str(CASES / "klayout_make_gds.py"), str(spec_file), str(out)],
-                   check=True, capture_output=True, text=True)
-    return out
 
 
 def damaged(src: Path, dst: Path, pin: str, dx: float) -> Path:
