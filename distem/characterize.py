@@ -124,11 +124,6 @@ def extracted(run: Run) -> Netlist:
     return netlist(run.pex_spice, run.cell.name, run.cell)
 
 
-def kit_netlist(name: str) -> Netlist:
-    """A kit hd cell's (pre-layout) netlist, read in place: for development and tests only."""
-    return netlist(paths.hd_ref() / "spice" / "sky130_fd_sc_hd.spice", name)
-
-
 # ---------------------------------------------------------------- logic
 
 def arcs_of(cell: Cell) -> list[dict]:

@@ -178,6 +178,3 @@ def judge(r: DrcResult) -> StepResult:
     figure = f"count total {r.count}" + (f" ({', '.join(names)})" if names else "")
     return StepResult(f"drc.magic.{r.layout}", ok, figure, f"rules: {rules}")
 
-
-def check(run: Run) -> list[StepResult]:
-    return [judge(run_layout(run, which)) for which in LAYOUTS]
