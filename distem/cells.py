@@ -1,8 +1,9 @@
 """The registry of cells: every folder under cells/ with a cell.toml is a cell.
 
-cell.toml says what the cell is (name, template, pins, logic function);
+cell.toml says what the cell is (name, pins, logic function);
 point.toml is the committed sizing point, the width vector the sizing loop
-writes and the generator reads.
+writes and the generator reads, with the bounds it may move in;
+placement.toml is the column plan the generator places the devices by.
 """
 from __future__ import annotations
 
@@ -12,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import paths
+from . import tech as T
 from .errors import DistemError
 
 
@@ -19,13 +21,13 @@ from .errors import DistemError
 class Cell:
     key: str                   # folder name under cells/, e.g. "inv_2"
     name: str                  # library name, e.g. "distem__inv_2"
-    template: str              # generator template, e.g. "inv"
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     functions: dict[str, str]  # output -> Liberty function
     folder: Path
     kit_peer: str | None       # sky130_fd_sc_hd cell compared with in the report
     point: dict = field(hash=False, compare=False)
+    bounds: dict = field(default_factory=dict, hash=False, compare=False)   # key -> (low, high)
 
     @property
     def pins(self) -> tuple[str, ...]:
@@ -44,63 +46,67 @@ class Cell:
         return self.folder / f"{self.name}.sym"
 
     @property
+    def placement(self) -> Path:
+        return self.folder / "placement.toml"
+
+    @property
     def verilog(self) -> Path:
         return self.folder / f"{self.name}.v"
-
-
-# What each template's width vector holds: key -> (kind, low, high).
-# Widths in um on the 0.005 um manufacturing grid; bounds from the row: an n
-# diffusion wider than 0.515 um comes within licon.14 of the A contact in the
-# npc stripe, a p diffusion wider than 1.0 um leaves the n-well (diff/tap.8)
-# (see distem/layout.py and distem/tech.py).
-POINT_SCHEMA = {
-    "inv": {
-        "wn": ("um", 0.42, 0.515),
-        "wp": ("um", 0.42, 1.00),
-        "nf": ("int", 1, 2),
-    },
-}
 
 
 def _fail(path: Path, msg: str):
     raise DistemError(f"{path}: {msg}")
 
 
-def load_point(path: Path, template: str) -> dict:
-    """Read and validate a width vector; any fault names the file and key."""
+def _number(path: Path, key: str, v, integer: bool, where: str):
+    if integer:
+        if not isinstance(v, int) or isinstance(v, bool):
+            _fail(path, f"malformed width vector: '{key}' = {v!r}{where} is not an integer")
+        return v
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+        _fail(path, f"malformed width vector: '{key}' = {v!r}{where} is not a number of um")
+    if abs(round(v / T.GRID) * T.GRID - v) > 1e-9:
+        _fail(path, f"malformed width vector: '{key}' = {v}{where} um is off the {T.GRID} um grid")
+    return round(float(v), 3)
+
+
+def load_point(path: Path) -> tuple[dict, dict]:
+    """Read and validate a width vector and its bounds; any fault names the file and key.
+
+    [widths] holds the point (widths and lengths in um on the 5 nm grid, finger
+    counts as integers), [bounds] each key's [low, high]: the range the sizing
+    loop may move it in, inside which the generator draws a clean layout or
+    refuses with a clear error. A key is an integer when its bounds are.
+    """
     if not path.is_file():
         _fail(path, "sizing point file is missing")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as exc:
         _fail(path, f"malformed width vector: {exc}")
-    widths = data.get("widths")
+    widths, bounds = data.get("widths"), data.get("bounds")
     if not isinstance(widths, dict):
         _fail(path, "malformed width vector: no [widths] table")
-    schema = POINT_SCHEMA.get(template)
-    if schema is None:
-        _fail(path, f"no width schema for template '{template}'")
-    unknown = sorted(set(widths) - set(schema))
+    if not isinstance(bounds, dict):
+        _fail(path, "malformed width vector: no [bounds] table")
+    unknown = sorted(set(widths) - set(bounds))
     if unknown:
-        _fail(path, f"malformed width vector: unknown key(s) {', '.join(unknown)}")
-    out = {}
-    for key, (kind, lo, hi) in schema.items():
+        _fail(path, f"malformed width vector: unknown key(s) {', '.join(unknown)} (no [bounds] entry)")
+    point, ranges = {}, {}
+    for key, b in bounds.items():
         if key not in widths:
             _fail(path, f"malformed width vector: '{key}' is missing")
-        v = widths[key]
-        if kind == "int":
-            if not isinstance(v, int) or isinstance(v, bool):
-                _fail(path, f"malformed width vector: '{key}' = {v!r} is not an integer")
-        else:
-            if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
-                _fail(path, f"malformed width vector: '{key}' = {v!r} is not a number of um")
-            if abs(round(v / 0.005) * 0.005 - v) > 1e-9:
-                _fail(path, f"malformed width vector: '{key}' = {v} um is off the 0.005 um grid")
-            v = round(float(v), 3)
+        if not (isinstance(b, list) and len(b) == 2):
+            _fail(path, f"malformed bounds: '{key}' = {b!r} is not [low, high]")
+        integer = all(isinstance(x, int) and not isinstance(x, bool) for x in b)
+        lo, hi = (_number(path, key, x, integer, " (bound)") for x in b)
+        if lo > hi:
+            _fail(path, f"malformed bounds: '{key}' low {lo} above high {hi}")
+        v = _number(path, key, widths[key], integer, "")
         if not lo <= v <= hi:
             _fail(path, f"malformed width vector: '{key}' = {v} outside [{lo}, {hi}]")
-        out[key] = v
-    return out
+        point[key], ranges[key] = v, (lo, hi)
+    return point, ranges
 
 
 def load_cell(folder: Path) -> Cell:
@@ -109,23 +115,23 @@ def load_cell(folder: Path) -> Cell:
         meta = tomllib.loads(meta_path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as exc:
         raise DistemError(f"{meta_path}: {exc}") from exc
-    for key in ("name", "template", "inputs", "outputs", "function"):
+    for key in ("name", "inputs", "outputs", "function"):
         if key not in meta:
             raise DistemError(f"{meta_path}: '{key}' is missing")
     name = meta["name"]
     if name != f"distem__{folder.name}":
         raise DistemError(f"{meta_path}: name '{name}' must be 'distem__{folder.name}'")
-    point = load_point(folder / "point.toml", meta["template"])
+    point, bounds = load_point(folder / "point.toml")
     return Cell(
         key=folder.name,
         name=name,
-        template=meta["template"],
         inputs=tuple(meta["inputs"]),
         outputs=tuple(meta["outputs"]),
         functions=dict(meta["function"]),
         folder=folder,
         kit_peer=meta.get("kit_peer"),
         point=point,
+        bounds=bounds,
     )
 
 

@@ -6,6 +6,7 @@ exist, so a failed run leaves the last good layout untouched.
 """
 from __future__ import annotations
 
+import json
 import os
 import shutil
 
@@ -19,7 +20,9 @@ def draw(run: Run) -> StepResult:
     stage = run.root / ".layout.new"
     shutil.rmtree(stage, ignore_errors=True)
     stage.mkdir(parents=True)
-    script = generate.render(run, stage)
+    lay = generate.plan(run)
+    script = generate.render(run, stage, lay)
+    (stage / "layout.json").write_text(json.dumps(lay.stats, indent=1, sort_keys=True) + "\n")
     magic.run(script, stage / "draw.log")
     made = {p: stage / p.name for p in (run.mag, run.gds, run.lef)}
     missing = [str(s.name) for s in made.values() if not s.is_file() or s.stat().st_size == 0]
@@ -35,7 +38,12 @@ def draw(run: Run) -> StepResult:
     for p in (run.gds, run.lef):
         shutil.copyfile(final / p.name, p)
     w, h = _size(run)
-    return StepResult("draw", True, f"{w:.2f} x {h:.2f} um = {w * h:.4f} um2")
+    st = lay.stats
+    return StepResult("draw", True, f"{w:.2f} x {h:.2f} um = {w * h:.4f} um2",
+                      f"{st['sites']} sites, {st['devices']} devices in {st['columns']} columns; "
+                      f"li1 {st['li_um']} um on {st['li_tracks']} rows, met1 {st['m1_um']} um on "
+                      f"{st['m1_tracks']} rows, {st['pc']} poly contacts, {st['mcon']} mcons; "
+                      f"generator {st['seconds']} s")
 
 
 def _size(run: Run) -> tuple[float, float]:

@@ -11,11 +11,11 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import drc_magic, generate, layout, magic
+from . import drc_magic, generate, magic
 from .artifacts import Run
 from .errors import DistemError
-from .layout import B
-from . import tech as T
+from .layout.geometry import Rect
+from .layout import rules as R
 from .magic import tcl_path
 from .result import StepResult
 
@@ -53,17 +53,17 @@ def _damaged_mag(run: Run, folder: Path, edits: list[tuple[str, str]]) -> Path:
     return folder
 
 
-def _plan(run: Run) -> dict:
-    return layout.plan(run.cell.template, run.cell.point)
+def _plan(run: Run):
+    """The layout the generator draws for the run's cell (distem.layout.CellLayout)."""
+    return generate.plan(run)
 
 
 def spacing_cut(run: Run) -> tuple[bool, str]:
-    """An li1 bar 0.10 um from the A pad (li.3 asks 0.17), in a flat tapped copy."""
+    """An li1 bar 0.10 um above the first input's pin (li.3 asks 0.17), in a flat tapped copy."""
     from . import klayout_drc
     folder = _folder(run, "spacing_cut")
-    p = _plan(run)
-    a = p["a_li"]
-    bar = B(a.x0, a.y1 + 0.10, a.x1, a.y1 + 0.10 + T.LI_W)
+    a = _plan(run).pins[run.cell.inputs[0]]
+    bar = Rect(a.x0, a.y1 + 100, a.x1, a.y1 + 100 + R.LI_W)
     mags = _damaged_mag(run, folder, [(bar.um(), "paint locali")])
     r = drc_magic.run_layout(run, "tapped", folder / "tapped", mag_dir=mags)
     k = klayout_drc.run_deck(r.gds, r.top, folder / "tapped" / "klayout.lyrdb")
@@ -84,19 +84,26 @@ def _lvs_of_damaged(run: Run, name: str, edits) -> tuple[bool, str]:
 
 
 def removed_contact(run: Run) -> tuple[bool, str]:
-    """The A poly contact (the only contact of node A) removed: LVS must fail."""
-    pc = _plan(run)["pc"]
-    return _lvs_of_damaged(run, "removed_contact",
-                           [(pc.um(), "erase pc"), (pc.um(), "paint poly")])
+    """Every poly contact of the first input removed (its gates lose the pin): LVS must fail."""
+    net = run.cell.inputs[0]
+    pcs = [s.rect for s in _plan(run).of(net, "pc")]
+    if not pcs:
+        raise DistemError(f"{run.cell.name}: input {net} has no poly contact")
+    edits = [e for r in pcs for e in ((r.um(), "erase pc"), (r.um(), "paint poly"))]
+    return _lvs_of_damaged(run, "removed_contact", edits)
 
 
 def cut_inner_node(run: Run) -> tuple[bool, str]:
-    """The Y strap cut between the n and p devices: LVS must fail."""
-    p = _plan(run)
-    y = p["y_strap"]
-    mid = T.snap((p["ndiff"].y1 + p["pdiff"].y0) / 2)
-    cut = B(y.x0, mid - 0.1, y.x1, mid + 0.1)
-    return _lvs_of_damaged(run, "cut_inner_node", [(cut.um(), "erase locali")])
+    """The first output's li1 cut across the band between the n and p rows: LVS must fail."""
+    lay = _plan(run)
+    net = run.cell.outputs[0]
+    mid = (lay.placement.n_top + lay.placement.p_bottom) // 2 // R.GRID * R.GRID
+    slab = Rect(0, mid - 100, lay.width, mid + 100)
+    cuts = sorted({Rect(s.rect.x0, slab.y0, s.rect.x1, slab.y1) for s in lay.of(net, "li")
+                   if s.rect.overlaps(slab)})
+    if not cuts:
+        raise DistemError(f"{run.cell.name}: no li1 of {net} crosses the middle band at y {mid} nm")
+    return _lvs_of_damaged(run, "cut_inner_node", [(c.um(), "erase locali") for c in cuts])
 
 
 def moved_lef_pin(run: Run) -> tuple[bool, str]:

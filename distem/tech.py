@@ -38,6 +38,7 @@ POLY_ENC_LICON = 0.05        # licon.8     poly enclosure of poly contact
 POLY_ENC_LICON_1D = 0.08     # licon.8a    ... in one direction
 LICON_GATE_SPACE = 0.055     # licon.11    diffusion contact to gate
 PC_DIFF_SPACE = 0.19         # licon.14    poly contact to diffusion
+PC_PDIFF_SPACE = 0.235       # licon.9 + psdm.5a  poly contact to p diffusion (Magic's sky130A.tech)
 
 # --- li1 ---
 LI_W = 0.17                  # li.1        li1 width
@@ -51,6 +52,8 @@ MCON_SPACE = 0.19            # ct.2        mcon spacing
 M1_ENC_MCON = 0.03           # met1.4      met1 enclosure of mcon
 M1_ENC_MCON_1D = 0.06        # met1.5      ... in one direction
 M1_W = 0.14                  # met1.1      met1 width
+M1_SPACE = 0.14              # met1.2      met1 spacing
+M1_AREA_MIN = 0.083          # met1.6      met1 minimum area (um^2)
 
 # --- implants and wells ---
 SDM_ENC_DIFF = 0.125         # nsd.5a/psd.5a implant enclosure of diffusion
@@ -88,6 +91,9 @@ HVTP_GATE_SPACE = 0.18       # hvtp.4      hvtp to a non-hvt pfet gate
 # from 0.975 to 1.345; ours is the same stripe so it merges with theirs
 # (npc.1 width / npc.2 spacing 0.27) and the A poly contact sits inside it.
 NPC_ENC_PC = 0.10            # licon.15    npc enclosure of poly contact
+NPC_W = 0.27                 # npc.1       npc width
+NPC_SPACE = 0.27             # npc.2       npc spacing (merge when closer)
+NPC_DIFF_LICON_SPACE = 0.09  # licon.4     diffusion contact to npc
 NPC_Y0 = 0.975
 NPC_Y1 = 1.345           # p-well marker (VNB) covers the n half of the row
 

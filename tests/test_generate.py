@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from distem import cells, draw, generate, layout, tech
+from distem import cells, draw, generate
 from distem.artifacts import Run
 from distem.corners import corner
 from distem.drc_magic import parse
@@ -20,7 +20,7 @@ CASES = Path(__file__).parent / "cases"
 def test_malformed_point_is_named(case, word):
     path = CASES / "points" / f"{case}.toml"
     with pytest.raises(DistemError) as exc:
-        cells.load_point(path, "inv")
+        cells.load_point(path)
     assert word in str(exc.value) and case in str(exc.value)
 
 
@@ -56,18 +56,6 @@ def test_rendered_script_has_um_everywhere(cell, tmp_path):
     for ln in boxes:
         assert all(w.endswith("um") for w in ln.split()[1:]), ln
     assert f"cells/{cell.key}/point.toml" in script.splitlines()[0]
-
-
-def test_plan_follows_the_row(cell):
-    p = layout.plan(cell.template, cell.point)
-    w = p["width"]
-    assert abs(w / tech.SITE_WIDTH - round(w / tech.SITE_WIDTH)) < 1e-9
-    assert p["height"] == tech.ROW_HEIGHT
-    assert p["vgnd_m1"].h == tech.RAIL_WIDTH and p["vpwr_m1"].h == tech.RAIL_WIDTH
-    assert p["vgnd_m1"].y0 == -0.24 and p["vpwr_m1"].y1 == 2.96
-    assert (p["nsdm"].x0, p["nsdm"].x1) == (0, w) and (p["psdm"].x0, p["psdm"].x1) == (0, w)
-    assert p["ndiff"].x0 >= tech.DIFF_SPACE / 2 - 1e-9
-    assert w - p["ndiff"].x1 >= tech.DIFF_SPACE / 2 - 1e-9
 
 
 def test_failed_draw_keeps_last_layout(cell, tmp_path):

@@ -227,7 +227,7 @@ def test_parse_measures_fails_loudly():
 
 def _cell(key: str, inputs: tuple[str, ...], fn: str, folder: Path = Path(".")) -> Cell:
     """A Cell built in place (fields by name: the registry may grow fields with defaults)."""
-    fields = {"key": key, "name": f"distem__{key}", "template": "test", "inputs": inputs,
+    fields = {"key": key, "name": f"distem__{key}", "inputs": inputs,
               "outputs": ("Y",), "functions": {"Y": fn}, "folder": folder, "point": {}}
     extra = {f: None for f in Cell.__dataclass_fields__ if f not in fields}
     return Cell(**fields, **extra)

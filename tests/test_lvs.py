@@ -157,11 +157,12 @@ def test_pex_keeps_parasitics(key):
 
 def _wrong_point(cell, key: str) -> dict:
     """The point with `key` moved one step inside its bounds."""
-    kind, lo, hi = cells.POINT_SCHEMA[cell.template][key]
-    step = 1 if kind == "int" else 0.05
+    lo, hi = cell.bounds[key]
+    integer = isinstance(lo, int)
+    step = 1 if integer else 0.05
     v = cell.point[key]
     v = v + step if v + step <= hi else v - step
-    return {**cell.point, key: round(v, 3) if kind != "int" else v}
+    return {**cell.point, key: v if integer else round(v, 3)}
 
 
 @pytest.mark.parametrize("key", sorted(REGISTRY))

@@ -3,3 +3,8 @@ wn = 0.50
 wp = 1.0
 nf = 2
 wx = 3
+
+[bounds]
+wn = [0.42, 0.515]
+wp = [0.42, 1.00]
+nf = [1, 2]

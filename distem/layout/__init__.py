@@ -1,0 +1,70 @@
+"""The row generator: any cell of the row from its schematic netlist, its
+width vector and its column plan.
+
+Stages, one module each:
+  netlist    the transistors of the xschem LVS reference (sizes from the point)
+  placement  the column plan -> fingers at x, diffusion, gates, contacts, rails
+  frame      rails, wells, implant/npc stripes, hvtp strips of the row
+  routing    maze router on poly, li1, met1; pins on the hd li1 track grid
+  geometry   rectangles in nm and the spacing check every layout passes
+  template   the one jinja2 template that writes the Magic Tcl
+
+`build` runs them and refuses, naming the net, device or width entry, rather
+than return a layout whose shapes break a spacing rule or short two nets.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import DistemError
+from . import frame as F
+from . import netlist as N
+from . import placement as P
+from . import routing
+from .geometry import Rect, Shape, violations
+
+
+@dataclass
+class CellLayout:
+    name: str
+    width: int                      # nm
+    placement: P.Placement
+    frame: F.Frame
+    shapes: list[Shape]             # every drawn shape with a net or a Magic type
+    pins: dict[str, Rect]           # port -> li1 pin square
+    stats: dict = field(default_factory=dict)
+
+    @property
+    def sites(self) -> int:
+        return self.placement.sites
+
+    def of(self, net: str, layer: str | None = None) -> list[Shape]:
+        return [s for s in self.shapes if s.net == net and (layer is None or s.layer == layer)]
+
+
+def build(name: str, netlist_text: str, plan_path: Path, inputs: tuple[str, ...],
+          outputs: tuple[str, ...]) -> CellLayout:
+    t0 = time.perf_counter()
+    nl = N.parse(netlist_text, name)
+    ports = tuple(inputs) + tuple(outputs)
+    for p in ports + ("VGND", "VPWR", "VPB", "VNB"):
+        if p not in nl.pins:
+            raise DistemError(f"{name}: pin {p} is not on the schematic's .subckt line ({' '.join(nl.pins)})")
+    plan = P.read_plan(plan_path)
+    pl = P.place(nl, plan, ports)
+    fr = F.frame(pl.width)
+    fixed = pl.shapes + fr.conducting
+    bad = violations([s for s in fixed if s.layer != "gate"])
+    if bad:
+        raise DistemError(f"{name}: the placement itself breaks a rule: " + "; ".join(bad[:3]))
+    order = plan["route"].get("order")
+    routed = routing.route(pl, fixed, ports, order)
+    shapes = fixed + routed.shapes
+    bad = violations([s for s in shapes if s.layer != "gate"])
+    if bad:
+        raise DistemError(f"{name}: refusing to draw, {len(bad)} rule fault(s): " + "; ".join(bad[:3]))
+    stats = dict(routed.stats, seconds=round(time.perf_counter() - t0, 3), sites=pl.sites,
+                 devices=len(nl.devices), columns=pl.columns)
+    return CellLayout(name, pl.width, pl, fr, shapes, routed.pins, stats)

@@ -1,0 +1,51 @@
+"""The row frame every cell shares: rails, wells, implant stripes, npc, hvtp.
+
+Rules and row conventions from distem.tech (issue 2 found them on the block):
+met1 rails over li1 rails with one mcon a site; the hd n-well line; nsdm and
+psdm as full-width stripes reaching the tap cell's; the npc stripe in hd's
+band; hvtp strips centred on the side edges; lvtn kept inside the edges
+(placement keeps the gates there).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .. import tech as T
+from . import rules as R
+from .geometry import Rect, Shape, centred
+
+
+@dataclass(frozen=True)
+class Frame:
+    width: int
+    conducting: list[Shape]     # met1 rails and their mcons (li1 rails are the placement's)
+    wells: list[Shape]          # nwell, pwell
+    hints: dict[str, list[Rect]]   # MASKHINTS_<layer> rectangles
+    bbox: Rect
+
+
+def frame(width: int) -> Frame:
+    H = R.ROW_H
+    r = R.RAIL_M1_HALF
+    conducting = [Shape("m1", Rect(0, -r, width, r), "VGND", "metal1", "VGND rail"),
+                  Shape("m1", Rect(0, H - r, width, H + r), "VPWR", "metal1", "VPWR rail")]
+    # One mcon a site, centred in the site (ct.2 holds at the 0.46 um pitch).
+    for k in range(width // R.SITE):
+        x = R.SITE * k + R.SITE // 2
+        conducting.append(Shape("mcon", centred(x, 0, R.MCON, R.MCON), "VGND", "viali", "VGND rail mcon"))
+        conducting.append(Shape("mcon", centred(x, H, R.MCON, R.MCON), "VPWR", "viali", "VPWR rail mcon"))
+    o = R.nm(T.NWELL_OVERHANG)
+    wells = [Shape("nwell", Rect(-o, R.NWELL_Y0, width + o, H + o), "VPB", "nwell", "n-well"),
+             Shape("pwell", Rect(0, 0, width, R.nm(T.PWELL_Y1)), "VNB", "pwell", "p-well marker")]
+    sdm = R.nm(T.SDM_OVERHANG)
+    e = R.nm(T.HVTP_EDGE)
+    hints = {
+        # full-width implant stripes (nsd.5a/psd.5a) meeting the tap cell's
+        "NSDM": [Rect(0, -sdm, width, R.nm(T.NSDM_Y1))],
+        "PSDM": [Rect(0, R.nm(T.PSDM_Y0), width, H + sdm)],
+        # hd's npc band, so a neighbour's stripe merges with ours (npc.1/npc.2)
+        "NPC": [Rect(0, R.NPC_Y0, width, R.NPC_Y1)],
+        # hvtp one width wide on each side edge, over hd's hvtp rows (hvtp.1/hvtp.2)
+        "HVTP": [Rect(-e, R.nm(T.HVTP_Y0), e, H), Rect(width - e, R.nm(T.HVTP_Y0), width + e, H)],
+    }
+    return Frame(width, conducting, wells, hints, Rect(0, 0, width, H))

@@ -1,0 +1,193 @@
+"""Rectangles in integer nanometres, the shapes a cell is drawn from, and the
+spacing check every router move and every drawn cell goes through.
+
+Coordinates are integers (1 nm) so that equality and the 5 nm manufacturing
+grid are exact; `Rect.um()` writes them for Magic with the `um` unit.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from ..errors import DistemError
+from . import rules as R
+
+
+@dataclass(frozen=True, order=True)
+class Rect:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        for v in (self.x0, self.y0, self.x1, self.y1):
+            if not isinstance(v, int) or v % R.GRID:
+                raise DistemError(f"layout: coordinate {v} nm is off the {R.GRID} nm grid")
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise DistemError(f"layout: empty rectangle {self.x0} {self.y0} {self.x1} {self.y1} nm")
+
+    @property
+    def w(self) -> int:
+        return self.x1 - self.x0
+
+    @property
+    def h(self) -> int:
+        return self.y1 - self.y0
+
+    @property
+    def area(self) -> int:
+        return self.w * self.h
+
+    def um(self) -> str:
+        """'x0um y0um x1um y1um' for Magic's box command."""
+        return " ".join(f"{v / 1000:.3f}um" for v in (self.x0, self.y0, self.x1, self.y1))
+
+    def grow(self, dx: int, dy: int | None = None) -> "Rect":
+        dy = dx if dy is None else dy
+        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def overlaps(self, o: "Rect") -> bool:
+        """A common area (touching along an edge or at a corner is not overlap)."""
+        return self.x0 < o.x1 and o.x0 < self.x1 and self.y0 < o.y1 and o.y0 < self.y1
+
+    def contains(self, o: "Rect") -> bool:
+        return self.x0 <= o.x0 and self.y0 <= o.y0 and o.x1 <= self.x1 and o.y1 <= self.y1
+
+    def gap(self, o: "Rect") -> tuple[int, int]:
+        """(dx, dy): the empty distance between the two along x and y (0 where the
+        projections overlap or touch)."""
+        return max(0, o.x0 - self.x1, self.x0 - o.x1), max(0, o.y0 - self.y1, self.y0 - o.y1)
+
+    def distance(self, o: "Rect") -> float:
+        """Euclidean edge-to-edge distance (0 when they overlap or touch), as the
+        decks measure spacing (`drc euclidean on`, KLayout `euclidian`)."""
+        dx, dy = self.gap(o)
+        return math.hypot(dx, dy)
+
+    def hull(self, o: "Rect") -> "Rect":
+        return Rect(min(self.x0, o.x0), min(self.y0, o.y0), max(self.x1, o.x1), max(self.y1, o.y1))
+
+
+def rect(x0, y0, x1, y1) -> Rect:
+    """A Rect from numbers already on the grid (ints, or floats of whole nm)."""
+    return Rect(*(int(round(v)) for v in (x0, y0, x1, y1)))
+
+
+def centred(x: int, y: int, w: int, h: int) -> Rect:
+    if w % (2 * R.GRID) or h % (2 * R.GRID):
+        raise DistemError(f"layout: a {w} x {h} nm shape cannot be centred on the {R.GRID} nm grid")
+    return Rect(x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+
+
+@dataclass(frozen=True)
+class Shape:
+    """One drawn rectangle: model layer (rules.LAYERS), net (None for layers
+    without connectivity: wells, implants), and the Magic type painted."""
+    layer: str
+    rect: Rect
+    net: str | None
+    magic: str
+    why: str = ""            # what drew it, for error messages and tests
+
+
+def violations(shapes: list[Shape]) -> list[str]:
+    """Every pair of shapes closer than a spacing rule of distem.layout.rules.
+
+    Conductors: shapes of different nets may neither overlap nor come closer
+    than the rule; two shapes of one net that are not joined (sharing area or
+    an edge) must keep it too (else a notch). Cuts keep their spacing whatever
+    the net. "plain" rules hold between every pair of the two layers. Returns
+    one line per fault, naming both shapes; empty when clean.
+    """
+    out: list[str] = []
+    by_layer: dict[str, list[Shape]] = {}
+    for s in shapes:
+        by_layer.setdefault(s.layer, []).append(s)
+    by_net: dict[tuple[str, str | None], list[Rect]] = {}
+    for s in shapes:
+        if s.layer in R.CONDUCTORS or s.layer == "npc":
+            key = ("poly" if s.layer == "gatepoly" else s.layer, s.net)
+            by_net.setdefault(key, []).append(s.rect)
+    for (la, lb), rule in R.SPACING.items():
+        A, B = by_layer.get(la, []), by_layer.get(lb, [])
+        for i, a in enumerate(A):
+            for j, b in enumerate(B):
+                if la == lb and j <= i:
+                    continue
+                d = a.rect.distance(b.rect)
+                if d >= rule.space and not a.rect.overlaps(b.rect):
+                    continue
+                if rule.kind == "conductor":
+                    if a.net != b.net:
+                        out.append(_fault(la, lb, a, b, d, rule, "short" if d == 0 else "space"))
+                    elif not _joined(a.rect, b.rect) and not covered(
+                            gap_region(a.rect, b.rect),
+                            by_net[("poly" if la == "gatepoly" else la, a.net)]):
+                        out.append(_fault(la, lb, a, b, d, rule, "notch"))
+                else:
+                    out.append(_fault(la, lb, a, b, d, rule, "space"))
+    return out
+
+
+def gap_region(a: Rect, b: Rect) -> Rect | None:
+    """The empty rectangle between two disjoint rectangles: across their common
+    span when their projections overlap, else between their facing corners.
+    None when they touch or overlap."""
+    lo_x, hi_x = (a, b) if a.x1 <= b.x0 else (b, a)
+    lo_y, hi_y = (a, b) if a.y1 <= b.y0 else (b, a)
+    ox0, ox1 = max(a.x0, b.x0), min(a.x1, b.x1)
+    oy0, oy1 = max(a.y0, b.y0), min(a.y1, b.y1)
+    if ox1 > ox0 and lo_y.y1 < hi_y.y0:
+        return Rect(ox0, lo_y.y1, ox1, hi_y.y0)
+    if oy1 > oy0 and lo_x.x1 < hi_x.x0:
+        return Rect(lo_x.x1, oy0, hi_x.x0, oy1)
+    if lo_x.x1 < hi_x.x0 and lo_y.y1 < hi_y.y0:
+        return Rect(lo_x.x1, lo_y.y1, hi_x.x0, hi_y.y0)
+    return None
+
+
+def subtract(r: Rect, o: Rect) -> list[Rect]:
+    """r minus o, as up to four rectangles."""
+    if not r.overlaps(o):
+        return [r]
+    out = []
+    if o.y0 > r.y0:
+        out.append(Rect(r.x0, r.y0, r.x1, o.y0))
+    if o.y1 < r.y1:
+        out.append(Rect(r.x0, o.y1, r.x1, r.y1))
+    y0, y1 = max(r.y0, o.y0), min(r.y1, o.y1)
+    if o.x0 > r.x0:
+        out.append(Rect(r.x0, y0, o.x0, y1))
+    if o.x1 < r.x1:
+        out.append(Rect(o.x1, y0, r.x1, y1))
+    return out
+
+
+def covered(r: Rect | None, rects: list[Rect]) -> bool:
+    """Whether the union of `rects` covers r entirely (None counts as covered)."""
+    if r is None:
+        return True
+    left = [r]
+    for o in rects:
+        left = [piece for x in left for piece in subtract(x, o)]
+        if not left:
+            return True
+    return not left
+
+
+def _joined(a: Rect, b: Rect) -> bool:
+    """Two shapes that share area or abut along an edge of positive length."""
+    if a.overlaps(b):
+        return True
+    dx, dy = a.gap(b)
+    if dx or dy:
+        return False
+    ox = min(a.x1, b.x1) - max(a.x0, b.x0)
+    oy = min(a.y1, b.y1) - max(a.y0, b.y0)
+    return ox > 0 or oy > 0
+
+
+def _fault(la, lb, a: Shape, b: Shape, d: float, rule, kind: str) -> str:
+    return (f"{kind} {d / 1000:.3f} um < {rule.space / 1000:.3f} um ({rule.name}) between "
+            f"{la} {a.net or '-'} [{a.why}] at {a.rect.um()} and {lb} {b.net or '-'} [{b.why}] at {b.rect.um()}")
