@@ -28,6 +28,8 @@ class Cell:
     kit_peer: str | None       # sky130_fd_sc_hd cell compared with in the report
     point: dict = field(hash=False, compare=False)
     bounds: dict = field(default_factory=dict, hash=False, compare=False)   # key -> (low, high)
+    kind: str = "combinational"    # or "flop" (rising edge) / "latch" (transparent high)
+    clock: str | None = None       # the clock (or gate) input of a sequential cell
 
     @property
     def pins(self) -> tuple[str, ...]:
@@ -109,6 +111,9 @@ def load_point(path: Path) -> tuple[dict, dict]:
     return point, ranges
 
 
+KINDS = ("combinational", "flop", "latch")
+
+
 def load_cell(folder: Path) -> Cell:
     meta_path = folder / "cell.toml"
     try:
@@ -122,6 +127,15 @@ def load_cell(folder: Path) -> Cell:
     if name != f"distem__{folder.name}":
         raise DistemError(f"{meta_path}: name '{name}' must be 'distem__{folder.name}'")
     point, bounds = load_point(folder / "point.toml")
+    kind = meta.get("kind", "combinational")
+    if kind not in KINDS:
+        raise DistemError(f"{meta_path}: kind '{kind}' is not one of {', '.join(KINDS)}")
+    clock = meta.get("clock")
+    if (kind != "combinational") != (clock is not None) or (clock is not None and clock not in meta["inputs"]):
+        raise DistemError(f"{meta_path}: a sequential cell names its clock input (clock = ...), "
+                          "a combinational one none")
+    if kind == "combinational" and set(meta["function"]) != set(meta["outputs"]):
+        raise DistemError(f"{meta_path}: [function] must give every output of a combinational cell")
     return Cell(
         key=folder.name,
         name=name,
@@ -132,6 +146,8 @@ def load_cell(folder: Path) -> Cell:
         kit_peer=meta.get("kit_peer"),
         point=point,
         bounds=bounds,
+        kind=kind,
+        clock=clock,
     )
 
 

@@ -65,6 +65,17 @@ def cmd_report(args) -> bool:
     return True
 
 
+def cmd_proofs(args) -> bool:
+    from . import proofs
+    results = proofs.run_all()
+    ok = True
+    for key, res in results.items():
+        ok &= _print_results(f"proof {key}", res)
+    proofs.REPORT.write_text(proofs.report_text(results))
+    print(f"wrote {proofs.REPORT.relative_to(proofs.paths.REPO)}")
+    return ok
+
+
 def cmd_all(args) -> bool:
     """What `make` runs: every cell's sign-off, the views, the block, the summary."""
     from . import summary
@@ -98,6 +109,7 @@ def main(argv: list[str] | None = None) -> int:
         ("views", cmd_views, "write lib/ (LEF, Liberty per corner, Verilog) from build/"),
         ("block", cmd_block, "run the OpenROAD block and its sign-off"),
         ("summary", cmd_summary, "print the summary table of the last runs"),
+        ("proofs", cmd_proofs, "draw and sign off the row generator's latch and flop test cases"),
         ("all", cmd_all, "check every cell, write views, run the block, print the summary"),
     ]:
         p = sub.add_parser(name, help=help_)

@@ -106,6 +106,36 @@ def cut_inner_node(run: Run) -> tuple[bool, str]:
     return _lvs_of_damaged(run, "cut_inner_node", [(c.um(), "erase locali") for c in cuts])
 
 
+def forced_short(run: Run) -> tuple[bool, str]:
+    """A router that shorts the first input to the first output: the generator
+    must refuse at generation time and write nothing."""
+    from . import layout, schematic
+    from .layout import routing
+    from .layout.geometry import Shape
+    cell = run.cell
+    folder = _folder(run, "forced_short")
+
+    def shorting_router(pl, fixed, ports, order=None):
+        routed = routing.route(pl, fixed, ports, order)
+        a, y = (routed.pins[n] for n in (cell.inputs[0], cell.outputs[0]))
+        routed.shapes.append(Shape("li", a.hull(y), cell.inputs[0], "locali", "drill short"))
+        return routed
+
+    text = schematic.netlist(Run.of(cell, folder)).read_text()
+    try:
+        layout.build(cell.name, text, cell.placement, cell.inputs, cell.outputs, route=shorting_router)
+    except DistemError as exc:
+        return "refusing to draw" in str(exc), str(exc)[:200]
+    return False, "the generator accepted a routed short"
+
+
+def pasted_short(run: Run) -> tuple[bool, str]:
+    """li1 pasted between the first input's and the first output's pins in a drawn copy: LVS must fail."""
+    lay = _plan(run)
+    a, y = (lay.pins[n] for n in (run.cell.inputs[0], run.cell.outputs[0]))
+    return _lvs_of_damaged(run, "pasted_short", [(a.hull(y).um(), "paint locali")])
+
+
 def moved_lef_pin(run: Run) -> tuple[bool, str]:
     """Pin A's rectangle moved 0.5 um off its shape: the LEF pin check must fail."""
     from . import lef_check
@@ -166,6 +196,8 @@ DRILLS = {
     "moved_lef_pin": moved_lef_pin,
     "halved_delay": halved_delay,
     "bare_coordinate": bare_coordinate,
+    "forced_short": forced_short,
+    "pasted_short": pasted_short,
 }
 
 

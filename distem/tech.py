@@ -82,6 +82,11 @@ PWELL_Y1 = NSDM_Y1
 # one hvtp width wide, centred on each side edge over the same rows, merges with
 # the neighbour's hvtp (a distem neighbour has the same strip there) and stands
 # alone at a row end; it stays clear of our gates (hvtp.4).
+# sky130hd routing tracks ($FLOW_HOME/platforms/sky130hd/make_tracks.tcl): the
+# block router's li1 grid. The hd cells put their pins on its points.
+LI_TRACK_X0, LI_TRACK_X_PITCH = 0.23, 0.46
+LI_TRACK_Y0, LI_TRACK_Y_PITCH = 0.17, 0.34
+
 HVTP_W = 0.38                # hvtp.1      hvtp width
 HVTP_Y0 = 1.25               # row convention: hd hvtp bottom edge
 HVTP_EDGE = round(HVTP_W / 2, 3)

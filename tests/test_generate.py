@@ -15,13 +15,19 @@ CASES = Path(__file__).parent / "cases"
 @pytest.mark.parametrize("case, word", [
     ("wp_string", "'wp'"), ("wn_offgrid", "grid"), ("wp_missing", "'wp' is missing"),
     ("unknown_key", "wx"), ("not_toml", "malformed"), ("wn_too_wide", "outside"),
-    ("nf_float", "not an integer"),
+    ("nf_float", "not an integer"), ("wn_just_past", "outside [0.42, 0.515]"),
+    ("nf_no_bounds", "no [bounds] entry"), ("bounds_reversed", "low 0.515 above high 0.42"),
 ])
 def test_malformed_point_is_named(case, word):
     path = CASES / "points" / f"{case}.toml"
     with pytest.raises(DistemError) as exc:
         cells.load_point(path)
     assert word in str(exc.value) and case in str(exc.value)
+
+
+def test_a_point_at_its_bound_loads():
+    point, bounds = cells.load_point(CASES / "points" / "wn_at_bound.toml")
+    assert point == {"wn": 0.515, "wp": 1.0, "nf": 2} and bounds["nf"] == (1, 2)
 
 
 def test_unknown_corner_and_cell_are_named():

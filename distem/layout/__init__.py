@@ -23,7 +23,7 @@ from . import frame as F
 from . import netlist as N
 from . import placement as P
 from . import routing
-from .geometry import Rect, Shape, violations
+from .geometry import Rect, Shape, connectivity, small_pieces, violations
 
 
 @dataclass
@@ -45,7 +45,10 @@ class CellLayout:
 
 
 def build(name: str, netlist_text: str, plan_path: Path, inputs: tuple[str, ...],
-          outputs: tuple[str, ...]) -> CellLayout:
+          outputs: tuple[str, ...], route=None) -> CellLayout:
+    """The cell's layout as data. `route` replaces the router (the fault drill
+    hands in one that shorts two nets, which build must refuse)."""
+    route = route or routing.route
     t0 = time.perf_counter()
     nl = N.parse(netlist_text, name)
     ports = tuple(inputs) + tuple(outputs)
@@ -60,11 +63,21 @@ def build(name: str, netlist_text: str, plan_path: Path, inputs: tuple[str, ...]
     if bad:
         raise DistemError(f"{name}: the placement itself breaks a rule: " + "; ".join(bad[:3]))
     order = plan["route"].get("order")
-    routed = routing.route(pl, fixed, ports, order)
+    routed = route(pl, fixed, ports, order)
     shapes = fixed + routed.shapes
-    bad = violations([s for s in shapes if s.layer != "gate"])
+    drawn = [s for s in shapes if s.layer != "gate" and s.magic]
+    bad = violations(drawn) + small_pieces(drawn)
     if bad:
         raise DistemError(f"{name}: refusing to draw, {len(bad)} rule fault(s): " + "; ".join(bad[:3]))
+    pieces, shorts = connectivity(drawn)
+    if shorts:
+        raise DistemError(f"{name}: refusing to draw a short between " + "; ".join(" and ".join(sorted(n)) for n in shorts))
+    opens = sorted(n for n, k in pieces.items() if k > 1)
+    if opens:
+        raise DistemError(f"{name}: refusing to draw, net(s) in several pieces: " + ", ".join(opens))
+    bridges = F.npc_bridges([s.rect for s in routed.shapes if s.layer == "pc"], pl.width)
+    if bridges:
+        fr.hints["NPC"] = fr.hints["NPC"] + bridges
     stats = dict(routed.stats, seconds=round(time.perf_counter() - t0, 3), sites=pl.sites,
                  devices=len(nl.devices), columns=pl.columns)
     return CellLayout(name, pl.width, pl, fr, shapes, routed.pins, stats)

@@ -49,3 +49,34 @@ def frame(width: int) -> Frame:
         "HVTP": [Rect(-e, R.nm(T.HVTP_Y0), e, H), Rect(width - e, R.nm(T.HVTP_Y0), width + e, H)],
     }
     return Frame(width, conducting, wells, hints, Rect(0, 0, width, H))
+
+
+def npc_bridges(pcs: list[Rect], width: int) -> list[Rect]:
+    """npc joining each poly contact's npc to the row's npc stripe where the gap
+    between them is under npc.2.
+
+    Magic grows npc around every poly contact (licon.15) and bridges the gaps
+    between contacts, but adds the stripe (a mask hint) afterwards, so a
+    contact just above or below the stripe would leave a slot narrower than
+    npc.2. A bridge spans the contact's npc width across the slot; bridges
+    closer than npc.2 to each other are joined into one.
+    """
+    stripe = Rect(0, R.NPC_Y0, width, R.NPC_Y1)
+    above: list[Rect] = []
+    below: list[Rect] = []
+    for pc in pcs:
+        npc = pc.grow(R.NPC_ENC)
+        if npc.y0 > stripe.y1 and npc.y0 - stripe.y1 < R.NPC_SPACE:
+            above.append(Rect(npc.x0, stripe.y1, npc.x1, npc.y0))
+        elif npc.y1 < stripe.y0 and stripe.y0 - npc.y1 < R.NPC_SPACE:
+            below.append(Rect(npc.x0, npc.y1, npc.x1, stripe.y0))
+    out: list[Rect] = []
+    for side in (above, below):
+        joined: list[Rect] = []
+        for b in sorted(side):
+            if joined and b.x0 - joined[-1].x1 < R.NPC_SPACE:
+                joined[-1] = joined[-1].hull(b)
+            else:
+                joined.append(b)
+        out += joined
+    return out

@@ -109,6 +109,7 @@ def violations(shapes: list[Shape]) -> list[str]:
         if s.layer in R.CONDUCTORS or s.layer == "npc":
             key = ("poly" if s.layer == "gatepoly" else s.layer, s.net)
             by_net.setdefault(key, []).append(s.rect)
+    by_net = {k: merged(v) for k, v in by_net.items()}
     for (la, lb), rule in R.SPACING.items():
         A, B = by_layer.get(la, []), by_layer.get(lb, [])
         for i, a in enumerate(A):
@@ -121,9 +122,7 @@ def violations(shapes: list[Shape]) -> list[str]:
                 if rule.kind == "conductor":
                     if a.net != b.net:
                         out.append(_fault(la, lb, a, b, d, rule, "short" if d == 0 else "space"))
-                    elif not _joined(a.rect, b.rect) and not covered(
-                            gap_region(a.rect, b.rect),
-                            by_net[("poly" if la == "gatepoly" else la, a.net)]):
+                    elif is_notch(a.rect, b.rect, by_net[("poly" if la == "gatepoly" else la, a.net)]):
                         out.append(_fault(la, lb, a, b, d, rule, "notch"))
                 else:
                     out.append(_fault(la, lb, a, b, d, rule, "space"))
@@ -145,6 +144,31 @@ def gap_region(a: Rect, b: Rect) -> Rect | None:
     if lo_x.x1 < hi_x.x0 and lo_y.y1 < hi_y.y0:
         return Rect(lo_x.x1, lo_y.y1, hi_x.x0, hi_y.y0)
     return None
+
+
+def is_notch(a: Rect, b: Rect, rects: list[Rect]) -> bool:
+    """Whether two shapes of one net leave an empty gap between them that a
+    spacing rule sees: not when they join, not when the net's other shapes
+    fill the gap, and not when the gap is only the inside of a concave corner
+    (two sides of the corner gap, meeting at one of its corners, are the net's
+    own edges: the shapes join round it, and edges meeting at a corner are
+    not spaced)."""
+    if _joined(a, b):
+        return False
+    g = gap_region(a, b)
+    if g is None or covered(g, rects):
+        return False
+    if not (min(a.x1, b.x1) > max(a.x0, b.x0) or min(a.y1, b.y1) > max(a.y0, b.y0)):
+        t = GRID_NM
+        above, below = Rect(g.x0, g.y1, g.x1, g.y1 + t), Rect(g.x0, g.y0 - t, g.x1, g.y0)
+        left, right = Rect(g.x0 - t, g.y0, g.x0, g.y1), Rect(g.x1, g.y0, g.x1 + t, g.y1)
+        side = {k: covered(r, rects) for k, r in (("a", above), ("b", below), ("l", left), ("r", right))}
+        if (side["a"] or side["b"]) and (side["l"] or side["r"]) and sum(side.values()) == 2:
+            return False
+    return True
+
+
+GRID_NM = R.GRID
 
 
 def subtract(r: Rect, o: Rect) -> list[Rect]:
@@ -191,3 +215,110 @@ def _joined(a: Rect, b: Rect) -> bool:
 def _fault(la, lb, a: Shape, b: Shape, d: float, rule, kind: str) -> str:
     return (f"{kind} {d / 1000:.3f} um < {rule.space / 1000:.3f} um ({rule.name}) between "
             f"{la} {a.net or '-'} [{a.why}] at {a.rect.um()} and {lb} {b.net or '-'} [{b.why}] at {b.rect.um()}")
+
+
+# Layers whose overlapping (or abutting) shapes are one conductor.
+JOINS = {("li", "li"), ("m1", "m1"), ("poly", "poly"), ("poly", "gatepoly"), ("gatepoly", "gatepoly"),
+         ("pc", "poly"), ("pc", "gatepoly"), ("pc", "li"), ("mcon", "li"), ("mcon", "m1"), ("dcon", "li")}
+
+
+def _connects(a: Shape, b: Shape) -> bool:
+    if (a.layer, b.layer) not in JOINS and (b.layer, a.layer) not in JOINS:
+        return False
+    return _joined(a.rect, b.rect)
+
+
+def connectivity(shapes: list[Shape]) -> tuple[dict[str, int], list[set[str]]]:
+    """(pieces per net, the net sets of pieces that join more than one net).
+
+    Shapes join when they overlap or abut on one conducting layer, or through a
+    contact (poly contact, mcon, diffusion contact). A net drawn in one piece
+    counts 1; a short is a piece holding two nets."""
+    items = [s for s in shapes if s.net is not None and any(s.layer in j for j in JOINS)]
+    parent = list(range(len(items)))
+
+    def find(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    for a in range(len(items)):
+        for b in range(a + 1, len(items)):
+            if _connects(items[a], items[b]):
+                ra, rb = find(a), find(b)
+                if ra != rb:
+                    parent[ra] = rb
+    pieces: dict[int, set[str]] = {}
+    for k, s in enumerate(items):
+        pieces.setdefault(find(k), set()).add(s.net)
+    count: dict[str, int] = {}
+    for nets in pieces.values():
+        for n in nets:
+            count[n] = count.get(n, 0) + 1
+    return count, [nets for nets in pieces.values() if len(nets) > 1]
+
+
+def union_area(rects: list[Rect]) -> int:
+    """Area of the union of rectangles (nm^2)."""
+    disjoint: list[Rect] = []
+    for r in rects:
+        pieces = [r]
+        for d in disjoint:
+            pieces = [p for q in pieces for p in subtract(q, d)]
+        disjoint += pieces
+    return sum(p.area for p in disjoint)
+
+
+MIN_AREA = {"li": R.LI_AREA, "m1": R.M1_AREA}
+
+
+def small_pieces(shapes: list[Shape]) -> list[str]:
+    """Each li1 or met1 piece (one net's shapes joined on one layer) below the
+    layer's minimum area (li.6, met1.6)."""
+    out = []
+    for layer, least in MIN_AREA.items():
+        items = [s for s in shapes if s.layer == layer and s.magic]
+        parent = list(range(len(items)))
+
+        def find(k):
+            while parent[k] != k:
+                parent[k] = parent[parent[k]]
+                k = parent[k]
+            return k
+
+        for a in range(len(items)):
+            for b in range(a + 1, len(items)):
+                if items[a].net == items[b].net and _joined(items[a].rect, items[b].rect):
+                    parent[find(a)] = find(b)
+        groups: dict[int, list[Shape]] = {}
+        for k, s in enumerate(items):
+            groups.setdefault(find(k), []).append(s)
+        for g in groups.values():
+            area = union_area([s.rect for s in g])
+            if area < least:
+                out.append(f"{layer} piece of {g[0].net} at {g[0].rect.um()} has {area / 1e6:.4f} um2 "
+                           f"< {least / 1e6:.4f} ({'li.6' if layer == 'li' else 'met1.6'})")
+    return out
+
+
+def merged(rects: list[Rect]) -> list[Rect]:
+    """Rectangles with the same x span whose y spans meet (or the same y span
+    whose x spans meet) joined into one, repeatedly: a column's n and p gate
+    stubs become its one strip, so a gap beside it is judged against the strip."""
+    out = list(rects)
+    changed = True
+    while changed:
+        changed = False
+        for a_k in range(len(out)):
+            for b_k in range(a_k + 1, len(out)):
+                a, b = out[a_k], out[b_k]
+                if ((a.x0, a.x1) == (b.x0, b.x1) and a.y0 <= b.y1 and b.y0 <= a.y1) or \
+                   ((a.y0, a.y1) == (b.y0, b.y1) and a.x0 <= b.x1 and b.x0 <= a.x1):
+                    out[a_k] = a.hull(b)
+                    del out[b_k]
+                    changed = True
+                    break
+            if changed:
+                break
+    return out

@@ -3,7 +3,8 @@
 `placement.toml` lists, left to right, one entry a gate column for the n row
 and for the p row (an instance name is one finger; `NAME*` is every finger
 of NAME; `-` leaves the row empty in that column; `|` between two entries
-breaks the diffusion there). From it and the netlist this module decides
+breaks the diffusion there; `+` before a column widens the gap before it by
+one li1 track for the router, diffusion and contact stretching across). From it and the netlist this module decides
 each finger's orientation (its source or drain faces the neighbour it shares
 a net with), where the diffusion is shared, contacted or broken, the x of
 every gate, and the fixed shapes: diffusion, gates, contact stripes with
@@ -94,15 +95,20 @@ def read_plan(path: Path) -> dict[str, list[str]]:
     return out
 
 
-def _expand(row: str, tokens: list[str], nl: Netlist) -> list[Finger | None]:
-    """Tokens -> one entry a column (None = empty), fingers numbered per device."""
+def _expand(row: str, tokens: list[str], nl: Netlist) -> tuple[list[Finger | None], dict[int, int]]:
+    """Tokens -> one entry a column (None = empty), fingers numbered per device,
+    and the routing spacers ("+") standing before each column."""
     out: list[Finger | None] = []
+    spacers: dict[int, int] = {}
     brk = False
     count: dict[str, int] = {}
     listed: dict[str, int] = {}
     for t in tokens:
         if t == "|":
             brk = True
+            continue
+        if t == "+":
+            spacers[len(out)] = spacers.get(len(out), 0) + 1
             continue
         if t == "-":
             out.append(None)
@@ -141,7 +147,9 @@ def _expand(row: str, tokens: list[str], nl: Netlist) -> list[Finger | None]:
                     f.w = dev.w // k
         else:
             raise DistemError(f"{nl.cell}: placement lists {name} {k} time(s); it has m = {dev.m} fingers")
-    return out
+    if any(c >= len(out) for c in spacers):
+        raise DistemError(f"{nl.cell}: placement ends the {row} row with a spacer '+': it stands before a column")
+    return out, spacers
 
 
 def _check_widths(rows, nl: Netlist):
@@ -194,7 +202,10 @@ def _shares(f: Finger | None, g: Finger | None) -> bool:
 
 
 def place(nl: Netlist, plan: dict[str, list[str]], ports: tuple[str, ...]) -> Placement:
-    rows = {r: _expand(r, plan[r], nl) for r in ("n", "p")}
+    expanded = {r: _expand(r, plan[r], nl) for r in ("n", "p")}
+    rows = {r: expanded[r][0] for r in expanded}
+    spacers = {c: max(expanded[r][1].get(c, 0) for r in expanded)
+               for c in set(expanded["n"][1]) | set(expanded["p"][1])}
     ncol = max(len(rows["n"]), len(rows["p"]))
     for r in rows:
         rows[r] += [None] * (ncol - len(rows[r]))
@@ -214,6 +225,10 @@ def place(nl: Netlist, plan: dict[str, list[str]], ports: tuple[str, ...]) -> Pl
         # A node shared by exactly these two terminals (and no gate, port or rail)
         # needs no contact: the series node of a stack.
         return use.get(f.right, 0) > 2
+
+    def cut(c: int) -> bool:
+        n, p = rows["n"][c], rows["p"][c]
+        return n is not None and p is not None and n.dev.g != p.dev.g
 
     # Gate lengths per column (n and p may differ; both centre on the column's x).
     glen = [max((rows[r][c].dev.l for r in rows if rows[r][c] is not None)) for c in range(ncol)]
@@ -238,7 +253,10 @@ def place(nl: Netlist, plan: dict[str, list[str]], ports: tuple[str, ...]) -> Pl
                 gap = 2 * R.END_GAP + R.DIFF_SPACE
             need = max(need, xs[prev_c] + g.dev.l // 2 + gap + f.dev.l // 2)
         if c > 0:
-            need = max(need, xs[c - 1] + (glen[c - 1] + glen[c]) // 2 + R.POLY_SPACE)
+            gap = R.CUT_GAP if cut(c) or cut(c - 1) else R.PLAIN_GAP
+            need = max(need, xs[c - 1] + (glen[c - 1] + glen[c]) // 2 + gap)
+        if c in spacers:                    # room the plan asks for the router
+            need += spacers[c] * R.SPACER
         xs.append(_up(need, 2 * R.GRID if glen[c] // 2 % (2 * R.GRID) == 0 else R.GRID))
     right = 0
     for c in range(ncol):
@@ -360,6 +378,13 @@ def _gate_poly(pl: Placement, nl: Netlist) -> None:
             stubs = [(fn, rn), (fp, rp)]
         elif n is not None and p is not None:
             gap = stubs[1][1].y0 - stubs[0][1].y1
+            band = (R.P_Y1 - p.w) - (R.N_Y0 + n.w)
+            if band < R.CUT_BAND:
+                raise DistemError(
+                    f"{nl.cell}: column {c} cuts the gate between {n.label} ({n.dev.g}, W {n.w / 1000} um"
+                    f"{', ' + n.dev.w_param if n.dev.w_param else ''}) and {p.label} ({p.dev.g}, W {p.w / 1000} um"
+                    f"{', ' + p.dev.w_param if p.dev.w_param else ''}): the middle band is {band / 1000} um, "
+                    f"two stacked poly contacts need {R.CUT_BAND / 1000} um")
             if gap < R.POLY_SPACE:
                 raise DistemError(
                     f"{nl.cell}: column {c} cuts the gate between {n.label} ({n.dev.g}, W {n.w / 1000} um"

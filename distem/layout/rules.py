@@ -59,11 +59,17 @@ POLY_EXT = nm(T.POLY_EXT_GATE)          # poly.8
 CONTACT_HALF = GATE_LICON + LICON // 2              # 140
 CONTACT_GAP = 2 * GATE_LICON + LICON                # 280 between two gates sharing a contact
 END_GAP = GATE_LICON + LICON + DIFF_ENC             # 265 gate edge to diffusion end, contacted
-PLAIN_GAP = POLY_SPACE                              # 210 between gates sharing an uncontacted node
+# Between gates sharing an uncontacted node: poly.2, widened so that a poly
+# contact pad centred on either gate (licon.8) keeps poly.2 from the other gate;
+# every gate needs its contact somewhere in the middle band, where both run.
+PLAIN_GAP = (LICON + 2 * POLY_ENC - POLY_W) // 2 + POLY_SPACE   # 270
 # Two fingers of different widths sharing diffusion: the wider one's diffusion runs
 # poly.7 past its gate at full width, and the narrower gate's poly keeps poly.4 from it.
 JOG_GAP = DIFF_EXT + POLY_DIFF                      # 325
 assert END_GAP >= DIFF_EXT, "a contacted diffusion end must reach poly.7"
+
+# A routing spacer ("+" in a column plan) widens a gap by one li1 track (li.1 + li.3).
+SPACER = LI_W + LI_SPACE                            # 340
 
 # --- vias as the router draws them (centred on a grid node) ---------------------
 MCON_PAD_LONG = MCON + 2 * M1_ENC_1D    # 290: met1 over mcon along the wire
@@ -72,6 +78,13 @@ PC_POLY_W = LICON + 2 * POLY_ENC        # 270: poly pad over a poly contact (x)
 PC_POLY_H = LICON + 2 * POLY_ENC_1D     # 330: ... (y)
 PC_LI_H = LICON + 2 * LI_ENC_1D         # 330: li1 pad over a poly contact (y; 170 in x)
 PC_NPC = LICON + 2 * NPC_ENC            # 370: npc square Magic grows around a poly contact
+# A cut gate column stacks its two poly contacts in the middle band: licon.14 from
+# the n diffusion, a pad (licon.8), poly.2, a pad, licon.9 from the p diffusion.
+CUT_BAND = PC_DIFF + LICON + POLY_ENC + POLY_SPACE + POLY_ENC + LICON + PC_PDIFF   # 1075
+# Those two heights are forced, so a neighbouring gate's contact cannot dodge them
+# vertically: gates beside a cut column stand far enough that two contact pads
+# centred on them keep poly.2 side by side.
+CUT_GAP = PC_POLY_W - POLY_W + POLY_SPACE                                         # 330
 assert PC_LI_H * LICON >= LI_AREA, "a lone poly-contact li1 pad must meet li.6"
 
 # --- keep-ins at the cell's side edges, so an abutting neighbour keeps each
@@ -111,8 +124,8 @@ W_MIN = LICON + 2 * DIFF_ENC_1D          # a contact stripe fits (licon.1, licon
 Y_STEP = LI_W // 2                       # 85: half an li1 track
 # sky130hd routing tracks ($FLOW_HOME/platforms/sky130hd/make_tracks.tcl): li1 x
 # 0.23 + 0.46k, y 0.17 + 0.34k. Pins cover one such point with room for an mcon.
-PIN_X0, PIN_X_PITCH = 230, 460
-PIN_Y0, PIN_Y_PITCH = 170, 340
+PIN_X0, PIN_X_PITCH = nm(T.LI_TRACK_X0), nm(T.LI_TRACK_X_PITCH)
+PIN_Y0, PIN_Y_PITCH = nm(T.LI_TRACK_Y0), nm(T.LI_TRACK_Y_PITCH)
 # A pin point keeps a block router's met1 pad (ct.1 + met1.5 each way) plus met1.2
 # clear of our own met1, and stays off the met1 rails.
 PIN_M1_KEEP = MCON_PAD_LONG // 2 + M1_SPACE

@@ -1,0 +1,9 @@
+[widths]
+wn = 0.50
+wp = 1.0
+nf = 2
+
+[bounds]
+wn = [0.515, 0.42]
+wp = [0.42, 1.00]
+nf = [1, 2]

@@ -25,16 +25,48 @@ and fail.
 
 | where | what |
 |---|---|
-| `cells/<key>/` | one cell: `cell.toml` (name, pins, function), `point.toml` (the committed width vector), the xschem schematic and symbol (the LVS reference), the Verilog model, `report.md` |
-| `distem/` | one module a stage: `tech` (rules), `layout` + `generate` + `templates/` (Magic Tcl), `draw`, `drc_magic`, `klayout_drc`, `schematic`, `lvs`, `bench`, `characterize`, `liberty`, `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `drills`, `check`, `cli` |
+| `cells/<key>/` | one cell, all data: `cell.toml` (name, pins, function; `kind` and `clock` for a sequential cell), `point.toml` (the committed width vector and the bounds the sizing loop may move each key in), `placement.toml` (the column plan), the xschem schematic and symbol (the LVS reference), the Verilog model, `report.md` |
+| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `drc_magic`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty`, `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `drills`, `proofs`, `check`, `cli` |
 | `distem/corners.toml` | corners as data (`tt_025C_0v50`, `ss_025C_0v50`) |
 | `lib/` | committed views: LEF per cell, Liberty per corner, Verilog |
 | `flow/` | the OpenROAD block |
 | `build/` | run folders (never committed) |
 | `KNOWN_GAPS.md` | the one list of figures not yet met; CI prints it |
 
-Other commands: `.venv/bin/distem check inv_2` (every per-cell step, one
-line each, non-zero exit on a FAIL), `distem layout`, `distem drills`,
+## The row generator (`distem/layout/`)
+
+Every cell is drawn by one generator from data; no cell has code of its own.
+
+- `netlist`: the transistors of the cell's xschem LVS netlist (device, drain,
+  gate, source, bulk, W, L, m), sizes taken from the `.subckt` defaults that
+  `distem.schematic` sets from the point: the layout draws what LVS compares.
+- `placement`: `placement.toml` lists one entry a gate column for the n row
+  and the p row (`NAME` one finger, `NAME*` every finger, `-` none, `|` a
+  forced break). Each finger is turned so that neighbours share diffusion on
+  a common net; a shared node with no other connection stays uncontacted; a
+  column whose n and p gates carry one net gets one poly strip, else the poly
+  is cut and each half contacted (the middle band must then hold two stacked
+  poly contacts: `rules.CUT_BAND`). Widths beyond the row's band, or too
+  narrow for a contact, are refused naming the point key.
+- `routing`: a maze router on poly, li1 and met1 over a grid of the cell's
+  columns and the sky130hd li1 tracks; every move looks up a blocking map of
+  the spacing rules, so no shape is drawn closer to another net than they
+  allow. Pins first: each port takes a point of the hd li1 track grid with
+  room for the block router's mcon. A net that cannot be routed is refused by
+  name.
+- `geometry`: rectangles in nm, the spacing/notch check, the connectivity
+  check (every net one piece, no piece with two nets) and the li1/met1
+  minimum areas; `build` refuses to draw any layout that fails one of them.
+- `frame` (rails, wells, implant and npc stripes, hvtp strips) and
+  `template` (the one `cell.tcl.j2`). Every number comes from `distem.tech`.
+
+Adding a cell: a folder under `cells/` with the files above. The generator's
+proofs on flop-class topologies are test cases in `tests/cases/cells/`
+(a latch and a master-slave flop): `distem proofs` draws and signs them off
+and writes `tests/cases/cells/report.md`.
+
+Other commands: `.venv/bin/distem check inv_2` (every per-cell step of one
+cell alone, one line each, non-zero exit on a FAIL), `distem proofs`, `distem layout`, `distem drills`,
 `distem views`, `distem block`, `distem report`, `distem summary`; the
 Makefile has `cells`, `views`, `block`, `drills`.
 
