@@ -77,11 +77,13 @@ def cmd_proofs(args) -> bool:
 
 
 def cmd_all(args) -> bool:
-    """What `make` runs: every cell's sign-off, the views, the block, the summary."""
+    """What `make` runs: every cell's sign-off, the views, the block, the
+    generator's proofs, the summary."""
     from . import summary
     ok = cmd_check(argparse.Namespace(cells=[], all=True))
     ok &= cmd_views(args)
     ok &= cmd_block(args)
+    ok &= cmd_proofs(args)
     print(summary.table())
     return ok
 
@@ -110,7 +112,7 @@ def main(argv: list[str] | None = None) -> int:
         ("block", cmd_block, "run the OpenROAD block and its sign-off"),
         ("summary", cmd_summary, "print the summary table of the last runs"),
         ("proofs", cmd_proofs, "draw and sign off the row generator's latch and flop test cases"),
-        ("all", cmd_all, "check every cell, write views, run the block, print the summary"),
+        ("all", cmd_all, "check every cell, write views, run the block and the proofs, print the summary"),
     ]:
         p = sub.add_parser(name, help=help_)
         p.set_defaults(fn=fn, cells=[], all=True)

@@ -15,6 +15,7 @@ import json
 from pathlib import Path
 
 from . import cells, kitcells, paths
+from . import tech as T
 from .artifacts import Run
 from .check import _phase
 from .result import StepResult
@@ -94,24 +95,26 @@ def report_text(results: dict[str, list[StepResult]], root: Path | None = None) 
              "then signed off like a cell. Areas beside the kit's cell of the same function.", "",
              "| case | devices | columns | sites | width um | area um2 | kit cell | kit sites | area / kit |",
              "|---|---|---|---|---|---|---|---|---|"]
+    routes = ["", "Routing: wire length on each layer, the rows (y) horizontal wires use, and the vias.", "",
+              "| case | li1 um | li1 rows | met1 um | met1 rows | poly um | poly contacts | mcons |",
+              "|---|---|---|---|---|---|---|---|"]
     for key, cell in cases().items():
         st = layout_stats(cell, root)
-        kw, kh = kitcells.size(cell.kit_peer)
+        kw, _ = kitcells.size(cell.kit_peer)
+        kit_sites = round(kw / T.SITE_WIDTH)
         if st:
-            w = st["sites"] * 0.46
+            w = st["sites"] * T.SITE_WIDTH
             lines.append(f"| {cell.name} | {st['devices']} | {st['columns']} | {st['sites']} | {w:.2f} | "
-                         f"{w * 2.72:.4f} | {cell.kit_peer} | {round(kw / 0.46)} | {w / kw:.2f} |")
+                         f"{w * T.ROW_HEIGHT:.4f} | {cell.kit_peer} | {kit_sites} | {w / kw:.2f} |")
+            routes.append(f"| {cell.name} | {st['li_um']} | {st['li_tracks']} | {st['m1_um']} | {st['m1_tracks']} | "
+                          f"{st['poly_um']} | {st['pc']} | {st['mcon']} |")
         else:
-            lines.append(f"| {cell.name} | - | - | - | not drawn | - | {cell.kit_peer} | {round(kw / 0.46)} | - |")
-    lines += ["", "| case | step | result | figure |", "|---|---|---|---|"]
+            lines.append(f"| {cell.name} | - | - | - | not drawn | - | {cell.kit_peer} | {kit_sites} | - |")
+    lines += routes + ["", "| case | step | result | figure |", "|---|---|---|---|"]
     for key, res in results.items():
         for r in res:
-            if r.step.startswith("capture"):
-                figure = r.figure.split(", clk-to-Q")[0]     # delays vary with extraction: in check output only
-            elif r.step == "draw":
-                figure = r.figure
-            else:
-                figure = r.figure
+            # clk-to-Q moves with each extraction's parasitics: the check prints it, the report does not
+            figure = r.figure.split(", clk-to-Q")[0]
             lines.append(f"| distem__{key} | {r.step} | {'PASS' if r.ok else 'FAIL'} | {figure} |")
     lines += ["", f"Target: the flop within {FLOP_SITES_MAX} sites; a wider one is a row of KNOWN_GAPS.md.", ""]
     return "\n".join(lines)

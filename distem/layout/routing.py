@@ -56,7 +56,7 @@ PRESSURE = 0.5
 PRESSURE_GROWTH = 1.5
 HISTORY = 200
 REROUTE_ALL = True               # every net again each pass, not only those in conflict
-MAX_PASSES = 30                  # negotiation passes
+MAX_PASSES = 50                  # negotiation passes
 MAX_EXPANSIONS = 400_000         # per search
 MAX_FILLS = 40                   # notch fills a net may need
 MAX_RETRIES = 12                 # searches of one connection, avoiding the nodes of unfillable gaps
@@ -89,7 +89,12 @@ PROBES = {
 
 
 def _rule(a: str, b: str):
-    return R.SPACING.get((a, b)) or R.SPACING.get((b, a))
+    return _RULES.get((a, b))
+
+
+_RULES = {**{(b, a): r for (a, b), r in R.SPACING.items()}, **R.SPACING}
+# For each layer of a shape, the probes a spacing rule ties it to.
+_PROBE_RULES: dict[str, list] = {}
 
 
 @dataclass
@@ -208,10 +213,7 @@ class Router:
         self.hard.add(id(s))
         self._index(s, True)
         v_net = self.nid(s.net) if s.net is not None else ALL
-        for probe, (layer, _, _) in PROBES.items():
-            rule = _rule(layer, s.layer)
-            if rule is None:
-                continue
+        for probe, rule in _PROBE_RULES.get(s.layer, ()):
             v = v_net if rule.kind == "conductor" else ALL
             for i, j in self._touching(probe, s, rule.space):
                 cur = self.block[probe][i][j]
@@ -223,10 +225,7 @@ class Router:
         self._index(s, sign > 0)
         if sign > 0:
             self.routed.setdefault(net, []).append((s, node))
-        for probe, (layer, _, _) in PROBES.items():
-            rule = _rule(layer, s.layer)
-            if rule is None:
-                continue
+        for probe, rule in _PROBE_RULES.get(s.layer, ()):
             occ = self.occ[probe]
             for i, j in self._touching(probe, s, rule.space):
                 d = occ.setdefault((i, j), {})
@@ -274,7 +273,10 @@ class Router:
         spacing rule from it, or leaves a gap that a fill can close without
         touching a hard obstruction."""
         space = _rule(group, group).space
-        own = merged([o.rect for o in self.own(net, group, r, space)])
+        close = [o.rect for o in self.own(net, group, r, space) if o.rect.distance(r) < space]
+        if not close:
+            return True
+        own = merged([o.rect for o in self.own(net, group, r, 2 * space)])
         for o in own:
             if r.distance(o) >= space or not is_notch(r, o, own + [r]):
                 continue
@@ -652,6 +654,9 @@ class Router:
         return out
 
 
+for _layer in {x for pair in R.SPACING for x in pair}:
+    _PROBE_RULES[_layer] = [(p, _rule(spec[0], _layer)) for p, spec in PROBES.items() if _rule(spec[0], _layer)]
+
 GROUP = {"li": "li", "m1": "m1", "poly": "poly", "gatepoly": "poly", "ndiff": "diff", "pdiff": "diff",
          "mcon": "mcon", "pc": "pc"}
 SPACE_MAX = max(rule.space for rule in R.SPACING.values())
@@ -666,15 +671,6 @@ def _buckets(r: Rect):
 
 def _up(v: int, step: int) -> int:
     return -(-v // step) * step
-
-
-def _touch(a: Rect, b: Rect) -> bool:
-    if a.overlaps(b):
-        return True
-    dx, dy = a.gap(b)
-    if dx or dy:
-        return False
-    return min(a.x1, b.x1) > max(a.x0, b.x0) or min(a.y1, b.y1) > max(a.y0, b.y0)
 
 
 def _bridge(a: Rect, b: Rect, w: int) -> Rect | None:

@@ -17,10 +17,12 @@
 # inverter; CLK's inverter and the output inverter share the rail after the
 # one break (four nets touch one device each in a row: two chains at least).
 #
-# A spacer ("+") stands before every column: one li1 track of room more in
-# each gap. The middle band between two cut columns must carry both clock
-# nets across each other, a contact for the column between them and the
-# stored node's way out; without the spacers the router finds no way through
-# (the flop is then 15 sites, with them 24: see KNOWN_GAPS.md).
-n = ["+", "MN2", "+", "MN3", "+", "MN4", "+", "MN6", "+", "MN7", "+", "MN5", "+", "MN8", "+", "MN10", "+", "MN11", "+", "MN9", "+", "MN1", "+", "MN12"]
-p = ["+", "MP2", "+", "MP3", "+", "MP4", "+", "MP6", "+", "MP7", "+", "MP5", "+", "MP8", "+", "MP10", "+", "MP11", "+", "MP9", "+", "MP1", "+", "MP12"]
+# A spacer ("+") stands before each column from 3 to 9: one li1 track of
+# room more in each gap of the stretch between the first and the last cut
+# column. There the middle band must carry both clock nets across each
+# other, a contact for each column between two cut ones and the stored
+# nodes' ways out. Without spacers the router finds no way through (15
+# sites); with these seven, 20 sites; no set of six was found that routes
+# (see KNOWN_GAPS.md).
+n = ["MN2", "MN3", "MN4", "+", "MN6", "+", "MN7", "+", "MN5", "+", "MN8", "+", "MN10", "+", "MN11", "+", "MN9", "MN1", "MN12"]
+p = ["MP2", "MP3", "MP4", "+", "MP6", "+", "MP7", "+", "MP5", "+", "MP8", "+", "MP10", "+", "MP11", "+", "MP9", "MP1", "MP12"]

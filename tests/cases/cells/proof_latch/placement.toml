@@ -18,9 +18,9 @@
 # the forward and output inverters share the rail after it.
 #
 # A spacer ("+") stands before every column: one li1 track of room more in
-# each gap. The middle band between two cut columns must carry both clock
-# nets across each other, a contact for the column between them and the
-# stored node's way out; without the spacers the router finds no way through
-# (the flop is then 15 sites, with them 24: see KNOWN_GAPS.md).
+# each gap. The middle band between the two cut columns must carry GATE and
+# GN across each other and QN's contact; the row's ends hold D's and Q's pins.
+# With fewer spacers (the sets tried, of up to five) the router found no way
+# through; the latch is then 9 sites, with them 13 (dlxtp_1: 12).
 n = ["+", "MN2", "+", "MN4", "+", "MN5", "+", "MN1", "+", "MN3", "+", "MN6"]
 p = ["+", "MP2", "+", "MP4", "+", "MP5", "+", "MP1", "+", "MP3", "+", "MP6"]

@@ -12,7 +12,8 @@ pins on li1, the kit's tap cells). Devices: `nfet_01v8_lvt`, `pfet_01v8`.
 
 ```
 make        # creates .venv, installs, rebuilds and signs off every registered cell,
-            # writes lib/, runs the OpenROAD block, prints the summary table
+            # writes lib/, runs the OpenROAD block and the generator's proofs,
+            # prints the summary table
 make test   # sets up what it needs, then runs pytest over everything (what .ci/run calls)
 ```
 
@@ -42,18 +43,20 @@ Every cell is drawn by one generator from data; no cell has code of its own.
   `distem.schematic` sets from the point: the layout draws what LVS compares.
 - `placement`: `placement.toml` lists one entry a gate column for the n row
   and the p row (`NAME` one finger, `NAME*` every finger, `-` none, `|` a
-  forced break). Each finger is turned so that neighbours share diffusion on
+  forced break, `+` one li1 track of room for the router before a column). Each finger is turned so that neighbours share diffusion on
   a common net; a shared node with no other connection stays uncontacted; a
   column whose n and p gates carry one net gets one poly strip, else the poly
   is cut and each half contacted (the middle band must then hold two stacked
   poly contacts: `rules.CUT_BAND`). Widths beyond the row's band, or too
   narrow for a contact, are refused naming the point key.
 - `routing`: a maze router on poly, li1 and met1 over a grid of the cell's
-  columns and the sky130hd li1 tracks; every move looks up a blocking map of
-  the spacing rules, so no shape is drawn closer to another net than they
-  allow. Pins first: each port takes a point of the hd li1 track grid with
-  room for the block router's mcon. A net that cannot be routed is refused by
-  name.
+  columns and the sky130hd li1 tracks, with negotiated congestion
+  (PathFinder): what the placement drew is a hard obstruction (a blocking map
+  of the spacing rules, looked up by every move), other nets' routed shapes
+  are priced, and the nets in conflict are routed again, dearer each pass,
+  until none is (a bounded number of passes). Each port ends on a point of
+  the hd li1 track grid with room for the block router's mcon. A cell that
+  cannot be routed is refused, naming the nets.
 - `geometry`: rectangles in nm, the spacing/notch check, the connectivity
   check (every net one piece, no piece with two nets) and the li1/met1
   minimum areas; `build` refuses to draw any layout that fails one of them.

@@ -6,12 +6,19 @@ then signed off like a cell. Areas beside the kit's cell of the same function.
 
 | case | devices | columns | sites | width um | area um2 | kit cell | kit sites | area / kit |
 |---|---|---|---|---|---|---|---|---|
-| distem__proof_dff | 24 | 12 | 24 | 11.04 | 30.0288 | sky130_fd_sc_hd__dfxtp_1 | 16 | 1.50 |
+| distem__proof_dff | 24 | 12 | 20 | 9.20 | 25.0240 | sky130_fd_sc_hd__dfxtp_1 | 16 | 1.25 |
 | distem__proof_latch | 12 | 6 | 13 | 5.98 | 16.2656 | sky130_fd_sc_hd__dlxtp_1 | 12 | 1.08 |
+
+Routing: wire length on each layer, the rows (y) horizontal wires use, and the vias.
+
+| case | li1 um | li1 rows | met1 um | met1 rows | poly um | poly contacts | mcons |
+|---|---|---|---|---|---|---|---|
+| distem__proof_dff | 22.805 | 16 | 23.15 | 9 | 4.49 | 16 | 28 |
+| distem__proof_latch | 14.38 | 10 | 10.035 | 6 | 2.71 | 8 | 12 |
 
 | case | step | result | figure |
 |---|---|---|---|
-| distem__proof_dff | draw | PASS | 11.04 x 2.72 um = 30.0288 um2 |
+| distem__proof_dff | draw | PASS | 9.20 x 2.72 um = 25.0240 um2 |
 | distem__proof_dff | drc.magic.lone | PASS | count total 16 (LU.2, LU.3, nwell.4) |
 | distem__proof_dff | drc.magic.tapped | PASS | count total 0 |
 | distem__proof_dff | drc.magic.array | PASS | count total 0 |
