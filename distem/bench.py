@@ -483,7 +483,7 @@ def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
     record = {
         "cell": dut.name,
         "corner": corner.name, "model": corner.model, "vdd": corner.vdd, "temp": corner.temp,
-        "netlist": _portable(src),
+        "netlist": paths.portable(src),
         "parasitics": dut.parasitics,
         "models": "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (continuous)",
         "load": f"{LOAD_CAP_F * fj:g} fF + {FANOUT} x {FANOUT_CELL} input (pre-layout kit netlist)",
@@ -517,17 +517,6 @@ def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
         "runtime_s": round(time.monotonic() - start, 1),
     }
     return record
-
-
-def _portable(p: Path) -> str:
-    """A path without machine prefixes: repo-relative or $PDK_ROOT/..."""
-    p = Path(p).resolve()
-    for base, name in ((paths.REPO, ""), (paths.pdk_root().resolve(), "$PDK_ROOT/")):
-        try:
-            return name + str(p.relative_to(base))
-        except ValueError:
-            pass
-    return p.name
 
 
 def figure(rec: dict) -> str:

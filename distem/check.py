@@ -42,25 +42,31 @@ def _phase(steps: list[tuple[str, Step]]) -> list[StepResult]:
     return out
 
 
-def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
-    """The phases of a cell's sign-off, in order."""
-    from . import (bench, characterize, draw, drc_magic, kit_xor, klayout_drc,
-                   lef_check, liberty, lvs, verilog)
-    corners = list(all_corners())
-    drc_done: dict[str, drc_magic.DrcResult] = {}
+def drc_steps(run: Run) -> tuple[Step, list[tuple[str, Step]]]:
+    """Magic full-style DRC of every composed layout (one step, it writes the
+    GDS of each), and the kit's KLayout deck on the tapped, array and mixed
+    ones (steps of a later phase, reading those GDS)."""
+    from . import drc_magic, klayout_drc
+    done: dict[str, drc_magic.DrcResult] = {}
 
     def magic_drc() -> list[StepResult]:
         out = []
         for which in drc_magic.LAYOUTS:
-            drc_done[which] = r = drc_magic.run_layout(run, which)
+            done[which] = r = drc_magic.run_layout(run, which)
             out.append(drc_magic.judge(r))
         return out
 
     def klayout(which: str) -> Step:
-        def f():
-            r = drc_done[which]
-            return klayout_drc.check(r.gds, r.top, f"drc.klayout.{which}")
-        return f
+        return lambda: klayout_drc.check(done[which].gds, done[which].top, f"drc.klayout.{which}")
+
+    return magic_drc, [(f"drc.klayout.{w}", klayout(w)) for w in ("tapped", "array", "mixed")]
+
+
+def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
+    """The phases of a cell's sign-off, in order."""
+    from . import bench, characterize, draw, kit_xor, lef_check, liberty, lvs, verilog
+    corners = list(all_corners())
+    magic_drc, klayout_steps = drc_steps(run)
 
     def characterize_one(c: str) -> StepResult:
         data = characterize.characterize(run.cell, c)
@@ -85,7 +91,7 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
          ("extract.pex", pex),
          ("kit_xor", lambda: kit_xor.check(run)),
          ("lef", lambda: lef_check.check(run))],
-        [(f"drc.klayout.{w}", klayout(w)) for w in ("tapped", "array", "mixed")]
+        klayout_steps
         + [(f"sim.{c}", (lambda c=c: bench.check(run, c))) for c in corners]
         + [(f"characterize.{c}", (lambda c=c: characterize_one(c))) for c in corners],
         [(f"liberty.{c}.regen", (lambda c=c: liberty_regen(c))) for c in corners]

@@ -70,3 +70,14 @@ def run_dir(*parts: str) -> Path:
     d = BUILD.joinpath(*parts)
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+def portable(p: Path) -> str:
+    """A path without machine prefixes: repo-relative or $PDK_ROOT/..."""
+    p = Path(p).resolve()
+    for base, name in ((REPO, ""), (pdk_root().resolve(), "$PDK_ROOT/")):
+        try:
+            return name + str(p.relative_to(base))
+        except ValueError:
+            pass
+    return p.name

@@ -294,7 +294,7 @@ def capture_check(netlist: Path, subckt: str, pins: tuple[str, ...], corner: str
         "cell": subckt, "kind": kind, "pins": dict(roles),
         "corner": c.name, "model": c.model, "vdd": c.vdd, "temp": c.temp,
         "models": "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (continuous)",
-        "netlist": _portable(netlist),
+        "netlist": paths.portable(netlist),
         "edge_s": EDGE_S, "period_s": PERIOD_S, "load_f": LOAD_F,
         "sample_lead_s": SAMPLE_LEAD_S, "rail_fraction": RAIL_FRACTION,
         "thresholds": {"delay": "50%-50%"},
@@ -303,14 +303,3 @@ def capture_check(netlist: Path, subckt: str, pins: tuple[str, ...], corner: str
         "clk_to_q_max_s": max(cq) if cq else None,
         "clk_to_q_min_s": min(cq) if cq else None,
     }
-
-
-def _portable(p: Path) -> str:
-    """A path without machine prefixes: repo-relative or $PDK_ROOT/..."""
-    p = Path(p).resolve()
-    for base, name in ((paths.REPO, ""), (paths.pdk_root().resolve(), "$PDK_ROOT/")):
-        try:
-            return name + str(p.relative_to(base))
-        except ValueError:
-            pass
-    return p.name

@@ -235,6 +235,16 @@ def connectivity(shapes: list[Shape]) -> tuple[dict[str, int], list[set[str]]]:
     contact (poly contact, mcon, diffusion contact). A net drawn in one piece
     counts 1; a short is a piece holding two nets."""
     items = [s for s in shapes if s.net is not None and any(s.layer in j for j in JOINS)]
+    pieces = [{s.net for s in group} for group in _groups(items, _connects)]
+    count: dict[str, int] = {}
+    for nets in pieces:
+        for n in nets:
+            count[n] = count.get(n, 0) + 1
+    return count, [nets for nets in pieces if len(nets) > 1]
+
+
+def _groups(items: list[Shape], linked) -> list[list[Shape]]:
+    """The items in groups of those linked, directly or through others (union-find)."""
     parent = list(range(len(items)))
 
     def find(k):
@@ -245,18 +255,12 @@ def connectivity(shapes: list[Shape]) -> tuple[dict[str, int], list[set[str]]]:
 
     for a in range(len(items)):
         for b in range(a + 1, len(items)):
-            if _connects(items[a], items[b]):
-                ra, rb = find(a), find(b)
-                if ra != rb:
-                    parent[ra] = rb
-    pieces: dict[int, set[str]] = {}
+            if linked(items[a], items[b]):
+                parent[find(a)] = find(b)
+    groups: dict[int, list[Shape]] = {}
     for k, s in enumerate(items):
-        pieces.setdefault(find(k), set()).add(s.net)
-    count: dict[str, int] = {}
-    for nets in pieces.values():
-        for n in nets:
-            count[n] = count.get(n, 0) + 1
-    return count, [nets for nets in pieces.values() if len(nets) > 1]
+        groups.setdefault(find(k), []).append(s)
+    return list(groups.values())
 
 
 def union_area(rects: list[Rect]) -> int:
@@ -279,22 +283,7 @@ def small_pieces(shapes: list[Shape]) -> list[str]:
     out = []
     for layer, least in MIN_AREA.items():
         items = [s for s in shapes if s.layer == layer and s.magic]
-        parent = list(range(len(items)))
-
-        def find(k):
-            while parent[k] != k:
-                parent[k] = parent[parent[k]]
-                k = parent[k]
-            return k
-
-        for a in range(len(items)):
-            for b in range(a + 1, len(items)):
-                if items[a].net == items[b].net and _joined(items[a].rect, items[b].rect):
-                    parent[find(a)] = find(b)
-        groups: dict[int, list[Shape]] = {}
-        for k, s in enumerate(items):
-            groups.setdefault(find(k), []).append(s)
-        for g in groups.values():
+        for g in _groups(items, lambda a, b: a.net == b.net and _joined(a.rect, b.rect)):
             area = union_area([s.rect for s in g])
             if area < least:
                 out.append(f"{layer} piece of {g[0].net} at {g[0].rect.um()} has {area / 1e6:.4f} um2 "
