@@ -14,19 +14,21 @@ place to go; kept in a blocking map a probe (a wire square, a
 segment, a via pad or cut) and grid node, so a move that would break a
 spacing rule against them is never made. Soft: the other nets' routed shapes,
 kept as occupancy counts on the same probes. A move into occupied room is
-allowed at a price; after each pass the nets whose shapes conflict are ripped
-up and routed again, the price of occupancy rising each pass and every node
-of a conflict remembering it (PathFinder), until no two nets conflict, or a
-bounded number of passes; then the generator refuses, naming the nets.
+allowed at a price; while any two nets conflict after a pass, every net is
+ripped up and routed again, the price of occupancy rising each pass and every
+node of a conflict remembering it (PathFinder), up to a bounded number of
+passes; then the generator refuses, naming the nets still in conflict.
 
 Each net is a tree grown terminal by terminal with A* (sources: the tree;
 targets: every node of the terminals still open); a port's last target is
 any point of the hd li1 track grid, priced by the other nets' met1 near the
 block router's mcon pad there, whose room then counts as the net's met1. Gaps
 between a net's own shapes narrower than the spacing rule (notches) are
-filled as each path is drawn; a path whose fills would touch a hard
-obstruction is searched again avoiding the nodes that made the gap. A net
-that hard obstructions leave no way is refused by name at once.
+filled as each path is drawn (fills are not priced, so they are kept off
+other nets' shapes where any path allows), and once more when the net is
+done; a path whose fills would touch a hard obstruction is searched again
+avoiding the nodes that made the gap. A net that hard obstructions leave no
+way is refused by name at once.
 """
 from __future__ import annotations
 
@@ -55,7 +57,6 @@ BEND_COST = 60
 PRESSURE = 0.5
 PRESSURE_GROWTH = 1.5
 HISTORY = 200
-REROUTE_ALL = True               # every net again each pass, not only those in conflict
 MAX_PASSES = 50                  # negotiation passes
 MAX_EXPANSIONS = 400_000         # per search
 MAX_FILLS = 40                   # notch fills a net may need
@@ -717,16 +718,14 @@ def route(pl: Placement, fixed: list[Shape], ports: tuple[str, ...], order: list
     r = Router(pl, fixed)
     for room in _contact_rooms(r, pl):
         r.add_hard(room)
-    # Negotiation: every net once, then again those in conflict, dearer each pass.
-    todo = set(sequence)
+    # Negotiation: every net each pass, dearer each pass, until none conflicts.
     pressure = PRESSURE
     for _ in range(MAX_PASSES):
         for net in sequence:
-            if net in todo:
-                try:
-                    r.route_net(net, by_net[net], pressure, net in ports)
-                except _NetFailed as exc:
-                    raise DistemError(f"{pl.cell}: cannot route the cell; {exc}") from None
+            try:
+                r.route_net(net, by_net[net], pressure, net in ports)
+            except _NetFailed as exc:
+                raise DistemError(f"{pl.cell}: cannot route the cell; {exc}") from None
         clash = r.conflicts()
         if not clash:
             shapes = [s for net in sequence for s, _ in r.routed.get(net, []) if s.magic]
@@ -736,7 +735,6 @@ def route(pl: Placement, fixed: list[Shape], ports: tuple[str, ...], order: list
             for net, s, node in (a, b):
                 if node is not None:
                     r.history[node] = r.history.get(node, 0) + 1
-        todo = set(sequence) if REROUTE_ALL else {x[0] for pair in clash for x in pair}
         pressure *= PRESSURE_GROWTH
     worst = sorted({a[0] for a, _ in clash} | {b[0] for _, b in clash})
     raise DistemError(f"{pl.cell}: cannot route the cell: nets {', '.join(worst)} still share room "
