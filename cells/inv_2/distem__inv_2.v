@@ -47,7 +47,7 @@ module distem__inv_2 (
 // (slew index 2, load index 2), counted from 0:
 // input slew 32 ns, load 0.004 pF.
 specify
-    (A => Y) = (46.924, 48.483);  // negative_unate
+    (A => Y) = (46.898, 48.454);  // negative_unate
 endspecify
 // END specify
 
