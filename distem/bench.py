@@ -129,12 +129,7 @@ def _pin_nodes(dut: Dut, pins: tuple[str, ...]) -> list[str]:
     """The deck node for every subckt pin; every pin must be known and present."""
     known = {**{p: _node(p) for p in dut.inputs + dut.outputs},
              "VPWR": "vdut", "VPB": "vdut", "VGND": "0", "VNB": "0"}
-    unknown = [p for p in pins if p not in known]
-    missing = [p for p in known if p not in pins]
-    if unknown or missing:
-        raise DistemError(f".subckt {dut.name} pins {' '.join(pins)}: "
-                          f"unknown {unknown or 'none'}, missing {missing or 'none'} "
-                          f"(expected {' '.join(known)})")
+    spice.require_pins(dut.name, pins, known)
     return [known[p] for p in pins]
 
 

@@ -141,12 +141,7 @@ def deck_text(netlist: Path, subckt: str, pin_order: tuple[str, ...], roles: dic
               corner, kind: str, period: float = PERIOD_S) -> str:
     """The ngspice deck: sources, the cell, the load, the .meas cards."""
     nodes = {**SUPPLIES, roles["d"]: "d", roles["clk"]: "clk", roles["q"]: "q"}
-    unknown = [p for p in pin_order if p not in nodes]
-    missing = [p for p in nodes if p not in pin_order]
-    if unknown or missing:
-        raise DistemError(f".subckt {subckt} pins {' '.join(pin_order)}: unknown "
-                          f"{unknown or 'none'}, missing {missing or 'none'} "
-                          f"(expected {' '.join(nodes)})")
+    spice.require_pins(subckt, pin_order, nodes)
     vdd = corner.vdd
     tstop = len(U) * period + period / 2
     lines = [f"* distem.seqbench: {kind} {subckt} at {corner.name}, generated",

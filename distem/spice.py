@@ -65,3 +65,13 @@ def subckt_pins(text: str, name: str) -> tuple[str, ...]:
                 raise DistemError(f".subckt {name} has no pins")
             return tuple(pins)
     raise DistemError(f"no '.subckt {name}' line in the netlist")
+
+
+def require_pins(subckt: str, pins: tuple[str, ...], known) -> None:
+    """Every pin of `.subckt subckt` is one the deck drives, and every one it drives is a pin."""
+    unknown = [p for p in pins if p not in known]
+    missing = [p for p in known if p not in pins]
+    if unknown or missing:
+        raise DistemError(f".subckt {subckt} pins {' '.join(pins)}: "
+                          f"unknown {unknown or 'none'}, missing {missing or 'none'} "
+                          f"(expected {' '.join(known)})")
