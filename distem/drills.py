@@ -109,7 +109,6 @@ def cut_inner_node(run: Run) -> tuple[bool, str]:
 def forced_short(run: Run) -> tuple[bool, str]:
     """A router that shorts the first input to the first output: the generator
     must refuse at generation time and write nothing."""
-    from . import layout, schematic
     from .layout import routing
     from .layout.geometry import Shape
     cell = run.cell
@@ -121,9 +120,8 @@ def forced_short(run: Run) -> tuple[bool, str]:
         routed.shapes.append(Shape("li", a.hull(y), cell.inputs[0], "locali", "drill short"))
         return routed
 
-    text = schematic.netlist(Run.of(cell, folder)).read_text()
     try:
-        layout.build(cell.name, text, cell.placement, cell.inputs, cell.outputs, route=shorting_router)
+        generate.plan(Run.of(cell, folder), route=shorting_router)
     except DistemError as exc:
         return "refusing to draw" in str(exc), str(exc)[:200]
     return False, "the generator accepted a routed short"

@@ -56,12 +56,13 @@ def environment() -> jinja2.Environment:
     )
 
 
-def plan(run: Run) -> "layout.CellLayout":
+def plan(run: Run, route=None) -> "layout.CellLayout":
     """The cell's layout as data: its xschem netlist (the LVS reference, sized
-    from the run's point) placed by its column plan and routed."""
+    from the run's point) placed by its column plan and routed (by `route`,
+    when a drill hands in another router)."""
     cell = run.cell
     schem = schematic.netlist(run)
-    return layout.build(cell.name, schem.read_text(), cell.placement, cell.inputs, cell.outputs)
+    return layout.build(cell.name, schem.read_text(), cell.placement, cell.inputs, cell.outputs, route=route)
 
 
 def render(run: Run, outdir: Path, lay: "layout.CellLayout | None" = None) -> Path:

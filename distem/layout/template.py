@@ -3,7 +3,6 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .. import paths
 from . import CellLayout
 from .geometry import Rect
 
@@ -49,7 +48,6 @@ def ports(lay: CellLayout, inputs, outputs) -> list[Port]:
 
 def render(lay: CellLayout, inputs, outputs, *, provenance: str, outdir: str, gds: str, lef: str) -> str:
     from ..generate import environment
-    hints = [(k, v) for k, v in lay.frame.hints.items()]
     return environment().get_template("cell.tcl.j2").render(
         provenance=provenance, name=lay.name, outdir=outdir, gds=gds, lef=lef,
-        paints=paint_groups(lay), ports=ports(lay, inputs, outputs), bbox=lay.frame.bbox, hints=hints)
+        paints=paint_groups(lay), ports=ports(lay, inputs, outputs), bbox=lay.frame.bbox, hints=list(lay.frame.hints.items()))
