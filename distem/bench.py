@@ -3,7 +3,7 @@
 One bench run = one cell (its SPICE subcircuit) at one corner:
 
 1. Vectors: distem.vectors.sequence(cell.inputs), every input combination and
-   every transition between two combinations.
+   every single-input transition from each.
 2. Expected outputs: the cell's Verilog model under Icarus (iverilog + vvp),
    with and without USE_POWER_PINS; both must agree with each other and with
    the registry's logic function. Missing lines or X/Z fail loudly.
@@ -26,7 +26,8 @@ CAL_GROWTH-fold, at most CAL_TRIES runs, until every output settles), measures t
 
 Figures (thresholds like the kit's Liberty: delay 50%-50%, slew 20%-80%):
   tpd_r / tpd_f   worst delay over edges where the output rises / falls,
-                  from the 50% crossing of the latest switching input
+                  from the 50% crossing of the switching input
+  tpd per arc     the same worst, per input and output edge (tpd_arcs_ns)
   trans_r/trans_f worst output 20-80% transition
   E_r / E_f       energy drawn from the cell's supply source (VPWR and VPB,
                   one source) over the period that starts at an input edge,
@@ -53,7 +54,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import paths, spice, vectors
+from . import kitcells, paths, spice, vectors
 from .artifacts import Run
 from .corners import Corner, all_corners, corner as get_corner
 from .errors import DistemError, ReportError
@@ -92,6 +93,11 @@ class Dut:
     functions: dict[str, str] = field(hash=False)
     parasitics: bool                    # netlist carries extracted parasitics
     clean: bool                         # pass through spice.clean_netlist first
+    subckt: str = ""                    # the netlist's subcircuit, when not `name`
+
+    @property
+    def spice_name(self) -> str:
+        return self.subckt or self.name
 
 
 def dut_of(run: Run) -> Dut:
@@ -107,15 +113,24 @@ def dut_of(run: Run) -> Dut:
 
 
 def kit_dut(name: str = "sky130_fd_sc_hd__inv_2", inputs: tuple[str, ...] = ("A",),
-            outputs: tuple[str, ...] = ("Y",), functions: dict[str, str] | None = None) -> Dut:
-    """A kit hd cell read in place: its pre-layout netlist (no parasitics) and
-    the kit's functional Verilog model."""
+            outputs: tuple[str, ...] = ("Y",), functions: dict[str, str] | None = None,
+            extracted: bool = False) -> Dut:
+    """A kit hd cell with the kit's functional Verilog model: its pre-layout
+    netlist read in place (no parasitics), or (extracted) its layout extracted
+    by Magic with parasitic C, as our own cells are (kitcells.extracted)."""
     ref = paths.hd_ref()
     vdir = ref / "verilog"
-    return Dut(name, ref / "spice" / "sky130_fd_sc_hd.spice",
-               (vdir / "primitives.v", vdir / "sky130_fd_sc_hd.v"),
-               ("FUNCTIONAL", "UNIT_DELAY="), tuple(inputs), tuple(outputs),
-               dict(functions or {"Y": "!A"}), parasitics=False, clean=False)
+    if functions is None:
+        if (tuple(inputs), tuple(outputs)) != (("A",), ("Y",)):
+            raise DistemError(f"kit cell {name}: give the logic function of {', '.join(outputs)}")
+        functions = {"Y": "!A"}
+    common = dict(verilog=(vdir / "primitives.v", vdir / "sky130_fd_sc_hd.v"),
+                  defines=("FUNCTIONAL", "UNIT_DELAY="), inputs=tuple(inputs),
+                  outputs=tuple(outputs), functions=dict(functions))
+    if extracted:
+        return Dut(name, kitcells.extracted(name), parasitics=True, clean=False,
+                   subckt=name + kitcells.PEX_SUFFIX, **common)
+    return Dut(name, ref / "spice" / "sky130_fd_sc_hd.spice", parasitics=False, clean=False, **common)
 
 
 # ---- netlist ------------------------------------------------------------------
@@ -129,7 +144,7 @@ def _pin_nodes(dut: Dut, pins: tuple[str, ...]) -> list[str]:
     """The deck node for every subckt pin; every pin must be known and present."""
     known = {**{p: _node(p) for p in dut.inputs + dut.outputs},
              "VPWR": "vdut", "VPB": "vdut", "VGND": "0", "VNB": "0"}
-    spice.require_pins(dut.name, pins, known)
+    spice.require_pins(dut.spice_name, pins, known)
     return [known[p] for p in pins]
 
 
@@ -231,7 +246,9 @@ def pwl(values: list[int], period: float, ramp_r: float, ramp_f: float, vdd: flo
             t0 = k * period
             ramp = ramp_r if values[k] else ramp_f
             pts += [(t0, values[k - 1] * vdd), (t0 + ramp, values[k] * vdd)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+    # 12 digits: a 1 ns ramp after milliseconds of slow vectors must stay a
+    # distinct time point (6 digits merged them at 12 ms, and ngspice stalled).
+    return " ".join(f"{t:.12e} {v:.4g}" for t, v in pts)
 
 
 def deck_text(dut: Dut, netlist: Path, pins: tuple[str, ...], seq: list[vectors.Vector],
@@ -248,7 +265,7 @@ def deck_text(dut: Dut, netlist: Path, pins: tuple[str, ...], seq: list[vectors.
     for p in dut.inputs:
         points = pwl([v[p] for v in seq], period, ramp_r, ramp_f, vdd)
         lines.append(f"V_{p} {_node(p)} 0 PWL({points})")
-    lines.append(f"XDUT {' '.join(_pin_nodes(dut, pins))} {dut.name}")
+    lines.append(f"XDUT {' '.join(_pin_nodes(dut, pins))} {dut.spice_name}")
     fo_pins = spice.subckt_pins(kit_hd.read_text(), FANOUT_CELL)
     for o in dut.outputs:
         n = _node(o)
@@ -424,6 +441,20 @@ def _simulate(dut, netlist, pins, seq, expected, corner, period, ramp_r, ramp_f,
     return analyse(w, dut, seq, expected, period, corner.vdd)
 
 
+def arc_delays(edges: list[dict], inputs: tuple[str, ...], outputs: tuple[str, ...]) -> dict:
+    """Worst tpd (ns) per arc: input -> output -> {"rise", "fall"} (the output's
+    edge), over the edges where that input alone switched."""
+    out: dict = {}
+    for p in inputs:
+        for o in outputs:
+            for rising, name in ((True, "rise"), (False, "fall")):
+                vals = [e["tpd_s"] for e in edges
+                        if e["inputs"] == [p] and e["output"] == o and e["rising"] == rising]
+                if vals:
+                    out.setdefault(p, {}).setdefault(o, {})[name] = max(vals) * 1e9
+    return out
+
+
 def _worst(edges, rising, key):
     vals = [e[key] for e in edges if e["rising"] == rising]
     return max(vals) if vals else None
@@ -450,7 +481,7 @@ def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
     if dut.clean:
         netlist = folder / f"{dut.name}.spice"
         netlist.write_text(spice.clean_netlist(src.read_text()))
-    pins = spice.subckt_pins(netlist.read_text(), dut.name)
+    pins = spice.subckt_pins(netlist.read_text(), dut.spice_name)
 
     # Calibration: fast steps, period doubled until every output settles.
     period = CAL_PERIOD_S
@@ -497,6 +528,7 @@ def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
         "input_ramp_0_100_ns": {"rise": ramp_r * ns, "fall": ramp_f * ns},
         "period_ns": final_period * ns,
         "vectors": seq, "expected": expected, "sampled": res.sampled,
+        "tpd_arcs_ns": arc_delays(res.edges, dut.inputs, dut.outputs),
         "tpd_rise_ns": _worst(res.edges, True, "tpd_s") * ns if res.edges else None,
         "tpd_fall_ns": _worst(res.edges, False, "tpd_s") * ns if res.edges else None,
         "trans_rise_ns": _worst(res.edges, True, "trans_s") * ns if res.edges else None,
@@ -549,10 +581,11 @@ def check(run: Run, corner: str) -> StepResult:
 
 def check_kit(corner: str, dut: Dut | None = None) -> StepResult:
     """The same bench on a kit hd cell (default inv_2, pre-layout netlist):
-    build/kit/<name>/sim/<corner>.json, step 'sim.kit.<name>.<corner>'."""
+    build/kit/<name>/sim/<corner>.json (sim_pex/ for the extracted layout),
+    step 'sim.kit.<name>.<corner>'."""
     dut = dut or kit_dut()
     get_corner(corner)
-    sim = paths.run_dir("kit", dut.name, "sim")
+    sim = paths.run_dir("kit", dut.name, "sim_pex" if dut.parasitics else "sim")
     return _step(f"sim.kit.{dut.name}.{corner}", dut, corner, sim / corner, sim / f"{corner}.json")
 
 

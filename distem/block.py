@@ -1,18 +1,21 @@
-"""A real OpenROAD block with the Distem inverter, and its sign-off.
+"""A real OpenROAD block with every Distem cell, and its sign-off.
 
-flow/inv_block/ holds the design: hd flops (sky130_fd_sc_hd, timed from hd's
-tt_025C_1v80 Liberty; hd has no Liberty near 0.5 V) feed eight hand-placed
-distem__inv_2 (timed from lib/distem__tt_025C_0v50.lib) that feed hd flops.
-ORFS (sky130hd) builds it in build/block/; then five steps sign it off:
+flow/distem_block/ holds the design: hd flops (sky130_fd_sc_hd, timed from
+hd's tt_025C_1v80 Liberty; hd has no Liberty near 0.5 V) feed hand-placed
+instances of every registered Distem cell (timed from lib/distem__<corner>.lib)
+whose outputs hd flops capture. ORFS (sky130hd) builds it in build/block/;
+then the sign-off steps:
 
-  block.flow          the flow finished, final GDS/ODB exist, every
-                      distem__inv_2 of the source survived into 6_final.v
+  block.flow          the flow finished, final GDS/ODB exist, every Distem
+                      instance of the source survived into 6_final.v
   block.drc.klayout   kit deck (feol, beol, offgrid) on 6_final.gds, pins
                       copied from datatype 16 to 20 first
   block.drc.magic     Magic drc(full), euclidean, on the flattened GDS
   block.lvs           Magic extraction of 6_final.gds vs OpenROAD's
-                      power-aware Verilog + kit cell SPICE + our reference
-  block.sta           OpenSTA with routed netlist and SPEF
+                      power-aware Verilog + kit cell SPICE + our references
+  block.sta.<corner>  OpenSTA with routed netlist and SPEF, the Distem cells
+                      from their Liberty at each corner, and a path through
+                      each Distem cell type
 
 run_all() runs them in that order and returns their StepResults. A tool that
 breaks, or a report without the summary a parser expects, raises.
@@ -28,12 +31,12 @@ import time
 from pathlib import Path
 
 from . import artifacts, cells, klayout_drc, magic, paths
+from .corners import all_corners, corner as get_corner
 from .errors import DistemError, ReportError
 from .result import StepResult
 
-DESIGN = "inv_block"
-CELL_KEY = "inv_2"
-CORNER_LIB = "distem__tt_025C_0v50.lib"
+DESIGN = "distem_block"
+FLOW_CORNER = "tt_025C_0v50"                  # the distem Liberty the flow itself reads
 HD_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"   # hd's only corner in ORFS's platform
 OR_SEED = 42                                   # fixed: placement/routing are repeatable
 # OpenROAD writes the supplies under these names (platform pdn.tcl, our
@@ -49,8 +52,14 @@ def results_dir(root: Path) -> Path:
     return root / "results" / "sky130hd" / DESIGN / "base"
 
 
-def corner_lib() -> Path:
-    return paths.LIB / CORNER_LIB
+def corner_lib(corner: str = FLOW_CORNER) -> Path:
+    get_corner(corner)
+    return paths.LIB / f"distem__{corner}.lib"
+
+
+def block_cells() -> list[cells.Cell]:
+    """Every registered cell: each one that lands joins the block."""
+    return list(cells.registry().values())
 
 
 def hd_lib() -> Path:
@@ -84,12 +93,31 @@ def _run(cmd: list[str], cwd: Path, log: Path, what: str, env: dict | None = Non
 
 # ---------------------------------------------------------------- the flow
 
-INSTANCE_RE = re.compile(r"^\s*(?:\(\*[^)]*\*\)\s*)?distem__inv_2\s+(\\?\S+)\s*\(", re.M)
+INSTANCE_RE = re.compile(r"^\s*(?:\(\*[^)]*\*\)\s*)?(distem__\w+)\s+(\\?\S+)\s*\(", re.M)
 
 
-def distem_instances(verilog_text: str) -> list[str]:
-    """Names of distem__inv_2 instances in a (structural) Verilog text."""
-    return sorted(m.group(1) for m in INSTANCE_RE.finditer(verilog_text))
+def distem_instances(verilog_text: str) -> dict[str, list[str]]:
+    """Distem cell name -> names of its instances in a (structural) Verilog text."""
+    out: dict[str, list[str]] = {}
+    for m in INSTANCE_RE.finditer(verilog_text):
+        out.setdefault(m.group(1), []).append(m.group(2))
+    return {c: sorted(v) for c, v in sorted(out.items())}
+
+
+def design_instances() -> dict[str, list[str]]:
+    """The Distem instances of flow/distem_block/distem_block.v; every
+    registered cell must have one and no other distem cell may appear."""
+    src = design_dir() / f"{DESIGN}.v"
+    got = distem_instances(_need(src, "block Verilog").read_text())
+    names = {c.name for c in block_cells()}
+    missing = sorted(names - set(got))
+    if missing:
+        raise DistemError(f"block: {src.name} leaves out registered cell(s) {', '.join(missing)}: "
+                          "every cell that lands joins the block")
+    unknown = sorted(set(got) - names)
+    if unknown:
+        raise DistemError(f"block: {src.name} instantiates {', '.join(unknown)}, not registered cells")
+    return got
 
 
 def num_cores() -> int:
@@ -104,16 +132,18 @@ def num_cores() -> int:
 
 def flow(root: Path, lib: Path | None = None) -> StepResult:
     """Run ORFS from scratch in `root`; PASS when the final views exist and
-    every distem__inv_2 of flow/inv_block/inv_block.v is in 6_final.v.
+    every Distem instance of flow/distem_block/distem_block.v is in 6_final.v.
 
     `lib` is the distem Liberty handed to the flow (ADDITIONAL_LIBS); it is
     the committed corner lib/distem__tt_025C_0v50.lib unless a caller passes
     another one.
     """
     lib = _need(lib or corner_lib(), "distem Liberty")
-    run = artifacts.Run.of(cells.get(CELL_KEY))
-    _need(run.lef, "distem cell LEF (draw the cell first)")
-    _need(run.gds, "distem cell GDS (draw the cell first)")
+    want = design_instances()
+    for cell in block_cells():
+        run = artifacts.Run.of(cell)
+        _need(run.lef, "distem cell LEF (draw the cell first)")
+        _need(run.gds, "distem cell GDS (draw the cell first)")
     config = _need(design_dir() / "config.mk", "design config")
     # A fresh run every time: ORFS reuses any result it finds, so a stale
     # folder would hide a change in the cell or the design.
@@ -132,13 +162,11 @@ def flow(root: Path, lib: Path | None = None) -> StepResult:
                if not (res / n).is_file()]
     if missing:
         return StepResult("block.flow", False, f"missing {', '.join(missing)}", detail=str(res))
-    want = distem_instances((design_dir() / f"{DESIGN}.v").read_text())
-    if not want:
-        raise DistemError(f"block: {design_dir() / (DESIGN + '.v')} instantiates no distem__inv_2")
     got = distem_instances((res / "6_final.v").read_text())
-    lost = sorted(set(want) - set(got))
-    ok = not lost and len(got) == len(want)
-    fig = f"distem__inv_2 {len(got)}/{len(want)}, {secs:.0f} s on {cores} cores"
+    lost = sorted(f"{c} {i}" for c, insts in want.items() for i in set(insts) - set(got.get(c, [])))
+    ok = not lost and got == want
+    fig = ", ".join(f"{c} {len(got.get(c, []))}/{len(v)}" for c, v in want.items())
+    fig += f", {secs:.0f} s on {cores} cores"
     return StepResult("block.flow", ok, fig, detail=f"lost: {', '.join(lost)}" if lost else str(res))
 
 
@@ -278,11 +306,10 @@ quit -noprompt
 NETGEN = """\
 set layout [readnet spice {layout}]
 set ref [readnet spice {hd}]
-readnet spice {distem} $ref
+{distem}
 readnet verilog {verilog} $ref
 lvs "$layout {top}" "$ref {top}" {setup} {report}
 """
-
 NETGEN_MATCH = "Final result: Circuits match uniquely."
 NETGEN_PROPERTY = ("Property errors were found", "The following cells had property errors")
 FLATTENED_RE = re.compile(r"^Flattening unmatched subcell (\S+) in circuit", re.M)
@@ -355,14 +382,10 @@ def lvs(root: Path) -> StepResult:
     res = results_dir(root)
     odb = _need(res / "6_final.odb", "final ODB")
     final = _need(res / "6_final.gds", "final GDS")
-    run = artifacts.Run.of(cells.get(CELL_KEY))
-    ref_note = ""
-    distem_ref = run.schem_spice
-    if not distem_ref.is_file():
-        # The schematic netlist is the reference; the extracted one stands in
-        # (and says so) only until distem.schematic has written it.
-        distem_ref = _need(run.lvs_spice, "distem reference netlist (schematic or extracted)")
-        ref_note = f"; distem reference: EXTRACTED {distem_ref.name} (no schematic netlist yet)"
+    # Each cell's reference is its schematic netlist (distem.schematic), never
+    # an extracted one: run_all writes them before the flow.
+    refs = [_need(artifacts.Run.of(c).schem_spice, f"{c.name} schematic reference netlist")
+            for c in block_cells()]
     folder = root / "lvs"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -387,15 +410,16 @@ def lvs(root: Path) -> StepResult:
 
     report = folder / f"{DESIGN}.lvs.rpt"
     ntcl = folder / "lvs.tcl"
-    ntcl.write_text(NETGEN.format(layout=layout, hd=hd_spice(), distem=distem_ref, verilog=verilog,
-                                  top=DESIGN, setup=paths.netgen_setup(), report=report))
+    ntcl.write_text(NETGEN.format(layout=layout, hd=hd_spice(),
+                                  distem="\n".join(f"readnet spice {r} $ref" for r in refs),
+                                  verilog=verilog, top=DESIGN, setup=paths.netgen_setup(), report=report))
     out = _run([paths.tool("netgen"), "-batch", "source", str(ntcl)], folder, folder / "netgen.log", "netgen")
     if "LVS Done." not in out or not report.is_file():
         raise ReportError(f"block: netgen did not finish (no 'LVS Done.' / no {report}):\n{_tail(out)}")
     secs = time.monotonic() - t0
-    ok, fig, detail = parse_netgen(report.read_text(), report, (DESIGN, run.cell.name),
-                                   empty_subckts(hd_spice()))
-    return StepResult("block.lvs", ok, f"{fig} ({secs:.1f} s)", detail=detail + ref_note)
+    ok, fig, detail = parse_netgen(report.read_text(), report,
+                                   (DESIGN, *(c.name for c in block_cells())), empty_subckts(hd_spice()))
+    return StepResult("block.lvs", ok, f"{fig} ({secs:.1f} s)", detail=detail)
 
 
 # -------------------------------------------------------------------- STA
@@ -414,10 +438,15 @@ report_checks -path_delay max -digits 3
 puts "DISTEM_STA hold"
 report_checks -path_delay min -digits 3
 puts "DISTEM_STA distem"
-report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name == {cell}" *] -filter "direction == output"]
-puts "DISTEM_STA limits"
+report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name =~ distem__*" *] -filter "direction == output"]
+{through}puts "DISTEM_STA limits"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "DISTEM_STA done"
+"""
+# One section a Distem cell type: the worst setup path through its outputs.
+STA_THROUGH = """\
+puts "DISTEM_STA through {cell}"
+report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name == {cell}" *] -filter "direction == output"]
 """
 
 SLACK_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)", re.M)
@@ -426,10 +455,11 @@ PARTIAL_RE = re.compile(r"^Found (\d+) partially unannotated drivers\.", re.M)
 SECTIONS = ("annotation", "setup", "hold", "distem", "limits", "done")
 
 
-def _sections(text: str, log: Path) -> dict[str, str]:
+def _sections(text: str, log: Path, cells_: tuple[str, ...] = ()) -> dict[str, str]:
     parts: dict[str, str] = {}
     pos = []
-    for name in SECTIONS:
+    names = SECTIONS[:4] + tuple(f"through {c}" for c in cells_) + SECTIONS[4:]
+    for name in names:
         m = re.search(rf"^DISTEM_STA {name}$", text, re.M)
         if not m:
             raise ReportError(f"STA log {log} lacks 'DISTEM_STA {name}': the run stopped early")
@@ -439,11 +469,12 @@ def _sections(text: str, log: Path) -> dict[str, str]:
     return parts
 
 
-def parse_sta(text: str, log: Path) -> dict:
+def parse_sta(text: str, log: Path, cells_: tuple[str, ...] = ()) -> dict:
     """Slacks and checks from the STA script's log; ReportError if any
-    section or summary line is missing."""
+    section or summary line is missing, or if the path reported through a
+    cell type of `cells_` does not pass through an instance of it."""
     errors = [ln for ln in text.splitlines() if re.match(r"^(Error|\[ERROR)", ln)]
-    sec = _sections(text, log)
+    sec = _sections(text, log, cells_)
     un, part = UNANNOTATED_RE.search(sec["annotation"]), PARTIAL_RE.search(sec["annotation"])
     if not un or not part:
         raise ReportError(f"STA log {log}: report_parasitic_annotation summary is missing")
@@ -457,8 +488,14 @@ def parse_sta(text: str, log: Path) -> dict:
     slews = re.findall(r"^\S+\s+\S+\s+\S+\s+\S+ \(VIOLATED\)", sec["limits"], re.M)
     # -report_unannotated lists each driver pin, indented, under its summary line.
     listed = re.findall(r"^\s+(\S+/\S+)\s*$", sec["annotation"], re.M)
+    through = {}
+    for c in cells_:
+        if not re.search(rf"\({re.escape(c)}\)", sec[f"through {c}"]):
+            raise ReportError(f"STA log {log}: the path reported through {c} passes no instance of it")
+        through[c] = slack(f"through {c}")
     return {
         "errors": errors,
+        "through": through,
         "unannotated": int(un.group(1)) + int(part.group(1)),
         "unannotated_pins": listed,
         "setup": slack("setup"),
@@ -479,21 +516,24 @@ def _unconnected(netlist: str, pin: str) -> bool:
     return conn is None or conn.group(1) == ""
 
 
-def sta(root: Path, lib: Path | None = None) -> StepResult:
-    lib = _need(lib or corner_lib(), "distem Liberty")
+def sta(root: Path, corner: str = FLOW_CORNER) -> StepResult:
+    """block.sta.<corner>: the routed block with the Distem cells timed from
+    lib/distem__<corner>.lib (the hd cells from their one platform corner)."""
+    lib = _need(corner_lib(corner), "distem Liberty")
+    names = tuple(c.name for c in block_cells())
     res = results_dir(root)
     for n in ("6_final.v", "6_final.sdc", "6_final.spef"):
         _need(res / n, "routed view")
-    folder = root / "sta"
+    folder = root / "sta" / corner
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     script = folder / "sta.tcl"
     script.write_text(STA.format(hd_lib=hd_lib(), lib=lib, verilog=res / "6_final.v", top=DESIGN,
                                  sdc=res / "6_final.sdc", spef=res / "6_final.spef",
-                                 cell=cells.get(CELL_KEY).name))
+                                 through="".join(STA_THROUGH.format(cell=c) for c in names)))
     log = folder / "sta.log"
     out = _run([paths.tool("sta"), "-exit", str(script)], folder, log, "OpenSTA")
-    r = parse_sta(out, log)
+    r = parse_sta(out, log, names)
     if len(r["unannotated_pins"]) != r["unannotated"]:
         raise ReportError(f"STA log {log}: {r['unannotated']} unannotated drivers but "
                           f"{len(r['unannotated_pins'])} listed")
@@ -502,27 +542,31 @@ def sta(root: Path, lib: Path | None = None) -> StepResult:
     netlist = (res / "6_final.v").read_text()
     floating = [pin for pin in r["unannotated_pins"] if _unconnected(netlist, pin)]
     missing = len(r["unannotated_pins"]) - len(floating)
-    ok = not r["errors"] and missing == 0 and min(r["setup"], r["hold"], r["distem_setup"]) >= 0
-    fig = (f"setup {r['setup']:.3f} ns, hold {r['hold']:.3f} ns, via distem {r['distem_setup']:.3f} ns, "
-           f"unannotated {missing} (+{len(floating)} unconnected outputs), "
+    slacks = [r["setup"], r["hold"], r["distem_setup"], *r["through"].values()]
+    ok = not r["errors"] and missing == 0 and min(slacks) >= 0
+    fig = (f"setup {r['setup']:.3f} ns, hold {r['hold']:.3f} ns, "
+           + ", ".join(f"via {c.removeprefix('distem__')} {s:.3f} ns" for c, s in r["through"].items())
+           + f", unannotated {missing} (+{len(floating)} unconnected outputs), "
            f"limit violations {r['limit_violations']}")
     detail = "; ".join(r["errors"][:3]) if r["errors"] else r["limits"].replace("\n", " | ")
-    return StepResult("block.sta", ok, fig, detail=detail)
+    return StepResult(f"block.sta.{corner}", ok, fig, detail=detail)
 
 
 # ---------------------------------------------------------------- all
 
 def run_all(root: Path | None = None) -> list[StepResult]:
-    """`make block`: the flow in build/block/ and the four sign-off steps."""
+    """`make block`: the flow in build/block/ and its sign-off steps."""
     root = Path(root) if root is not None else paths.run_dir("block")
-    # The cell's GDS/LEF and schematic reference are rebuilt from source first, so
-    # the block never reads views left by an older layout.
+    # Every cell's GDS/LEF and schematic reference are rebuilt from source first,
+    # so the block never reads views left by an older layout.
     from . import draw, schematic
-    run = artifacts.Run.of(cells.get(CELL_KEY))
-    drawn = draw.draw(run)
-    if not drawn.ok:
-        raise DistemError(f"block: {drawn.line()}")
-    schematic.netlist(run)
+    design_instances()
+    for cell in block_cells():
+        run = artifacts.Run.of(cell)
+        drawn = draw.draw(run)
+        if not drawn.ok:
+            raise DistemError(f"block: {cell.name} {drawn.line()}")
+        schematic.netlist(run)
     first = flow(root)
     results = [first]
     if not first.ok:
@@ -531,7 +575,7 @@ def run_all(root: Path | None = None) -> list[StepResult]:
     results.append(drc_klayout(root))
     results.append(drc_magic(root))
     results.append(lvs(root))
-    results.append(sta(root))
+    results += [sta(root, c) for c in all_corners()]
     (root / "block.json").write_text(json.dumps(
         [{"step": r.step, "ok": r.ok, "figure": r.figure, "detail": r.detail} for r in results],
         indent=1) + "\n")

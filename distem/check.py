@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from typing import Callable
 
 from .artifacts import Run
-from .cells import Cell
+from .cells import Cell, registry
 from .corners import all_corners
 from .result import StepResult
 
@@ -21,7 +21,8 @@ Step = Callable[[], "StepResult | list[StepResult]"]
 
 
 def workers() -> int:
-    return max(1, os.cpu_count() or 1)
+    """The cores this process may use (its CPU affinity, not the machine's count)."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def _guard(name: str, fn: Step) -> list[StepResult]:
@@ -84,8 +85,21 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
         p = lvs.extract_pex(run)
         return StepResult("extract.pex", p.is_file(), p.name)
 
+    def driver() -> StepResult:
+        """The cell whose real edges shape every characterisation input
+        (characterize.DRIVER) drawn and extracted afresh: never a stale copy."""
+        drv = Run.of(registry()[characterize.DRIVER])
+        d = draw.draw(drv)
+        if not d.ok:
+            return StepResult("driver", False, f"{drv.cell.name}: {d.figure}", d.detail)
+        p = lvs.extract_pex(drv)
+        return StepResult("driver", p.is_file(), f"{drv.cell.name} drawn and extracted")
+
+    first: list[tuple[str, Step]] = [("draw", lambda: draw.draw(run))]
+    if run.cell.key != characterize.DRIVER:
+        first.append(("driver", driver))
     phases: list[list[tuple[str, Step]]] = [
-        [("draw", lambda: draw.draw(run))],
+        first,
         [("drc.magic", magic_drc),
          ("lvs", lambda: lvs.check(run)),
          ("extract.pex", pex),

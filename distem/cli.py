@@ -77,11 +77,12 @@ def cmd_proofs(args) -> bool:
 
 
 def cmd_all(args) -> bool:
-    """What `make` runs: every cell's sign-off, the views, the block, the
-    generator's proofs, the summary."""
+    """What `make` runs: every cell's sign-off, the views, the reports (each
+    cell beside its kit peer), the block, the generator's proofs, the summary."""
     from . import summary
     ok = cmd_check(argparse.Namespace(cells=[], all=True))
     ok &= cmd_views(args)
+    ok &= cmd_report(argparse.Namespace(cells=[], all=True))
     ok &= cmd_block(args)
     ok &= cmd_proofs(args)
     print(summary.table())

@@ -72,15 +72,19 @@ def spacing_cut(run: Run) -> tuple[bool, str]:
 
 
 def _lvs_of_damaged(run: Run, name: str, edits) -> tuple[bool, str]:
-    from . import lvs
     folder = _folder(run, name)
-    mags = _damaged_mag(run, folder, edits)
+    return _lvs_of_mag(run, folder, _damaged_mag(run, folder, edits))
+
+
+def _lvs_of_mag(run: Run, folder: Path, mags: Path, what: str = "") -> tuple[bool, str]:
+    """LVS of the damaged layout mags/<name>.mag, in a Run rooted at folder."""
+    from . import lvs
     drun = Run.of(run.cell, folder)
     # The damaged .mag stands where the drill's Run expects the layout.
     drun.mag.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(mags / run.mag.name, drun.mag)
     res = lvs.check(drun)
-    return (not res.ok), f"LVS {'passed' if res.ok else 'failed'}: {res.figure}"
+    return (not res.ok), f"{what + ': ' if what else ''}LVS {'passed' if res.ok else 'failed'}: {res.figure}"
 
 
 def removed_contact(run: Run) -> tuple[bool, str]:
@@ -94,16 +98,18 @@ def removed_contact(run: Run) -> tuple[bool, str]:
 
 
 def cut_inner_node(run: Run) -> tuple[bool, str]:
-    """The first output's li1 cut across the band between the n and p rows: LVS must fail."""
+    """The first output's wiring (li1 or met1) cut across the band between the
+    n and p rows: LVS must fail."""
     lay = _plan(run)
     net = run.cell.outputs[0]
     mid = (lay.placement.n_top + lay.placement.p_bottom) // 2 // R.GRID * R.GRID
     slab = Rect(0, mid - 100, lay.width, mid + 100)
-    cuts = sorted({Rect(s.rect.x0, slab.y0, s.rect.x1, slab.y1) for s in lay.of(net, "li")
-                   if s.rect.overlaps(slab)})
+    magic_type = {"li": "locali", "m1": "metal1"}
+    cuts = sorted({(Rect(s.rect.x0, slab.y0, s.rect.x1, slab.y1), magic_type[s.layer])
+                   for layer in magic_type for s in lay.of(net, layer) if s.rect.overlaps(slab)})
     if not cuts:
-        raise DistemError(f"{run.cell.name}: no li1 of {net} crosses the middle band at y {mid} nm")
-    return _lvs_of_damaged(run, "cut_inner_node", [(c.um(), "erase locali") for c in cuts])
+        raise DistemError(f"{run.cell.name}: no li1 or met1 of {net} crosses the middle band at y {mid} nm")
+    return _lvs_of_damaged(run, "cut_inner_node", [(c.um(), f"erase {m}") for c, m in cuts])
 
 
 def forced_short(run: Run) -> tuple[bool, str]:
@@ -132,6 +138,31 @@ def pasted_short(run: Run) -> tuple[bool, str]:
     lay = _plan(run)
     a, y = (lay.pins[n] for n in (run.cell.inputs[0], run.cell.outputs[0]))
     return _lvs_of_damaged(run, "pasted_short", [(a.hull(y).um(), "paint locali")])
+
+
+def swapped_pins(run: Run) -> tuple[bool, str]:
+    """The labels of the first and the last input swapped in a drawn copy (for
+    error4_1 A and D, the two ends of its series stack; a one-input cell swaps
+    its input and output): LVS must fail."""
+    cell = run.cell
+    a, b = (cell.inputs[0], cell.inputs[-1]) if len(cell.inputs) > 1 else (cell.inputs[0], cell.outputs[0])
+    folder = _folder(run, "swapped_pins")
+    if not run.mag.is_file():
+        raise DistemError(f"no layout {run.mag}: draw the cell first")
+    lines = run.mag.read_text().splitlines()
+    swap = {a: b, b: a}
+    hits = []
+    for i, ln in enumerate(lines):
+        words = ln.split()
+        if words[:1] in (["rlabel"], ["flabel"]) and words[-1] in swap:
+            hits.append(words[-1])
+            lines[i] = " ".join(words[:-1] + [swap[words[-1]]])
+    if sorted(hits) != sorted({a, b}):
+        raise DistemError(f"{run.mag}: expected one label each of {a} and {b}, found {hits}")
+    mags = folder / "mag"
+    mags.mkdir()
+    (mags / run.mag.name).write_text("\n".join(lines) + "\n")
+    return _lvs_of_mag(run, folder, mags, f"{a} and {b} swapped")
 
 
 def moved_lef_pin(run: Run) -> tuple[bool, str]:
@@ -196,6 +227,7 @@ DRILLS = {
     "bare_coordinate": bare_coordinate,
     "forced_short": forced_short,
     "pasted_short": pasted_short,
+    "swapped_pins": swapped_pins,
 }
 
 

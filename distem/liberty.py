@@ -27,11 +27,10 @@ from . import characterize as ch
 from . import lef_check, paths
 from .artifacts import Run
 from .cells import Cell, registry
-from .corners import Corner, corner as get_corner
+from .corners import Corner, all_corners, corner as get_corner
 from .errors import DistemError, ReportError
 from .result import StepResult
 
-CORNERS = ("tt_025C_0v50", "ss_025C_0v50")
 PROCESS = 1.0                 # Liberty's nom_process: the process corner is the model section
 REL_TOL = 0.01                # 1 %
 TIME_ABS_NS = 0.0005          # 0.5 ps
@@ -652,9 +651,10 @@ def sta_check(libs: list[Path], folder: Path | None = None) -> StepResult:
 
 # ---------------------------------------------------------------- check
 
-def regenerate(corners: tuple[str, ...] = CORNERS, root: Path | None = None) -> dict[str, Path]:
+def regenerate(corners: tuple[str, ...] | None = None, root: Path | None = None) -> dict[str, Path]:
     """Characterise every registered cell at `corners` (corners in parallel) and write the
     Liberty files to build/lib/ (or `root`)."""
+    corners = tuple(corners or all_corners())
     root = root or paths.run_dir("lib")
     cells = list(registry().values())
     for cell in cells:
@@ -662,8 +662,9 @@ def regenerate(corners: tuple[str, ...] = CORNERS, root: Path | None = None) -> 
     return {c: write(c, lib_path(c, root), cells) for c in corners}
 
 
-def check(corners: tuple[str, ...] = CORNERS, regen: bool = True) -> list[StepResult]:
+def check(corners: tuple[str, ...] | None = None, regen: bool = True) -> list[StepResult]:
     """liberty.<corner>.regen, liberty.offgrid.<corner>, liberty.sta."""
+    corners = tuple(corners or all_corners())
     results = []
     out = regenerate(corners) if regen else {c: lib_path(c, paths.run_dir("lib")) for c in corners}
     for c in corners:

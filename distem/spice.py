@@ -43,7 +43,9 @@ def run(deck: Path, log: Path | None = None) -> str:
     out = proc.stdout + proc.stderr
     if log is not None:
         log.write_text(out)
-    if proc.returncode != 0 or "Error" in proc.stdout and "simulation(s) aborted" in out:
+    # ngspice exits 0 after a transient it gave up on ("Timestep too small"):
+    # the waveform then ends early, which must never pass for a short run.
+    if proc.returncode != 0 or "simulation(s) aborted" in out or "Timestep too small" in out:
         tail = "\n".join(out.splitlines()[-15:])
         raise DistemError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
     return out

@@ -1,10 +1,15 @@
 """Input vector sequences and the logic functions they are checked against.
 
 A bench applies one vector per period. The sequence visits every input
-combination and makes every transition between two distinct combinations
-exactly once: an Eulerian circuit of the complete directed graph on the 2^n
-combinations (in-degree equals out-degree everywhere, so one exists). For one
-input that is 0 -> 1 -> 0; for two inputs 13 vectors, 12 transitions.
+combination and makes every single-input transition from every combination
+exactly once: an Eulerian circuit of the n-cube with each edge taken both
+ways (every combination has n edges out and n in, so one exists). Each input
+thus rises and falls with every state of the others, the all-zero side
+included: the arcs a Liberty file and STA model, one input switching at a
+time. For one input that is 0 -> 1 -> 0; for two inputs 9 vectors, for four
+65 (2^n n transitions). Simultaneous changes of several inputs are not
+applied: no timing arc describes them, and their outcome depends on the skew
+between the inputs.
 
 Deterministic: Hierholzer's walk always takes the lowest-numbered unused edge.
 """
@@ -16,12 +21,13 @@ from .errors import DistemError
 
 Vector = dict[str, int]
 
-# Beyond this the sequence (2^n (2^n - 1) + 1 vectors) is too long for SPICE.
+# Beyond this the sequence (2^n n + 1 vectors) is too long for one SPICE run.
 MAX_INPUTS = 4
 
 
 def sequence(inputs: tuple[str, ...] | list[str]) -> list[Vector]:
-    """Vectors (input -> 0/1) covering every combination and every transition.
+    """Vectors (input -> 0/1) covering every combination and every
+    single-input transition from each.
 
     The first vector is the all-zero combination, held as the DC starting
     point; the walk returns to it at the end.
@@ -33,9 +39,9 @@ def sequence(inputs: tuple[str, ...] | list[str]) -> list[Vector]:
         raise DistemError(f"vector sequence: duplicate input names in {inputs}")
     if len(inputs) > MAX_INPUTS:
         raise DistemError(f"vector sequence: {len(inputs)} inputs {inputs} exceed the limit "
-                          f"{MAX_INPUTS} (the full transition walk grows as 4^n)")
-    m = 1 << len(inputs)
-    unused = {a: [b for b in range(m) if b != a] for a in range(m)}
+                          f"{MAX_INPUTS} (the walk grows as 2^n n)")
+    m, n = 1 << len(inputs), len(inputs)
+    unused = {a: sorted(a ^ (1 << k) for k in range(n)) for a in range(m)}
     stack, walk = [0], []
     while stack:
         a = stack[-1]
@@ -44,7 +50,6 @@ def sequence(inputs: tuple[str, ...] | list[str]) -> list[Vector]:
         else:
             walk.append(stack.pop())
     walk.reverse()
-    n = len(inputs)
     # Bit (n-1-i) of a code is input i, so codes count like the truth table.
     return [{name: (code >> (n - 1 - i)) & 1 for i, name in enumerate(inputs)} for code in walk]
 

@@ -1,4 +1,5 @@
-"""Shared fixtures: the kit guard and one sign-off run of every registered cell."""
+"""Shared fixtures: the kit guard, one sign-off run of every registered cell,
+and the order tests run in: the users' order (see ORDER)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -20,6 +21,44 @@ def pytest_sessionstart(session):
 
 REGISTRY = cells.registry()
 CELL_KEYS = list(REGISTRY)
+
+# The users' order: the central cells first (each cell's tests together, in
+# this order), then the routed block, then the sequential cells with their
+# Liberty arcs (and the generator's flop and latch proofs), then the rest.
+# The first failure printed is then the first thing to read.
+CENTRAL = ("inv_2", "error4_1", "dsff_1", "tdff_1", "cnry_1")
+BLOCK_FILES = ("test_block.py",)
+SEQUENTIAL_FILES = ("test_seqbench.py", "test_proofs.py")
+
+
+def cell_key_of(item) -> str | None:
+    """The registered cell a test item is parametrised on (param `cell` or `key`)."""
+    params = getattr(getattr(item, "callspec", None), "params", {})
+    for name in ("cell", "key"):      # the `cell` fixture's param is its key
+        k = params.get(name)
+        if isinstance(k, cells.Cell):
+            return k.key
+        if isinstance(k, str) and k in REGISTRY:
+            return k
+    return None
+
+
+def rank(item) -> tuple[int, int]:
+    key = cell_key_of(item)
+    if key in CENTRAL:
+        return (0, CENTRAL.index(key))
+    if item.path.name in BLOCK_FILES:
+        return (1, 0)
+    if key is not None and REGISTRY[key].kind != "combinational":
+        return (2, 0)
+    if item.path.name in SEQUENTIAL_FILES:
+        return (2, 1)
+    return (3, 0)
+
+
+def pytest_collection_modifyitems(session, config, items):
+    # A stable sort: within a rank, files and tests keep pytest's own order.
+    items.sort(key=rank)
 
 
 @pytest.fixture(scope="session")

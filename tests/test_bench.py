@@ -1,8 +1,8 @@
 """The post-extraction bench: vector generator, logic functions, Icarus and
 waveform parsers (on recorded outputs in tests/cases/bench_*), the
 measurements on a synthetic waveform with known answers, and the real bench
-of every registered cell at every corner, drawn and extracted in a scratch
-folder, plus damaged inputs it must reject."""
+of every registered cell at every corner (the records of the session's
+sign-off run, see conftest), plus damaged inputs it must reject."""
 from __future__ import annotations
 
 import itertools
@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from distem import bench, cells, draw, lvs, paths, spice, vectors
+from distem import bench, cells, paths, spice, vectors
 from distem.artifacts import Run
 from distem.corners import all_corners
 from scratchdirs import scratch_dir
@@ -35,18 +35,24 @@ def test_one_input_sequence():
     assert vectors.sequence(["A"]) == [{"A": 0}, {"A": 1}, {"A": 0}]
 
 
-@pytest.mark.parametrize("n", [1, 2, 3])
-def test_sequence_covers_every_combination_and_transition_once(n):
+@pytest.mark.parametrize("n", [1, 2, 3, 4])
+def test_sequence_covers_every_combination_and_single_input_transition_once(n):
     names = [f"I{i}" for i in range(n)]
     seq = vectors.sequence(names)
     m = 1 << n
     assert all(list(v) == names for v in seq)
     assert {tuple(v.values()) for v in seq} == set(itertools.product((0, 1), repeat=n))
     pairs = [(tuple(a.values()), tuple(b.values())) for a, b in zip(seq, seq[1:])]
-    assert all(a != b for a, b in pairs), "a vector repeats its predecessor"
-    assert len(pairs) == len(set(pairs)) == m * (m - 1)
+    assert all(sum(x != y for x, y in zip(a, b)) == 1 for a, b in pairs), \
+        "a step changes no input or several"
+    assert len(pairs) == len(set(pairs)) == m * n
     assert seq[0] == seq[-1] == dict.fromkeys(names, 0)
     assert vectors.transitions(seq) == set(pairs)
+    # each input's both edges with every other input at 0
+    zero = (0,) * n
+    for i in range(n):
+        one = tuple(int(k == i) for k in range(n))
+        assert (zero, one) in pairs and (one, zero) in pairs
     assert vectors.sequence(names) == seq        # deterministic
 
 
@@ -163,6 +169,15 @@ def test_pwl_ramps_only_on_changes():
     assert pts == pytest.approx([0, 0, 1e-6, 0, 1.02e-6, 0.5, 3e-6, 0.5, 3.04e-6, 0])
 
 
+def test_pwl_keeps_a_short_ramp_distinct_late_in_a_long_run():
+    """A 1 ns calibration ramp after 65 vectors of 256 us (16.6 ms): its two
+    time points must stay distinct and increasing (ngspice stalls otherwise)."""
+    text = bench.pwl([0] * 65 + [1], 256e-6, 1e-9, 1e-9, VDD)
+    t = [float(x) for x in text.split()[::2]]
+    assert all(b > a for a, b in zip(t, t[1:])), t
+    assert t[-1] - t[-2] == pytest.approx(1e-9, rel=1e-3)
+
+
 # ---- measurements on a synthetic inverter with known answers -----------------------
 
 P = 1e-6
@@ -259,17 +274,12 @@ def test_verilog_model_x_output_fails_loudly(scratch):
 
 # ---- the real bench: every registered cell, every corner ---------------------------
 
-@pytest.fixture(scope="module")
-def benched() -> dict[str, tuple[Run, dict]]:
-    """key -> (scratch run, corner -> StepResult): drawn, extracted, benched
-    at both corners, two ngspice runs at a time (one thread each)."""
-    out = {}
-    for key, cell in REGISTRY.items():
-        run = Run.of(cell, _scratch(key))
-        draw.draw(run)
-        lvs.extract_pex(run)
-        out[key] = (run, dict(zip(CORNERS, bench.check_all(run, CORNERS, jobs=2))))
-    return out
+@pytest.fixture(scope="session")
+def benched(signoff) -> dict[str, tuple[Run, dict]]:
+    """key -> (run, corner -> StepResult): the benches of the session's sign-off
+    (every cell drawn, extracted and benched at every corner once)."""
+    return {key: (Run.of(cell), {c: signoff[key][f"sim.{c}"] for c in CORNERS})
+            for key, cell in REGISTRY.items()}
 
 
 @pytest.mark.parametrize("key", list(REGISTRY))
@@ -342,3 +352,20 @@ def test_kit_inv_2_same_bench():
     rec = json.loads((paths.BUILD / "kit" / "sky130_fd_sc_hd__inv_2" / "sim"
                       / f"{CORNERS[0]}.json").read_text())
     assert rec["parasitics"] is False and rec["sampled"] == rec["expected"]
+
+
+def test_kit_peer_is_benched_as_drawn():
+    """The report's kit peer: its layout extracted by Magic with parasitic C,
+    under its own subcircuit name beside the pre-layout netlist."""
+    from distem import kitcells
+    name = REGISTRY["error4_1"].kit_peer
+    d = bench.kit_dut(name, ("A", "B", "C", "D"), ("X",), {"X": "A|B|C|D"}, extracted=True)
+    assert d.parasitics and d.spice_name == name + kitcells.PEX_SUFFIX
+    text = d.netlist.read_text()
+    assert spice.subckt_pins(text, d.spice_name) == ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "X")
+    assert len(re.findall(r"^C\d+ ", text, re.M)) > 20
+    assert len(re.findall(r"sky130_fd_pr__[np]fet", text)) == 10
+    with pytest.raises(DistemError, match="sky130_fd_sc_hd__nosuch_1 is not a cell"):
+        kitcells.extracted("sky130_fd_sc_hd__nosuch_1")
+    with pytest.raises(DistemError, match="give the logic function"):
+        bench.kit_dut(name, ("A", "B", "C", "D"), ("X",))

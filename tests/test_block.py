@@ -1,5 +1,5 @@
-"""The OpenROAD block with distem__inv_2 (distem.block): one real run per
-session, each sign-off step must pass; the report parsers fail loudly on
+"""The OpenROAD block with every Distem cell (distem.block): one real run
+per session, each sign-off step must pass; the report parsers fail loudly on
 truncated or damaged reports (tests/cases/block_*, cut from real runs)."""
 from __future__ import annotations
 
@@ -7,11 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from distem import block, paths
-from distem.errors import ReportError
+from distem import block, cells, paths
+from distem.corners import all_corners
+from distem.errors import DistemError, ReportError
 
 CASES = Path(__file__).parent / "cases"
-STEPS = ("block.flow", "block.drc.klayout", "block.drc.magic", "block.lvs", "block.sta")
+STEPS = ("block.flow", "block.drc.klayout", "block.drc.magic", "block.lvs",
+         *(f"block.sta.{c}" for c in all_corners()))
 
 
 @pytest.fixture(scope="session")
@@ -32,15 +34,32 @@ def test_block_step_passes(block_run, step):
     assert r.ok, f"{r.line()}  {r.detail}"
 
 
-def test_block_keeps_every_inverter(block_run):
-    want = block.distem_instances((block.design_dir() / "inv_block.v").read_text())
-    assert len(want) == 8
+def test_block_keeps_every_distem_instance(block_run):
+    want = block.design_instances()
+    assert set(want) == {c.name for c in cells.registry().values()}
+    assert len(want["distem__inv_2"]) == 8 and len(want["distem__error4_1"]) == 2
     got = block.distem_instances((block.results_dir(paths.BUILD / "block") / "6_final.v").read_text())
     assert got == want
 
 
-def test_block_lvs_uses_schematic_reference(block_run):
-    assert "EXTRACTED" not in block_run["block.lvs"].detail
+def _block_source(tmp: Path, text: str, monkeypatch):
+    (tmp / f"{block.DESIGN}.v").write_text(text)
+    monkeypatch.setattr(block, "design_dir", lambda: tmp)
+
+
+def test_block_refuses_a_design_without_a_registered_cell(scratch, monkeypatch):
+    src = (block.design_dir() / f"{block.DESIGN}.v").read_text()
+    kept = "\n".join(ln for ln in src.splitlines() if "distem__error4_1" not in ln and ".X(merged" not in ln)
+    _block_source(scratch, kept, monkeypatch)
+    with pytest.raises(DistemError, match="leaves out registered cell.*distem__error4_1"):
+        block.design_instances()
+
+
+def test_block_refuses_an_unregistered_distem_cell(scratch, monkeypatch):
+    src = (block.design_dir() / f"{block.DESIGN}.v").read_text()
+    _block_source(scratch, src + "\n(* keep *) distem__nosuch_1 u_x (.A(a));\n", monkeypatch)
+    with pytest.raises(DistemError, match="distem__nosuch_1, not registered"):
+        block.design_instances()
 
 
 # ---- netgen report parser
@@ -108,6 +127,28 @@ def test_sta_missing_slack_raises():
         _sta("block_sta_noslack.txt")
 
 
+CELL_NAMES = ("distem__error4_1", "distem__inv_2")
+
+
+def test_sta_parses_the_path_through_each_cell_type():
+    p = CASES / "block_sta_through_ok.txt"      # block.sta.ss_025C_0v50 of a real run
+    r = block.parse_sta(p.read_text(), p, CELL_NAMES)
+    assert r["through"] == {"distem__error4_1": pytest.approx(716.931), "distem__inv_2": pytest.approx(2404.249)}
+    assert r["setup"] == pytest.approx(716.931) and r["limit_violations"] == 10
+
+
+def test_sta_without_a_path_through_a_cell_type_raises():
+    p = CASES / "block_sta_through_nopath.txt"
+    with pytest.raises(ReportError, match="passes no instance of it"):
+        block.parse_sta(p.read_text(), p, CELL_NAMES)
+
+
+def test_sta_missing_a_cell_type_section_raises():
+    p = CASES / "block_sta_ok.txt"               # a run from before error4_1 joined
+    with pytest.raises(ReportError, match="DISTEM_STA through distem__error4_1"):
+        block.parse_sta(p.read_text(), p, CELL_NAMES)
+
+
 def test_sta_counts_unannotated():
     assert _sta("block_sta_unannotated.txt")["unannotated"] == 3
 
@@ -127,8 +168,10 @@ def test_magic_drc_truncated_raises():
 
 
 def test_instance_counter():
-    text = "(* keep *) distem__inv_2 u_a (.A(x), .Y(y));\n distem__inv_2 \\u_b[0]  (.A(y));\n"
-    assert block.distem_instances(text) == ["\\u_b[0]", "u_a"]
+    text = ("(* keep *) distem__inv_2 u_a (.A(x), .Y(y));\n distem__inv_2 \\u_b[0]  (.A(y));\n"
+            " distem__error4_1 u_e (.A(a), .B(b), .C(c), .D(d), .X(x));\n")
+    assert block.distem_instances(text) == {"distem__error4_1": ["u_e"],
+                                            "distem__inv_2": ["\\u_b[0]", "u_a"]}
 
 
 def test_unconnected_output_is_told_from_a_routed_one():

@@ -1,8 +1,9 @@
 """Liberty: the writer and parser on a small data set (tests/cases/liberty_small.json),
 the tolerance compare (a halved delay must fail it), the specify generator, and the
-real thing for every registered cell at every corner: re-characterise from the
-extracted netlist and compare with the committed lib/, the off-grid check driven
-by our own inverter chain, OpenSTA reading every file."""
+real thing for every registered cell at every corner: the session's sign-off
+characterisation (see conftest) compared with the committed lib/ and judged for
+sanity, OpenSTA reading every file. The off-grid check, driven by our own
+inverter chain, is a sign-off step (tests/test_signoff.py)."""
 from __future__ import annotations
 
 import json
@@ -12,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from distem import characterize as ch
-from distem import cells, liberty, lvs, paths, verilog
+from distem import cells, liberty, paths, verilog
 from distem.artifacts import Run
 from distem.cells import Cell
 from distem.corners import all_corners, corner
@@ -324,15 +325,15 @@ def test_committed_specify_simulates(scratch):
 # ---- the real cells --------------------------------------------------------------------
 
 @pytest.fixture(scope="session")
-def regenerated() -> dict[str, dict[str, dict]]:
-    """cell key -> corner -> fresh characterisation data (both corners at once)."""
+def regenerated(signoff) -> dict[str, dict[str, dict]]:
+    """cell key -> corner -> characterisation data of the session's sign-off run
+    (characterised afresh from the cell's extracted netlist)."""
     out = {}
     for key, cell in REGISTRY.items():
-        run = Run.of(cell)
-        if not run.pex_spice.is_file():
-            lvs.extract_pex(run)
-        root = _scratch("characterize", key)
-        out[key] = ch.characterize_corners(cell, CORNERS, root=root)
+        for c in CORNERS:
+            step = signoff[key][f"characterize.{c}"]
+            assert step.ok, f"{cell.name} {c}: {step.figure}"
+        out[key] = {c: ch.load(cell, c) for c in CORNERS}
     return out
 
 
@@ -368,15 +369,6 @@ def test_characterisation_is_sane(regenerated, key, corner_name):
         if pin["direction"] == "input":
             assert 0.0005 < pin["capacitance"] < 0.05, (p, pin)
     assert all(x["value"] > 0 for x in d["leakage"])
-
-
-@pytest.mark.parametrize("key", list(REGISTRY))
-@pytest.mark.parametrize("corner_name", CORNERS)
-def test_offgrid_check(key, corner_name):
-    cell = REGISTRY[key]
-    folder = _scratch("offgrid", key, corner_name)
-    r = liberty.offgrid_check(Run.of(cell), corner_name, folder=folder)
-    assert r.ok, r.figure
 
 
 def test_sta_reads_every_committed_liberty():

@@ -1,5 +1,6 @@
 """The committed Verilog library view is the concatenation of the cells' models."""
 from distem import paths, views
+from distem.corners import all_corners
 
 
 def test_committed_verilog_library_is_current():
@@ -9,7 +10,7 @@ def test_committed_verilog_library_is_current():
 
 def test_every_cell_has_its_views(cell):
     assert (paths.LIB / f"{cell.name}.lef").is_file()
-    for corner in ("tt_025C_0v50", "ss_025C_0v50"):
+    for corner in all_corners():
         text = (paths.LIB / f"distem__{corner}.lib").read_text()
         assert f'cell ("{cell.name}")' in text
     assert (cell.folder / "report.md").is_file()

@@ -11,9 +11,10 @@ pins on li1, the kit's tap cells). Devices: `nfet_01v8_lvt`, `pfet_01v8`.
 ## Two commands on a fresh machine
 
 ```
-make        # creates .venv, installs, rebuilds and signs off every registered cell,
-            # writes lib/, runs the OpenROAD block and the generator's proofs,
-            # prints the summary table
+make        # creates .venv, installs, rebuilds and signs off every registered cell
+            # at every corner, writes lib/ and each cell's report (beside its kit
+            # peer), runs the OpenROAD block and the generator's proofs, prints
+            # the summary table
 make test   # sets up what it needs, then runs pytest over everything (what .ci/run calls)
 ```
 
@@ -28,9 +29,9 @@ and fail.
 |---|---|
 | `cells/<key>/` | one cell, all data: `cell.toml` (name, pins, function; `kind` and `clock` for a sequential cell), `point.toml` (the committed width vector and the bounds the sizing loop may move each key in), `placement.toml` (the column plan), the xschem schematic and symbol (the LVS reference), the Verilog model, `report.md` |
 | `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `drc_magic`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty`, `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `drills`, `proofs`, `check`, `cli` |
-| `distem/corners.toml` | corners as data (`tt_025C_0v50`, `ss_025C_0v50`) |
+| `distem/corners.toml` | corners as data (`tt_025C_0v50`, `ss_025C_0v50`, `ff_025C_0v50`) |
 | `lib/` | committed views: LEF per cell, Liberty per corner, Verilog |
-| `flow/` | the OpenROAD block |
+| `flow/distem_block/` | the OpenROAD block: every registered cell between hd flops (`distem block` refuses a block Verilog that leaves one out) |
 | `build/` | run folders (never committed) |
 | `KNOWN_GAPS.md` | the one list of figures not yet met; CI prints it |
 
@@ -68,10 +69,39 @@ proofs on flop-class topologies are test cases in `tests/cases/cells/`
 (a latch and a master-slave flop): `distem proofs` draws and signs them off
 and writes `tests/cases/cells/report.md`.
 
-Other commands: `.venv/bin/distem check inv_2` (every per-cell step of one
-cell alone, one line each, non-zero exit on a FAIL), `distem proofs`, `distem layout`, `distem drills`,
-`distem views`, `distem block`, `distem report`, `distem summary`; the
-Makefile has `cells`, `views`, `block`, `drills`.
+## One cell's checks alone
+
+```
+.venv/bin/distem check error4_1       # every per-cell step, one line each, non-zero exit on a FAIL
+.venv/bin/distem drills error4_1      # every fault drill on it
+.venv/bin/python -m pytest tests -k error4_1   # the test suite's cases of that cell
+```
+
+The first run of a new cell fails the steps that compare with `lib/` (LEF,
+Liberty, specify) until `distem views` has written its views; run `distem
+check`, `distem views`, `distem check` again.
+
+## Test order
+
+`make test` runs the tests in the users' order (tests/conftest.py): the
+central cells first (inv_2, error4_1, then dsff_1, tdff_1, cnry_1 as they
+land), each cell's tests together; then the routed block; then the
+sequential cells with their Liberty arcs and the generator's flop and latch
+proofs; then the rest. The first failure printed is the first thing to read.
+
+## Benches
+
+Every bench applies each input combination and each single-input transition
+from it (an Eulerian walk of the input cube: 65 vectors for four inputs), so
+every input rises and falls with each state of the others, the all-zero side
+included; the outputs are compared with Icarus running the cell's Verilog
+model. Reports set each cell beside its kit peer (`kit_peer` in cell.toml)
+through the same bench at every corner, the kit cell's layout extracted by
+Magic with parasitic C, as ours are.
+
+Other commands: `distem proofs`, `distem layout`, `distem views`, `distem
+block`, `distem report`, `distem summary`; the Makefile has `cells`, `views`,
+`block`, `drills`.
 
 Python packages are those of `pyproject.toml` (numpy, scipy, pytest, jinja2,
 pinned); all were served by the registry as named.
