@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname WN=@WN WP=@WP WNO=@WNO WPO=@WPO"
-template="name=x1 WN=0.42 WP=1.00 WNO=0.50 WPO=1.00"
+template="name=x1 WN=0.42 WP=0.42 WNO=0.42 WPO=1.00"
 }
 V {}
 S {}
