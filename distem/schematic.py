@@ -15,6 +15,7 @@ means the schematic and the point disagree, which is an error, never a skip.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -144,8 +145,14 @@ def run_xschem(top: Path, raw: Path) -> str:
     cmd = [xschem, "-r", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
            "-o", str(raw.parent), "-N", raw.name, top.name]
     raw.unlink(missing_ok=True)
+    # xschem creates ~/.xschem at start-up; two runs starting together in a
+    # fresh HOME race to create it and the loser exits. Each run gets a HOME
+    # of its own in its work folder (the kit's rcfile is passed explicitly).
+    home = top.parent / ".xschem_home"
+    home.mkdir(exist_ok=True)
     proc = subprocess.run(cmd, cwd=top.parent, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, HOME=str(home)))
     out = proc.stdout + proc.stderr
     bad = [ln.strip() for ln in out.splitlines()
            if ln.startswith(("Warning", "Error")) or "not found" in ln]

@@ -223,3 +223,18 @@ def test_lvs_fails_with_any_diffusion_contact_removed(key, scratch):
         layout = lvs.extract_mag(mag, d / "ext" / f"{cell.name}.spice")
         res = lvs.compare(layout, schem, cell.name, d / "lvs.rpt")
         assert not res.ok, f"LVS passed with {section} '{rect}' removed: {res.figure}"
+
+
+def test_schematic_netlists_in_parallel_from_a_fresh_home(scratch, monkeypatch):
+    """Two xschem runs starting together in an empty HOME (as on CI) both
+    succeed: each run has a HOME of its own (xschem creates ~/.xschem)."""
+    from concurrent.futures import ThreadPoolExecutor
+    home = scratch / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    keys = sorted(REGISTRY) * 2
+    with ThreadPoolExecutor(len(keys)) as pool:
+        outs = list(pool.map(lambda ik: schematic.netlist(Run.of(REGISTRY[ik[1]], scratch / f"r{ik[0]}")),
+                             enumerate(keys)))
+    assert all(o.is_file() and ".subckt" in o.read_text() for o in outs)
+    assert not (home / ".xschem").exists()
