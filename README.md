@@ -35,6 +35,16 @@ and fail.
 | `build/` | run folders (never committed) |
 | `KNOWN_GAPS.md` | the one list of figures not yet met; CI prints it |
 
+## Cells
+
+| cell | function | width | kit peer (same width) | report |
+|---|---|---|---|---|
+| `distem__inv_2` | Y = !A | 3 sites | `sky130_fd_sc_hd__inv_2` | `cells/inv_2/report.md` |
+| `distem__error4_1` | X = A \| B \| C \| D, the error merge | 6 sites | `sky130_fd_sc_hd__or4_1` | `cells/error4_1/report.md` |
+
+Each is signed off at every corner of `distem/corners.toml` and sits in the
+block.
+
 ## The row generator (`distem/layout/`)
 
 Every cell is drawn by one generator from data; no cell has code of its own.

@@ -41,7 +41,7 @@ tpd per arc (A->X, B->X, C->X, D->X): the worst 50 %-50 % delay of that input sw
 
 | cell | corner | netlist | area um2 | tpd rise ns | tpd fall ns | energy fJ/transition | leakage pW |
 |---|---|---|---|---|---|---|---|
-| distem__error4_1 | tt_025C_0v50 | extracted by Magic, parasitic C | 7.5072 | 233.7 / 232.0 / 230.0 / 227.3 | 619.7 / 604.1 / 584.7 / 554.3 | 2.49 | 2.18 |
+| distem__error4_1 | tt_025C_0v50 | extracted by Magic, parasitic C | 7.5072 | 233.7 / 232.0 / 230.0 / 227.3 | 619.7 / 604.2 / 584.7 / 554.3 | 2.49 | 2.18 |
 | sky130_fd_sc_hd__or4_1 | tt_025C_0v50 | kit layout extracted by Magic, parasitic C | 7.5072 | 5538.3 / 5528.3 / 5516.9 / 5489.9 | 9737.1 / 9628.5 / 9465.8 / 8900.0 | 2.44 | 0.74 |
 | distem__error4_1 | ss_025C_0v50 | extracted by Magic, parasitic C | 7.5072 | 832.8 / 821.8 / 809.3 / 793.3 | 2433.4 / 2384.0 / 2326.8 / 2229.7 | 2.47 | 0.98 |
 | sky130_fd_sc_hd__or4_1 | ss_025C_0v50 | kit layout extracted by Magic, parasitic C | 7.5072 | 37840.2 / 37780.4 / 37704.2 / 37501.7 | 130504.5 / 129914.1 / 128908.7 / 122762.7 | 2.34 | 0.65 |
