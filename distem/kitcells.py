@@ -48,13 +48,11 @@ def extracted(name: str) -> "paths.Path":
     inverters load every bench output)."""
     from . import lvs
     folder = paths.run_dir("kit", name, "pex")
-    raw = folder / f"{name}.raw.spice"
-    lvs._run_extract(mag(name), folder, ["format ngspice", "subcircuit top on", "cthresh 0"], raw)
-    text = lvs.sort_capacitors(lvs.clean_netlist(raw.read_text()))
-    renamed, n = re.subn(rf"^(\.subckt|\.ends)\s+{re.escape(name)}\b", rf"\1 {name}{PEX_SUFFIX}",
-                         text, flags=re.M | re.I)
+    text = lvs.extract_pex_mag(mag(name), folder / f"{name}.raw.spice").read_text()
+    renamed = re.sub(rf"^(\.subckt|\.ends)\s+{re.escape(name)}\b", rf"\1 {name}{PEX_SUFFIX}",
+                     text, flags=re.M | re.I)
     if not re.search(rf"^\.subckt {re.escape(name)}{PEX_SUFFIX} ", renamed, re.M):
-        raise DistemError(f"extracted netlist {raw} of {name} has no '.subckt {name}'")
+        raise DistemError(f"extracted netlist of {name} in {folder} has no '.subckt {name}'")
     out = folder / f"{name}.spice"
     out.write_text(f"* {name} extracted by Magic from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/"
                    f"{name}.mag (cthresh 0: parasitic C), subcircuit renamed {name}{PEX_SUFFIX}\n"

@@ -93,16 +93,21 @@ def extract(run: Run) -> Path:
     return extract_mag(run.mag, run.lvs_spice)
 
 
-def extract_pex(run: Run) -> Path:
-    """run.mag -> run.pex_spice with every parasitic capacitor (cthresh 0).
+def extract_pex_mag(mag: Path, out: Path) -> Path:
+    """`mag` -> `out` with every parasitic capacitor (cthresh 0), extracting in
+    out's folder.
 
     Not the lvs preset, which also raises the capacitance threshold so no
     parasitic survives. '**FLOATING' tails are cut (ngspice rejects them).
     """
-    out = _run_extract(run.mag, run.pex_spice.parent,
-                       ["format ngspice", "subcircuit top on", "cthresh 0"], run.pex_spice)
+    out = _run_extract(mag, out.parent, ["format ngspice", "subcircuit top on", "cthresh 0"], out)
     out.write_text(sort_capacitors(clean_netlist(out.read_text())))
     return out
+
+
+def extract_pex(run: Run) -> Path:
+    """run.mag -> run.pex_spice (extract_pex_mag)."""
+    return extract_pex_mag(run.mag, run.pex_spice)
 
 
 def sort_capacitors(text: str) -> str:
