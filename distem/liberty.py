@@ -19,7 +19,6 @@ from __future__ import annotations
 import math
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,7 +26,7 @@ from . import characterize as ch
 from . import lef_check, paths
 from .artifacts import Run
 from .cells import Cell, registry
-from .corners import Corner, all_corners, corner as get_corner
+from .corners import Corner, corner as get_corner
 from .errors import DistemError, ReportError
 from .result import StepResult
 
@@ -647,38 +646,3 @@ def sta_check(libs: list[Path], folder: Path | None = None) -> StepResult:
     ok = proc.returncode == 0 and not bad and n == len(libs)
     fig = f"{n}/{len(libs)} libraries read, {len(bad)} errors/warnings"
     return StepResult("liberty.sta", ok, fig, "\n".join(bad[:10]))
-
-
-# ---------------------------------------------------------------- check
-
-def regenerate(corners: tuple[str, ...] | None = None, root: Path | None = None) -> dict[str, Path]:
-    """Characterise every registered cell at `corners` (corners in parallel) and write the
-    Liberty files to build/lib/ (or `root`)."""
-    corners = tuple(corners or all_corners())
-    root = root or paths.run_dir("lib")
-    cells = list(registry().values())
-    for cell in cells:
-        ch.characterize_corners(cell, list(corners))
-    return {c: write(c, lib_path(c, root), cells) for c in corners}
-
-
-def check(corners: tuple[str, ...] | None = None, regen: bool = True) -> list[StepResult]:
-    """liberty.<corner>.regen, liberty.offgrid.<corner>, liberty.sta."""
-    corners = tuple(corners or all_corners())
-    results = []
-    out = regenerate(corners) if regen else {c: lib_path(c, paths.run_dir("lib")) for c in corners}
-    for c in corners:
-        committed = lib_path(c)
-        if not committed.is_file():
-            results.append(StepResult(f"liberty.{c}.regen", False, f"{committed.name} is not committed"))
-            continue
-        probs = compare(committed, out[c])
-        results.append(StepResult(f"liberty.{c}.regen", not probs,
-                                  f"{len(probs)} figures outside tolerance", "\n".join(probs[:20])))
-    def offgrid(c: str) -> StepResult:
-        rs = [offgrid_check(Run.of(cell), c) for cell in registry().values()]
-        return StepResult(f"liberty.offgrid.{c}", all(r.ok for r in rs), "; ".join(r.figure for r in rs))
-    with ThreadPoolExecutor(max_workers=ch.JOBS) as pool:      # one ngspice thread per corner
-        results += list(pool.map(offgrid, corners))
-    results.append(sta_check([lib_path(c) for c in corners]))
-    return results
