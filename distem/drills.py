@@ -33,13 +33,18 @@ def _folder(run: Run, name: str) -> Path:
     return d
 
 
+def _layout(run: Run) -> Path:
+    """The cell's drawn .mag, which every drill damages a copy of."""
+    if not run.mag.is_file():
+        raise DistemError(f"no layout {run.mag}: draw the cell first")
+    return run.mag
+
+
 def _damaged_mag(run: Run, folder: Path, edits: list[tuple[str, str]]) -> Path:
     """Copy the cell's .mag into folder/mag and apply (box, Magic command) edits with Magic."""
     folder = folder / "mag"
     folder.mkdir()
-    src = run.mag
-    if not src.is_file():
-        raise DistemError(f"no layout {src}: draw the cell first")
+    src = _layout(run)
     shutil.copyfile(src, folder / src.name)
     lines = [f"cd {tcl_path(folder)}", f"load {run.cell.name}"]
     for box, cmd in edits:
@@ -147,9 +152,7 @@ def swapped_pins(run: Run) -> tuple[bool, str]:
     cell = run.cell
     a, b = (cell.inputs[0], cell.inputs[-1]) if len(cell.inputs) > 1 else (cell.inputs[0], cell.outputs[0])
     folder = _folder(run, "swapped_pins")
-    if not run.mag.is_file():
-        raise DistemError(f"no layout {run.mag}: draw the cell first")
-    lines = run.mag.read_text().splitlines()
+    lines = _layout(run).read_text().splitlines()
     swap = {a: b, b: a}
     hits = []
     for i, ln in enumerate(lines):
