@@ -8,21 +8,25 @@ One bench run = one cell (its SPICE subcircuit) at one corner:
    with and without USE_POWER_PINS; both must agree with each other and with
    the registry's logic function. Missing lines or X/Z fail loudly.
 3. ngspice on the subcircuit (for our cells the extracted netlist with
-   parasitic C, Run.pex_spice). Inputs are PWL ramps, each output carries
-   LOAD_CAP_F plus FANOUT inputs of the kit's sky130_fd_sc_hd__inv_2 (powered
-   from their own source, so their current is not billed to the cell).
+   parasitic C, Run.pex_spice). Each output carries LOAD_CAP_F plus FANOUT
+   inputs of the kit's sky130_fd_sc_hd__inv_2 (powered from their own
+   source, so their current is not billed to the cell) behind a 0 V source
+   whose charge gives the load's capacitance as the cell sees it (`load`).
 4. Each output is sampled at the end of every vector period; it must sit
    within 10% of a rail, must not move by more than SETTLE_TOL of VDD over
    the last SETTLE_WINDOW of the period, and must equal Icarus' value.
 
-Timing window and input slew are sized from measurement, never guessed: a
-calibration run drives fast input steps with a generous period (grown
+Timing window and input edges are sized from measurement, never guessed: a
+calibration run drives fast linear steps with a generous period (grown
 CAL_GROWTH-fold, at most CAL_TRIES runs, until every output settles), measures the output
 20-80% transitions and settling times, then the real run uses
-  - input ramps with the same 20-80% transition as the cell's own output
-    (rise for rising inputs, fall for falling): the slew a chain of the same
-    cell would deliver, so the input slew is realistic for that cell;
-  - period = nice_ceil(longest ramp + PERIOD_MARGIN x longest settling time).
+  - input edges shaped like the library's (the driver cell's measured output
+    edges, as the Liberty tables are characterised with; a linear ramp of the
+    same 20-80% slew gives a delay about 20% shorter at 0.5 V) with the same
+    20-80% transition as the cell's own output (rise for rising inputs, fall
+    for falling): the slew a chain of the same cell would deliver;
+  - period = nice_ceil(longest edge + PERIOD_MARGIN x longest settling time);
+  - gmin lowered to spice.GMIN_STATIC, so the static windows give leakage.
 
 Figures (thresholds like the kit's Liberty: delay 50%-50%, slew 20%-80%):
   tpd_r / tpd_f   worst delay over edges where the output rises / falls,
@@ -40,7 +44,14 @@ Figures (thresholds like the kit's Liberty: delay 50%-50%, slew 20%-80%):
                   the next falling input draws again.
   E               (E_r + E_f) / 2: energy per output transition, the only
                   split-free figure (a rise-fall pair returns every node).
-  P_leak          mean static supply power over all vectors.
+  P_leak          mean static supply power over all vectors (gmin lowered).
+  C_in            per input: the charge its source delivers over an edge's
+                  period / VDD, mean over its rising and over its falling
+                  edges that move an output (Miller charge included).
+  load            LOAD_CAP_F + the fanout's charge over the output's 20-80 %
+                  swing / (0.6 VDD): the load its timing sees (the kit
+                  inverters' Miller charge comes later, as their own outputs
+                  move); load_charge the same over the whole period / VDD.
 """
 from __future__ import annotations
 
@@ -55,6 +66,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kitcells, paths, spice, vectors
+from .characterize import shape_span, shaped_points
 from .artifacts import Run
 from .corners import Corner, all_corners, corner as get_corner
 from .errors import DistemError, ReportError
@@ -79,6 +91,34 @@ CAL_POINTS_PER_PERIOD = 2000  # calibration max step = period / this (only sizes
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 TB_STEP_NS = 100000         # Icarus vector period: zero delay (no -gspecify), but long
                             # enough for any 0.5 V path delay if specify is ever on
+
+
+@dataclass(frozen=True)
+class Edges:
+    """The input edges of a bench run.
+
+    Calibration: linear ramps of `rise` / `fall` s (0-100 %). The measured run:
+    the library's input waveform (`shapes`, the driver cell's real output edges
+    as distem.characterize records them, [swing fraction, time in slews]) scaled
+    to a 20-80 % slew of `rise` / `fall` s, so the bench's edges are those the
+    Liberty tables are measured with, not ramps (at 0.5 V a ramp of the same
+    20-80 % slew gives a delay about 20 % shorter)."""
+    rise: float
+    fall: float
+    shapes: dict | None = None
+
+    def points(self, v0: float, v1: float, t0: float) -> list[tuple[float, float]]:
+        rising = v1 > v0
+        t = self.rise if rising else self.fall
+        if self.shapes is None:
+            return [(t0, v0), (t0 + t, v1)]
+        return shaped_points(v0, v1, t0, t, self.shapes["rise" if rising else "fall"])
+
+    def duration(self) -> float:
+        """Longest edge, start of swing to end (s)."""
+        if self.shapes is None:
+            return max(self.rise, self.fall)
+        return max(self.rise * shape_span(self.shapes["rise"]), self.fall * shape_span(self.shapes["fall"]))
 
 
 @dataclass(frozen=True)
@@ -238,46 +278,57 @@ def icarus_expected(dut: Dut, seq: list[vectors.Vector], folder: Path) -> list[d
 
 # ---- SPICE deck ---------------------------------------------------------------
 
-def pwl(values: list[int], period: float, ramp_r: float, ramp_f: float, vdd: float) -> str:
-    """PWL points: value k held from k*period; each change ramps linearly."""
+def pwl(values: list[int], period: float, edge: "Edges", vdd: float) -> str:
+    """PWL points: value k held from k*period; each change is one edge of `edge`."""
     pts = [(0.0, values[0] * vdd)]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            t0 = k * period
-            ramp = ramp_r if values[k] else ramp_f
-            pts += [(t0, values[k - 1] * vdd), (t0 + ramp, values[k] * vdd)]
+            pts += edge.points(values[k - 1] * vdd, values[k] * vdd, k * period)
     # 12 digits: a 1 ns ramp after milliseconds of slow vectors must stay a
     # distinct time point (6 digits merged them at 12 ms, and ngspice stalled).
     return " ".join(f"{t:.12e} {v:.4g}" for t, v in pts)
 
 
+def probe_names(dut: Dut) -> list[str]:
+    """The waveform columns a bench run writes: pin voltages, the cell's supply
+    current, each input source's current (its pin charge) and the current into
+    each output's fanout (the fanout's charge: the load's capacitance)."""
+    return ([f"v({_node(p)})" for p in dut.inputs + dut.outputs] + ["i(vdut)"]
+            + [f"i(v_{_node(p)})" for p in dut.inputs] + [f"i(v_fo_{_node(o)})" for o in dut.outputs])
+
+
 def deck_text(dut: Dut, netlist: Path, pins: tuple[str, ...], seq: list[vectors.Vector],
-              corner: Corner, period: float, ramp_r: float, ramp_f: float, tmax: float) -> str:
+              corner: Corner, period: float, edges: Edges, tmax: float,
+              gmin: float | None = None) -> str:
     vdd = corner.vdd
     tstop = len(seq) * period
     kit_hd = paths.hd_ref() / "spice" / "sky130_fd_sc_hd.spice"
     lines = [f"* distem.bench: {dut.name} at {corner.name}, generated",
              spice.model_lines(corner).rstrip()]
+    if gmin is not None:
+        lines.append(f".option gmin={gmin:g}")
     lines.append(f".include {kit_hd}")
     if netlist != kit_hd:
         lines.append(f".include {netlist}")
     lines += [f"VDUT vdut 0 {vdd}", f"VLOAD vload 0 {vdd}"]
     for p in dut.inputs:
-        points = pwl([v[p] for v in seq], period, ramp_r, ramp_f, vdd)
+        points = pwl([v[p] for v in seq], period, edges, vdd)
         lines.append(f"V_{p} {_node(p)} 0 PWL({points})")
     lines.append(f"XDUT {' '.join(_pin_nodes(dut, pins))} {dut.spice_name}")
     fo_pins = spice.subckt_pins(kit_hd.read_text(), FANOUT_CELL)
     for o in dut.outputs:
         n = _node(o)
         lines.append(f"CLOAD_{o} {n} 0 {LOAD_CAP_F:.3e}")
+        # a 0 V source between the output and its fanout: its charge per edge is
+        # the fanout's capacitance as the cell sees it (Miller charge included)
+        lines.append(f"V_FO_{o} {n} fi_{n} 0")
         for i in range(FANOUT):
-            nodes = {"A": n, "Y": f"fo_{n}_{i}", "VPWR": "vload", "VPB": "vload",
+            nodes = {"A": f"fi_{n}", "Y": f"fo_{n}_{i}", "VPWR": "vload", "VPB": "vload",
                      "VGND": "0", "VNB": "0"}
             lines.append(f"XFO_{o}_{i} {' '.join(nodes[q] for q in fo_pins)} {FANOUT_CELL}")
-    probes = [f"v({_node(p)})" for p in dut.inputs + dut.outputs] + ["i(VDUT)"]
     lines += [f".tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
+              "run", f"wrdata wave.txt {' '.join(probe_names(dut))}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -341,6 +392,7 @@ class Analysis:
     edges: list[dict]             # one per output change
     settle_s: float               # longest edge start -> output within SETTLE_TOL of final
     leak_w: float
+    pin_edges: list[dict] = field(default_factory=list)   # one per input change
 
     @property
     def faults(self) -> list[str]:
@@ -353,7 +405,7 @@ def analyse(w: dict[str, np.ndarray], dut: Dut, seq: list[vectors.Vector],
     i_supply = -w["i(vdut)"]          # ngspice: source current flows + to -
     if t[-1] < len(seq) * period * (1 - 1e-6):
         raise ReportError(f"waveform ends at {t[-1]:.3e} s, before {len(seq) * period:.3e} s")
-    unsettled, mismatches, sampled, edges = [], [], [], []
+    unsettled, mismatches, sampled, edges, pin_edges = [], [], [], [], []
     leaks = []
     settle = 0.0
     for k in range(len(seq)):
@@ -386,12 +438,22 @@ def analyse(w: dict[str, np.ndarray], dut: Dut, seq: list[vectors.Vector],
             continue
         t0 = k * period
         changed = [p for p in dut.inputs if seq[k][p] != seq[k - 1][p]]
-        t_in = []
+        t_in, slews = [], {}
         for p in changed:
-            tc = _crossing(t, w[f"v({_node(p)})"], vdd / 2, bool(seq[k][p]), t0, ts)
-            if tc is None:
-                raise ReportError(f"vector {k}: input {p} never crosses 50%")
+            rising_in = bool(seq[k][p])
+            vp = w[f"v({_node(p)})"]
+            tc = _crossing(t, vp, vdd / 2, rising_in, t0, ts)
+            lo, hi = (SLEW_LO, SLEW_HI) if rising_in else (SLEW_HI, SLEW_LO)
+            ta, tb = (_crossing(t, vp, x * vdd, rising_in, t0, ts) for x in (lo, hi))
+            if tc is None or ta is None or tb is None:
+                raise ReportError(f"vector {k}: input {p} never completes its edge")
             t_in.append(tc)
+            slews[p] = tb - ta
+            # the source's current flows + to - through it: into the pin is negative
+            q = -_integral(t, w[f"i(v_{_node(p)})"], t0, ts)
+            pin_edges.append({"vector": k, "input": p, "rising": rising_in, "slew_s": tb - ta,
+                              "charge_c": q, "cap_f": abs(q) / vdd,
+                              "output_moves": any(expected[k][o] != expected[k - 1][o] for o in dut.outputs)})
         for o in dut.outputs:
             if expected[k][o] == expected[k - 1][o]:
                 continue
@@ -410,10 +472,20 @@ def analyse(w: dict[str, np.ndarray], dut: Dut, seq: list[vectors.Vector],
             t_settle = (float(t[sel][-1]) if np.any(sel) else t0) - t0
             settle = max(settle, t_settle)
             energy = vdd * (_integral(t, i_supply, t0, ts) - leaks[k] * (ts - t0))
+            # The fanout's charge: over the output's 20-80 % swing it is the load the
+            # edge's timing sees; over the whole period (the fanout's own slow Miller
+            # charge included) it is the load whose C V^2 the supply pays.
+            i_fo = w[f"i(v_fo_{_node(o)})"]
+            q_edge = _integral(t, i_fo, min(ta, tb), max(ta, tb))
+            q_full = _integral(t, i_fo, t0, ts)
             edges.append({"vector": k, "output": o, "rising": rising,
                           "inputs": changed, "tpd_s": t50 - max(t_in),
-                          "trans_s": tb - ta, "energy_j": energy, "settle_s": t_settle})
-    return Analysis(sampled, unsettled, mismatches, edges, settle, float(np.mean(leaks)) * vdd)
+                          "in_slew_s": [slews[p] for p in changed],
+                          "trans_s": tb - ta, "energy_j": energy, "settle_s": t_settle,
+                          "load_f": LOAD_CAP_F + abs(q_edge) / ((SLEW_HI - SLEW_LO) * vdd),
+                          "load_charge_f": LOAD_CAP_F + abs(q_full) / vdd})
+    return Analysis(sampled, unsettled, mismatches, edges, settle, float(np.mean(leaks)) * vdd,
+                    pin_edges)
 
 
 # ---- one bench run ------------------------------------------------------------
@@ -427,16 +499,15 @@ def _nice_ceil(x: float) -> float:
     return 10 * e
 
 
-def _simulate(dut, netlist, pins, seq, expected, corner, period, ramp_r, ramp_f, tmax,
-              folder, tag):
+def _simulate(dut, netlist, pins, seq, expected, corner, period, edges: Edges, tmax,
+              folder, tag, gmin: float | None = None):
     deck = folder / f"{tag}.spice"
     wave = folder / "wave.txt"
     if wave.exists():
         wave.unlink()
-    deck.write_text(deck_text(dut, netlist, pins, seq, corner, period, ramp_r, ramp_f, tmax))
+    deck.write_text(deck_text(dut, netlist, pins, seq, corner, period, edges, tmax, gmin))
     spice.run(deck, log=folder / f"{tag}.ngspice.log")
-    names = [f"v({_node(p)})" for p in dut.inputs + dut.outputs] + ["i(vdut)"]
-    w = parse_wave(wave, names)
+    w = parse_wave(wave, probe_names(dut))
     wave.rename(folder / f"{tag}.wave.txt")
     return analyse(w, dut, seq, expected, period, corner.vdd)
 
@@ -455,6 +526,31 @@ def arc_delays(edges: list[dict], inputs: tuple[str, ...], outputs: tuple[str, .
     return out
 
 
+def pin_caps(pin_edges: list[dict], inputs: tuple[str, ...]) -> dict:
+    """Input pin capacitance (fF) per input: the mean charge its source delivers
+    over an edge's period / VDD, over the edges that move an output (Miller
+    charge included, as the Liberty's pin capacitance is measured on its arcs),
+    per input edge and their mean."""
+    out = {}
+    for p in inputs:
+        row = {}
+        for rising, name in ((True, "rise"), (False, "fall")):
+            vals = [e["cap_f"] for e in pin_edges
+                    if e["input"] == p and e["rising"] == rising and e["output_moves"]]
+            if vals:
+                row[name] = float(np.mean(vals)) * 1e15
+        if len(row) == 2:
+            row["mean"] = (row["rise"] + row["fall"]) / 2
+        out[p] = row
+    return out
+
+
+def _per_output(edges: list[dict], outputs: tuple[str, ...], key: str, scale: float) -> dict:
+    """Mean of `key` over each output's edges, times `scale`."""
+    return {o: float(np.mean([e[key] for e in edges if e["output"] == o])) * scale
+            for o in outputs if any(e["output"] == o for e in edges)}
+
+
 def _worst(edges, rising, key):
     vals = [e[key] for e in edges if e["rising"] == rising]
     return max(vals) if vals else None
@@ -465,8 +561,9 @@ def _mean(edges, rising, key):
     return float(np.mean(vals)) if vals else None
 
 
-def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
-    """Run the bench of dut at one corner in folder; return the result record."""
+def bench(dut: Dut, corner_name: str, folder: Path, shapes: dict) -> dict:
+    """Run the bench of dut at one corner in folder; return the result record.
+    `shapes`: the library's input edge shapes at this corner (input_shapes)."""
     start = time.monotonic()
     corner = get_corner(corner_name)
     folder.mkdir(parents=True, exist_ok=True)
@@ -485,9 +582,10 @@ def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
 
     # Calibration: fast steps, period doubled until every output settles.
     period = CAL_PERIOD_S
+    steps = Edges(CAL_RAMP_S, CAL_RAMP_S)
     for _ in range(CAL_TRIES):
         cal = _simulate(dut, netlist, pins, seq, expected, corner, period,
-                        CAL_RAMP_S, CAL_RAMP_S, period / CAL_POINTS_PER_PERIOD, folder, "cal")
+                        steps, period / CAL_POINTS_PER_PERIOD, folder, "cal")
         if not cal.unsettled:
             if cal.mismatches:      # settled on the wrong value: no longer period helps
                 raise DistemError(f"{dut.name} at {corner_name}: SPICE disagrees with the "
@@ -497,13 +595,13 @@ def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
     else:
         raise DistemError(f"{dut.name} at {corner_name}: outputs do not settle even with a "
                           f"{period / CAL_GROWTH * 1e6:.0f} us period: {cal.unsettled[:3]}")
-    ramp_r = _worst(cal.edges, True, "trans_s") / (SLEW_HI - SLEW_LO)
-    ramp_f = _worst(cal.edges, False, "trans_s") / (SLEW_HI - SLEW_LO)
-    final_period = _nice_ceil(max(ramp_r, ramp_f) + PERIOD_MARGIN * cal.settle_s)
+    edges = Edges(_worst(cal.edges, True, "trans_s"), _worst(cal.edges, False, "trans_s"), shapes)
+    final_period = _nice_ceil(edges.duration() + PERIOD_MARGIN * cal.settle_s)
 
-    tmax = min(min(ramp_r, ramp_f) / POINTS_PER_RAMP, final_period / POINTS_PER_PERIOD)
+    tmax = min(min(edges.rise, edges.fall) / POINTS_PER_RAMP, final_period / POINTS_PER_PERIOD)
+    # gmin lowered: the static windows of this run give the leakage figure
     res = _simulate(dut, netlist, pins, seq, expected, corner, final_period,
-                    ramp_r, ramp_f, tmax, folder, "bench")
+                    edges, tmax, folder, "bench", spice.GMIN_STATIC)
     ns, fj = 1e9, 1e15
     e_r, e_f = _mean(res.edges, True, "energy_j"), _mean(res.edges, False, "energy_j")
     record = {
@@ -525,7 +623,14 @@ def bench(dut: Dut, corner_name: str, folder: Path) -> dict:
                        "tpd_fall_ns": _worst(cal.edges, False, "tpd_s") * ns,
                        "trans_rise_ns": _worst(cal.edges, True, "trans_s") * ns,
                        "trans_fall_ns": _worst(cal.edges, False, "trans_s") * ns},
-        "input_ramp_0_100_ns": {"rise": ramp_r * ns, "fall": ramp_f * ns},
+        "input_waveform": "the driver cell's measured output edges (distem.characterize shapes), "
+                          "scaled to the cell's own worst output transition",
+        "input_slew_ns": {"rise": edges.rise * ns, "fall": edges.fall * ns},
+        "leakage_gmin": spice.GMIN_STATIC,
+        "pin_cap_ff": pin_caps(res.pin_edges, dut.inputs),
+        "load_ff": _per_output(res.edges, dut.outputs, "load_f", fj),
+        "load_charge_ff": _per_output(res.edges, dut.outputs, "load_charge_f", fj),
+        "pin_edges": res.pin_edges,
         "period_ns": final_period * ns,
         "vectors": seq, "expected": expected, "sampled": res.sampled,
         "tpd_arcs_ns": arc_delays(res.edges, dut.inputs, dut.outputs),
@@ -553,9 +658,18 @@ def figure(rec: dict) -> str:
             f"E={f(rec['energy_fj'], '.2f')}fJ")
 
 
-def _step(step: str, dut: Dut, corner_name: str, folder: Path, json_path: Path) -> StepResult:
+def input_shapes(cell, corner: str) -> dict:
+    """The library's input edge shapes at `corner`: the driver cell's real output
+    edges that distem.characterize measured for `cell` (its build/<cell>/lib/
+    <corner>.json), so the bench drives the edges the Liberty tables assume."""
+    from . import characterize
+    return characterize.load(cell, corner)["input_waveform"]["shapes"]
+
+
+def _step(step: str, dut: Dut, corner_name: str, folder: Path, json_path: Path,
+          shapes: dict) -> StepResult:
     try:
-        rec = bench(dut, corner_name, folder)
+        rec = bench(dut, corner_name, folder, shapes)
     except DistemError as exc:
         json_path.write_text(json.dumps({"cell": dut.name, "corner": corner_name, "ok": False,
                                          "error": str(exc)}, indent=1) + "\n")
@@ -574,23 +688,21 @@ def check(run: Run, corner: str) -> StepResult:
     get_corner(corner)
     try:
         dut = dut_of(run)
+        shapes = input_shapes(run.cell, corner)
     except DistemError as exc:
         return StepResult(f"sim.{corner}", False, "error", str(exc))
-    return _step(f"sim.{corner}", dut, corner, sim / corner, sim / f"{corner}.json")
+    return _step(f"sim.{corner}", dut, corner, sim / corner, sim / f"{corner}.json", shapes)
 
 
-def check_kit(corner: str, dut: Dut | None = None) -> StepResult:
+def check_kit(corner: str, dut: Dut | None = None, shapes: dict | None = None) -> StepResult:
     """The same bench on a kit hd cell (default inv_2, pre-layout netlist):
     build/kit/<name>/sim/<corner>.json (sim_pex/ for the extracted layout),
-    step 'sim.kit.<name>.<corner>'."""
+    step 'sim.kit.<name>.<corner>'. `shapes` default: those characterised
+    with the library's driver cell."""
+    from .cells import registry
+    from .characterize import DRIVER
     dut = dut or kit_dut()
     get_corner(corner)
+    shapes = shapes or input_shapes(registry()[DRIVER], corner)
     sim = paths.run_dir("kit", dut.name, "sim_pex" if dut.parasitics else "sim")
-    return _step(f"sim.kit.{dut.name}.{corner}", dut, corner, sim / corner, sim / f"{corner}.json")
-
-
-def check_all(run: Run, corners: list[str] | None = None, jobs: int = 2) -> list[StepResult]:
-    """Every corner of one cell, `jobs` ngspice runs (one thread each) at a time."""
-    names = corners or list(all_corners())
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(lambda c: check(run, c), names))
+    return _step(f"sim.kit.{dut.name}.{corner}", dut, corner, sim / corner, sim / f"{corner}.json", shapes)

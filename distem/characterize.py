@@ -9,7 +9,9 @@ What is measured (all on build/<cell>/pex/<name>.spice, parasitic C included):
   source, its own supply sources and its own load capacitor.
 * input pin capacitance from the charge an ideal ramp source delivers into
   the pin over a full transition (Miller charge included), per edge;
-* leakage power in every input state.
+* leakage power in every input state, from DC operating points with gmin
+  lowered to spice.GMIN_STATIC (the default 1e-12 S is comparable with the
+  cell's own leakage at 0.5 V).
 
 Index choice for 0.5 V: a probe deck first measures the cell's input
 capacitance and its own output slews at two loads. Loads then run
@@ -55,8 +57,12 @@ from .corners import Corner, corner as get_corner
 from .errors import DistemError
 from .vectors import evaluate
 
+# Slews x loads. Not square: a table written transposed (values[j][i]) is then
+# the wrong shape, which every reader refuses, where a square one would pass
+# for a near-symmetric table (error4_1's cell_fall differs from its transpose
+# by at most 3-6 %, under any simulation tolerance).
 N_SLEW = 5
-N_LOAD = 5
+N_LOAD = 6
 SLEW_LO_PCT = 20.0            # slew thresholds, % of VDD
 SLEW_HI_PCT = 80.0
 DELAY_PCT = 50.0              # input and output delay threshold
@@ -220,6 +226,31 @@ class Deck:
         return parse_measures(out, self.names, deck)
 
 
+_PRINTED = re.compile(r"^i\(([a-z0-9_]+)\)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def op_currents(deck: Deck, folder: Path, name: str, sources: list[str], gmin: float) -> dict[str, float]:
+    """Run the deck's DC operating point with `gmin` and return the current of
+    every named source (A, ngspice's sign: + to - through the source); a source
+    whose current is not printed raises, naming it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    text = "\n".join([
+        f"* {deck.title}",
+        *include_lines(deck.netlists, folder),
+        spice.model_lines(deck.corner).rstrip(),
+        f".option gmin={gmin:g}",
+        *deck.body,
+        ".control", "op", *[f"print i({s})" for s in sources], ".endc", ".end", ""])
+    path.write_text(text)
+    out = spice.run(path, log=folder / f"{name}.log")
+    got = {m.group(1).lower(): float(m.group(2)) for m in _PRINTED.finditer(out)}
+    missing = [s for s in sources if s.lower() not in got]
+    if missing:
+        raise DistemError(f"{path}: no current printed for {', '.join(missing[:8])}")
+    return {s.lower(): got[s.lower()] for s in sources}
+
+
 def include_lines(nls: list[Netlist], folder: Path) -> list[str]:
     """.include lines; a netlist with ext2spice's '**FLOATING' tags (ngspice rejects
     them) is included from a cleaned copy in `folder`."""
@@ -246,15 +277,22 @@ def parse_measures(out: str, names: list[str], deck: Path) -> dict[str, float]:
     return {n: vals[n] for n in names}
 
 
-def shaped(v0: float, v1: float, t0: float, slew: float, shape: list[list[float]]) -> str:
-    """PWL source following a measured driver waveform (`shape`: [swing fraction, time
-    in 20-80 % slews from the 50 % point], ascending), time-scaled to `slew` and
-    starting its swing at t0. The ends are extended by one interval to 0 and 1."""
+def shaped_points(v0: float, v1: float, t0: float, slew: float,
+                  shape: list[list[float]]) -> list[tuple[float, float]]:
+    """The (time, voltage) points of one edge following a measured driver waveform
+    (`shape`: [swing fraction, time in 20-80 % slews from the 50 % point], ascending),
+    time-scaled to `slew` and starting its swing at t0. The ends are extended by one
+    interval to 0 and 1."""
     lv = [p[0] for p in shape]
     tn = [p[1] for p in shape]
     lv = [0.0] + lv + [1.0]
     tn = [tn[0] - (tn[1] - tn[0])] + tn + [tn[-1] + (tn[-1] - tn[-2])]
-    pts = [(0.0, v0)] + [(t0 + (t - tn[0]) * slew, v0 + l * (v1 - v0)) for l, t in zip(lv, tn)]
+    return [(t0 + (t - tn[0]) * slew, v0 + l * (v1 - v0)) for l, t in zip(lv, tn)]
+
+
+def shaped(v0: float, v1: float, t0: float, slew: float, shape: list[list[float]]) -> str:
+    """PWL source holding v0 from time 0, then one shaped edge (shaped_points)."""
+    pts = [(0.0, v0)] + shaped_points(v0, v1, t0, slew, shape)
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
 
 
@@ -353,7 +391,7 @@ def geometric(lo: float, hi: float, n: int) -> list[float]:
 
 
 def probe(nl: Netlist, cell: Cell, corner: Corner, folder: Path, drv: Netlist, drv_cell: Cell) -> dict:
-    """Pin capacitance, leakage per state, own output slew/delay at two loads, and the
+    """Pin capacitance, own output slew/delay at two loads, and the
     driver cell's real output edges (the shape of every table's input waveform)."""
     v = corner.vdd
     arcs = arcs_of(cell)
@@ -375,14 +413,6 @@ def probe(nl: Netlist, cell: Cell, corner: Corner, folder: Path, drv: Netlist, d
                     add_timing_measures(d, k, arc["related_pin"], in_edge, arc["pin"], out_edge, t0, window)
                     add_charge_measures(d, k, arc["related_pin"], t0, window)
                     plan.append((arc, in_edge, out_edge, load, k))
-        states = []
-        for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
-            state = dict(zip(cell.inputs, bits))
-            k = d.instance({p: str(v * b) for p, b in state.items()}, list(cell.outputs), C_MIN)
-            d.measure(f"lp{k}", f"find i(vp{k}) at={window:.6e}")
-            for p in cell.inputs:
-                d.measure(f"li{k}_{p}", f"find i(vi{k}_{p}) at={window:.6e}")
-            states.append((state, k))
         try:
             m = d.run(folder, "probe", window)
             for arc, ie, oe, load, k in plan:
@@ -400,12 +430,28 @@ def probe(nl: Netlist, cell: Cell, corner: Corner, folder: Path, drv: Netlist, d
             q = charges(m, k, t0, window)
             pincap.setdefault(arc["related_pin"], {})[ie] = abs(q["qi"]) / v
         own.setdefault((arc["related_pin"], arc["pin"], oe), {})[load] = (m[f"d{k}"], m[f"t{k}"])
-    leakage = []
-    for state, k in states:
-        p = -m[f"lp{k}"] * v - sum(m[f"li{k}_{pin}".lower()] * v * b for pin, b in state.items())
-        leakage.append({"when": when_text(state), "value": p * 1e9})   # nW
-    return {"window": window, "t0": t0, "pincap": pincap, "own": own, "leakage": leakage,
+    return {"window": window, "t0": t0, "pincap": pincap, "own": own,
             "shapes": shapes_from(m, chains)}
+
+
+def leakage(nl: Netlist, cell: Cell, corner: Corner, folder: Path,
+            gmin: float = spice.GMIN_STATIC) -> list[dict]:
+    """Leakage power (nW) in every input state: one DC operating point with gmin
+    lowered (spice.GMIN_STATIC), one instance a state. The power is what the
+    VPWR/VPB source and the inputs held high deliver into the cell."""
+    v = corner.vdd
+    d = Deck(nl, corner, f"leakage {cell.name} {corner.name} gmin {gmin:g}")
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+        state = dict(zip(cell.inputs, bits))
+        states.append((state, d.instance({p: str(v * b) for p, b in state.items()}, list(cell.outputs), C_MIN)))
+    probes = [f"vp{k}" for _, k in states] + [f"vi{k}_{p}" for _, k in states for p in cell.inputs]
+    currents = op_currents(d, folder, "leakage", probes, gmin)
+    out = []
+    for state, k in states:
+        p = -currents[f"vp{k}"] * v - sum(currents[f"vi{k}_{pin}".lower()] * v * b for pin, b in state.items())
+        out.append({"when": when_text(state), "value": p * 1e9})   # nW
+    return out
 
 
 def linear_at(points: dict[float, float], c: float) -> float:
@@ -484,6 +530,7 @@ def characterize(cell: Cell, corner: Corner | str, nl: Netlist | None = None,
     drv_cell = registry()[DRIVER]
     drv = nl if drv_cell.name == cell.name else extracted(Run.of(drv_cell))
     pr = probe(nl, cell, corner, folder, drv, drv_cell)
+    leak = leakage(nl, cell, corner, folder)
     idx = choose_indices(pr)
     arcs = []
     for arc in arcs_of(cell):
@@ -504,7 +551,6 @@ def characterize(cell: Cell, corner: Corner | str, nl: Netlist | None = None,
                    "max_transition": max(idx["slews"])}
     for p in cell.outputs:
         pins[p] = {"direction": "output", "function": cell.functions[p], "max_capacitance": max(idx["loads"])}
-    leak = pr["leakage"]
     data = {
         "cell": cell.name, "corner": corner.name, "model": corner.model,
         "vdd": corner.vdd, "temp": corner.temp, "netlist": nl.source,
@@ -512,7 +558,7 @@ def characterize(cell: Cell, corner: Corner | str, nl: Netlist | None = None,
         "thresholds": {"slew_lower": SLEW_LO_PCT, "slew_upper": SLEW_HI_PCT,
                        "input": DELAY_PCT, "output": DELAY_PCT},
         "input_waveform": {"driver": drv.source, "chain_cap_pF": CHAIN_CAP * 1e12, "shapes": pr["shapes"]},
-        "pins": pins, "arcs": arcs, "leakage": leak,
+        "pins": pins, "arcs": arcs, "leakage": leak, "leakage_gmin": spice.GMIN_STATIC,
         "cell_leakage_power": sum(x["value"] for x in leak) / len(leak),
         "probe": {"own_slew_fast_ns": idx["own_slew_fast_ns"], "own_slew_slow_ns": idx["own_slew_slow_ns"],
                   "delay_max_est_ns": idx["delay_max_est_ns"], "window_ns": pr["window"] * 1e9},

@@ -65,7 +65,7 @@ def drc_steps(run: Run) -> tuple[Step, list[tuple[str, Step]]]:
 
 def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
     """The phases of a cell's sign-off, in order."""
-    from . import bench, characterize, draw, kit_xor, lef_check, liberty, lvs, verilog
+    from . import bench, characterize, draw, kit_xor, lef_check, liberty, libverify, lvs, verilog
     corners = list(all_corners())
     magic_drc, klayout_steps = drc_steps(run)
 
@@ -106,13 +106,18 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
          ("kit_xor", lambda: kit_xor.check(run)),
          ("lef", lambda: lef_check.check(run))],
         klayout_steps
-        + [(f"sim.{c}", (lambda c=c: bench.check(run, c))) for c in corners]
-        + [(f"characterize.{c}", (lambda c=c: characterize_one(c))) for c in corners],
-        [(f"liberty.{c}.regen", (lambda c=c: liberty_regen(c))) for c in corners]
+        + [(f"characterize.{c}", (lambda c=c: characterize_one(c))) for c in corners]
+        # the committed Liberty re-measured by a bench of its own (distem.libverify)
+        + [(f"liberty.verify.{c}", (lambda c=c: libverify.check(run, c))) for c in corners],
+        # the report's bench drives the input edges the characterisation measured
+        [(f"sim.{c}", (lambda c=c: bench.check(run, c))) for c in corners]
+        + [(f"liberty.{c}.regen", (lambda c=c: liberty_regen(c))) for c in corners]
         + [(f"liberty.offgrid.{c}", (lambda c=c: liberty.offgrid_check(run, c))) for c in corners]
         + [("liberty.sta", lambda: liberty.sta_check([liberty.lib_path(c) for c in corners],
                                                        run.sub("lib_sta"))),
+           ("liberty.order", lambda: libverify.order_check([run.cell], corners)),
            ("verilog.specify", lambda: verilog.check([run.cell]))],
+        [(f"report.liberty.{c}", (lambda c=c: libverify.report_check(run, c))) for c in corners],
     ]
     return phases
 

@@ -117,9 +117,10 @@ def library_text(corner: Corner, cells: list[dict]) -> str:
         raise DistemError("no cells to write a Liberty file for")
     name = f"distem__{corner.name}"
     for c in cells:
-        if c["corner"] != corner.name or abs(c["vdd"] - corner.vdd) > 1e-9 or c["temp"] != corner.temp:
-            raise DistemError(f"{c['cell']}: data is for {c['corner']} ({c['vdd']} V, {c['temp']} C), "
-                              f"not {corner.name}")
+        if (c["corner"] != corner.name or abs(c["vdd"] - corner.vdd) > 1e-9 or c["temp"] != corner.temp
+                or c["model"] != corner.model):
+            raise DistemError(f"{c['cell']}: data is for {c['corner']} (models {c['model']}, {c['vdd']} V, "
+                              f"{c['temp']} C), not {corner.name}")
     th = cells[0]["thresholds"]
     if any(c["thresholds"] != th for c in cells):
         raise DistemError("cells characterised with different thresholds cannot share one Liberty file")
@@ -143,7 +144,9 @@ def library_text(corner: Corner, cells: list[dict]) -> str:
         *sorted({f" *   {c['input_waveform']['driver']}" for c in cells}),
         " * rise_power/fall_power: internal energy per output transition in pJ (V x pF):",
         " * VDD x (charge from VPWR + charge into VGND) / 2 minus the load's C VDD^2 / 2,",
-        " * end-state leakage removed. Leakage in nW.",
+        " * end-state leakage removed. Leakage in nW: DC operating points in every input state",
+        " * with ngspice's gmin lowered to " + ", ".join(sorted({f"{c['leakage_gmin']:g} S" for c in cells}))
+        + "; cell_leakage_power is the mean over the states.",
         " */",
         f'library ("{name}") {{',
         '  delay_model : "table_lookup";',
@@ -502,6 +505,8 @@ class Table:
 
 
 def table(lib: Group, cell: str, pin: str, related: str, name: str) -> Table:
+    """A table of `cell`; DistemError when it is missing or its values are not
+    len(index_1) rows of len(index_2) numbers (a transposed table, for one)."""
     c = lib.find("cell", cell)
     p = c.find("pin", pin)
     for g in p.groups:
@@ -509,11 +514,23 @@ def table(lib: Group, cell: str, pin: str, related: str, name: str) -> Table:
             for t in g.groups:
                 if t.kind == name:
                     vals = [numbers((r,)) for r in t.attr("values")]
-                    return Table(numbers(t.attr("index_1")), numbers(t.attr("index_2")), vals)
+                    i1, i2 = numbers(t.attr("index_1")), numbers(t.attr("index_2"))
+                    if len(vals) != len(i1) or any(r is None or len(r) != len(i2) for r in vals):
+                        shape = f"{len(vals)} x {'/'.join(str(len(r or [])) for r in vals)}"
+                        raise DistemError(f"{cell}: table {name} for {related} -> {pin} holds {shape} values "
+                                          f"for {len(i1)} x {len(i2)} index points")
+                    return Table(i1, i2, vals)
     raise DistemError(f"{cell}: no table {name} for {related} -> {pin}")
 
 
 # ---------------------------------------------------------------- off-grid
+
+def offgrid_agrees(sim_ns: float, table_ns: float) -> tuple[bool, float]:
+    """(agrees, tolerance in ns): the simulated delay within OFFGRID_REL of the
+    table's interpolation, or OFFGRID_ABS_NS where that is larger."""
+    tol = max(OFFGRID_REL * abs(table_ns), OFFGRID_ABS_NS)
+    return abs(sim_ns - table_ns) <= tol, tol
+
 
 def offgrid_check(run: Run, corner: str, lib: Path | None = None, folder: Path | None = None,
                   out_edge: str = "fall") -> StepResult:
@@ -608,10 +625,10 @@ def offgrid_check(run: Run, corner: str, lib: Path | None = None, folder: Path |
         raise DistemError(f"{deck}: output not settled ({m['vend']:.4f} V at the window's end)")
     slew_ns, delay_ns = m["slew"] * 1e9, m["delay"] * 1e9
     expect = t_cell.at(slew_ns, load)
-    tol = max(OFFGRID_REL * abs(expect), OFFGRID_ABS_NS)
+    agree, tol = offgrid_agrees(delay_ns, expect)
     inside = s[0] < slew_ns < s[-1]
     offgrid = slew_ns not in s and load not in c
-    ok = abs(delay_ns - expect) <= tol and inside and offgrid
+    ok = agree and inside and offgrid
     fig = (f"{cell.name} {arc['related_pin']}->{arc['pin']} {out_edge}: sim {delay_ns:.4g} ns, table "
            f"{expect:.4g} ns at slew {slew_ns:.4g} ns, load {load:.4g} pF "
            f"({100 * (delay_ns - expect) / expect:+.2f} %, tol {tol:.3g} ns)")

@@ -38,8 +38,9 @@ def kit_records(cell: Cell) -> dict[str, dict]:
     benched afresh (corners in parallel, one ngspice thread each)."""
     dut = bench.kit_dut(cell.kit_peer, cell.inputs, cell.outputs, cell.functions, extracted=True)
     corners = list(all_corners())
+    # the kit peer is driven by the same input edges as our cell
     with ThreadPoolExecutor(max_workers=min(workers(), len(corners))) as pool:
-        results = list(pool.map(lambda c: bench.check_kit(c, dut), corners))
+        results = list(pool.map(lambda c: bench.check_kit(c, dut, bench.input_shapes(cell, c)), corners))
     bad = [r.line() + " " + r.detail for r in results if not r.ok]
     if bad:
         raise DistemError(f"bench of the kit peer {cell.kit_peer} failed: " + "; ".join(bad))
@@ -58,9 +59,15 @@ def _arcs(rec: dict, cell: Cell, edge: str) -> str:
     return " / ".join(vals)
 
 
+def _caps(rec: dict, cell: Cell) -> str:
+    """Input capacitance per input (mean of its rising and falling edges), pin order."""
+    return " / ".join(f"{rec['pin_cap_ff'][p]['mean']:.2f}" for p in cell.inputs)
+
+
 def _row(name: str, corner: str, netlist: str, area: float, rec: dict, cell: Cell) -> str:
     return (f"| {name} | {corner} | {netlist} | {area:.4f} | {_arcs(rec, cell, 'rise')} | "
-            f"{_arcs(rec, cell, 'fall')} | {rec['energy_fj']:.2f} | {rec['leakage_nw'] * 1e3:.2f} |")
+            f"{_arcs(rec, cell, 'fall')} | {rec['energy_fj']:.2f} | {rec['leakage_nw'] * 1e3:.2f} | "
+            f"{_caps(rec, cell)} |")
 
 
 def write(cell: Cell) -> "paths.Path":
@@ -78,8 +85,11 @@ def write(cell: Cell) -> "paths.Path":
     lines += ["", "## At 0.5 V, 25 C (continuous `combined` models), beside the kit peer", "",
               f"tpd per arc ({arcs}): the worst 50 %-50 % delay of that input switching alone, "
               "for the output rising and falling.", "",
-              "| cell | corner | netlist | area um2 | tpd rise ns | tpd fall ns | energy fJ/transition | leakage pW |",
-              "|---|---|---|---|---|---|---|---|"]
+              f"Input capacitance per input ({', '.join(cell.inputs)}): the charge into the pin over "
+              "its edges that move the output / VDD, mean of rising and falling.", "",
+              "| cell | corner | netlist | area um2 | tpd rise ns | tpd fall ns | energy fJ/transition | "
+              "leakage pW | C in fF |",
+              "|---|---|---|---|---|---|---|---|---|"]
     area = float(steps["draw"]["figure"].split("=")[-1].split()[0])
     ratios = []
     for c in all_corners():
@@ -95,8 +105,11 @@ def write(cell: Cell) -> "paths.Path":
                   + "; ".join(f"{c} worst tpd {r:.1f}x / {f:.1f}x faster (rise / fall), energy {e:.2f}x"
                               for c, r, f, e in ratios) + "."]
     ours = _load(run.root / "sim" / f"{next(iter(all_corners()))}.json")
-    lines += ["", f"Load: {ours['load']}. Delays {ours['thresholds']['delay']}, input ramp: the "
-              f"cell's own measured output transition. Energy: {ours['energy_definition']}.", ""]
+    lines += ["", f"Load: {ours['load']}. Delays {ours['thresholds']['delay']}; input edges: "
+              f"{ours['input_waveform']}. Energy: {ours['energy_definition']}. Leakage: mean static "
+              f"power over the vectors, gmin {ours['leakage_gmin']:g} S.", "",
+              "Every figure above of our cell is compared with the committed Liberty at the bench's "
+              "own input slew and load (sign-off steps report.liberty.<corner>).", ""]
     out = cell.folder / "report.md"
     out.write_text("\n".join(lines))
     return out

@@ -16,6 +16,12 @@ from .errors import DistemError
 
 # Node charges at 0.5 V are about a femtocoulomb: tighter than the defaults.
 OPTIONS = ".option chgtol=1e-17 abstol=1e-15 reltol=1e-4 method=gear"
+# gmin for every static figure (leakage). ngspice's default 1e-12 S from every
+# node is comparable with real leakage at 0.5 V: it made 97 % of a kit flop's
+# simulated leakage (3.35 pW against 0.10 pW) and 65 % of distem__inv_2's with
+# A low (1.54 pA against 0.54 pA at tt). At 1e-15 S, and again at 1e-16 S,
+# leakage no longer moves (tests/test_libverify.py moves it ten times lower).
+GMIN_STATIC = 1e-15
 
 
 def spiceinit_text() -> str:

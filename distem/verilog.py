@@ -19,7 +19,7 @@ from .errors import DistemError
 from .result import StepResult
 
 CORNER = "tt_025C_0v50"
-SPEC_POINT = (2, 2)          # (slew index, load index): the middle of a 5 x 5 table
+SPEC_POINT = (2, 2)          # (slew index, load index): mid-table of the 5 x 6 tables
 BEGIN = "// BEGIN specify (generated"
 END = "// END specify"
 _UNITS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from distem import characterize as ch
 from distem import bench, cells, paths, spice, vectors
 from distem.artifacts import Run
 from distem.corners import all_corners
@@ -164,15 +165,35 @@ def test_pin_nodes_refuse_unknown_or_missing_pins():
 
 
 def test_pwl_ramps_only_on_changes():
-    text = bench.pwl([0, 1, 1, 0], 1e-6, 2e-8, 4e-8, VDD)
+    text = bench.pwl([0, 1, 1, 0], 1e-6, bench.Edges(2e-8, 4e-8), VDD)
     pts = [float(x) for x in text.split()]
     assert pts == pytest.approx([0, 0, 1e-6, 0, 1.02e-6, 0.5, 3e-6, 0.5, 3.04e-6, 0])
+
+
+SHAPE = [[0.001, -0.9], [0.1, -0.6], [0.2, -0.45], [0.5, 0.0], [0.8, 0.55], [0.9, 0.8], [0.999, 2.0]]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_shaped_edges_have_the_asked_slew_and_shape(rising):
+    """The measured run's edges follow the library's input shape, scaled to
+    the asked 20-80 % slew (rise for rising inputs, fall for falling)."""
+    e = bench.Edges(30e-9, 50e-9, {"rise": SHAPE, "fall": SHAPE})
+    values = [0, 1] if rising else [1, 0]
+    pts = [float(x) for x in bench.pwl(values, 1e-6, e, VDD).split()]
+    t, v = np.array(pts[0::2]), np.array(pts[1::2])
+    assert np.all(np.diff(t) > 0) and len(t) == len(SHAPE) + 3
+    lv = (v / VDD) if rising else (1 - v / VDD)
+
+    def cross(x):
+        return float(np.interp(x, lv, t))
+    assert cross(0.8) - cross(0.2) == pytest.approx(30e-9 if rising else 50e-9, rel=1e-9)
+    assert e.duration() == pytest.approx(50e-9 * ch.shape_span(SHAPE))
 
 
 def test_pwl_keeps_a_short_ramp_distinct_late_in_a_long_run():
     """A 1 ns calibration ramp after 65 vectors of 256 us (16.6 ms): its two
     time points must stay distinct and increasing (ngspice stalls otherwise)."""
-    text = bench.pwl([0] * 65 + [1], 256e-6, 1e-9, 1e-9, VDD)
+    text = bench.pwl([0] * 65 + [1], 256e-6, bench.Edges(1e-9, 1e-9), VDD)
     t = [float(x) for x in text.split()[::2]]
     assert all(b > a for a, b in zip(t, t[1:])), t
     assert t[-1] - t[-2] == pytest.approx(1e-9, rel=1e-3)
@@ -183,15 +204,21 @@ def test_pwl_keeps_a_short_ramp_distinct_late_in_a_long_run():
 P = 1e-6
 
 
+C_PIN, C_FO = 3e-15, 8e-15
+
+
 def _synthetic(y_fall=(1.02e-6, 1.06e-6), y_rise=(2.03e-6, 2.07e-6), pulse=1e-7, leak=1e-12):
     """Input ramps 10 ns at 1 us (rise) and 2 us (fall); the output moves
     linearly over the given windows; the supply gives `pulse` A while the
-    output rises plus a constant `leak` A."""
+    output rises plus a constant `leak` A; the pin is a C_PIN capacitor and
+    the fanout a C_FO one."""
     t = np.round(np.arange(0, 3 * P + 1e-12, 1e-9), 15)
     a = np.interp(t, [0, 1e-6, 1.01e-6, 2e-6, 2.01e-6, 3e-6], [0, 0, VDD, VDD, 0, 0])
     y = np.interp(t, [0, *y_fall, *y_rise, 3e-6], [VDD, VDD, 0, 0, VDD, VDD])
     i = leak + np.where((t >= y_rise[0]) & (t <= y_rise[1]), pulse, 0.0)
-    return {"time": t, "v(a)": a, "v(y)": y, "i(vdut)": -i}
+    # sources: + to - through them, so the input source's current into the pin is negative
+    return {"time": t, "v(a)": a, "v(y)": y, "i(vdut)": -i,
+            "i(v_a)": -C_PIN * np.gradient(a, t), "i(v_fo_y)": C_FO * np.gradient(y, t)}
 
 
 def test_analyse_measures_known_delays_slews_energy():
@@ -207,6 +234,17 @@ def test_analyse_measures_known_delays_slews_energy():
     assert rise["energy_j"] == pytest.approx(VDD * 1e-7 * 40e-9, rel=0.03)
     assert fall["energy_j"] == pytest.approx(0.0, abs=1e-20)     # leakage subtracted
     assert res.leak_w == pytest.approx(VDD * 1e-12)
+    # the pin's and the fanout's charge give their capacitance (within one 1 ns
+    # sample of the synthetic 10 ns ramps: the falling ramp starts on the
+    # period boundary, where the sampled derivative is half the slope)
+    assert [e["cap_f"] for e in res.pin_edges] == pytest.approx([C_PIN, C_PIN], rel=0.1)
+    for e in (fall, rise):
+        assert e["load_f"] == pytest.approx(bench.LOAD_CAP_F + C_FO, rel=0.02)
+        assert e["load_charge_f"] == pytest.approx(bench.LOAD_CAP_F + C_FO, rel=0.02)
+        assert e["in_slew_s"] == [pytest.approx(0.6 * 10e-9, rel=1e-6)]
+    caps = bench.pin_caps(res.pin_edges, ("A",))["A"]
+    assert caps["rise"] == pytest.approx(C_PIN * 1e15, rel=0.1)
+    assert caps["mean"] == pytest.approx((caps["rise"] + caps["fall"]) / 2)
 
 
 def test_analyse_catches_a_wrong_expected_vector():
@@ -310,9 +348,8 @@ def test_real_waveform_comparison_catches_wrong_expected(benched, key):
     corner = CORNERS[0]
     rec = json.loads((run.root / "sim" / f"{corner}.json").read_text())
     cell = REGISTRY[key]
-    names = [f"v({p.lower()})" for p in cell.inputs + cell.outputs] + ["i(vdut)"]
-    w = bench.parse_wave(run.root / "sim" / corner / "bench.wave.txt", names)
     d = bench.dut_of(run)
+    w = bench.parse_wave(run.root / "sim" / corner / "bench.wave.txt", bench.probe_names(d))
     ok = bench.analyse(w, d, rec["vectors"], rec["expected"], rec["period_ns"] * 1e-9, VDD)
     assert ok.faults == []
     flipped = [{o: 1 - v for o, v in e.items()} for e in rec["expected"]]

@@ -88,6 +88,10 @@ def test_writer_rejects_bad_data():
         liberty.library_text(corner("tt_025C_0v50"), [bad])
     with pytest.raises(DistemError, match="not ss_025C_0v50"):
         liberty.library_text(corner("ss_025C_0v50"), [SMALL])
+    other_models = json.loads(json.dumps(SMALL))
+    other_models["model"] = "ss"           # runs on the ss models, named tt
+    with pytest.raises(DistemError, match="models ss"):
+        liberty.library_text(corner("tt_025C_0v50"), [other_models])
     nan = json.loads(json.dumps(SMALL))
     nan["arcs"][0]["cell_fall"][0][0] = float("nan")
     with pytest.raises(DistemError, match="non-finite"):
@@ -162,6 +166,46 @@ def test_compare_time_floor_is_half_a_picosecond(scratch):
     t2 = small_lib(scratch, lambda d: d["arcs"][0]["cell_fall"][0].__setitem__(0, 0.0106), name="t2.lib")
     assert liberty.compare(t0, t1) == []
     assert len(liberty.compare(t0, t2)) == 1
+
+
+# (quantity, a committed value, the change that sits at the tolerance: 1 % or the floor)
+EDGES = [
+    ("cell_fall", 9.2, 0.092),               # time: 1 % of 9.2 ns (92 ps) beats the 0.5 ps floor
+    ("cell_fall", 0.01, 0.0005),             # time: the 0.5 ps floor beats 1 % of 10 ps
+    ("rise_power", 3.2e-4, 3.2e-6),          # energy: 1 % (the floor is 1 aJ)
+    ("capacitance", 0.00325, 3.25e-5),       # capacitance: 1 % (the floor is 0.01 fF)
+    ("leakage", 0.0008, 1e-5),               # leakage: the 10 fW floor beats 1 % (8 fW)
+]
+
+
+def _set(d, what: str, x: float):
+    if what == "capacitance":
+        d["pins"]["A"]["capacitance"] = x
+    elif what == "leakage":
+        d["leakage"][0]["value"] = x
+    else:
+        d["arcs"][0][what][0][0] = x
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("inside", [True, False], ids=["inside", "outside"])
+@pytest.mark.parametrize("what,value,tol", EDGES, ids=[f"{e[0]}={e[1]}" for e in EDGES])
+def test_regeneration_tolerance_has_a_case_on_each_side(scratch, what, value, tol, side, inside):
+    """1 % or the quantity's floor: 2 % of the way inside passes, 2 % past fails."""
+    a = small_lib(scratch, lambda d: _set(d, what, value), name="a.lib")
+    moved = value + side * tol * (0.98 if inside else 1.02)
+    b = small_lib(scratch, lambda d: _set(d, what, moved), name="b.lib")
+    probs = liberty.compare(a, b)
+    assert (probs == []) == inside, probs
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("table,tol", [(100.0, 5.0), (0.01, 0.002)], ids=["5 %", "2 ps"])
+def test_offgrid_tolerance_has_a_case_on_each_side(table, tol, side):
+    """The off-grid arc: within 5 % of the table or 2 ps, the larger."""
+    ok, got_tol = liberty.offgrid_agrees(table + side * tol * 0.98, table)
+    assert ok and got_tol == pytest.approx(tol)
+    assert not liberty.offgrid_agrees(table + side * tol * 1.02, table)[0]
 
 
 def test_compare_catches_energy_capacitance_leakage_and_strings(scratch):

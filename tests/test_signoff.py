@@ -11,6 +11,9 @@ STEPS = (
     + [f"sim.{c}" for c in CORNERS]
     + [f"liberty.{c}.regen" for c in CORNERS]
     + [f"liberty.offgrid.{c}" for c in CORNERS]
+    + [f"liberty.verify.{c}" for c in CORNERS]
+    + [f"report.liberty.{c}" for c in CORNERS]
+    + ["liberty.order"]
 )
 
 
