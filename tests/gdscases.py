@@ -1,4 +1,5 @@
-"""Small GDS files drawn at test time (tests/cases/klayout_make_gds.py under $PYTHON_EXE)."""
+"""Small GDS files drawn at test time, and areas measured in GDS files
+(tests/cases/klayout_make_gds.py and klayout_areas.py under $PYTHON_EXE)."""
 import json
 import os
 import subprocess
@@ -15,3 +16,13 @@ def make_gds(folder: Path, spec: dict) -> Path:
     subprocess.run([os.environ["PYTHON_EXE"], str(CASES / "klayout_make_gds.py"), str(spec_file), str(out)],
                    check=True, capture_output=True, text=True)
     return out
+
+
+def layer_areas(folder: Path, name: str, gds: Path, cell: str, queries: list) -> list[float]:
+    """Merged areas (um2) of `cell` of `gds`, one a query [layer, datatype, box or None],
+    with tests/cases/klayout_areas.py under $PYTHON_EXE."""
+    spec_file, out = folder / f"{name}.areas.json", folder / f"{name}.areas.out.json"
+    spec_file.write_text(json.dumps({"gds": str(gds), "cell": cell, "queries": queries}))
+    subprocess.run([os.environ["PYTHON_EXE"], str(CASES / "klayout_areas.py"), str(spec_file), str(out)],
+                   check=True, capture_output=True, text=True)
+    return json.loads(out.read_text())

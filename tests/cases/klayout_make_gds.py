@@ -9,10 +9,12 @@ call this script as a subprocess, write into build/, and commit no GDS.
 SPEC (coordinates in um, database unit 1 nm):
     {"top": NAME,
      "copy": {"gds": PATH, "cell": CELL, "dx": 0, "dy": 0, "mirror_x": false},
-     "rects": [[layer, datatype, x1, y1, x2, y2], ...]}
+     "rects": [[layer, datatype, x1, y1, x2, y2], ...],
+     "cuts": [[layer, datatype, x1, y1, x2, y2], ...]}
 "copy" (optional) starts from CELL of PATH and its subcells (not its
 parents), mirrored about the x axis if asked, then moved by dx, dy; "rects"
-are added after that.
+are added after that; "cuts" (optional) are then erased from their layer
+(its shapes, flattened into the top cell, minus the box).
 """
 import json
 import sys
@@ -38,6 +40,12 @@ def main(spec_path, out):
                                     float(copy.get("dx", 0)), float(copy.get("dy", 0))))
     for layer, dtype, x1, y1, x2, y2 in spec.get("rects", []):
         top.shapes(ly.layer(layer, dtype)).insert(db.DBox(x1, y1, x2, y2))
+    for layer, dtype, x1, y1, x2, y2 in spec.get("cuts", []):
+        li = ly.layer(layer, dtype)
+        kept = db.Region(top.begin_shapes_rec(li)) - db.Region(db.DBox(x1, y1, x2, y2).to_itype(ly.dbu))
+        for c in ly.each_cell():
+            c.shapes(li).clear()
+        top.shapes(li).insert(kept)
     ly.write(out)
 
 
