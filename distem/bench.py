@@ -26,7 +26,8 @@ CAL_GROWTH-fold, at most CAL_TRIES runs, until every output settles), measures t
     20-80% transition as the cell's own output (rise for rising inputs, fall
     for falling): the slew a chain of the same cell would deliver;
   - period = nice_ceil(longest edge + PERIOD_MARGIN x longest settling time);
-  - gmin lowered to spice.GMIN_STATIC, so the static windows give leakage.
+  - and, after it, DC operating points of a second copy of the cell in every
+    input state with gmin lowered to spice.GMIN_STATIC: the leakage figure.
 
 Figures (thresholds like the kit's Liberty: delay 50%-50%, slew 20%-80%):
   tpd_r / tpd_f   worst delay over edges where the output rises / falls,
@@ -44,7 +45,8 @@ Figures (thresholds like the kit's Liberty: delay 50%-50%, slew 20%-80%):
                   the next falling input draws again.
   E               (E_r + E_f) / 2: energy per output transition, the only
                   split-free figure (a rise-fall pair returns every node).
-  P_leak          mean static supply power over all vectors (gmin lowered).
+  P_leak          leakage power, the mean over input states (as the Liberty's
+                  cell_leakage_power) of DC operating points at gmin 1e-15 S.
   C_in            per input: the charge its source delivers over an edge's
                   period / VDD, mean over its rising and over its falling
                   edges that move an output (Miller charge included).
@@ -57,6 +59,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -297,9 +300,24 @@ def probe_names(dut: Dut) -> list[str]:
             + [f"i(v_{_node(p)})" for p in dut.inputs] + [f"i(v_fo_{_node(o)})" for o in dut.outputs])
 
 
+def leak_states(dut: Dut) -> list[vectors.Vector]:
+    """Every input state, in truth-table order: the states the leakage figure averages."""
+    n = len(dut.inputs)
+    return [{p: (code >> (n - 1 - i)) & 1 for i, p in enumerate(dut.inputs)} for code in range(1 << n)]
+
+
+def _state(v: vectors.Vector, inputs: tuple[str, ...]) -> str:
+    return "".join(str(v[p]) for p in inputs)
+
+
 def deck_text(dut: Dut, netlist: Path, pins: tuple[str, ...], seq: list[vectors.Vector],
               corner: Corner, period: float, edges: Edges, tmax: float,
               gmin: float | None = None) -> str:
+    """The bench deck. With `gmin` (the measured run) it also holds a second
+    copy of the cell on DC inputs, whose operating point in every input state,
+    at that gmin after the transient, gives the leakage figure: a transient's
+    static windows are not yet static at 0.5 V (a series stack's inner nodes
+    settle through sub-pA currents for much longer than a vector period)."""
     vdd = corner.vdd
     tstop = len(seq) * period
     kit_hd = paths.hd_ref() / "spice" / "sky130_fd_sc_hd.spice"
@@ -326,10 +344,42 @@ def deck_text(dut: Dut, netlist: Path, pins: tuple[str, ...], seq: list[vectors.
             nodes = {"A": f"fi_{n}", "Y": f"fo_{n}_{i}", "VPWR": "vload", "VPB": "vload",
                      "VGND": "0", "VNB": "0"}
             lines.append(f"XFO_{o}_{i} {' '.join(nodes[q] for q in fo_pins)} {FANOUT_CELL}")
+    control = []
+    if gmin is not None:
+        known = {"VPWR": "vlkp", "VPB": "vlkp", "VGND": "0", "VNB": "0",
+                 **{p: f"lk_{_node(p)}" for p in dut.inputs}, **{o: f"lko_{_node(o)}" for o in dut.outputs}}
+        lines += [f"VLKP vlkp 0 {vdd}", *[f"VLK_{p} lk_{_node(p)} 0 0" for p in dut.inputs],
+                  f"XLK {' '.join(known[q] for q in pins)} {dut.spice_name}"]
+        control.append(f"option gmin={gmin:g}")
+        for st in leak_states(dut):
+            control += [f"alter @vlk_{_node(p)}[dc] = {vdd * st[p]:g}" for p in dut.inputs] + ["op"]
+            for src in ["vlkp"] + [f"vlk_{_node(p)}" for p in dut.inputs]:
+                control += [f"let lk = {src}#branch", f'echo "LEAK {_state(st, dut.inputs)} {src} $&lk"']
     lines += [f".tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "run", f"wrdata wave.txt {' '.join(probe_names(dut))}", "quit", ".endc", ".end", ""]
+              "run", f"wrdata wave.txt {' '.join(probe_names(dut))}", *control, "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def parse_leakage(out: str, dut: Dut, vdd: float) -> dict[str, float]:
+    """Leakage power (W) per input state from the deck's LEAK lines: what the
+    VPWR/VPB source and the inputs held high deliver. A missing or empty line
+    raises, naming the state and source."""
+    got = {}
+    for m in re.finditer(r"^LEAK (\d+) (\S+) ?(\S*)\s*$", out, re.M):
+        try:
+            got[(m.group(1), m.group(2))] = float(m.group(3))
+        except ValueError:
+            pass
+    power = {}
+    for st in leak_states(dut):
+        k = _state(st, dut.inputs)
+        srcs = ["vlkp"] + [f"vlk_{_node(p)}" for p in dut.inputs]
+        missing = [s for s in srcs if (k, s) not in got]
+        if missing:
+            raise ReportError(f"bench leakage: no current for state {k} from {', '.join(missing)}")
+        power[k] = -got[(k, "vlkp")] * vdd - sum(got[(k, f"vlk_{_node(p)}")] * vdd * st[p] for p in dut.inputs)
+    return power
 
 
 def parse_wave(path: Path, names: list[str]) -> dict[str, np.ndarray]:
@@ -391,8 +441,10 @@ class Analysis:
     mismatches: list[str]         # settled value differs from Icarus
     edges: list[dict]             # one per output change
     settle_s: float               # longest edge start -> output within SETTLE_TOL of final
-    leak_w: float
+    leak_w: float                 # mean static power: the transient's static windows, or (the
+                                  # measured run) the mean over input states of DC operating points
     pin_edges: list[dict] = field(default_factory=list)   # one per input change
+    leak_states_w: dict[str, float] = field(default_factory=dict)   # state -> W (measured run)
 
     @property
     def faults(self) -> list[str]:
@@ -506,10 +558,14 @@ def _simulate(dut, netlist, pins, seq, expected, corner, period, edges: Edges, t
     if wave.exists():
         wave.unlink()
     deck.write_text(deck_text(dut, netlist, pins, seq, corner, period, edges, tmax, gmin))
-    spice.run(deck, log=folder / f"{tag}.ngspice.log")
+    out = spice.run(deck, log=folder / f"{tag}.ngspice.log")
     w = parse_wave(wave, probe_names(dut))
     wave.rename(folder / f"{tag}.wave.txt")
-    return analyse(w, dut, seq, expected, period, corner.vdd)
+    res = analyse(w, dut, seq, expected, period, corner.vdd)
+    if gmin is not None:
+        res.leak_states_w = parse_leakage(out, dut, corner.vdd)
+        res.leak_w = float(np.mean(list(res.leak_states_w.values())))
+    return res
 
 
 def arc_delays(edges: list[dict], inputs: tuple[str, ...], outputs: tuple[str, ...]) -> dict:
@@ -599,7 +655,7 @@ def bench(dut: Dut, corner_name: str, folder: Path, shapes: dict) -> dict:
     final_period = _nice_ceil(edges.duration() + PERIOD_MARGIN * cal.settle_s)
 
     tmax = min(min(edges.rise, edges.fall) / POINTS_PER_RAMP, final_period / POINTS_PER_PERIOD)
-    # gmin lowered: the static windows of this run give the leakage figure
+    # gmin lowered: the leakage figure (operating points after the transient)
     res = _simulate(dut, netlist, pins, seq, expected, corner, final_period,
                     edges, tmax, folder, "bench", spice.GMIN_STATIC)
     ns, fj = 1e9, 1e15
@@ -642,6 +698,7 @@ def bench(dut: Dut, corner_name: str, folder: Path, shapes: dict) -> dict:
         "energy_fall_fj": e_f * fj if e_f is not None else None,
         "energy_fj": (e_r + e_f) / 2 * fj if e_r is not None and e_f is not None else None,
         "leakage_nw": res.leak_w * 1e9,
+        "leakage_states_nw": {k: x * 1e9 for k, x in res.leak_states_w.items()},
         "settle_ns": res.settle_s * ns,
         "edges": res.edges,
         "faults": res.faults,

@@ -450,6 +450,10 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
         sim["mean"] = (sim["rise"] + sim["fall"]) / 2
         for attr, key in (("rise_capacitance", "rise"), ("fall_capacitance", "fall"), ("capacitance", "mean")):
             _check(out, attr, f"pin {p}", float(g.attr(attr)[0]), sim[key], "capacitance")
+    # The logic function: the one the bench's vectors confirm in SPICE (cell.toml).
+    for o in cell.outputs:
+        got = c.find("pin", o).attr("function")[0]
+        out.append(Finding("function", f"pin {o}", got, cell.functions[o], 0, got == cell.functions[o]))
     # Design limits are the tables' ranges: the largest index, not the smallest.
     for g in c.groups:
         if g.kind != "pin":
@@ -610,7 +614,14 @@ def check(run: Run, corner: str, lib_path: Path | None = None) -> StepResult:
     meas = measure(run.cell, corner, lib_path)
     text = Path(lib_path).read_text()
     probs = corner_binding(text, corner)
-    fs = compare(meas, liberty.parse(text, str(lib_path)), run.cell)
+    lib = liberty.parse(text, str(lib_path))
+    fs = compare(meas, lib, run.cell)
+    # the area is the committed LEF's SIZE, the footprint a block places
+    from . import lef_check
+    size = lef_check.macro(paths.LIB / f"{run.cell.name}.lef", run.cell.name).size
+    area = float(lib.find("cell", run.cell.name).attr("area")[0])
+    fs.append(Finding("area", "LEF SIZE", area, round(size[0] * size[1], 6), 0,
+                      abs(area - size[0] * size[1]) <= 1e-6))
     bad = [f for f in fs if not f.ok]
     detail = "\n".join([*probs, *(f.line() for f in bad[:30])])
     return StepResult(f"liberty.verify.{corner}", not bad and not probs,

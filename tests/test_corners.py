@@ -46,15 +46,24 @@ MISBOUND = {
     "library name": ('library ("distem__tt_025C_0v50")', 'library ("distem__ss_025C_0v50")'),
     "default_operating_conditions": ('default_operating_conditions : "tt_025C_0v50"',
                                      'default_operating_conditions : "ss_025C_0v50"'),
-    "nom_voltage": ("nom_voltage : 0.5;", "nom_voltage : 0.51;"),
-    "nom_temperature": ("nom_temperature : 25;", "nom_temperature : 24;"),
-    "nom_process": ("nom_process : 1;", "nom_process : 1.01;"),
-    "operating_conditions voltage": ("    voltage : 0.5;", "    voltage : 0.49;"),
-    "operating_conditions temperature": ("    temperature : 25;", "    temperature : 26;"),
-    "voltage_map VPWR": ("voltage_map (VPWR, 0.5);", "voltage_map (VPWR, 0.49);"),
-    "voltage_map VGND": ("voltage_map (VGND, 0);", "voltage_map (VGND, 0.01);"),
+    # numbers just past on each side (10 mV, 1 C, 0.01 of the process)
+    "nom_voltage high": ("nom_voltage : 0.5;", "nom_voltage : 0.51;"),
+    "nom_voltage low": ("nom_voltage : 0.5;", "nom_voltage : 0.49;"),
+    "nom_temperature high": ("nom_temperature : 25;", "nom_temperature : 26;"),
+    "nom_temperature low": ("nom_temperature : 25;", "nom_temperature : 24;"),
+    "nom_process high": ("nom_process : 1;", "nom_process : 1.01;"),
+    "nom_process low": ("nom_process : 1;", "nom_process : 0.99;"),
+    "operating_conditions voltage high": ("    voltage : 0.5;", "    voltage : 0.51;"),
+    "operating_conditions voltage low": ("    voltage : 0.5;", "    voltage : 0.49;"),
+    "operating_conditions temperature high": ("    temperature : 25;", "    temperature : 26;"),
+    "operating_conditions temperature low": ("    temperature : 25;", "    temperature : 24;"),
+    "voltage_map VPWR high": ("voltage_map (VPWR, 0.5);", "voltage_map (VPWR, 0.51);"),
+    "voltage_map VPWR low": ("voltage_map (VPWR, 0.5);", "voltage_map (VPWR, 0.49);"),
+    "voltage_map VGND high": ("voltage_map (VGND, 0);", "voltage_map (VGND, 0.01);"),
+    "voltage_map VGND low": ("voltage_map (VGND, 0);", "voltage_map (VGND, -0.01);"),
     "section": ("sky130.lib.spice section tt,", "sky130.lib.spice section ss,"),
-    "header's runs": (", 0.5 V, 25 C.", ", 0.51 V, 25 C."),
+    "header's runs high": (", 0.5 V, 25 C.", ", 0.51 V, 25 C."),
+    "header's runs low": (", 0.5 V, 25 C.", ", 0.5 V, 24 C."),
 }
 
 
@@ -65,4 +74,5 @@ def test_a_liberty_bound_to_another_corner_is_named(what):
     old, new = MISBOUND[what]
     assert text.count(old) == 1, old
     probs = libverify.corner_binding(text.replace(old, new), name)
-    assert probs and any(w in " ".join(probs) for w in (what, what.split()[0])), probs
+    key = what.removesuffix(" high").removesuffix(" low")
+    assert probs and any(key in p or key.split()[0] in p for p in probs), probs

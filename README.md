@@ -105,9 +105,48 @@ Every bench applies each input combination and each single-input transition
 from it (an Eulerian walk of the input cube: 65 vectors for four inputs), so
 every input rises and falls with each state of the others, the all-zero side
 included; the outputs are compared with Icarus running the cell's Verilog
-model. Reports set each cell beside its kit peer (`kit_peer` in cell.toml)
-through the same bench at every corner, the kit cell's layout extracted by
-Magic with parasitic C, as ours are.
+model. Input edges are the library's own: the driver cell's measured output
+edges (as the Liberty tables are characterised with), scaled to the cell's own
+output transition; a linear ramp of the same 20-80 % slew gives a delay about
+20 % shorter at 0.5 V. Reports set each cell beside its kit peer (`kit_peer`
+in cell.toml) through the same bench at every corner, the kit cell's layout
+extracted by Magic with parasitic C, as ours are. The report prints per arc
+tpd, energy per transition, leakage (gmin lowered to 1e-15 S) and each input's
+capacitance; every one of those figures is compared with the committed
+Liberty at the bench's own input slew and load (sign-off step
+`report.liberty.<corner>`; the load is 2 fF plus the fanout's charge over the
+output's 20-80 % swing).
+
+## Truth of the views
+
+- **Every Liberty entry type re-measured** (`distem/libverify.py`, sign-off
+  step `liberty.verify.<corner>`): a bench of its own, not the
+  characteriser's, drives each related pin through two of our extracted
+  `distem__inv_2` (a capacitor sets the slew near a table index), holds the
+  other inputs at a sensitising state found from the cell's function, and
+  re-runs one ngspice process with `alter` between runs. Per arc two points
+  (slew index 2 / load index 3, slew index 3 / load index 1), each pin edge
+  its own run: `cell_rise`/`cell_fall` at the output's own edge,
+  `rise_`/`fall_transition`, `rise_`/`fall_power` each under the library's
+  convention and their sum against the full cycle's VPWR energy,
+  `timing_sense`, pin `capacitance` (rise, fall, mean), `leakage_power` in
+  every `when` state and `cell_leakage_power` at gmin 1e-15 S and again at
+  1e-16 S, and `max_transition`/`max_capacitance` equal to the tables' largest
+  index. Tolerances (`libverify.TOL`): delay and slew 10 %, energy per edge
+  10 %, energy sum 5 %, capacitance 10 %, leakage 5 %.
+- **Corners** (`liberty.order`): at every table point inside both corners'
+  ranges ss is slower than tt and tt than ff; leakage orders between corners
+  as their simulations do. The set of corners is pinned in
+  `tests/test_corners.py`; each has its committed Liberty, bound to its name
+  (library name, operating conditions, nominal PVT, voltage map, the model
+  section its runs used: `libverify.corner_binding`).
+- **Tables are 5 slews x 6 loads**: a table written transposed is the wrong
+  shape, which every reader refuses.
+- `tests/test_libverify.py` holds each tolerance's cases just inside and just
+  outside on each side, and the mutants every committed Liberty must fail: a
+  table times 2, rise and fall swapped, the unate sense flipped, the input
+  slew written as the output slew, a transposed table, ps for ns, pW for nW,
+  leakage `when` states swapped, capacitance halved, another corner's tables.
 
 Other commands: `distem proofs`, `distem layout`, `distem views`, `distem
 block`, `distem report`, `distem summary`; the Makefile has `cells`, `views`,
