@@ -53,14 +53,23 @@ from .errors import DistemError
 from .result import StepResult
 from .vectors import evaluate
 
-# Tolerances, relative to the Liberty value (measured spread: see the note).
+# Tolerances, relative to the Liberty value. Measured: the largest deviation over
+# inv_2 and error4_1 at tt, ss and ff (this bench / the report's bench):
 TOL = {
-    "delay": 0.10,          # cell_rise, cell_fall
-    "transition": 0.10,     # rise_transition, fall_transition
-    "energy_edge": 0.10,    # rise_power, fall_power, each under the library's convention
-    "energy_sum": 0.05,     # rise_power + fall_power against the full cycle's VPWR energy
-    "capacitance": 0.10,    # capacitance, rise_capacitance, fall_capacitance
-    "leakage": 0.05,        # leakage_power per state, cell_leakage_power
+    # cell_rise, cell_fall: +7.9 % (inv_2 ff, pin slew 31 ns into 1.4 fF: there the
+    # output follows the input edge's shape, a heavily loaded driver's here, a lightly
+    # loaded chain's time-scaled in the tables); report tpd 2.8 %
+    "delay": 0.10,
+    # rise_transition, fall_transition: +9.3 % (the same point)
+    "transition": 0.10,
+    # rise_power, fall_power, each under the library's convention: 2.9 %
+    "energy_edge": 0.05,
+    # rise_power + fall_power against the full cycle's VPWR energy: 1.8 %; report E 0.1 %
+    "energy_sum": 0.05,
+    # capacitance, rise_capacitance, fall_capacitance: 0.4 %; report 0.6 %
+    "capacitance": 0.10,
+    # leakage_power per state, cell_leakage_power, at both gmin values: 2.0 %; report 0.0 %
+    "leakage": 0.05,
 }
 # (slew index, load index) of each re-measured point: low slew with a large load
 # and high slew with a small load, where rise and fall, and a table and its
@@ -691,7 +700,7 @@ def report_findings(rec: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
     _check(out, "report energy", "E per output transition", (parts["rise"] + parts["fall"]) / 2 * 1e15,
            rec["energy_fj"], "energy_sum")
     c = lib.find("cell", cell.name)
-    _check(out, "report leakage", "mean over the bench's vectors", float(c.attr("cell_leakage_power")[0]),
+    _check(out, "report leakage", "mean over the input states", float(c.attr("cell_leakage_power")[0]),
            rec["leakage_nw"], "leakage")
     for p, caps in rec["pin_cap_ff"].items():
         g = c.find("pin", p)

@@ -132,8 +132,11 @@ output's 20-80 % swing).
   `timing_sense`, pin `capacitance` (rise, fall, mean), `leakage_power` in
   every `when` state and `cell_leakage_power` at gmin 1e-15 S and again at
   1e-16 S, and `max_transition`/`max_capacitance` equal to the tables' largest
-  index. Tolerances (`libverify.TOL`): delay and slew 10 %, energy per edge
-  10 %, energy sum 5 %, capacitance 10 %, leakage 5 %.
+  index. Tolerances (`libverify.TOL`, each with the largest deviation
+  measured): delay and slew 10 % (7.9 % and 9.3 %, inv_2 at ff with a slow
+  input into a small load, where the output follows the input edge's shape),
+  energy per edge 5 % (2.9 %), energy sum 5 % (1.8 %), capacitance 10 %
+  (0.4 %), leakage 5 % (2.0 %).
 - **Corners** (`liberty.order`): at every table point inside both corners'
   ranges ss is slower than tt and tt than ff; leakage orders between corners
   as their simulations do. The set of corners is pinned in
