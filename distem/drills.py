@@ -203,6 +203,28 @@ def halved_delay(run: Run) -> tuple[bool, str]:
     return bool(problems), f"{len(problems)} figure(s) out of tolerance"
 
 
+def halved_capacitance(run: Run) -> tuple[bool, str]:
+    """The cell's pin capacitances halved in a copy of the committed tt Liberty:
+    the independent Liberty bench (the sign-off step liberty.verify) must fail it."""
+    from . import libverify, liberty
+    folder = _folder(run, "halved_capacitance")
+    committed = liberty.lib_path("tt_025C_0v50")
+    text = committed.read_text()
+    start = text.index(f'cell ("{run.cell.name}")')
+    end = text.find('\n  cell ("', start + 1)
+    end = len(text) if end < 0 else end
+
+    def half(m: re.Match) -> str:
+        return f"{m.group(1)}{float(m.group(2)) / 2:.6g};"
+    body = re.sub(r"(\b(?:rise_|fall_)?capacitance : )([\d.e+-]+);", half, text[start:end])
+    if body == text[start:end]:
+        raise DistemError(f"{committed}: no pin capacitance of {run.cell.name}")
+    bad = folder / committed.name
+    bad.write_text(text[:start] + body + text[end:])
+    r = libverify.check(run, "tt_025C_0v50", bad, folder / "verify")
+    return (not r.ok), f"liberty.verify {'passed' if r.ok else 'failed'}: {r.detail.splitlines()[0] if r.detail else r.figure}"
+
+
 def bare_coordinate(run: Run) -> tuple[bool, str]:
     """A coordinate written without um in the generated script: the generator refuses it."""
     folder = _folder(run, "bare_coordinate")
@@ -227,6 +249,7 @@ DRILLS = {
     "cut_inner_node": cut_inner_node,
     "moved_lef_pin": moved_lef_pin,
     "halved_delay": halved_delay,
+    "halved_capacitance": halved_capacitance,
     "bare_coordinate": bare_coordinate,
     "forced_short": forced_short,
     "pasted_short": pasted_short,

@@ -617,10 +617,14 @@ def load(cell: Cell, corner: str) -> dict:
     return json.loads(path.read_text())
 
 
-def check(run: Run, corner: str, lib_path: Path | None = None) -> StepResult:
-    """Step liberty.verify.<corner>: re-measure, compare with the committed Liberty."""
+def check(run: Run, corner: str, lib_path: Path | None = None, root: Path | None = None) -> StepResult:
+    """Step liberty.verify.<corner>: re-measure, compare with the committed Liberty
+    (or `lib_path`; the run's files go under `root` when given, else build/<cell>/verify/)."""
     lib_path = lib_path or liberty.lib_path(corner)
-    meas = measure(run.cell, corner, lib_path)
+    folder = out = None
+    if root is not None:
+        folder, out = root / corner, root / f"{corner}.json"
+    meas = measure(run.cell, corner, lib_path, folder, out)
     text = Path(lib_path).read_text()
     probs = corner_binding(text, corner)
     lib = liberty.parse(text, str(lib_path))
