@@ -65,17 +65,21 @@ def _row(cell: str, w: float, y: float, flip_y: bool, mirrored_pair: bool, tag: 
 
 
 # Kit neighbours for the mixed layout: a full-width npc stripe (clkbuf_4), a flop,
-# an inverter with hvt pfets.
+# an inverter with hvt pfets; row 3 puts clkbuf_1 on both sides, whose npc meets
+# the side edges taller than ours (to 1.41 um against 1.345: the block found
+# npc.2 between it and a poly contact's npc rising just inside our edge).
 MIXED_ROW1 = ("sky130_fd_sc_hd__clkbuf_4", None, "sky130_fd_sc_hd__dfxtp_1")
 MIXED_ROW2 = ("sky130_fd_sc_hd__inv_2", None, "sky130_fd_sc_hd__clkbuf_4")
+MIXED_ROW3 = ("sky130_fd_sc_hd__clkbuf_1", None, "sky130_fd_sc_hd__clkbuf_1")
+MIXED_ROWS = (MIXED_ROW1, MIXED_ROW2, MIXED_ROW3)
 
 
 def _mixed(cell: str, w: float) -> tuple[list[Place], float, float]:
-    """Two rows of kit cells around ours; row 2 (flipped) puts a copy of ours corner
+    """Three rows of kit cells around ours; row 2 (flipped) puts a copy of ours corner
     to corner with row 1's, the placement an OpenROAD block produced."""
     places, widths = [], []
-    for r, names in enumerate((MIXED_ROW1, MIXED_ROW2)):
-        y, flip = r * T.ROW_HEIGHT, r == 1
+    for r, names in enumerate(MIXED_ROWS):
+        y, flip = r * T.ROW_HEIGHT, r % 2 == 1
         x = 0.0
         places.append(Place(f"tapL{r}", TAP, x, y, TAP_W, False, flip))
         x += TAP_W
@@ -85,7 +89,7 @@ def _mixed(cell: str, w: float) -> tuple[list[Place], float, float]:
             x += cw
         places.append(Place(f"tapR{r}", TAP, x, y, TAP_W, False, flip))
         widths.append(x + TAP_W)
-    return places, max(widths), 2 * T.ROW_HEIGHT
+    return places, max(widths), len(MIXED_ROWS) * T.ROW_HEIGHT
 
 
 def layouts(cell: str, w: float) -> dict[str, tuple[list[Place], float, float]]:

@@ -272,3 +272,72 @@ def test_cut_column_band_limit():
     assert _place("proof_latch", WP=0.62).columns == 6
     with pytest.raises(DistemError, match=r"column 0 cuts the gate.*1.07 um, two stacked poly contacts need 1.075"):
         _place("proof_latch", WP=0.625)
+
+
+# ---- npc at the side edges
+
+STRIPE_TOP, STRIPE_BOTTOM = R.NPC_Y1, R.NPC_Y0
+
+
+@pytest.mark.parametrize("x0, fills", [
+    (R.NPC_SPACE - 5, True),     # a rise just inside npc.2 of the edge is carried to it
+    (R.NPC_SPACE, False),        # at npc.2 a neighbour's npc keeps the rule by itself
+])
+def test_npc_rise_near_the_left_edge_is_carried_to_it(x0, fills):
+    rise = Rect(x0, STRIPE_BOTTOM + 100, x0 + R.PC_NPC, STRIPE_TOP + 5)
+    got = frame.npc_edge_fills([rise], 1380)
+    assert got == ([Rect(0, STRIPE_TOP, x0, STRIPE_TOP + 5)] if fills else [])
+
+
+@pytest.mark.parametrize("gap, fills", [(R.NPC_SPACE - 5, True), (R.NPC_SPACE, False)])
+def test_npc_dip_near_the_right_edge_is_carried_to_it(gap, fills):
+    w = 2760
+    dip = Rect(w - gap - R.PC_NPC, STRIPE_BOTTOM - 30, w - gap, STRIPE_BOTTOM + 200)
+    got = frame.npc_edge_fills([dip], w)
+    assert got == ([Rect(w - gap, STRIPE_BOTTOM - 30, w, STRIPE_BOTTOM)] if fills else [])
+
+
+def test_npc_within_the_stripe_or_on_the_edge_needs_no_fill():
+    assert frame.npc_edge_fills([Rect(75, STRIPE_BOTTOM, 445, STRIPE_TOP)], 1380) == []
+    assert frame.npc_edge_fills([Rect(0, STRIPE_BOTTOM, 370, STRIPE_TOP + 5)], 1380) == []
+
+
+def test_npc_fill_near_a_diffusion_contact_is_refused():
+    rise = Rect(75, STRIPE_BOTTOM + 100, 445, STRIPE_TOP + 5)
+    near = Rect(0, STRIPE_TOP + 5 + R.NPC_DCON - 5, 170, STRIPE_TOP + 5 + R.NPC_DCON + 165)
+    far = Rect(0, STRIPE_TOP + 5 + R.NPC_DCON, 170, STRIPE_TOP + 5 + R.NPC_DCON + 170)
+    assert frame.npc_edge_fills([rise], 1380, [far]) == [Rect(0, STRIPE_TOP, 75, STRIPE_TOP + 5)]
+    with pytest.raises(DistemError, match="licon.4 of a diffusion contact"):
+        frame.npc_edge_fills([rise], 1380, [near])
+
+
+def _npc_columns(layout) -> dict[int, tuple]:
+    """x (every 5 nm) -> the y spans npc covers there: stripe, bridges, fills and
+    the square Magic grows around each poly contact."""
+    rects = layout.frame.hints["NPC"] + [s.rect.grow(R.NPC_ENC) for s in layout.shapes if s.layer == "pc"]
+    out = {}
+    for x in range(0, layout.width, 5):
+        spans = sorted((r.y0, r.y1) for r in rects if r.x0 <= x < r.x1)
+        merged = []
+        for y0, y1 in spans:
+            if merged and y0 <= merged[-1][1]:
+                merged[-1] = (merged[-1][0], max(merged[-1][1], y1))
+            else:
+                merged.append((y0, y1))
+        out[x] = tuple(merged)
+    return out
+
+
+@pytest.mark.parametrize("key", sorted(REGISTRY))
+def test_npc_has_no_step_within_npc2_of_a_side_edge(key, scratch):
+    """A neighbour's npc meets ours at the edge at any height (clkbuf_1: to
+    1.41 um): a step of ours closer than npc.2 to the edge would leave it a
+    slot under npc.2. Every registered cell, from its schematic."""
+    c = REGISTRY[key]
+    text = schematic.netlist(Run.of(c, scratch)).read_text()
+    lay = build(c.name, text, c.placement, c.inputs, c.outputs)
+    cols = _npc_columns(lay)
+    w = lay.width
+    for xs in (range(0, R.NPC_SPACE, 5), range(w - R.NPC_SPACE, w, 5)):
+        profiles = {cols[x] for x in xs}
+        assert len(profiles) == 1, (key, sorted(profiles))

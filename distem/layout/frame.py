@@ -11,6 +11,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import tech as T
+from ..errors import DistemError
 from . import rules as R
 from .geometry import Rect, Shape, centred
 
@@ -79,4 +80,39 @@ def npc_bridges(pcs: list[Rect], width: int) -> list[Rect]:
             else:
                 joined.append(b)
         out += joined
+    return out
+
+
+def npc_edge_fills(pieces: list[Rect], width: int, dcons: list[Rect] = ()) -> list[Rect]:
+    """npc carrying each piece that sticks out of the row's npc stripe out to
+    the side edge it stands closer to than npc.2.
+
+    hd cells end their npc at the side edges at several heights (clkbuf_1
+    reaches 1.41 um, most cells stop at the stripe's 1.345). A poly contact's
+    npc (or a bridge) that rises above our stripe, or dips below it, a little
+    inside our edge leaves a slot narrower than npc.2 between its side and a
+    taller neighbour's npc: the block placed distem__inv_2 beside clkbuf_1
+    and the kit deck found npc.2 at 0.075 um (the contact npc's 5 nm rise at
+    x 0.075). Carried to the edge, the step sits on the edge, where the
+    neighbour's npc meets it side by side. A fill that would come within
+    licon.4 of a diffusion contact (`dcons`) raises instead.
+    """
+    stripe = Rect(0, R.NPC_Y0, width, R.NPC_Y1)
+    out: list[Rect] = []
+    for p in pieces:
+        spans = []
+        if p.y1 > stripe.y1:
+            spans.append((max(p.y0, stripe.y1), p.y1))
+        if p.y0 < stripe.y0:
+            spans.append((p.y0, min(p.y1, stripe.y0)))
+        for y0, y1 in spans:
+            if 0 < p.x0 < R.NPC_SPACE:
+                out.append(Rect(0, y0, p.x0, y1))
+            if 0 < width - p.x1 < R.NPC_SPACE:
+                out.append(Rect(p.x1, y0, width, y1))
+    for f in out:
+        for d in dcons:
+            if f.overlaps(d) or f.distance(d) < R.NPC_DCON:
+                raise DistemError(f"layout: npc edge fill {f.um()} comes within licon.4 of a diffusion "
+                                  f"contact at {d.um()}")
     return out
