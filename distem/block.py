@@ -15,7 +15,9 @@ then the sign-off steps:
                       power-aware Verilog + kit cell SPICE + our references
   block.sta.<corner>  OpenSTA with routed netlist and SPEF, the Distem cells
                       from their Liberty at each corner, and a path through
-                      each Distem cell type
+                      each Distem cell type, under the constraints of
+                      flow/distem_block/spec.toml (distem.block_spec): every
+                      slack >= 0, no limit violation but hd's known one
 
 run_all() runs them in that order and returns their StepResults. A tool that
 breaks, or a report without the summary a parser expects, raises.
@@ -28,17 +30,16 @@ import re
 import shutil
 import subprocess
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import artifacts, cells, klayout_drc, magic, paths
+from . import artifacts, block_spec, cells, klayout_drc, magic, paths
 from .corners import all_corners, corner as get_corner
 from .errors import DistemError, ReportError
 from .result import StepResult
 
-DESIGN = "distem_block"
-FLOW_CORNER = "tt_025C_0v50"                  # the distem Liberty the flow itself reads
-HD_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"   # hd's only corner in ORFS's platform
-OR_SEED = 42                                   # fixed: placement/routing are repeatable
+DESIGN = "distem_block"          # flow/distem_block/spec.toml [flow] design says the same
+OR_SEED = 42                     # fixed: placement/routing are repeatable
 # OpenROAD writes the supplies under these names (platform pdn.tcl, our
 # pre_floorplan.tcl).
 POWER, GROUND = "VDD", "VSS"
@@ -52,18 +53,15 @@ def results_dir(root: Path) -> Path:
     return root / "results" / "sky130hd" / DESIGN / "base"
 
 
-def corner_lib(corner: str = FLOW_CORNER) -> Path:
+def corner_lib(corner: str) -> Path:
+    """lib/<the distem Liberty the spec pairs with `corner`>."""
     get_corner(corner)
-    return paths.LIB / f"distem__{corner}.lib"
+    return paths.LIB / block_spec.load().corners[corner].distem_liberty
 
 
 def block_cells() -> list[cells.Cell]:
     """Every registered cell: each one that lands joins the block."""
     return list(cells.registry().values())
-
-
-def hd_lib() -> Path:
-    return paths.flow_home() / "platforms" / "sky130hd" / "lib" / HD_LIB
 
 
 def hd_spice() -> Path:
@@ -135,10 +133,10 @@ def flow(root: Path, lib: Path | None = None) -> StepResult:
     every Distem instance of flow/distem_block/distem_block.v is in 6_final.v.
 
     `lib` is the distem Liberty handed to the flow (ADDITIONAL_LIBS); it is
-    the committed corner lib/distem__tt_025C_0v50.lib unless a caller passes
-    another one.
+    the committed one of the spec's flow corner (tt_025C_0v50) unless a
+    caller passes another one.
     """
-    lib = _need(lib or corner_lib(), "distem Liberty")
+    lib = _need(lib or corner_lib(block_spec.load().flow_corner), "distem Liberty")
     want = design_instances()
     for cell in block_cells():
         run = artifacts.Run.of(cell)
@@ -424,7 +422,13 @@ def lvs(root: Path) -> StepResult:
 
 # -------------------------------------------------------------------- STA
 
+# The script is rendered from flow/distem_block/spec.toml: the corner's two
+# Liberty files, the routed SDC (which carries the spec's derates and design
+# limits) and the SPEF of the corner's RC corner. distem.block_spec compares
+# the rendered text with the spec (tests/test_block_spec.py).
 STA = """\
+# distem_block sign-off STA at {corner}: {hd_name} + {lib_name},
+# RC corner {rc} ({rules} model {model_index}) from {spef_name}.
 read_liberty {hd_lib}
 read_liberty {lib}
 read_verilog {verilog}
@@ -440,7 +444,7 @@ report_checks -path_delay min -digits 3
 puts "DISTEM_STA distem"
 report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name =~ distem__*" *] -filter "direction == output"]
 {through}puts "DISTEM_STA limits"
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
 puts "DISTEM_STA done"
 """
 # One section a Distem cell type: the worst setup path through its outputs.
@@ -452,6 +456,8 @@ report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cell
 SLACK_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)", re.M)
 UNANNOTATED_RE = re.compile(r"^Found (\d+) unannotated drivers\.", re.M)
 PARTIAL_RE = re.compile(r"^Found (\d+) partially unannotated drivers\.", re.M)
+# OpenSTA only warns when the SDC's set_units differ from the Liberty's.
+UNITS_WARNING_RE = re.compile(r"^Warning \d+: .*scale .* does not match library scale.*$", re.M)
 SECTIONS = ("annotation", "setup", "hold", "distem", "limits", "done")
 
 
@@ -469,39 +475,150 @@ def _sections(text: str, log: Path, cells_: tuple[str, ...] = ()) -> dict[str, s
     return parts
 
 
+@dataclass(frozen=True)
+class LimitRow:
+    """One row of report_check_types: a pin's slew, capacitance or fanout
+    against its limit (the smaller of the design's and its Liberty's)."""
+    kind: str          # "slew", "capacitance", "fanout"
+    pin: str           # inst/PIN, or a top-level port
+    limit: float
+    actual: float
+    slack: float
+    violated: bool
+    digits: int        # decimals the report printed
+
+    def text(self) -> str:
+        return f"{self.pin} max {self.kind} {self.actual:g} > {self.limit:g}"
+
+
+LIMIT_KINDS = {"max slew": ("slew", "Slew"), "max capacitance": ("capacitance", "Cap"),
+               "max fanout": ("fanout", "Fanout")}
+NUM = r"(-?\d+(?:\.(\d+))?)"
+LIMIT_ROW_RE = re.compile(rf"^(\S+)\s+{NUM}\s+{NUM}\s+{NUM}\s+\((VIOLATED|MET)\)\s*$")
+
+
+def parse_limits(text: str, log: Path) -> list[LimitRow]:
+    """The rows of report_check_types' max slew/capacitance/fanout tables.
+    A line that is none of a table's title, column header, rule or row
+    raises ReportError, and so does a row whose slack is not limit - actual."""
+    rows: list[LimitRow] = []
+    kind, header = None, False
+    for n, ln in enumerate(text.splitlines(), 1):
+        s = ln.strip()
+        if not s:
+            continue
+        if s in LIMIT_KINDS:
+            kind, header = s, False
+            continue
+        if kind is None:
+            raise ReportError(f"STA log {log}, limits line {n}: '{s}' before any max slew/capacitance/fanout title")
+        if s.startswith("Pin "):
+            cols = s.split()
+            if cols != ["Pin", "Limit", LIMIT_KINDS[kind][1], "Slack"]:
+                raise ReportError(f"STA log {log}, limits line {n}: columns {cols} under '{kind}'")
+            header = True
+            continue
+        if set(s) == {"-"}:
+            continue
+        m = LIMIT_ROW_RE.match(s)
+        if not m or not header:
+            raise ReportError(f"STA log {log}, limits line {n}: cannot read '{s}' under '{kind}'")
+        pin, lim, dl, act, _, sl, ds, word = m.groups()
+        digits = max(len(dl or ""), len(ds or ""))
+        limit, actual, slack = float(lim), float(act), float(sl)
+        if abs((limit - actual) - slack) > 1.5 * 10 ** -digits:
+            raise ReportError(f"STA log {log}, limits line {n}: slack {sl} is not limit {lim} - {act}")
+        rows.append(LimitRow(LIMIT_KINDS[kind][0], pin, limit, actual, slack,
+                             word == "VIOLATED" or slack < 0, digits))
+    return rows
+
+
+def instance_cells(netlist: str) -> dict[str, str]:
+    """Instance -> cell of a structural Verilog netlist (escaped names unescaped,
+    as OpenSTA prints them)."""
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", netlist, re.M):
+        cell, inst = m.groups()
+        if cell in ("module", "input", "output", "inout", "wire", "assign"):
+            continue
+        out[inst.removeprefix("\\")] = cell
+    return out
+
+
+def judge_limits(rows: list[LimitRow], inst_cells: dict[str, str], spec: block_spec.Spec,
+                 log: Path) -> tuple[list[tuple[LimitRow, str]], list[LimitRow]]:
+    """(gating violations with their reason, known-gap violations).
+
+    A violation at a Distem cell's pin, at a port, or against the spec's
+    design limit gates. A violation at an hd pin whose limit is below the
+    design limit (so it is hd's own, from its 1.8 V Liberty) and whose value
+    is still within the design limit is the known gap: hd has no Liberty
+    near 0.5 V. A fanout violation always gates (neither Liberty sets one).
+    """
+    design = {"slew": spec.max_transition, "capacitance": spec.max_capacitance, "fanout": spec.max_fanout}
+    gating, gap = [], []
+    for r in rows:
+        if not r.violated:
+            continue
+        tol = 10 ** -r.digits
+        if "/" not in r.pin:
+            gating.append((r, "at a port, against the design limit"))
+            continue
+        inst = r.pin.rsplit("/", 1)[0]
+        if inst not in inst_cells:
+            raise ReportError(f"STA log {log}: limit row {r.pin}: instance {inst} is not in the routed netlist")
+        cell = inst_cells[inst]
+        if cell.startswith("distem__"):
+            gating.append((r, f"at a Distem pin ({cell})"))
+        elif (r.kind != "fanout" and cell.startswith("sky130_fd_sc_hd__")
+              and r.limit < design[r.kind] - tol and r.actual <= design[r.kind] + tol / 2):
+            gap.append(r)
+        elif r.limit >= design[r.kind] - tol:
+            gating.append((r, f"against the spec's design limit {design[r.kind]:g}"))
+        else:
+            gating.append((r, f"beyond the spec's design limit {design[r.kind]:g} ({cell})"))
+    return gating, gap
+
+
 def parse_sta(text: str, log: Path, cells_: tuple[str, ...] = ()) -> dict:
     """Slacks and checks from the STA script's log; ReportError if any
     section or summary line is missing, or if the path reported through a
     cell type of `cells_` does not pass through an instance of it."""
     errors = [ln for ln in text.splitlines() if re.match(r"^(Error|\[ERROR)", ln)]
+    errors += UNITS_WARNING_RE.findall(text)
     sec = _sections(text, log, cells_)
     un, part = UNANNOTATED_RE.search(sec["annotation"]), PARTIAL_RE.search(sec["annotation"])
     if not un or not part:
         raise ReportError(f"STA log {log}: report_parasitic_annotation summary is missing")
 
-    def slack(name: str) -> float:
+    def slack(name: str) -> tuple[float, bool]:
         m = SLACK_RE.search(sec[name])
         if not m:
             raise ReportError(f"STA log {log}: no slack line in the {name} report")
-        return float(m.group(1))
+        return float(m.group(1)), m.group(2) == "VIOLATED"
 
-    slews = re.findall(r"^\S+\s+\S+\s+\S+\s+\S+ \(VIOLATED\)", sec["limits"], re.M)
     # -report_unannotated lists each driver pin, indented, under its summary line.
     listed = re.findall(r"^\s+(\S+/\S+)\s*$", sec["annotation"], re.M)
     through = {}
+    slacks = {n: slack(n) for n in ("setup", "hold", "distem")}
     for c in cells_:
         if not re.search(rf"\({re.escape(c)}\)", sec[f"through {c}"]):
             raise ReportError(f"STA log {log}: the path reported through {c} passes no instance of it")
-        through[c] = slack(f"through {c}")
+        slacks[f"through {c}"] = slack(f"through {c}")
+        through[c] = slacks[f"through {c}"][0]
+    limits = parse_limits(sec["limits"], log)
     return {
         "errors": errors,
         "through": through,
         "unannotated": int(un.group(1)) + int(part.group(1)),
         "unannotated_pins": listed,
-        "setup": slack("setup"),
-        "hold": slack("hold"),
-        "distem_setup": slack("distem"),
-        "limit_violations": len(slews),
+        "setup": slacks["setup"][0],
+        "hold": slacks["hold"][0],
+        "distem_setup": slacks["distem"][0],
+        # a report that says VIOLATED fails even when it prints -0.000
+        "violated": sorted(n for n, (v, bad) in slacks.items() if bad or v < 0),
+        "limit_rows": limits,
+        "limit_violations": sum(r.violated for r in limits),
         "limits": sec["limits"].strip(),
     }
 
@@ -516,40 +633,75 @@ def _unconnected(netlist: str, pin: str) -> bool:
     return conn is None or conn.group(1) == ""
 
 
-def sta(root: Path, corner: str = FLOW_CORNER) -> StepResult:
-    """block.sta.<corner>: the routed block with the Distem cells timed from
-    lib/distem__<corner>.lib (the hd cells from their one platform corner)."""
-    lib = _need(corner_lib(corner), "distem Liberty")
-    names = tuple(c.name for c in block_cells())
-    res = results_dir(root)
-    for n in ("6_final.v", "6_final.sdc", "6_final.spef"):
-        _need(res / n, "routed view")
-    folder = root / "sta" / corner
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    script = folder / "sta.tcl"
-    script.write_text(STA.format(hd_lib=hd_lib(), lib=lib, verilog=res / "6_final.v", top=DESIGN,
-                                 sdc=res / "6_final.sdc", spef=res / "6_final.spef",
-                                 through="".join(STA_THROUGH.format(cell=c) for c in names)))
-    log = folder / "sta.log"
-    out = _run([paths.tool("sta"), "-exit", str(script)], folder, log, "OpenSTA")
-    r = parse_sta(out, log, names)
+def judge_sta(text: str, log: Path, cells_: tuple[str, ...], netlist: str, spec: block_spec.Spec,
+              step: str) -> StepResult:
+    """The verdict of one corner's STA log: PASS needs no tool error, every
+    driver with a net annotated, every slack >= 0 (0.000 passes, -0.001
+    fails), and no limit violation but the known hd one (judge_limits)."""
+    r = parse_sta(text, log, cells_)
     if len(r["unannotated_pins"]) != r["unannotated"]:
         raise ReportError(f"STA log {log}: {r['unannotated']} unannotated drivers but "
                           f"{len(r['unannotated_pins'])} listed")
     # A driver whose output is connected to nothing (a clock-tree dummy load) has no
     # net to annotate; any other unannotated driver fails the step.
-    netlist = (res / "6_final.v").read_text()
     floating = [pin for pin in r["unannotated_pins"] if _unconnected(netlist, pin)]
     missing = len(r["unannotated_pins"]) - len(floating)
-    slacks = [r["setup"], r["hold"], r["distem_setup"], *r["through"].values()]
-    ok = not r["errors"] and missing == 0 and min(slacks) >= 0
+    gating, gap = judge_limits(r["limit_rows"], instance_cells(netlist), spec, log)
+    ok = not r["errors"] and missing == 0 and not r["violated"] and not gating
+    gap_kinds = sorted({g.kind for g in gap})
     fig = (f"setup {r['setup']:.3f} ns, hold {r['hold']:.3f} ns, "
            + ", ".join(f"via {c.removeprefix('distem__')} {s:.3f} ns" for c, s in r["through"].items())
            + f", unannotated {missing} (+{len(floating)} unconnected outputs), "
-           f"limit violations {r['limit_violations']}")
-    detail = "; ".join(r["errors"][:3]) if r["errors"] else r["limits"].replace("\n", " | ")
-    return StepResult(f"block.sta.{corner}", ok, fig, detail=detail)
+           f"limit violations {len(gating)}"
+           + (f" (+{len(gap)} max {'/'.join(gap_kinds)} at hd pins against hd's 1.8 V limits, known gap)"
+              if gap else ""))
+    problems = list(r["errors"][:3])
+    problems += [f"slack below 0 in the {n} report" for n in r["violated"]]
+    problems += [f"{g.text()} {why}" for g, why in gating]
+    if gap:
+        problems.append("known gap: " + ", ".join(g.text() for g in gap))
+    return StepResult(step, ok, fig, detail="; ".join(problems))
+
+
+def sta_script(spec: block_spec.Spec, corner: str, res: Path) -> str:
+    """The STA script of `corner`, from the spec (see STA)."""
+    c = spec.corners[corner]
+    rc = spec.rc[c.rc]
+    hd = paths.flow_home() / "platforms" / spec.platform / "lib" / c.hd_liberty
+    return STA.format(corner=corner, hd_name=c.hd_liberty, lib_name=c.distem_liberty, rc=rc.name,
+                      rules=rc.rules, model_index=rc.model_index, spef_name=rc.spef,
+                      hd_lib=hd, lib=paths.LIB / c.distem_liberty, verilog=res / "6_final.v", top=spec.design,
+                      sdc=res / spec.routed_sdc, spef=res / rc.spef,
+                      through="".join(STA_THROUGH.format(cell=cl.name) for cl in block_cells()))
+
+
+def sta(root: Path, corner: str) -> StepResult:
+    """block.sta.<corner>: the routed block with the Distem cells timed from
+    lib/distem__<corner>.lib (the hd cells from their one platform corner),
+    under the spec's constraints, which the routed SDC must still carry."""
+    spec = block_spec.load()
+    c = spec.corners[get_corner(corner).name]
+    _need(corner_lib(corner), "distem Liberty")
+    names = tuple(cl.name for cl in block_cells())
+    res = results_dir(root)
+    for n in ("6_final.v", spec.routed_sdc, spec.rc[c.rc].spef):
+        _need(res / n, "routed view")
+    step = f"block.sta.{corner}"
+    # The routed SDC is what OpenSTA times with: it must still say what the spec says.
+    ports = block_spec.design_ports(_need(design_dir() / f"{DESIGN}.v", "block Verilog").read_text(),
+                                    f"{DESIGN}.v")
+    off = block_spec.compare_sdc(spec, (res / spec.routed_sdc).read_text(), spec.routed_sdc, ports, routed=True)
+    folder = root / "sta" / corner
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    script = folder / "sta.tcl"
+    script.write_text(sta_script(spec, corner, res))
+    off += block_spec.compare_sta(spec, corner, script.read_text(), script.name)
+    if off:
+        return StepResult(step, False, f"{len(off)} disagreement(s) with {spec.where}", detail="; ".join(off))
+    log = folder / "sta.log"
+    out = _run([paths.tool("sta"), "-exit", str(script)], folder, log, "OpenSTA")
+    return judge_sta(out, log, names, (res / "6_final.v").read_text(), spec, step)
 
 
 # ---------------------------------------------------------------- all

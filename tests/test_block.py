@@ -1,13 +1,15 @@
 """The OpenROAD block with every Distem cell (distem.block): one real run
 per session, each sign-off step must pass; the report parsers fail loudly on
-truncated or damaged reports (tests/cases/block_*, cut from real runs)."""
+truncated or damaged reports (tests/cases/block_*, cut from real runs); the
+STA gates (every slack >= 0, no limit violation but hd's known one) each have
+a case on their limit and one just past it."""
 from __future__ import annotations
 
 from pathlib import Path
 
 import pytest
 
-from distem import block, cells, paths
+from distem import block, block_spec, cells, paths
 from distem.corners import all_corners
 from distem.errors import DistemError, ReportError
 
@@ -32,6 +34,14 @@ def test_block_runs_every_step(block_run):
 def test_block_step_passes(block_run, step):
     r = block_run[step]
     assert r.ok, f"{r.line()}  {r.detail}"
+
+
+def test_block_routed_sdc_agrees_with_the_spec(block_run):
+    res = block.results_dir(paths.BUILD / "block")
+    spec = block_spec.load()
+    ports = block_spec.design_ports((block.design_dir() / f"{block.DESIGN}.v").read_text(), "v")
+    assert block_spec.compare_sdc(spec, (res / spec.routed_sdc).read_text(), spec.routed_sdc, ports,
+                                  routed=True) == []
 
 
 def test_block_keeps_every_distem_instance(block_run):
@@ -181,3 +191,130 @@ def test_unconnected_output_is_told_from_a_routed_one():
     assert not block._unconnected(netlist, "clkbuf0/X")
     with pytest.raises(ReportError):
         block._unconnected(netlist, "nosuch/X")
+
+
+# ---- the STA verdict (block.judge_sta): the slack gate and the limit gate.
+# block_sta_ss.txt is block.sta.ss_025C_0v50 of a real run and block_6_final.v
+# that run's routed netlist. The block_sta_slack_* and block_sta_limit_* cases
+# are copies of block_sta_ss.txt with one line edited or one table row added;
+# each says so on its first line.
+
+SPEC = block_spec.load()
+NETLIST = (CASES / "block_6_final.v").read_text()
+REAL = (CASES / "block_sta_ss.txt").read_text()
+
+
+def _judge(text: str, log: Path = CASES / "block_sta_ss.txt"):
+    return block.judge_sta(text, log, CELL_NAMES, NETLIST, SPEC, "block.sta.ss_025C_0v50")
+
+
+def _case(name: str):
+    return _judge((CASES / name).read_text(), CASES / name)
+
+
+def _row(table_title: str, row: str, text: str = REAL) -> str:
+    """`text` with `row` added under the column rule of the table `table_title`."""
+    i = text.index(f"DISTEM_STA limits\n{table_title}\n")
+    j = text.index("-" * 20, i)
+    k = text.index("\n", j) + 1
+    return text[:k] + row + "\n" + text[k:]
+
+
+def test_real_sta_log_passes_and_counts_the_known_hd_gap():
+    r = _judge(REAL)
+    assert r.ok, r.detail
+    assert "setup 551.112 ns" in r.figure
+    assert "limit violations 0 (+10 max slew at hd pins against hd's 1.8 V limits, known gap)" in r.figure
+    assert r.detail.startswith("known gap: err_any[0]$_DFF_P_/D max slew 383.892 > 1.5")
+
+
+def test_sta_slack_zero_passes_and_minus_one_ps_fails():
+    assert _case("block_sta_slack_zero.txt").ok
+    r = _case("block_sta_slack_minus.txt")
+    assert not r.ok and "slack below 0 in the setup report" in r.detail
+
+
+@pytest.mark.parametrize("section, old", [("hold", "39.706"), ("through distem__inv_2", "2390.973")])
+def test_sta_slack_gate_holds_for_hold_and_each_cell_path(section, old):
+    """In-test edits of the real log: the first slack line of `section`."""
+    i = REAL.index(f"DISTEM_STA {section}\n")
+    j = REAL.index(f"{old}   slack (MET)", i)
+    def at(new: str) -> str:
+        return REAL[:j] + new + REAL[j + len(f"{old}   slack (MET)"):]
+    assert _judge(at("0.000   slack (MET)")).ok
+    assert not _judge(at("-0.001   slack (VIOLATED)")).ok
+    # a violation OpenSTA rounds to -0.000 still fails: the report says VIOLATED
+    assert not _judge(at("-0.000   slack (VIOLATED)")).ok
+
+
+def test_limit_at_a_distem_pin_zero_slack_passes_and_minus_one_ps_fails():
+    assert _case("block_sta_limit_distem_zero.txt").ok
+    r = _case("block_sta_limit_distem_minus.txt")
+    assert not r.ok
+    assert "u_err0/X max slew 950.001 > 950 at a Distem pin (distem__error4_1)" in r.detail
+    assert "limit violations 1 " in r.figure
+
+
+def test_limit_against_the_design_limit_at_an_hd_pin_zero_passes_and_past_fails():
+    assert _case("block_sta_limit_design_zero.txt").ok
+    r = _case("block_sta_limit_design_minus.txt")
+    assert not r.ok
+    assert "clkbuf_0_clk/X max capacitance 0.0311 > 0.031 against the spec's design limit" in r.detail
+
+
+@pytest.mark.parametrize("actual, slack, ok", [("950.0000", "-948.5000", True), ("950.0010", "-948.5010", False)])
+def test_hd_pin_past_its_own_limit_is_the_gap_only_within_the_design_limit(actual, slack, ok):
+    text = _row("max slew", f"q_in[2]$_DFF_P_/D                       1.5000  {actual} {slack} (VIOLATED)")
+    r = _judge(text)
+    assert r.ok is ok, r.detail
+    assert ("q_in[2]$_DFF_P_/D max slew 950.001 > 1.5 beyond the spec's design limit 950" in r.detail) is not ok
+
+
+def test_limit_at_a_port_fails():
+    r = _judge(_row("max slew", "dout[3]                                 950.0000  950.0010   -0.0010 (VIOLATED)"))
+    assert not r.ok and "dout[3] max slew 950.001 > 950 at a port" in r.detail
+
+
+def test_fanout_violation_fails():
+    table = ("max fanout\n\nPin                                      Limit    Fanout     Slack\n" + "-" * 66 +
+             "\nclkbuf_0_clk/X                               8         9        -1 (VIOLATED)\n\n")
+    r = _judge(REAL.replace("DISTEM_STA done", table + "DISTEM_STA done"))
+    assert not r.ok and "clkbuf_0_clk/X max fanout 9 > 8" in r.detail
+
+
+@pytest.mark.parametrize("row, words", [
+    ("u_err0/X                              950.0000  abc   -0.0010 (VIOLATED)", "cannot read"),
+    ("u_err0/X                              950.0000  950.0010   -0.0100 (VIOLATED)", "is not limit"),
+    ("nosuch/X                              950.0000  950.0010   -0.0010 (VIOLATED)", "instance nosuch"),
+])
+def test_limit_rows_that_cannot_be_read_raise(row, words):
+    with pytest.raises(ReportError, match=words):
+        _judge(_row("max slew", row))
+
+
+def test_limit_row_before_its_title_raises():
+    text = REAL.replace("DISTEM_STA limits\nmax slew\n", "DISTEM_STA limits\nu_inv0/Y 1.5 2.0 -0.5 (VIOLATED)\nmax slew\n")
+    with pytest.raises(ReportError, match="before any max slew/capacitance/fanout title"):
+        _judge(text)
+
+
+def test_sta_units_warning_fails():
+    text = REAL.replace("DISTEM_STA annotation",
+                        "Warning 345: 6_final.sdc line 1, time scale 1e-12 does not match library scale 1e-09.\n"
+                        "DISTEM_STA annotation", 1)
+    r = _judge(text)
+    assert not r.ok and "does not match library scale" in r.detail
+
+
+def test_sta_step_refuses_a_routed_sdc_that_left_the_spec(scratch):
+    """block.sta compares the routed SDC with the spec before it times: a
+    derate the flow lost or changed fails the step, naming the value."""
+    res = block.results_dir(scratch)
+    res.mkdir(parents=True)
+    (res / "6_final.v").write_text(NETLIST)
+    (res / "6_final.spef").write_text("")        # never read: the step stops before OpenSTA
+    sdc = (CASES / "block_6_final.sdc").read_text()
+    (res / "6_final.sdc").write_text(sdc.replace("set_timing_derate -late 1.1000", "set_timing_derate -late 1.0990"))
+    r = block.sta(scratch, "tt_025C_0v50")
+    assert not r.ok and "spec derate.late 1.1" in r.detail
+    assert not (scratch / "sta" / "tt_025C_0v50" / "sta.log").exists()

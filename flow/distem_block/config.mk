@@ -35,8 +35,9 @@ export DONT_USE_CELLS += distem__*
 
 export PRE_FLOORPLAN_TCL = $(DISTEM_BLOCK)/pre_floorplan.tcl
 
-# A small die sized from utilisation: 26 flops, 8 inverters and 2 error
-# merges (plus I/O buffers).
+# A small die sized from utilisation: 26 hd flops (8 + 8 input, 8 + 2
+# output), 8 distem__inv_2, 2 distem__error4_1, and the 26 I/O buffers and
+# the clock tree the flow adds.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 export TNS_END_PERCENT  = 100

@@ -1,12 +1,12 @@
 # distem_block timing constraints.
-# The period is set by the slowest stage: a Distem cell timed from its 0.5 V
-# Liberty between two hd flops timed from hd's tt_025C_1v80 Liberty (sub-ns).
-# The slowest is distem__error4_1's falling output (the four-high pfet stack)
-# at ss_025C_0v50: about 1.5-2.1 us over its tables (0.45-0.7 us at tt).
-# 2500 ns leaves every corner's path through each Distem cell positive slack
-# without hiding a broken arc (a missing or absurd arc still shows in
-# report_checks, which the sign-off reads through each cell type).
+# Every value here is a value of flow/distem_block/spec.toml, where each one's
+# reason is written; tests/test_block_spec.py compares the two (and block.sta
+# compares the routed 6_final.sdc OpenROAD writes from this file). Change the
+# spec first, then this file.
 current_design distem_block
+
+# The units of every Liberty the block reads; OpenSTA warns when they differ.
+set_units -time ns -capacitance pF
 
 set clk_name      core_clock
 set clk_port_name clk
@@ -19,3 +19,12 @@ create_clock -name $clk_name -period $clk_period $clk_port
 set non_clock_inputs [all_inputs -no_clocks]
 set_input_delay  [expr {$clk_period * $clk_io_pct}] -clock $clk_name $non_clock_inputs
 set_output_delay [expr {$clk_period * $clk_io_pct}] -clock $clk_name [all_outputs]
+
+# On-chip variation: every cell and net delay, clock and data.
+set_timing_derate -early 0.90
+set_timing_derate -late  1.10
+
+# Design limits; a pin's own Liberty limit still binds where it is smaller.
+set_max_transition  950.0 [current_design]
+set_max_capacitance 0.031 [current_design]
+set_max_fanout      8     [current_design]

@@ -17,7 +17,8 @@ global_connect
 # resizer tries to cure the inverter's 0.5 V output slew at the hd flop's D
 # pin (hd limit 1.5 ns, from its 1.8 V Liberty) by buffering, cannot, and
 # (OpenROAD 26Q2) loops in repair_design until it crashes. STA sign-off still
-# reports those slews (distem/block.py, block.sta).
+# reports those slews: block.sta counts them as the known gap (hd has no 0.5 V
+# Liberty) and fails on any other limit violation (distem/block.py).
 set n_nets 0
 foreach inst $distem_insts {
   set_dont_touch $inst

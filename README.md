@@ -28,10 +28,10 @@ and fail.
 | where | what |
 |---|---|
 | `cells/<key>/` | one cell, all data: `cell.toml` (name, pins, function; `kind` and `clock` for a sequential cell), `point.toml` (the committed width vector and the bounds the sizing loop may move each key in), `placement.toml` (the column plan), the xschem schematic and symbol (the LVS reference), the Verilog model, `report.md` |
-| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `drc_magic`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty`, `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `drills`, `proofs`, `check`, `cli` |
+| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `drc_magic`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty`, `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `block_spec`, `drills`, `proofs`, `check`, `cli` |
 | `distem/corners.toml` | corners as data (`tt_025C_0v50`, `ss_025C_0v50`, `ff_025C_0v50`) |
 | `lib/` | committed views: LEF per cell, Liberty per corner, Verilog |
-| `flow/distem_block/` | the OpenROAD block: every registered cell between hd flops (`distem block` refuses a block Verilog that leaves one out) |
+| `flow/distem_block/` | the OpenROAD block: every registered cell between hd flops (`distem block` refuses a block Verilog that leaves one out); `spec.toml` says what it is timed with (clock, I/O delays, derates, design limits, the RC corner of each Liberty corner), and `distem.block_spec` holds `constraint.sdc`, `config.mk`, the routed SDC and the STA script to it |
 | `build/` | run folders (never committed) |
 | `KNOWN_GAPS.md` | the one list of figures not yet met; CI prints it |
 
