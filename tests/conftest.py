@@ -27,7 +27,7 @@ CELL_KEYS = list(REGISTRY)
 # Liberty arcs (and the generator's flop and latch proofs), then the rest.
 # The first failure printed is then the first thing to read.
 CENTRAL = ("inv_2", "error4_1", "dsff_1", "tdff_1", "cnry_1")
-BLOCK_FILES = ("test_block.py",)
+BLOCK_FILES = ("test_block.py", "test_block_spec.py")
 SEQUENTIAL_FILES = ("test_seqbench.py", "test_proofs.py")
 
 
