@@ -44,18 +44,16 @@ def _phase(steps: list[tuple[str, Step]]) -> list[StepResult]:
 
 
 def drc_steps(run: Run) -> tuple[Step, list[tuple[str, Step]]]:
-    """Magic full-style DRC of every composed layout (one step, it writes the
-    GDS of each), and the kit's KLayout deck on the tapped, array and mixed
-    ones (steps of a later phase, reading those GDS)."""
+    """Magic full-style DRC of every layout composed from the cell's GDS (one
+    step, it writes the composed GDS of each), and the kit's KLayout deck on
+    the tapped, array and mixed ones (steps of a later phase, reading the
+    same composed GDS)."""
     from . import drc_magic, klayout_drc
     done: dict[str, drc_magic.DrcResult] = {}
 
     def magic_drc() -> list[StepResult]:
-        out = []
-        for which in drc_magic.LAYOUTS:
-            done[which] = r = drc_magic.run_layout(run, which)
-            out.append(drc_magic.judge(r))
-        return out
+        done.update(drc_magic.run_layouts(run))
+        return [drc_magic.judge(done[w]) for w in drc_magic.LAYOUTS]
 
     def klayout(which: str) -> Step:
         return lambda: klayout_drc.check(done[which].gds, done[which].top, f"drc.klayout.{which}")

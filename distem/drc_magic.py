@@ -1,9 +1,12 @@
-"""Magic full-style DRC on the lone cell, the tapped cell and an abutment array.
+"""Magic full-style DRC of the lone cell, the tapped cell, an abutment
+array and a mixed block, each read back from GDS.
 
-Each layout is composed from instances, written as (hierarchical) GDS for
-KLayout, flattened (subcells keep their own error tiles), and checked with
+The layouts are composed in KLayout from the cell's own GDS and the kit's
+(distem.compose); Magic `gds read`s each composed GDS into a fresh session,
+flattens it (subcells keep their own error tiles) and checks it with
 `drc style drc(full)`, euclidean on. The count is `drc list count total`,
-cross-checked against the number `drc count total` prints.
+cross-checked against the number `drc count total` prints. The kit's KLayout
+deck reads the same composed GDS (distem.check).
 """
 from __future__ import annotations
 
@@ -12,36 +15,13 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import generate, kitcells, magic, paths
-from . import tech as T
+from . import compose, generate, magic
 from .artifacts import Run
-from .errors import DistemError, ReportError
+from .errors import ReportError
 from .magic import tcl_path
 from .result import StepResult
 
-TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-TAP_W = T.SITE_WIDTH
-
-
-@dataclass(frozen=True)
-class Place:
-    name: str
-    cell: str
-    x: float            # left edge in the parent, um
-    y: float            # bottom edge in the parent, um
-    w: float
-    flip_x: bool = False   # mirrored left-right
-    flip_y: bool = False   # mirrored top-bottom
-
-    def fields(self) -> dict:
-        # getcell places the child's reference point at the parent's; the child
-        # point is the corner that lands on the instance's lower-left after the flip.
-        cx = self.w if self.flip_x else 0.0
-        cy = T.ROW_HEIGHT if self.flip_y else 0.0
-        transform = {(False, False): "", (True, False): "h",
-                     (False, True): "v", (True, True): "180"}[(self.flip_x, self.flip_y)]
-        return {"name": self.name, "cell": self.cell, "transform": transform,
-                "child": f"{cx:.3f}um {cy:.3f}um", "parent": f"{self.x:.3f}um {self.y:.3f}um"}
+LAYOUTS = compose.LAYOUTS
 
 
 @dataclass(frozen=True)
@@ -49,56 +29,8 @@ class DrcResult:
     layout: str
     count: int
     rules: dict[str, int]
-    gds: Path
+    gds: Path           # the composed GDS both decks read
     top: str
-
-
-def _row(cell: str, w: float, y: float, flip_y: bool, mirrored_pair: bool, tag: str) -> list[Place]:
-    row = [Place(f"tapL{tag}", TAP, 0.0, y, TAP_W, False, flip_y),
-           Place(f"c0{tag}", cell, TAP_W, y, w, False, flip_y)]
-    x = TAP_W + w
-    if mirrored_pair:
-        row.append(Place(f"c1{tag}", cell, x, y, w, True, flip_y))
-        x += w
-    row.append(Place(f"tapR{tag}", TAP, x, y, TAP_W, False, flip_y))
-    return row
-
-
-# Kit neighbours for the mixed layout: a full-width npc stripe (clkbuf_4), a flop,
-# an inverter with hvt pfets.
-MIXED_ROW1 = ("sky130_fd_sc_hd__clkbuf_4", None, "sky130_fd_sc_hd__dfxtp_1")
-MIXED_ROW2 = ("sky130_fd_sc_hd__inv_2", None, "sky130_fd_sc_hd__clkbuf_4")
-
-
-def _mixed(cell: str, w: float) -> tuple[list[Place], float, float]:
-    """Two rows of kit cells around ours; row 2 (flipped) puts a copy of ours corner
-    to corner with row 1's, the placement an OpenROAD block produced."""
-    places, widths = [], []
-    for r, names in enumerate((MIXED_ROW1, MIXED_ROW2)):
-        y, flip = r * T.ROW_HEIGHT, r == 1
-        x = 0.0
-        places.append(Place(f"tapL{r}", TAP, x, y, TAP_W, False, flip))
-        x += TAP_W
-        for i, name in enumerate(names):
-            cw = w if name is None else kitcells.size(name)[0]
-            places.append(Place(f"m{r}_{i}", name or cell, x, y, cw, False, flip))
-            x += cw
-        places.append(Place(f"tapR{r}", TAP, x, y, TAP_W, False, flip))
-        widths.append(x + TAP_W)
-    return places, max(widths), 2 * T.ROW_HEIGHT
-
-
-def layouts(cell: str, w: float) -> dict[str, tuple[list[Place], float, float]]:
-    """name -> (placements, width, height) for lone, tapped, array and mixed."""
-    H = T.ROW_HEIGHT
-    tapped = _row(cell, w, 0.0, False, False, "")
-    array = _row(cell, w, 0.0, False, True, "a") + _row(cell, w, H, True, True, "b")
-    return {
-        "lone": ([Place("c0", cell, 0.0, 0.0, w)], w, H),
-        "tapped": (tapped, 2 * TAP_W + w, H),
-        "array": (array, 2 * TAP_W + 2 * w, 2 * H),
-        "mixed": _mixed(cell, w),
-    }
 
 
 def parse(out: str, layout: str) -> tuple[int, dict[str, int]]:
@@ -120,48 +52,43 @@ def parse(out: str, layout: str) -> tuple[int, dict[str, int]]:
     return count, rules
 
 
+def run_layouts(run: Run, which=LAYOUTS, root: Path | None = None,
+                gds: Path | None = None) -> dict[str, DrcResult]:
+    """Compose each layout of `which` from `gds` (default: the cell's GDS,
+    run.gds) in root/<layout>/ (default: the run's drc/), and DRC each."""
+    root = Path(root) if root is not None else run.root / "drc"
+    return _check(run, {w: root / w for w in which}, root, gds)
+
+
 def run_layout(run: Run, which: str, folder: Path | None = None,
-               mag_dir: Path | None = None) -> DrcResult:
-    """Compose `which` (lone|tapped|array) from the cell's .mag; DRC the flat copy."""
-    cell = run.cell.name
-    mag_dir = mag_dir or run.mag.parent
-    if not (mag_dir / f"{cell}.mag").is_file():
-        raise DistemError(f"no layout {mag_dir / (cell + '.mag')}: draw the cell first")
-    w = _width(mag_dir / f"{cell}.mag")
-    places, lw, lh = layouts(cell, w)[which]
-    out = folder or run.root / "drc" / which
-    shutil.rmtree(out, ignore_errors=True)
-    out.mkdir(parents=True)
-    top = f"{cell}_{which}"
-    subcells = sorted({p.cell for p in places})
-    tap_dir = paths.hd_ref() / "mag"
-    text = generate.environment().get_template("compose.tcl.j2").render(
-        provenance=f"generated by distem.drc_magic: {which} layout of {cell}",
-        outdir=tcl_path(out),
-        paths=[tcl_path(mag_dir), tcl_path(tap_dir)],
-        subcells=subcells,
-        top=top,
-        placements=[p.fields() for p in places],
-        bbox=f"0um 0um {lw:.3f}um {lh:.3f}um",
-        gds=tcl_path(out / f"{top}.gds"),
-    )
-    generate.check_units(text, f"compose.tcl.j2 ({which})")
-    script = out / f"{top}.tcl"
+               gds: Path | None = None) -> DrcResult:
+    """One layout, composed from `gds` (default run.gds) in `folder`
+    (default the run's drc/<which>/), and its DRC."""
+    folder = Path(folder) if folder is not None else run.root / "drc" / which
+    return _check(run, {which: folder}, folder, gds)[which]
+
+
+def _check(run: Run, folders: dict[str, Path], work: Path, gds: Path | None) -> dict[str, DrcResult]:
+    for f in folders.values():
+        shutil.rmtree(f, ignore_errors=True)
+        f.mkdir(parents=True)
+    made = compose.compose(gds if gds is not None else run.gds, run.cell.name, folders, work)
+    return {w: magic_drc(c.gds, c.top, folders[w], w) for w, c in made.items()}
+
+
+def magic_drc(gds: Path, top: str, folder: Path, layout: str) -> DrcResult:
+    """Magic full-style DRC of cell `top` of `gds`, read into a fresh Magic in `folder`."""
+    text = generate.environment().get_template("drc.tcl.j2").render(
+        provenance=f"generated by distem.drc_magic: full-style DRC of {top} read from {Path(gds).name}",
+        outdir=tcl_path(folder), gds=tcl_path(Path(gds).resolve()), gds_name=Path(gds).name, top=top)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / f"{top}.drc.tcl"
     script.write_text(text)
-    log = magic.run(script, out / "magic.log")
-    count, rules = parse(log, which)
-    return DrcResult(which, count, rules, out / f"{top}.gds", top)
+    log = magic.run(script, folder / "magic.log")
+    count, rules = parse(log, layout)
+    return DrcResult(layout, count, rules, Path(gds), top)
 
 
-def _width(mag: Path) -> float:
-    m = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", mag.read_text(), re.M)
-    if not m:
-        raise DistemError(f"{mag}: no FIXED_BBOX property")
-    scale = 0.005   # magscale 1 2: internal units of 5 nm
-    return round((int(m.group(3)) - int(m.group(1))) * scale, 3)
-
-
-LAYOUTS = ("lone", "tapped", "array", "mixed")
 # The hd row keeps its taps in tap cells: on a lone cell only these may fire.
 LONE_ALLOWED = re.compile(r"\((nwell\.4|LU\.2|LU\.3)\)")
 
@@ -170,7 +97,8 @@ def judge(r: DrcResult) -> StepResult:
     """Tapped and array must be 0; the lone count is reported, and only tap rules may fire there."""
     rules = ", ".join(f"{k} x{v}" for k, v in sorted(r.rules.items())) or "none"
     if r.layout == "lone":
-        ok = all(LONE_ALLOWED.search(k) for k in r.rules)
+        # a count with no rule named cannot be shown to be only tap rules
+        ok = all(LONE_ALLOWED.search(k) for k in r.rules) and (r.count == 0 or bool(r.rules))
     else:
         ok = r.count == 0
     # Rule names (the part in parentheses of Magic's text) go in the figure itself.

@@ -1,8 +1,10 @@
 """Fault drills: damage a copy, run the real check on it, demand that it fails.
 
 Each drill works in its own folder build/<cell>/drills/<drill>/ and never
-touches the cell's own layout, LEF or Liberty. A drill passes (is "caught")
-only when the check reports the damage; a check that lets it through fails CI.
+touches the cell's own layout, GDS, LEF or Liberty. Layout damage ends as a
+GDS (written by Magic from a damaged .mag, or edited in KLayout), since the
+checks read the cell's GDS. A drill passes (is "caught") only when the check
+reports the damage; a check that lets it through fails CI.
 """
 from __future__ import annotations
 
@@ -41,7 +43,9 @@ def _layout(run: Run) -> Path:
 
 
 def _damaged_mag(run: Run, folder: Path, edits: list[tuple[str, str]]) -> Path:
-    """Copy the cell's .mag into folder/mag and apply (box, Magic command) edits with Magic."""
+    """Copy the cell's .mag into folder/mag, apply (box, Magic command) edits
+    with Magic and write the damaged GDS beside it, as distem.draw writes the
+    cell's own (the file every check reads); return the GDS."""
     folder = folder / "mag"
     folder.mkdir()
     src = _layout(run)
@@ -49,13 +53,29 @@ def _damaged_mag(run: Run, folder: Path, edits: list[tuple[str, str]]) -> Path:
     lines = [f"cd {tcl_path(folder)}", f"load {run.cell.name}"]
     for box, cmd in edits:
         lines += [f"box {box}", cmd]
-    lines += [f"save {run.cell.name}", "quit -noprompt"]
+    lines += [f"save {run.cell.name}", "select top cell", f"gds write {tcl_path(folder / run.gds.name)}",
+              "quit -noprompt"]
     script = folder / "damage.tcl"
     text = "\n".join(lines) + "\n"
     generate.check_units(text, script.name)
     script.write_text(text)
     magic.run(script, folder / "damage.log")
-    return folder
+    return _made(folder / run.gds.name)
+
+
+def _gds_of_mag(run: Run, mags: Path) -> Path:
+    """mags/<name>.mag (edited as text) written as GDS by Magic, beside it."""
+    script = mags / "gds.tcl"
+    script.write_text("\n".join([f"cd {tcl_path(mags)}", f"load {run.cell.name}", "select top cell",
+                                 f"gds write {tcl_path(mags / run.gds.name)}", "quit -noprompt"]) + "\n")
+    magic.run(script, mags / "gds.log")
+    return _made(mags / run.gds.name)
+
+
+def _made(p: Path) -> Path:
+    if not p.is_file() or p.stat().st_size == 0:
+        raise DistemError(f"drill: no damaged GDS {p} was written")
+    return p
 
 
 def _plan(run: Run):
@@ -64,13 +84,14 @@ def _plan(run: Run):
 
 
 def spacing_cut(run: Run) -> tuple[bool, str]:
-    """An li1 bar 0.10 um above the first input's pin (li.3 asks 0.17), in a flat tapped copy."""
+    """An li1 bar 0.10 um above the first input's pin (li.3 asks 0.17), in the
+    tapped layout composed from the damaged GDS: both decks must fire."""
     from . import klayout_drc
     folder = _folder(run, "spacing_cut")
     a = _plan(run).pins[run.cell.inputs[0]]
     bar = Rect(a.x0, a.y1 + 100, a.x1, a.y1 + 100 + R.LI_W)
-    mags = _damaged_mag(run, folder, [(bar.um(), "paint locali")])
-    r = drc_magic.run_layout(run, "tapped", folder / "tapped", mag_dir=mags)
+    gds = _damaged_mag(run, folder, [(bar.um(), "paint locali")])
+    r = drc_magic.run_layout(run, "tapped", folder / "tapped", gds=gds)
     k = klayout_drc.run_deck(r.gds, r.top, folder / "tapped" / "klayout.lyrdb")
     caught = r.count > 0 and k.count > 0
     return caught, f"magic count total {r.count} ({', '.join(r.rules)}); klayout {k.count} ({', '.join(k.rules)})"
@@ -78,17 +99,21 @@ def spacing_cut(run: Run) -> tuple[bool, str]:
 
 def _lvs_of_damaged(run: Run, name: str, edits) -> tuple[bool, str]:
     folder = _folder(run, name)
-    return _lvs_of_mag(run, folder, _damaged_mag(run, folder, edits))
+    return _lvs_of_gds(run, folder, _damaged_mag(run, folder, edits))
 
 
-def _lvs_of_mag(run: Run, folder: Path, mags: Path, what: str = "") -> tuple[bool, str]:
-    """LVS of the damaged layout mags/<name>.mag, in a Run rooted at folder."""
+def _lvs_of_gds(run: Run, folder: Path, gds: Path, what: str = "") -> tuple[bool, str]:
+    """The sign-off's LVS (lvs.check) of a damaged GDS, in a Run rooted at folder."""
     from . import lvs
     drun = Run.of(run.cell, folder)
-    # The damaged .mag stands where the drill's Run expects the layout.
-    drun.mag.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(mags / run.mag.name, drun.mag)
-    res = lvs.check(drun)
+    # The damaged GDS stands where the drill's Run expects the cell's GDS.
+    if gds.resolve() != drun.gds.resolve():
+        shutil.copyfile(gds, drun.gds)
+    try:
+        res = lvs.check(drun)
+    except lvs.PortError as exc:
+        # a port lost on the way: the check refuses the GDS, loudly
+        return True, f"{what + ': ' if what else ''}LVS refused the GDS: {str(exc)[:200]}"
     return (not res.ok), f"{what + ': ' if what else ''}LVS {'passed' if res.ok else 'failed'}: {res.figure}"
 
 
@@ -100,6 +125,57 @@ def removed_contact(run: Run) -> tuple[bool, str]:
         raise DistemError(f"{run.cell.name}: input {net} has no poly contact")
     edits = [e for r in pcs for e in ((r.um(), "erase pc"), (r.um(), "paint poly"))]
     return _lvs_of_damaged(run, "removed_contact", edits)
+
+
+# Runs under $PYTHON_EXE: the cell's GDS with the cuts of one layer inside
+# given boxes deleted, written elsewhere (the cell's own GDS is only read).
+_CUT_SCRIPT = r'''
+import json, sys
+import klayout.db as db
+a = json.load(open(sys.argv[1]))
+ly = db.Layout()
+ly.read(a["gds"])
+if not ly.has_cell(a["cell"]):
+    sys.exit("no cell %s in %s" % (a["cell"], a["gds"]))
+top = ly.cell(a["cell"])
+li = ly.find_layer(*a["layer"])
+if li is None:
+    sys.exit("%s has no layer %d/%d" % (a["gds"], a["layer"][0], a["layer"][1]))
+gone = []
+for x0, y0, x1, y1 in a["boxes"]:
+    box = db.Box(x0, y0, x1, y1)
+    hit = [s for s in top.shapes(li).each_touching(box) if s.bbox().inside(box)]
+    for s in hit:
+        gone.append(str(s.bbox()))
+        top.shapes(li).erase(s)
+ly.write(a["out"])
+json.dump({"removed": gone}, open(sys.argv[2], "w"))
+'''
+LICON = (66, 44)      # licon1.drawing: the cut of a poly (or diffusion) contact
+
+
+def lost_contact_gds(run: Run) -> tuple[bool, str]:
+    """The cell's GDS (the file the block merges) with the licon1 cuts of the
+    first input's first poly contact deleted, edited in KLayout: the
+    sign-off's LVS of that GDS must fail."""
+    from .klayout_drc import run_klayout_python
+    folder = _folder(run, "lost_contact_gds")
+    net = run.cell.inputs[0]
+    pcs = [s.rect for s in _plan(run).of(net, "pc")]
+    if not pcs:
+        raise DistemError(f"{run.cell.name}: input {net} has no poly contact")
+    pc = pcs[0]
+    if not run.gds.is_file():
+        raise DistemError(f"no GDS {run.gds}: draw the cell first")
+    out = folder / "gds" / run.gds.name
+    out.parent.mkdir()
+    res = run_klayout_python(_CUT_SCRIPT, {"gds": str(run.gds), "cell": run.cell.name, "layer": list(LICON),
+                                           "boxes": [[pc.x0, pc.y0, pc.x1, pc.y1]], "out": str(out)},
+                             folder, "lost_contact")
+    if not res["removed"]:
+        raise DistemError(f"{run.gds}: no licon1 {LICON[0]}/{LICON[1]} cut inside {net}'s poly contact {pc.um()}")
+    return _lvs_of_gds(run, folder, _made(out),
+                       f"{len(res['removed'])} licon1 cut(s) of {net}'s poly contact at {pc.um()} removed")
 
 
 def cut_inner_node(run: Run) -> tuple[bool, str]:
@@ -165,7 +241,7 @@ def swapped_pins(run: Run) -> tuple[bool, str]:
     mags = folder / "mag"
     mags.mkdir()
     (mags / run.mag.name).write_text("\n".join(lines) + "\n")
-    return _lvs_of_mag(run, folder, mags, f"{a} and {b} swapped")
+    return _lvs_of_gds(run, folder, _gds_of_mag(run, mags), f"{a} and {b} swapped")
 
 
 def moved_lef_pin(run: Run) -> tuple[bool, str]:
@@ -224,6 +300,7 @@ def bare_coordinate(run: Run) -> tuple[bool, str]:
 DRILLS = {
     "spacing_cut": spacing_cut,
     "removed_contact": removed_contact,
+    "lost_contact_gds": lost_contact_gds,
     "cut_inner_node": cut_inner_node,
     "moved_lef_pin": moved_lef_pin,
     "halved_delay": halved_delay,

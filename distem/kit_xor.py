@@ -13,7 +13,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import paths
+from . import kitcells, paths
 from .artifacts import Run
 from .errors import DistemError
 from .klayout_drc import run_klayout_python
@@ -38,7 +38,7 @@ def kit_lef() -> Path:
 
 
 def kit_gds() -> Path:
-    return paths.hd_ref() / "gds" / "sky130_fd_sc_hd.gds"
+    return kitcells.library_gds()
 
 
 _XOR_SCRIPT = r'''

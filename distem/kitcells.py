@@ -28,6 +28,14 @@ def size(name: str) -> tuple[float, float]:
         raise DistemError(f"{name} is not a cell of the kit's sky130_fd_sc_hd LEF") from None
 
 
+def library_gds() -> "paths.Path":
+    """The kit's hd GDS library, the file the block merges for kit cells."""
+    p = paths.hd_ref() / "gds" / "sky130_fd_sc_hd.gds"
+    if not p.is_file():
+        raise DistemError(f"the kit's hd GDS {p} is missing")
+    return p
+
+
 PEX_SUFFIX = "__pex"
 
 

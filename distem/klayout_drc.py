@@ -120,7 +120,11 @@ def check(gds: Path, top: str, name: str, root: Path | None = None) -> StepResul
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    res = run_deck(gds, top, folder / f"{top}.lyrdb")
+    return judge(run_deck(gds, top, folder / f"{top}.lyrdb"), name)
+
+
+def judge(res: DrcResult, name: str) -> StepResult:
+    """PASS only when the deck reported no item at all."""
     detail = ", ".join(f"{r} {n}" for r, n in res.rules.items())
     return StepResult(step=name, ok=res.count == 0, figure=f"count {res.count}", detail=detail)
 

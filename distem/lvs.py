@@ -1,5 +1,6 @@
-"""Layout versus schematic: Magic extracts the layout, netgen compares it with
-the xschem reference (distem.schematic) using the kit's netgen setup.
+"""Layout versus schematic: Magic extracts the cell's GDS (the file the block
+merges), netgen compares it with the xschem reference (distem.schematic)
+using the kit's netgen setup.
 
 Extraction for LVS (`ext2spice lvs`: devices only) and for simulation
 (`ext2spice cthresh 0`: every parasitic capacitor kept) run in separate
@@ -47,19 +48,32 @@ class LvsResult:
 
 # ---------------------------------------------------------------- extraction
 
-def _extract_script(mag: Path, folder: Path, options: list[str], out: Path) -> Path:
-    if not mag.is_file():
+def _require_layout(path: Path, what: str) -> None:
+    if not path.is_file():
         # `load` of a missing cell silently makes an empty one that extracts
         # to an empty netlist: refuse before Magic ever sees it.
-        raise DistemError(f"layout {mag} is missing: draw the cell first (distem layout)")
-    cell = mag.stem
+        raise DistemError(f"{what} {path} is missing: draw the cell first (distem layout)")
+
+
+def _extract_script(source: Path, cell: str, from_gds: bool, folder: Path,
+                    options: list[str], out: Path) -> Path:
     t = magic.tcl_path
+    if from_gds:
+        # The GDS read into a fresh Magic: its labels on the pin layers
+        # (67/16 etc., read as `labels ... port`) become the ports.
+        read = [f"gds read {t(source)}",
+                f"if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} "
+                f"{{error \"GDS {source.name} has no cell {cell}\"}}",
+                f"load {cell}"]
+    else:
+        # Loading by full path reads this file, not a same-named cell on the
+        # kit's search path.
+        read = [f"load {t(source)}"]
     lines = [
         f"cd {t(folder)}",
-        # Loading by full path reads this file, not a same-named cell on the
-        # kit's search path; `extract path` keeps the .ext in this folder.
-        f"load {t(mag)}",
+        *read,
         f"if {{[cellname list self] ne {{{cell}}}}} {{error \"loaded [cellname list self], not {cell}\"}}",
+        # `extract path` keeps the .ext in this folder.
         f"extract path {t(folder)}",
         "extract all",
         *[f"ext2spice {o}" for o in options],
@@ -71,26 +85,80 @@ def _extract_script(mag: Path, folder: Path, options: list[str], out: Path) -> P
     return script
 
 
-def _run_extract(mag: Path, folder: Path, options: list[str], out: Path) -> Path:
+def _run_extract(source: Path, cell: str, from_gds: bool, folder: Path,
+                 options: list[str], out: Path) -> Path:
+    _require_layout(source, "GDS" if from_gds else "layout")
     folder.mkdir(parents=True, exist_ok=True)
     out.unlink(missing_ok=True)
-    script = _extract_script(mag, folder, options, out)
+    for old in folder.glob("*.ext"):
+        old.unlink()            # an old .ext is never read as this run's
+    script = _extract_script(source, cell, from_gds, folder, options, out)
     log = magic.run(script, log=folder / "extract.log")
-    if "read from path" not in log or not out.is_file():
-        raise DistemError(f"magic extraction of {mag} wrote no netlist {out.name} (see {folder / 'extract.log'})")
-    if f".subckt {mag.stem} " not in out.read_text():
-        raise DistemError(f"extracted netlist {out} has no '.subckt {mag.stem}': cell has no ports?")
+    if "exttospice finished" not in log or not out.is_file():
+        raise DistemError(f"magic extraction of {source} wrote no netlist {out.name} (see {folder / 'extract.log'})")
+    if f".subckt {cell} " not in out.read_text():
+        raise DistemError(f"extracted netlist {out} has no '.subckt {cell}': cell has no ports?")
     return out
+
+
+def subckt_pins(netlist: Path, cell: str) -> list[str]:
+    """The pins of `.subckt cell` in an extracted netlist (continuation lines joined)."""
+    lines, joined = Path(netlist).read_text().splitlines(), []
+    for ln in lines:
+        if ln.startswith("+") and joined:
+            joined[-1] += " " + ln[1:]
+        else:
+            joined.append(ln)
+    for ln in joined:
+        words = ln.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [w for w in words[2:] if "=" not in w]
+    raise DistemError(f"netlist {netlist} has no '.subckt {cell}'")
+
+
+class PortError(DistemError):
+    """The extracted top cell does not carry the cell's pins."""
+
+
+def require_ports(netlist: Path, cell: str, pins: tuple[str, ...] | list[str]) -> None:
+    """The top .subckt carries exactly the cell's pins (signal and supply):
+    a label lost on the way through GDS drops a port, and netgen might
+    still pair what is left."""
+    got = subckt_pins(netlist, cell)
+    missing = sorted(set(pins) - set(got))
+    extra = sorted(set(got) - set(pins))
+    if missing or extra or len(got) != len(set(got)):
+        raise PortError(f"extracted netlist {netlist}: '.subckt {cell}' has pins {' '.join(got) or 'none'}; "
+                          f"the cell's are {' '.join(pins)}"
+                          + (f" (missing {', '.join(missing)})" if missing else "")
+                          + (f" (not the cell's: {', '.join(extra)})" if extra else ""))
 
 
 def extract_mag(mag: Path, out: Path) -> Path:
     """Devices-only netlist of `mag` (ext2spice lvs) into `out`, extracting in out's folder."""
-    return _run_extract(mag, out.parent, ["lvs"], out)
+    return _run_extract(mag, mag.stem, False, out.parent, ["lvs"], out)
+
+
+def extract_gds(gds: Path, cell: str, out: Path, pins: tuple[str, ...] | None = None) -> Path:
+    """Devices-only netlist of cell `cell` read from `gds` (ext2spice lvs)
+    into `out`; with `pins`, the top .subckt must carry exactly those."""
+    out = _run_extract(Path(gds), cell, True, out.parent, ["lvs"], out)
+    if pins is not None:
+        require_ports(out, cell, pins)
+    return out
+
+
+def all_pins(run: Run) -> tuple[str, ...]:
+    return run.cell.pins + run.cell.supplies
 
 
 def extract(run: Run) -> Path:
-    """run.mag -> run.lvs_spice (ext2spice lvs: devices only, for netgen)."""
-    return extract_mag(run.mag, run.lvs_spice)
+    """run.gds (the file the block merges) -> run.lvs_spice (ext2spice lvs:
+    devices only, for netgen), every port of the cell present."""
+    return extract_gds(run.gds, run.cell.name, run.lvs_spice, all_pins(run))
+
+
+PEX_OPTIONS = ["format ngspice", "subcircuit top on", "cthresh 0"]
 
 
 def extract_pex_mag(mag: Path, out: Path) -> Path:
@@ -100,14 +168,18 @@ def extract_pex_mag(mag: Path, out: Path) -> Path:
     Not the lvs preset, which also raises the capacitance threshold so no
     parasitic survives. '**FLOATING' tails are cut (ngspice rejects them).
     """
-    out = _run_extract(mag, out.parent, ["format ngspice", "subcircuit top on", "cthresh 0"], out)
+    out = _run_extract(mag, mag.stem, False, out.parent, PEX_OPTIONS, out)
     out.write_text(sort_capacitors(clean_netlist(out.read_text())))
     return out
 
 
 def extract_pex(run: Run) -> Path:
-    """run.mag -> run.pex_spice (extract_pex_mag)."""
-    return extract_pex_mag(run.mag, run.pex_spice)
+    """run.gds -> run.pex_spice, as extract_pex_mag but read from the cell's
+    GDS (what ships is what is characterised), every port present."""
+    out = _run_extract(run.gds, run.cell.name, True, run.pex_spice.parent, PEX_OPTIONS, run.pex_spice)
+    require_ports(out, run.cell.name, all_pins(run))
+    out.write_text(sort_capacitors(clean_netlist(out.read_text())))
+    return out
 
 
 def sort_capacitors(text: str) -> str:

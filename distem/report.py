@@ -18,7 +18,7 @@ from .check import workers
 from .corners import all_corners
 from .errors import DistemError
 
-NETLIST_OURS = "extracted by Magic, parasitic C"
+NETLIST_OURS = "GDS extracted by Magic, parasitic C"
 NETLIST_KIT = "kit layout extracted by Magic, parasitic C"
 
 

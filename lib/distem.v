@@ -9,18 +9,20 @@
 // Power pins exist only with `define USE_POWER_PINS, as in the kit's
 // sky130_fd_sc_hd models: without them the model is the pure logic function;
 // with them the output is X unless VPWR is 1 and VGND is 0, so a testbench
-// that forgets to power the cell sees X instead of a plausible value.
+// that forgets to power the cell sees X instead of a plausible value. As in
+// the kit's models, VPB and VNB (the wells) do not gate the output. Ports in
+// the kit's order: outputs, inputs, then VPWR, VGND, VPB, VNB.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 `celldefine
 module distem__error4_1 (
+    X,
     A,
     B,
     C,
-    D,
-    X
+    D
 `ifdef USE_POWER_PINS
     ,
     VPWR,
@@ -29,11 +31,11 @@ module distem__error4_1 (
     VNB
 `endif
 );
+    output X;
     input  A;
     input  B;
     input  C;
     input  D;
-    output X;
 `ifdef USE_POWER_PINS
     input  VPWR;
     input  VGND;
@@ -57,10 +59,10 @@ module distem__error4_1 (
 // (slew index 2, load index 2), counted from 0:
 // input slew 56 ns, load 0.0025 pF.
 specify
-    (A => X) = (150.378, 508.803);  // positive_unate
-    (B => X) = (148.825, 494.158);  // positive_unate
-    (C => X) = (146.941, 475.070);  // positive_unate
-    (D => X) = (144.342, 447.826);  // positive_unate
+    (A => X) = (150.346, 508.668);  // positive_unate
+    (B => X) = (148.792, 494.024);  // positive_unate
+    (C => X) = (146.909, 474.936);  // positive_unate
+    (D => X) = (144.310, 447.691);  // positive_unate
 endspecify
 // END specify
 
@@ -77,15 +79,17 @@ endmodule
 // Power pins exist only with `define USE_POWER_PINS, as in the kit's
 // sky130_fd_sc_hd models: without them the model is the pure logic function;
 // with them the output is X unless VPWR is 1 and VGND is 0, so a testbench
-// that forgets to power the cell sees X instead of a plausible value.
+// that forgets to power the cell sees X instead of a plausible value. As in
+// the kit's models, VPB and VNB (the wells) do not gate the output. Ports in
+// the kit's order: outputs, inputs, then VPWR, VGND, VPB, VNB.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 `celldefine
 module distem__inv_2 (
-    A,
-    Y
+    Y,
+    A
 `ifdef USE_POWER_PINS
     ,
     VPWR,
@@ -94,8 +98,8 @@ module distem__inv_2 (
     VNB
 `endif
 );
-    input  A;
     output Y;
+    input  A;
 `ifdef USE_POWER_PINS
     input  VPWR;
     input  VGND;
@@ -119,7 +123,7 @@ module distem__inv_2 (
 // (slew index 2, load index 2), counted from 0:
 // input slew 32 ns, load 0.004 pF.
 specify
-    (A => Y) = (46.898, 48.454);  // negative_unate
+    (A => Y) = (46.884, 48.443);  // negative_unate
 endspecify
 // END specify
 

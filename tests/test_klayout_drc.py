@@ -3,6 +3,7 @@ GDS made at test time (klayout runs as a subprocess), the kit's inv_2 read
 in place, and every registered cell's built GDS."""
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 import pytest
@@ -58,6 +59,22 @@ def test_parse_undeclared_category_fails_loudly(scratch):
         klayout_drc.parse_lyrdb(bad)
 
 
+# ---- the count-0 gate: no item passes, one item fails
+
+def test_report_without_items_passes():
+    res = klayout_drc.parse_lyrdb(CASES / "klayout_report_empty.xml")
+    assert res.count == 0 and res.rules == {}
+    step = klayout_drc.judge(res, "drc.klayout.tapped")
+    assert step.ok and step.figure == "count 0"
+
+
+def test_report_with_one_item_fails():
+    res = klayout_drc.parse_lyrdb(CASES / "klayout_report_one.xml")
+    assert res.count == 1 and res.rules == {"li.3": 1}
+    step = klayout_drc.judge(res, "drc.klayout.tapped")
+    assert not step.ok and step.figure == "count 1" and step.detail == "li.3 1"
+
+
 # ---- the deck on small GDS
 
 def test_deck_finds_width_and_offgrid_errors(scratch):
@@ -84,6 +101,17 @@ def test_deck_passes_clean_shapes(scratch):
     step = klayout_drc.check(gds, "klayout_clean", "drc.klayout.clean", root=scratch)
     assert step.ok, step.detail
     assert step.figure == "count 0"
+
+
+@pytest.mark.parametrize("case, clean", [("gds_li_space_0p170", True), ("gds_li_space_0p165", False)])
+def test_li1_spacing_at_the_rule_and_one_step_under(case, clean, scratch):
+    """li.3 (0.17 um) exactly met passes; 5 nm (one grid step) under fails."""
+    spec = json.loads((CASES / f"{case}.json").read_text())
+    gds = make_gds(scratch, spec)
+    step = klayout_drc.check(gds, spec["top"], "drc.klayout.case", root=scratch)
+    assert step.ok == clean, step.detail
+    if not clean:
+        assert step.detail.startswith("li.3 "), step.detail
 
 
 def test_deck_names_missing_gds(scratch):

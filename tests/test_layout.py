@@ -237,7 +237,7 @@ def test_every_corner_of_the_bounds_draws_clean_or_refuses(key, scratch):
 
 def test_one_template_draws_every_cell():
     """No cell has layout code of its own: one cell template, and every cell a column plan."""
-    assert sorted(p.name for p in paths.TEMPLATES.iterdir()) == ["cell.tcl.j2", "compose.tcl.j2"]
+    assert sorted(p.name for p in paths.TEMPLATES.iterdir()) == ["cell.tcl.j2", "drc.tcl.j2"]
     for c in REGISTRY.values():
         assert c.placement.is_file(), c.name
         assert not [p for p in c.folder.iterdir() if p.suffix in (".py", ".j2", ".tcl")], c.name
@@ -272,3 +272,33 @@ def test_cut_column_band_limit():
     assert _place("proof_latch", WP=0.62).columns == 6
     with pytest.raises(DistemError, match=r"column 0 cuts the gate.*1.07 um, two stacked poly contacts need 1.075"):
         _place("proof_latch", WP=0.625)
+
+
+# ---- npc outside the row's band: on a side edge or npc.2 clear of it
+
+W_NPC = 2760
+
+
+def _bump(x0: int, above: bool = True) -> Rect:
+    """A poly contact's npc square (370 nm) poking 5 nm out of the band."""
+    y0 = R.NPC_Y1 + 5 - R.PC_NPC if above else R.NPC_Y0 - 5
+    return Rect(x0, y0, x0 + R.PC_NPC, y0 + R.PC_NPC)
+
+
+@pytest.mark.parametrize("d, filled", [(R.NPC_SPACE - R.GRID, True), (R.NPC_SPACE, False), (0, False)])
+def test_npc_bump_near_the_left_edge_goes_to_the_edge(d, filled):
+    fills = frame.npc_edge_fills([_bump(d)], W_NPC)
+    assert fills == ([Rect(0, R.NPC_Y1, d, R.NPC_Y1 + 5)] if filled else [])
+
+
+@pytest.mark.parametrize("d, filled", [(R.NPC_SPACE - R.GRID, True), (R.NPC_SPACE, False)])
+def test_npc_bump_near_the_right_edge_goes_to_the_edge(d, filled):
+    x0 = W_NPC - d - R.PC_NPC
+    fills = frame.npc_edge_fills([_bump(x0, above=False)], W_NPC)
+    assert fills == ([Rect(W_NPC - d, R.NPC_Y0 - 5, W_NPC, R.NPC_Y0)] if filled else [])
+
+
+def test_npc_inside_the_band_needs_no_fill():
+    inside = Rect(10, R.NPC_Y0, 10 + R.PC_NPC, R.NPC_Y0 + R.PC_NPC)
+    assert R.NPC_Y0 + R.PC_NPC <= R.NPC_Y1
+    assert frame.npc_edge_fills([inside], W_NPC) == []

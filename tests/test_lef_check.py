@@ -109,12 +109,26 @@ def test_equal_ignores_comments_and_whitespace(scratch):
     assert step.step == "lef.equal" and step.ok
 
 
-def test_changed_number_is_a_difference(scratch):
+def test_identical_lef_is_equal():
+    ok, diff = lef_check.compare_lef(SMALL, SMALL)
+    assert ok and diff == ""
+    step = lef_check.check_equal(SMALL, SMALL)
+    assert step.ok and step.figure == "differing lines 0"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("RECT 0.100 1.000 0.500 1.400 ;", "RECT 0.100 1.000 0.505 1.400 ;"),   # a pin edge 5 nm up
+    ("RECT 0.100 1.000 0.500 1.400 ;", "RECT 0.100 1.000 0.495 1.400 ;"),   # ... 5 nm down
+    ("SIZE 2.000 BY 2.720 ;", "SIZE 2.005 BY 2.720 ;"),                     # the size
+    ("SIZE 2.000 BY 2.720 ;", "SIZE 1.995 BY 2.720 ;"),
+])
+def test_changed_number_is_a_difference(scratch, old, new):
+    assert old in SMALL.read_text()
     other = scratch / "other.lef"
-    other.write_text(SMALL.read_text().replace("RECT 0.100 1.000 0.500 1.400 ;", "RECT 0.100 1.000 0.505 1.400 ;"))
+    other.write_text(SMALL.read_text().replace(old, new))
     ok, diff = lef_check.compare_lef(SMALL, other)
     assert not ok
-    assert "-RECT 0.100 1.000 0.500 1.400 ;" in diff and "+RECT 0.100 1.000 0.505 1.400 ;" in diff
+    assert f"-{old}" in diff and f"+{new}" in diff
     step = lef_check.check_equal(SMALL, other)
     assert not step.ok and step.figure == "differing lines 2"
 
@@ -140,6 +154,31 @@ def test_small_moved_pin_is_a_problem(scratch, pin, dx):
     assert len(problems) == 1 and f"lef_t/{pin}:" in problems[0], problems
     step = lef_check.check_pins(lef, gds, "lef_t", root=scratch)
     assert step.step == "lef.pins" and not step.ok
+
+
+# Pin A's RECT of lef_small.lef is exactly its li1 shape in LEF_T_RECTS.
+A_RECT = "RECT 0.100 1.000 0.500 1.400 ;"
+GROWN = {"left": "RECT 0.095 1.000 0.500 1.400 ;", "right": "RECT 0.100 1.000 0.505 1.400 ;",
+         "bottom": "RECT 0.100 0.995 0.500 1.400 ;", "top": "RECT 0.100 1.000 0.500 1.405 ;"}
+
+
+def test_pin_exactly_on_its_shape_passes(scratch):
+    assert A_RECT in SMALL.read_text()
+    assert LEF_T_RECTS[1] == [67, 20, 0.1, 1.0, 0.5, 1.4]      # A's li1 shape
+    gds = make_gds(scratch, {"top": "lef_t", "rects": LEF_T_RECTS})
+    step = lef_check.check_pins(SMALL, gds, "lef_t", root=scratch)
+    assert step.ok and step.figure.endswith("off geometry 0"), step.detail
+
+
+@pytest.mark.parametrize("side", sorted(GROWN))
+def test_pin_one_grid_step_past_its_shape_fails(scratch, side):
+    """The RECT grown by 5 nm (one grid step) past the shape on one side."""
+    gds = make_gds(scratch, {"top": "lef_t", "rects": LEF_T_RECTS})
+    lef = scratch / f"grown_{side}.lef"
+    lef.write_text(SMALL.read_text().replace(A_RECT, GROWN[side]))
+    problems = lef_check.pins_on_geometry(lef, gds, "lef_t", root=scratch)
+    assert len(problems) == 1 and problems[0].startswith("lef_t/A:"), problems
+    assert "(0.002000 um2 uncovered)" in problems[0], problems[0]
 
 
 def test_pin_without_geometry_is_a_problem(scratch):

@@ -1,6 +1,7 @@
 """LVS: netgen report parsing on real report snippets (tests/cases/lvs_*.rpt),
-the xschem reference netlist, and the real check on every registered cell,
-intact and damaged (each diffusion contact removed in turn, wrong sizes)."""
+the xschem reference netlist, the ports of the extracted top cell (the cell's
+GDS read back by Magic), and the real check on every registered cell, intact
+and damaged (each diffusion contact removed in turn, wrong sizes)."""
 from __future__ import annotations
 
 import dataclasses
@@ -74,10 +75,77 @@ def test_compare_refuses_netlist_without_the_subckt(scratch):
             lvs.compare(lay, sch, "other", scratch / "r.rpt")
 
 
-def test_extract_refuses_missing_mag(scratch):
+def test_extract_refuses_missing_gds(scratch):
     run = Run.of(REGISTRY["inv_2"], scratch)
-    with pytest.raises(DistemError, match="missing"):
+    with pytest.raises(DistemError, match="GDS .* is missing"):
         lvs.extract(run)
+
+
+# ---- the ports of the extracted top cell: exactly the cell's pins
+
+PORTS_NETLIST = """* extracted
+.subckt distem__t A Y VGND VNB
++ VPB VPWR
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+"""
+T_PINS = ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
+
+
+def test_ports_exactly_the_cells_pass(scratch):
+    net = scratch / "t.spice"
+    net.write_text(PORTS_NETLIST)
+    assert lvs.subckt_pins(net, "distem__t") == list(T_PINS)
+    lvs.require_ports(net, "distem__t", T_PINS)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (("distem__t A Y", "distem__t Y"), "missing A"),            # a label lost on the way
+    (("+ VPB VPWR", "+ VPB"), "missing VPWR"),                  # ... a supply's
+    (("+ VPB VPWR", "+ VPB VPWR a_10_20#"), "not the cell's: a_10_20#"),   # an extra port
+])
+def test_ports_one_off_fail_loudly(scratch, edit, words):
+    net = scratch / "t.spice"
+    net.write_text(PORTS_NETLIST.replace(*edit))
+    with pytest.raises(lvs.PortError, match=re.escape(words)):
+        lvs.require_ports(net, "distem__t", T_PINS)
+
+
+# Runs under $PYTHON_EXE: the GDS with every text of one string removed.
+_DROP_TEXT = r'''
+import json, sys
+import klayout.db as db
+a = json.load(open(sys.argv[1]))
+ly = db.Layout()
+ly.read(a["gds"])
+n = 0
+for li in ly.layer_indexes():
+    sh = ly.cell(a["cell"]).shapes(li)
+    for s in [s for s in sh.each() if s.is_text() and s.text_string == a["text"]]:
+        sh.erase(s)
+        n += 1
+ly.write(a["out"])
+json.dump({"removed": n}, open(sys.argv[2], "w"))
+'''
+
+
+@pytest.mark.parametrize("key", sorted(REGISTRY))
+def test_gds_round_trip_keeps_every_port(key, scratch):
+    """The cell's GDS, read back by Magic, extracts with every pin as a port;
+    the same GDS without the first input's label is refused, naming it."""
+    from distem.klayout_drc import run_klayout_python
+    cell = REGISTRY[key]
+    run = built(cell)
+    ok = lvs.extract_gds(run.gds, cell.name, scratch / "ok" / "x.spice", cell.pins + cell.supplies)
+    assert sorted(lvs.subckt_pins(ok, cell.name)) == sorted(cell.pins + cell.supplies)
+    pin = cell.inputs[0]
+    bad = scratch / "bad" / run.gds.name
+    bad.parent.mkdir()
+    res = run_klayout_python(_DROP_TEXT, {"gds": str(run.gds), "cell": cell.name, "text": pin, "out": str(bad)},
+                             scratch, "drop_text")
+    assert res["removed"] >= 1
+    with pytest.raises(lvs.PortError, match=f"missing {pin}"):
+        lvs.extract_gds(bad, cell.name, scratch / "bad" / "ext" / "x.spice", cell.pins + cell.supplies)
 
 
 def test_set_defaults_names_missing_parameter():

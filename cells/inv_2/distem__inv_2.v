@@ -5,15 +5,17 @@
 // Power pins exist only with `define USE_POWER_PINS, as in the kit's
 // sky130_fd_sc_hd models: without them the model is the pure logic function;
 // with them the output is X unless VPWR is 1 and VGND is 0, so a testbench
-// that forgets to power the cell sees X instead of a plausible value.
+// that forgets to power the cell sees X instead of a plausible value. As in
+// the kit's models, VPB and VNB (the wells) do not gate the output. Ports in
+// the kit's order: outputs, inputs, then VPWR, VGND, VPB, VNB.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 `celldefine
 module distem__inv_2 (
-    A,
-    Y
+    Y,
+    A
 `ifdef USE_POWER_PINS
     ,
     VPWR,
@@ -22,8 +24,8 @@ module distem__inv_2 (
     VNB
 `endif
 );
-    input  A;
     output Y;
+    input  A;
 `ifdef USE_POWER_PINS
     input  VPWR;
     input  VGND;
@@ -47,7 +49,7 @@ module distem__inv_2 (
 // (slew index 2, load index 2), counted from 0:
 // input slew 32 ns, load 0.004 pF.
 specify
-    (A => Y) = (46.898, 48.454);  // negative_unate
+    (A => Y) = (46.884, 48.443);  // negative_unate
 endspecify
 // END specify
 

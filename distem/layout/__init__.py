@@ -23,6 +23,7 @@ from . import frame as F
 from . import netlist as N
 from . import placement as P
 from . import routing
+from . import rules as R
 from .geometry import Rect, Shape, connectivity, small_pieces, violations
 
 
@@ -75,9 +76,11 @@ def build(name: str, netlist_text: str, plan_path: Path, inputs: tuple[str, ...]
     opens = sorted(n for n, k in pieces.items() if k > 1)
     if opens:
         raise DistemError(f"{name}: refusing to draw, net(s) in several pieces: " + ", ".join(opens))
-    bridges = F.npc_bridges([s.rect for s in routed.shapes if s.layer == "pc"], pl.width)
-    if bridges:
-        fr.hints["NPC"] = fr.hints["NPC"] + bridges
+    pcs = [s.rect for s in routed.shapes if s.layer == "pc"]
+    bridges = F.npc_bridges(pcs, pl.width)
+    fills = F.npc_edge_fills([pc.grow(R.NPC_ENC) for pc in pcs] + bridges, pl.width)
+    if bridges or fills:
+        fr.hints["NPC"] = fr.hints["NPC"] + bridges + fills
     stats = dict(routed.stats, seconds=round(time.perf_counter() - t0, 3), sites=pl.sites,
                  devices=len(nl.devices), columns=pl.columns)
     return CellLayout(name, pl.width, pl, fr, shapes, routed.pins, stats)

@@ -80,3 +80,32 @@ def npc_bridges(pcs: list[Rect], width: int) -> list[Rect]:
                 joined.append(b)
         out += joined
     return out
+
+
+def npc_edge_fills(npc: list[Rect], width: int) -> list[Rect]:
+    """npc carried to the cell's side edge wherever npc outside the row's
+    band ends nearer that edge than npc.2.
+
+    The hd cells keep npc outside the band either on a side edge or at least
+    npc.2 from it (all but 3 of the kit GDS's 954 such shapes), so cells abut
+    in any orientation without an npc slot across the edge. A poly contact
+    just clear of the n diffusion (licon.14) sits a few nm too high for its
+    npc (licon.15) to fit in the band; near an edge that bump would face its
+    own mirror image, or a neighbour's, closer than npc.2. Carried to the
+    edge, it merges with theirs instead. `npc` is every npc shape the cell
+    draws beside the band: each poly contact's npc and the bridges.
+    """
+    band = Rect(0, R.NPC_Y0, width, R.NPC_Y1)
+    out: list[Rect] = []
+    for r in npc:
+        parts = []
+        if r.y1 > band.y1:
+            parts.append(Rect(r.x0, max(r.y0, band.y1), r.x1, r.y1))
+        if r.y0 < band.y0:
+            parts.append(Rect(r.x0, r.y0, r.x1, min(r.y1, band.y0)))
+        for p in parts:
+            if 0 < p.x0 < R.NPC_SPACE:
+                out.append(Rect(0, p.y0, p.x0, p.y1))
+            if 0 < width - p.x1 < R.NPC_SPACE:
+                out.append(Rect(p.x1, p.y0, width, p.y1))
+    return sorted(set(out))

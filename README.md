@@ -28,7 +28,7 @@ and fail.
 | where | what |
 |---|---|
 | `cells/<key>/` | one cell, all data: `cell.toml` (name, pins, function; `kind` and `clock` for a sequential cell), `point.toml` (the committed width vector and the bounds the sizing loop may move each key in), `placement.toml` (the column plan), the xschem schematic and symbol (the LVS reference), the Verilog model, `report.md` |
-| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `drc_magic`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty`, `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `drills`, `proofs`, `check`, `cli` |
+| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `compose`, `drc_magic` + `templates/drc.tcl.j2`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty`, `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `drills`, `proofs`, `check`, `cli` |
 | `distem/corners.toml` | corners as data (`tt_025C_0v50`, `ss_025C_0v50`, `ff_025C_0v50`) |
 | `lib/` | committed views: LEF per cell, Liberty per corner, Verilog |
 | `flow/distem_block/` | the OpenROAD block: every registered cell between hd flops (`distem block` refuses a block Verilog that leaves one out) |
@@ -78,6 +78,21 @@ Adding a cell: a folder under `cells/` with the files above. The generator's
 proofs on flop-class topologies are test cases in `tests/cases/cells/`
 (a latch and a master-slave flop): `distem proofs` draws and signs them off
 and writes `tests/cases/cells/report.md`.
+
+## What is signed off is what ships
+
+Every layout check reads the cell's GDS (`build/<key>/<name>.gds`, the file
+the block merges through `ADDITIONAL_GDS`), never the Magic view it was
+drawn from. `distem.compose` builds the lone, tapped, array and mixed
+layouts in KLayout from that GDS and the kit's hd GDS (the array meets the
+cell with itself in every way a placer abuts it: mirrored at the left edge,
+unmirrored, mirrored at the right edge); Magic `gds read`s each composed
+file for its full-style DRC and the kit's KLayout deck reads the same file.
+LVS and the extraction for simulation read the cell's GDS into a fresh
+Magic; its pin labels come back as ports and the extracted top cell must
+carry exactly the cell's pins. The kit-copy XOR and the LEF pin check read
+the same GDS. The drill `lost_contact_gds` deletes one poly contact's cuts
+from a copy of that GDS in KLayout; the cell's own LVS must fail on it.
 
 ## One cell's checks alone
 
