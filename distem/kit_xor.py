@@ -45,7 +45,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import paths, tech
+from . import kitcells, paths, tech
 from .artifacts import Run
 from .errors import DistemError
 from .klayout_drc import run_klayout_python
@@ -107,7 +107,7 @@ def kit_lef() -> Path:
 
 
 def kit_gds() -> Path:
-    return paths.hd_ref() / "gds" / "sky130_fd_sc_hd.gds"
+    return kitcells.library_gds()
 
 
 def fraction(areas: "list[tuple[float, float]]") -> float:

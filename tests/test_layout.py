@@ -237,7 +237,7 @@ def test_every_corner_of_the_bounds_draws_clean_or_refuses(key, scratch):
 
 def test_one_template_draws_every_cell():
     """No cell has layout code of its own: one cell template, and every cell a column plan."""
-    assert sorted(p.name for p in paths.TEMPLATES.iterdir()) == ["cell.tcl.j2", "compose.tcl.j2"]
+    assert sorted(p.name for p in paths.TEMPLATES.iterdir()) == ["cell.tcl.j2", "drc.tcl.j2"]
     for c in REGISTRY.values():
         assert c.placement.is_file(), c.name
         assert not [p for p in c.folder.iterdir() if p.suffix in (".py", ".j2", ".tcl")], c.name
