@@ -69,7 +69,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kitcells, paths, spice, vectors
-from .characterize import shape_span, shaped_points
+from .characterize import pick_shape, shape_span, shaped_points
 from .artifacts import Run
 from .corners import Corner, all_corners, corner as get_corner
 from .errors import DistemError, ReportError
@@ -115,13 +115,16 @@ class Edges:
         t = self.rise if rising else self.fall
         if self.shapes is None:
             return [(t0, v0), (t0 + t, v1)]
-        return shaped_points(v0, v1, t0, t, self.shapes["rise" if rising else "fall"])
+        return shaped_points(v0, v1, t0, t, self._shape("rise" if rising else "fall"))
+
+    def _shape(self, edge: str) -> list[list[float]]:
+        return pick_shape(self.shapes[edge], (self.rise if edge == "rise" else self.fall) * 1e9)
 
     def duration(self) -> float:
         """Longest edge, start of swing to end (s)."""
         if self.shapes is None:
             return max(self.rise, self.fall)
-        return max(self.rise * shape_span(self.shapes["rise"]), self.fall * shape_span(self.shapes["fall"]))
+        return max(self.rise * shape_span(self._shape("rise")), self.fall * shape_span(self._shape("fall")))
 
 
 @dataclass(frozen=True)

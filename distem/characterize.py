@@ -23,9 +23,10 @@ chain of library cells lands inside the table.
 Input waveforms: not ramps. At 0.5 V a gate keeps speeding up as its input
 creeps the last tens of mV to the rail, so a ramp with the same 20-80 % slew
 as a real edge gives a delay 10-20 % off (measured on distem__inv_2). The probe
-deck therefore also runs a chain of the DRIVER cell and samples one real
-rising and one falling edge; every table input is that edge time-scaled to the
-index slew (`shaped`). Pin capacitance and the probe's own-slew runs use ramps
+deck therefore also runs chains of the DRIVER cell and samples real rising
+and falling edges, each with the captured node under one of SHAPE_LOADS; every
+table input is the edge whose own slew is nearest the index slew, time-scaled
+to it (`pick_shape`, `shaped`). Pin capacitance and the probe's own-slew runs use ramps
 (charge and index choice do not depend on the shape).
 
 Thresholds: delays at 50 % of VDD, slews 20 %-80 % (reported as measured,
@@ -73,6 +74,13 @@ PROBE_FAST_SLEW = 1e-9        # 20-80 % slew of the probe's input ramps, s
 PROBE_LOADS = (C_MIN, 10e-15)
 DRIVER = "inv_2"              # the library cell whose output edges shape every input waveform
 CHAIN_CAP = 2e-15             # extra load on each node of the waveform-capture chain, F
+# Extra load on the captured node of each capture chain, F: one edge shape a
+# load. A lightly loaded edge time-scaled to a slow slew is not the edge a
+# slow real driver gives (a heavily loaded one, longer in its middle): with
+# one light shape for every slew, a real inv_2 driver at 31 ns into 1.4 fF at
+# ff gave a rise transition 9.5 % off the table (distem.libverify). Each index
+# slew takes the shape whose own slew is nearest (pick_shape).
+SHAPE_LOADS = (0.0, 10e-15, 50e-15)
 # Swing fractions at which the driver's edge is sampled: dense at the ends, where
 # at 0.5 V the slow approach to the rail still moves the driven gate's current.
 SHAPE_LEVELS = (0.001, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5,
@@ -303,39 +311,54 @@ def shape_span(shape: list[list[float]]) -> float:
 
 
 def add_driver_chains(d: Deck, drv: Netlist, drv_in: str, drv_out: str, t0: float) -> dict:
-    """Two chains of the driver cell (one per captured edge): src -> s1 -> s2 -> s3 -> s4,
-    each node loaded by CHAIN_CAP, s3 also by the fourth driver. The s3 waveform is a real
-    library-cell edge with a real input and a real load; returns measure names per edge."""
+    """Chains of the driver cell, one per captured edge and SHAPE_LOADS entry:
+    src -> s1 -> s2 -> s3 -> s4, each node loaded by CHAIN_CAP, s3 also by the
+    fourth driver and the entry's load. The s3 waveform is a real library-cell
+    edge with a real input and a real load; returns measure names per
+    (edge, load index)."""
     v = d.corner.vdd
     d.body.append(f"vdrv drv 0 {v}")
     names = {}
     for e in ("rise", "fall"):
         src_edge = "fall" if e == "rise" else "rise"        # three inversions
         a, b = edge_levels(v, src_edge)
-        d.body.append(f"vsrc_{e} w{e}0 0 {ramp(a, b, t0, PROBE_FAST_SLEW)}")
-        for j in range(1, 5):
-            m = {"VPWR": "drv", "VPB": "drv", "VGND": "0", "VNB": "0", drv_in: f"w{e}{j - 1}", drv_out: f"w{e}{j}"}
-            d.body.append(f"xw{e}{j} " + " ".join(m[p] for p in drv.pins) + f" {drv.subckt}")
-            d.body.append(f"cw{e}{j} w{e}{j} 0 {CHAIN_CAP:.6e}")
-        names[e] = []
-        for i, lvl in enumerate(SHAPE_LEVELS):
-            val = lvl * v if e == "rise" else (1 - lvl) * v
-            # the last crossing: a coupling wiggle before the edge may cross the outer levels
-            d.measure(f"s{e}{i}", f"when v(w{e}3)={val:.6g} {e}=last")
-            names[e].append(f"s{e}{i}")
+        for k, extra in enumerate(SHAPE_LOADS):
+            w = f"w{e}{k}_"
+            d.body.append(f"vsrc_{e}{k} {w}0 0 {ramp(a, b, t0, PROBE_FAST_SLEW)}")
+            for j in range(1, 5):
+                m = {"VPWR": "drv", "VPB": "drv", "VGND": "0", "VNB": "0", drv_in: f"{w}{j - 1}", drv_out: f"{w}{j}"}
+                d.body.append(f"x{w}{j} " + " ".join(m[p] for p in drv.pins) + f" {drv.subckt}")
+                d.body.append(f"c{w}{j} {w}{j} 0 {CHAIN_CAP + (extra if j == 3 else 0.0):.6e}")
+            names[(e, k)] = []
+            for i, lvl in enumerate(SHAPE_LEVELS):
+                val = lvl * v if e == "rise" else (1 - lvl) * v
+                # the last crossing: a coupling wiggle before the edge may cross the outer levels
+                d.measure(f"s{e}{k}_{i}", f"when v({w}3)={val:.6g} {e}=last")
+                names[(e, k)].append(f"s{e}{k}_{i}")
     return names
 
 
-def shapes_from(m: dict, names: dict) -> dict[str, list[list[float]]]:
-    out = {}
-    for e, ns in names.items():
+def shapes_from(m: dict, names: dict) -> dict[str, list[dict]]:
+    """edge -> [{"slew_ns": the edge's own 20-80 % slew, "points": [[swing
+    fraction, time in slews from the 50 % point], ...]}, ...], by slew."""
+    out: dict[str, list[dict]] = {}
+    for (e, k), ns in sorted(names.items()):
         t = dict(zip(SHAPE_LEVELS, (m[n] for n in ns)))
         t50, slew = t[0.5], t[SLEW_HI_PCT / 100] - t[SLEW_LO_PCT / 100]
         pts = [[lvl, round((t[lvl] - t50) / slew, 5)] for lvl in SHAPE_LEVELS]
         if any(b[1] <= a[1] for a, b in zip(pts, pts[1:])):
-            raise DistemError(f"driver waveform ({e}) is not monotonic: {pts}")
-        out[e] = pts
+            raise DistemError(f"driver waveform ({e}, load {SHAPE_LOADS[k]:g} F) is not monotonic: {pts}")
+        out.setdefault(e, []).append({"slew_ns": round(slew * 1e9, 6), "points": pts})
+    for e in out:
+        out[e].sort(key=lambda x: x["slew_ns"])
     return out
+
+
+def pick_shape(family: list[dict], slew_ns: float) -> list[list[float]]:
+    """The points of the shape whose own slew is nearest `slew_ns` (in ratio)."""
+    if not family:
+        raise DistemError("no driver edge shapes to pick from")
+    return min(family, key=lambda x: abs(math.log(x["slew_ns"] / slew_ns)))["points"]
 
 
 def edge_levels(vdd: float, edge: str) -> tuple[float, float]:
@@ -473,11 +496,11 @@ def choose_indices(pr: dict) -> dict:
 
 # ---------------------------------------------------------------- tables
 
-def arc_window(idx: dict, shape: list[list[float]]) -> tuple[float, float]:
+def arc_window(idx: dict, family: list[dict]) -> tuple[float, float]:
     """t0 and tstop for an arc deck: the slowest input edge, then 4x the slowest response
     estimated from the probe (the settle check catches an estimate that is short)."""
     smax = max(idx["slews"]) * 1e-9
-    full = smax * shape_span(shape)
+    full = max(s * 1e-9 * shape_span(pick_shape(family, s)) for s in idx["slews"])
     resp = (idx["delay_max_est_ns"] + idx["own_slew_slow_ns"]) * 1e-9
     t0 = 0.02 * full + 1e-9
     return t0, t0 + full + 4 * (resp + smax)
@@ -494,7 +517,7 @@ def measure_arc(nl: Netlist, cell: Cell, corner: Corner, arc: dict, out_edge: st
     for i, s in enumerate(idx["slews"]):
         for j, c in enumerate(idx["loads"]):
             srcs = {p: str(v * b) for p, b in arc["side"].items()}
-            srcs[arc["related_pin"]] = shaped(v0, v1, t0, s * 1e-9, shapes[in_edge])
+            srcs[arc["related_pin"]] = shaped(v0, v1, t0, s * 1e-9, pick_shape(shapes[in_edge], s))
             k = d.instance(srcs, list(cell.outputs), c * 1e-12)
             add_timing_measures(d, k, arc["related_pin"], in_edge, arc["pin"], out_edge, t0, tstop)
             add_charge_measures(d, k, arc["related_pin"], t0, tstop)
@@ -557,7 +580,8 @@ def characterize(cell: Cell, corner: Corner | str, nl: Netlist | None = None,
         "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "leakage": "nW"},
         "thresholds": {"slew_lower": SLEW_LO_PCT, "slew_upper": SLEW_HI_PCT,
                        "input": DELAY_PCT, "output": DELAY_PCT},
-        "input_waveform": {"driver": drv.source, "chain_cap_pF": CHAIN_CAP * 1e12, "shapes": pr["shapes"]},
+        "input_waveform": {"driver": drv.source, "chain_cap_pF": CHAIN_CAP * 1e12,
+                           "shape_loads_pF": [x * 1e12 for x in SHAPE_LOADS], "shapes": pr["shapes"]},
         "pins": pins, "arcs": arcs, "leakage": leak, "leakage_gmin": spice.GMIN_STATIC,
         "cell_leakage_power": sum(x["value"] for x in leak) / len(leak),
         "probe": {"own_slew_fast_ns": idx["own_slew_fast_ns"], "own_slew_slow_ns": idx["own_slew_slow_ns"],

@@ -177,7 +177,8 @@ SHAPE = [[0.001, -0.9], [0.1, -0.6], [0.2, -0.45], [0.5, 0.0], [0.8, 0.55], [0.9
 def test_shaped_edges_have_the_asked_slew_and_shape(rising):
     """The measured run's edges follow the library's input shape, scaled to
     the asked 20-80 % slew (rise for rising inputs, fall for falling)."""
-    e = bench.Edges(30e-9, 50e-9, {"rise": SHAPE, "fall": SHAPE})
+    family = [{"slew_ns": 40.0, "points": SHAPE}]
+    e = bench.Edges(30e-9, 50e-9, {"rise": family, "fall": family})
     values = [0, 1] if rising else [1, 0]
     pts = [float(x) for x in bench.pwl(values, 1e-6, e, VDD).split()]
     t, v = np.array(pts[0::2]), np.array(pts[1::2])

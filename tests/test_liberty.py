@@ -263,6 +263,14 @@ def test_shaped_waveform_has_the_asked_slew():
     assert ch.shape_span(shape) == pytest.approx(2.9 + 0.3 + 1.2)
 
 
+def test_pick_shape_takes_the_nearest_own_slew():
+    fam = [{"slew_ns": 10.0, "points": "a"}, {"slew_ns": 50.0, "points": "b"}, {"slew_ns": 250.0, "points": "c"}]
+    assert [ch.pick_shape(fam, s) for s in (1.0, 22.0, 23.0, 111.0, 112.0, 1000.0)] == \
+        ["a", "a", "b", "b", "c", "c"]        # the boundaries lie at the geometric means 22.4 and 111.8
+    with pytest.raises(DistemError, match="no driver edge shapes"):
+        ch.pick_shape([], 10.0)
+
+
 def test_parse_measures_fails_loudly():
     out = "d0                  =  1.2e-08 targ=  2e-08 trig=  1e-08\n Error: measure  t0  failed!\n"
     assert ch.parse_measures(out, ["d0"], Path("x.spice")) == {"d0": 1.2e-08}
