@@ -66,7 +66,7 @@ def _caps(rec: dict, cell: Cell) -> str:
 
 def _row(name: str, corner: str, netlist: str, area: float, rec: dict, cell: Cell) -> str:
     return (f"| {name} | {corner} | {netlist} | {area:.4f} | {_arcs(rec, cell, 'rise')} | "
-            f"{_arcs(rec, cell, 'fall')} | {rec['energy_fj']:.2f} | {rec['leakage_nw'] * 1e3:.2f} | "
+            f"{_arcs(rec, cell, 'fall')} | {rec['energy_fj']:.2f} | {rec['leakage_nw'] * 1e3:.3g} | "
             f"{_caps(rec, cell)} |")
 
 
@@ -106,8 +106,8 @@ def write(cell: Cell) -> "paths.Path":
                               for c, r, f, e in ratios) + "."]
     ours = _load(run.root / "sim" / f"{next(iter(all_corners()))}.json")
     lines += ["", f"Load: {ours['load']}. Delays {ours['thresholds']['delay']}; input edges: "
-              f"{ours['input_waveform']}. Energy: {ours['energy_definition']}. Leakage: mean static "
-              f"power over the vectors, gmin {ours['leakage_gmin']:g} S.", "",
+              f"{ours['input_waveform']}. Energy: {ours['energy_definition']}. Leakage: the mean over "
+              f"input states of DC operating points, gmin {ours['leakage_gmin']:g} S.", "",
               "Every figure above of our cell is compared with the committed Liberty at the bench's "
               "own input slew and load (sign-off steps report.liberty.<corner>).", ""]
     out = cell.folder / "report.md"
