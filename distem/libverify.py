@@ -56,15 +56,15 @@ from .vectors import evaluate
 # Tolerances, relative to the Liberty value. Measured: the largest deviation over
 # inv_2 and error4_1 at tt, ss and ff (this bench / the report's bench):
 TOL = {
-    # cell_rise, cell_fall: +7.9 % (inv_2 ff, pin slew 31 ns into 1.4 fF: there the
-    # output follows the input edge's shape, a heavily loaded driver's here, a lightly
-    # loaded chain's time-scaled in the tables); report tpd 2.8 %
+    # cell_rise, cell_fall: 4.8 % (error4_1 B->X rise at ff); report tpd 2.6 %. (With one
+    # light driver edge time-scaled to every slew the tables were 7.9 % off at a slow
+    # slew into a small load: distem.characterize.SHAPE_LOADS.)
     "delay": 0.10,
-    # rise_transition, fall_transition: +9.3 % (the same point)
+    # rise_transition, fall_transition: 2.5 % (was 9.3 % with the one edge shape)
     "transition": 0.10,
-    # rise_power, fall_power, each under the library's convention: 2.9 %
+    # rise_power, fall_power, each under the library's convention: 2.0 %
     "energy_edge": 0.05,
-    # rise_power + fall_power against the full cycle's VPWR energy: 1.8 %; report E 0.1 %
+    # rise_power + fall_power against the full cycle's VPWR energy: 0.9 %; report E 0.1 %
     "energy_sum": 0.05,
     # capacitance, rise_capacitance, fall_capacitance: 0.4 %; report 0.6 %
     "capacitance": 0.10,

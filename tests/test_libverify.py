@@ -411,11 +411,22 @@ def test_report_mutants_are_caught(benched, key, corner_name):
     energy = copy.deepcopy(rec)
     energy["energy_fj"] = rec["energy_rise_fj"]        # the rising edge's energy alone
     assert any(not f.ok for f in _report(energy, key, corner_name)), "E_r for E"
-    # the worst delay is a max over edges: the least in its place is caught
-    # wherever the cell's edges differ by more than the tolerance
-    for name, rising in (("rise", True), ("fall", False)):
-        tpds = [e["tpd_s"] * 1e9 for e in rec["edges"] if e["rising"] == rising]
-        least = copy.deepcopy(rec)
-        least[f"tpd_{name}_ns"] = min(tpds)
-        caught = any(not f.ok for f in _report(least, key, corner_name))
-        assert caught == (max(tpds) > min(tpds) * (1 + 2 * libverify.TOL["delay"])), (name, tpds)
+
+
+def test_the_least_delay_in_place_of_the_worst_is_caught(benched):
+    """The worst tpd is a max over edges. With the least in its place the check
+    fails wherever the least lies outside the tolerance of the tables' largest
+    (error4_1's falling output: its four pins' delays spread 11 %), and at
+    least one cell and corner shows it."""
+    caught_any = False
+    for key in REGISTRY:
+        for c in CORNERS:
+            rec = benched[key][c]
+            for name, rising in (("rise", True), ("fall", False)):
+                lib_max = _finding(_report(rec, key, c), f"report worst tpd {name}").lib
+                least = copy.deepcopy(rec)
+                least[f"tpd_{name}_ns"] = min(e["tpd_s"] * 1e9 for e in rec["edges"] if e["rising"] == rising)
+                caught = not _finding(_report(least, key, c), f"report worst tpd {name}").ok
+                assert caught == (not libverify.within(lib_max, least[f"tpd_{name}_ns"], libverify.TOL["delay"]))
+                caught_any |= caught
+    assert caught_any, "no cell's edges spread enough for a least-for-worst slip to show"

@@ -148,10 +148,14 @@ output's 20-80 % swing).
   every `when` state and `cell_leakage_power` at gmin 1e-15 S and again at
   1e-16 S, and `max_transition`/`max_capacitance` equal to the tables' largest
   index. Tolerances (`libverify.TOL`, each with the largest deviation
-  measured): delay and slew 10 % (7.9 % and 9.3 %, inv_2 at ff with a slow
-  input into a small load, where the output follows the input edge's shape),
-  energy per edge 5 % (2.9 %), energy sum 5 % (1.8 %), capacitance 10 %
-  (0.4 %), leakage 5 % (2.0 %).
+  measured over both cells and three corners): delay and slew 10 % (4.8 %
+  and 2.5 %), energy per edge 5 % (2.0 %), energy sum 5 % (0.9 %),
+  capacitance 10 % (0.4 %), leakage 5 % (2.0 %).
+- **Input edges of the tables**: the driver's real edge captured under three
+  loads (`characterize.SHAPE_LOADS`), each index slew taking the one whose
+  own slew is nearest. With one lightly loaded edge time-scaled to every
+  slew, a real driver at a slow slew into a small load differed from the
+  tables by up to 9.3 % (inv_2 rise transition at ff); now 2.4 %.
 - **Corners** (`liberty.order`): at every table point inside both corners'
   ranges ss is slower than tt and tt than ff; leakage orders between corners
   as their simulations do. The set of corners is pinned in
