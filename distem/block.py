@@ -217,67 +217,19 @@ def drc_klayout(root: Path) -> StepResult:
 
 # -------------------------------------------------------------- Magic DRC
 
-MAGIC_DRC = """\
-cd {folder}
-gds readonly true
-gds read {gds}
-load {top}
-set t0 [::tcl::clock::milliseconds]
-select top cell
-flatten {top}_flat
-load {top}_flat
-set t1 [::tcl::clock::milliseconds]
-if {{[llength [cellname list children {top}_flat]] != 0}} {{
-  puts "DISTEM_DRC error: {top}_flat still has subcells"
-}}
-select top cell
-set bb [box values]
-drc style drc(full)
-drc euclidean on
-drc check
-drc catchup
-set n [drc list count total]
-set t2 [::tcl::clock::milliseconds]
-puts "DISTEM_DRC bbox $bb"
-foreach {{why boxes}} [drc listall why] {{ puts "DISTEM_WHY [llength $boxes] $why" }}
-puts "DISTEM_DRC count $n flatten_ms [expr {{$t1 - $t0}}] drc_ms [expr {{$t2 - $t1}}]"
-quit -noprompt
-"""
-
-DRC_COUNT_RE = re.compile(r"^DISTEM_DRC count (\d+) flatten_ms (\d+) drc_ms (\d+)", re.M)
-DRC_BBOX_RE = re.compile(r"^DISTEM_DRC bbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)", re.M)
-
-
-def parse_magic_drc(out: str, log: Path) -> tuple[int, dict[str, int], float]:
-    """(count, rule -> boxes, seconds) from the Magic script's output."""
-    if "DISTEM_DRC error" in out:
-        raise DistemError(f"block: Magic DRC: flattening left subcells, see {log}")
-    m = DRC_COUNT_RE.search(out)
-    b = DRC_BBOX_RE.search(out)
-    if not m or not b:
-        raise ReportError(f"block: Magic DRC log {log} lacks its 'DISTEM_DRC count/bbox' summary")
-    x0, y0, x1, y1 = map(int, b.groups())
-    if x1 <= x0 or y1 <= y0:
-        raise DistemError(f"block: Magic DRC: flattened cell is empty (bbox {b.group(0)}), see {log}")
-    why = {}
-    for w in re.finditer(r"^DISTEM_WHY (\d+) (.*)$", out, re.M):
-        why[w.group(2).strip()] = int(w.group(1))
-    return int(m.group(1)), why, (int(m.group(2)) + int(m.group(3))) / 1000.0
-
-
 def drc_magic(root: Path) -> StepResult:
+    """Magic full-style DRC of the final GDS: the one Magic DRC every layout of
+    the project goes through (distem.drc_magic: gds read, flatten, drc(full))."""
+    from .drc_magic import magic_drc
     final = _need(results_dir(root) / "6_final.gds", "final GDS")
     folder = root / "drc_magic"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    script = folder / "drc.tcl"
-    script.write_text(MAGIC_DRC.format(folder=magic.tcl_path(folder), gds=magic.tcl_path(final), top=DESIGN))
     t0 = time.monotonic()
-    out = magic.run(script, folder / "drc.log")
+    r = magic_drc(final, DESIGN, folder, "block")
     secs = time.monotonic() - t0
-    n, why, _ = parse_magic_drc(out, folder / "drc.log")
-    detail = ", ".join(f"{w} {k}" for w, k in sorted(why.items()))
-    return StepResult("block.drc.magic", n == 0, f"count total {n} ({secs:.1f} s)", detail=detail)
+    detail = ", ".join(f"{w} {k}" for w, k in sorted(r.rules.items()))
+    return StepResult("block.drc.magic", r.count == 0, f"count total {r.count} ({secs:.1f} s)", detail=detail)
 
 
 # -------------------------------------------------------------------- LVS

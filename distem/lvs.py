@@ -14,7 +14,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import magic, paths, schematic
+from . import magic, paths, schematic, spice
 from .artifacts import Run
 from .errors import DistemError, ReportError
 from .result import StepResult
@@ -101,21 +101,6 @@ def _run_extract(source: Path, cell: str, from_gds: bool, folder: Path,
     return out
 
 
-def subckt_pins(netlist: Path, cell: str) -> list[str]:
-    """The pins of `.subckt cell` in an extracted netlist (continuation lines joined)."""
-    lines, joined = Path(netlist).read_text().splitlines(), []
-    for ln in lines:
-        if ln.startswith("+") and joined:
-            joined[-1] += " " + ln[1:]
-        else:
-            joined.append(ln)
-    for ln in joined:
-        words = ln.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [w for w in words[2:] if "=" not in w]
-    raise DistemError(f"netlist {netlist} has no '.subckt {cell}'")
-
-
 class PortError(DistemError):
     """The extracted top cell does not carry the cell's pins."""
 
@@ -124,7 +109,7 @@ def require_ports(netlist: Path, cell: str, pins: tuple[str, ...] | list[str]) -
     """The top .subckt carries exactly the cell's pins (signal and supply):
     a label lost on the way through GDS drops a port, and netgen might
     still pair what is left."""
-    got = subckt_pins(netlist, cell)
+    got = list(spice.subckt_pins(Path(netlist).read_text(), cell))
     missing = sorted(set(pins) - set(got))
     extra = sorted(set(got) - set(pins))
     if missing or extra or len(got) != len(set(got)):

@@ -163,20 +163,6 @@ def test_sta_counts_unannotated():
     assert _sta("block_sta_unannotated.txt")["unannotated"] == 3
 
 
-# ---- Magic DRC log parser
-
-def test_magic_drc_parses_count():
-    p = CASES / "block_magic_drc_ok.txt"
-    n, why, _ = block.parse_magic_drc(p.read_text(), p)
-    assert n == 0 and why == {}
-
-
-def test_magic_drc_truncated_raises():
-    p = CASES / "block_magic_drc_truncated.txt"
-    with pytest.raises(ReportError, match="DISTEM_DRC"):
-        block.parse_magic_drc(p.read_text(), p)
-
-
 def test_instance_counter():
     text = ("(* keep *) distem__inv_2 u_a (.A(x), .Y(y));\n distem__inv_2 \\u_b[0]  (.A(y));\n"
             " distem__error4_1 u_e (.A(a), .B(b), .C(c), .D(d), .X(x));\n")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from distem import cells, lvs, paths, schematic
+from distem import cells, lvs, paths, schematic, spice
 from distem.artifacts import Run
 from distem.errors import DistemError, ReportError
 
@@ -95,7 +95,7 @@ T_PINS = ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
 def test_ports_exactly_the_cells_pass(scratch):
     net = scratch / "t.spice"
     net.write_text(PORTS_NETLIST)
-    assert lvs.subckt_pins(net, "distem__t") == list(T_PINS)
+    assert spice.subckt_pins(net.read_text(), "distem__t") == T_PINS
     lvs.require_ports(net, "distem__t", T_PINS)
 
 
@@ -137,7 +137,7 @@ def test_gds_round_trip_keeps_every_port(key, scratch):
     cell = REGISTRY[key]
     run = built(cell)
     ok = lvs.extract_gds(run.gds, cell.name, scratch / "ok" / "x.spice", cell.pins + cell.supplies)
-    assert sorted(lvs.subckt_pins(ok, cell.name)) == sorted(cell.pins + cell.supplies)
+    assert sorted(spice.subckt_pins(ok.read_text(), cell.name)) == sorted(cell.pins + cell.supplies)
     pin = cell.inputs[0]
     bad = scratch / "bad" / run.gds.name
     bad.parent.mkdir()
