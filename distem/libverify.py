@@ -70,6 +70,10 @@ TOL = {
     "capacitance": 0.10,
     # leakage_power per state, cell_leakage_power, at both gmin values: 2.0 %; report 0.0 %
     "leakage": 0.05,
+    # the report's tpd (worst per arc and overall): 2.6 % (inv_2 ss). Its bench drives the
+    # tables' own input edges, so it agrees more closely than a real driver's; 5 %, not 10,
+    # tells a swapped edge of a balanced cell (inv_2 at ss: rise and fall 9 % apart).
+    "report_delay": 0.05,
 }
 # (slew index, load index) of each re-measured point: low slew with a large load
 # and high slew with a small load, where rise and fall, and a table and its
@@ -680,7 +684,7 @@ def report_findings(rec: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
                 s, c = worst["in_slew_s"][0] * ns, worst["load_f"] * 1e12
                 t = liberty.table(lib, cell.name, o, p, f"cell_{edge}")
                 _check(out, f"report tpd {edge}", f"{p}->{o} (worst of {len(cands)}, slew {s:.4g} ns, "
-                       f"load {c:.4g} pF)", t.at(s, c), tpd, "delay")
+                       f"load {c:.4g} pF)", t.at(s, c), tpd, "report_delay")
     # The cell's worst tpd (the figure the sign-off and the kit ratios quote): the
     # largest over every edge, against the largest the tables give at those edges.
     for rising, name in ((True, "rise"), (False, "fall")):
@@ -689,7 +693,7 @@ def report_findings(rec: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
             lib_max = max(liberty.table(lib, cell.name, e["output"], e["inputs"][0], f"cell_{name}")
                           .at(e["in_slew_s"][0] * ns, e["load_f"] * 1e12) for e in es)
             _check(out, f"report worst tpd {name}", f"over {len(es)} edges", lib_max,
-                   rec[f"tpd_{name}_ns"], "delay")
+                   rec[f"tpd_{name}_ns"], "report_delay")
     parts = {}
     for rising, name in ((True, "rise"), (False, "fall")):
         es = [e for e in rec["edges"] if e["rising"] == rising and len(e["inputs"]) == 1]

@@ -369,8 +369,8 @@ def _set_tpd(rec, f):
 
 
 REPORT_PAIRS = [
-    ("report tpd rise", "delay", lambda r, f: _set_tpd(r, f)),
-    ("report worst tpd fall", "delay", lambda r, f: r.__setitem__("tpd_fall_ns", r["tpd_fall_ns"] * f)),
+    ("report tpd rise", "report_delay", lambda r, f: _set_tpd(r, f)),
+    ("report worst tpd fall", "report_delay", lambda r, f: r.__setitem__("tpd_fall_ns", r["tpd_fall_ns"] * f)),
     ("report energy", "energy_sum", lambda r, f: r.__setitem__("energy_fj", r["energy_fj"] * f)),
     ("report leakage", "leakage", lambda r, f: r.__setitem__("leakage_nw", r["leakage_nw"] * f)),
     ("report capacitance", "capacitance",
@@ -416,7 +416,7 @@ def test_report_mutants_are_caught(benched, key, corner_name):
 def test_the_least_delay_in_place_of_the_worst_is_caught(benched):
     """The worst tpd is a max over edges. With the least in its place the check
     fails wherever the least lies outside the tolerance of the tables' largest
-    (error4_1's falling output: its four pins' delays spread 11 %), and at
+    (error4_1's outputs: its four pins' delays spread 3-12 %), and at
     least one cell and corner shows it."""
     caught_any = False
     for key in REGISTRY:
@@ -427,6 +427,7 @@ def test_the_least_delay_in_place_of_the_worst_is_caught(benched):
                 least = copy.deepcopy(rec)
                 least[f"tpd_{name}_ns"] = min(e["tpd_s"] * 1e9 for e in rec["edges"] if e["rising"] == rising)
                 caught = not _finding(_report(least, key, c), f"report worst tpd {name}").ok
-                assert caught == (not libverify.within(lib_max, least[f"tpd_{name}_ns"], libverify.TOL["delay"]))
+                assert caught == (not libverify.within(lib_max, least[f"tpd_{name}_ns"],
+                                                       libverify.TOL["report_delay"]))
                 caught_any |= caught
     assert caught_any, "no cell's edges spread enough for a least-for-worst slip to show"

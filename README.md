@@ -130,7 +130,9 @@ tpd, energy per transition, leakage (gmin lowered to 1e-15 S) and each input's
 capacitance; every one of those figures is compared with the committed
 Liberty at the bench's own input slew and load (sign-off step
 `report.liberty.<corner>`; the load is 2 fF plus the fanout's charge over the
-output's 20-80 % swing).
+output's 20-80 % swing): tpd within 5 % (measured 2.6 %; tight enough to tell
+inv_2's rise from its fall at ss, 9 % apart), energy 5 %, capacitance 10 %,
+leakage 5 %.
 
 ## Truth of the views
 
