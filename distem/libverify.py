@@ -132,6 +132,16 @@ def state_key(state: dict[str, int], inputs: tuple[str, ...]) -> str:
     return "".join(str(state[p]) for p in inputs)
 
 
+def lib_leakage(lib: liberty.Group, cell: Cell) -> dict[str, tuple[str, float]]:
+    """The cell's leakage_power groups: state key -> (its `when`, its value)."""
+    out = {}
+    for g in lib.find("cell", cell.name).groups:
+        if g.kind == "leakage_power":
+            when = g.attr("when")[0]
+            out[state_key(parse_when(when, cell.inputs), cell.inputs)] = (when, float(g.attr("value")[0]))
+    return out
+
+
 # ---------------------------------------------------------------- the deck
 
 @dataclass(frozen=True)
@@ -481,12 +491,7 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
         top = max(max(liberty.numbers(t.attr(idx))) for t in tabs)
         got = float(g.attr(attr)[0])
         out.append(Finding(attr, f"pin {g.args[0]}", got, top, 0, abs(got - top) <= 1e-9 * top))
-    inputs = cell.inputs
-    lib_leak = {}
-    for g in c.groups:
-        if g.kind == "leakage_power":
-            st = parse_when(g.attr("when")[0], inputs)
-            lib_leak[state_key(st, inputs)] = (g.attr("when")[0], float(g.attr("value")[0]))
+    lib_leak = lib_leakage(lib, cell)
     for gm, states in meas["leakage"].items():
         if set(states) != set(lib_leak):
             out.append(Finding("leakage_power", f"gmin {gm}: states", ",".join(sorted(lib_leak)),
@@ -555,17 +560,17 @@ def order(libs: dict[str, liberty.Group], meas: dict[str, dict[str, dict]], cell
                                        f"{a} slower than {b} at {len(xs)} x {len(cs)} points",
                                        "every point", f"{len(worse)} point(s) not slower", 0,
                                        bool(xs and cs) and not worse))
-            la = {k: v for k, v in meas[a][cell.name]["leakage"][f"{GMINS[0]:g}"].items()}
-            lb = {k: v for k, v in meas[b][cell.name]["leakage"][f"{GMINS[0]:g}"].items()}
-            liba = {state_key(parse_when(g.attr("when")[0], cell.inputs), cell.inputs): float(g.attr("value")[0])
-                    for g in libs[a].find("cell", cell.name).groups if g.kind == "leakage_power"}
-            libb = {state_key(parse_when(g.attr("when")[0], cell.inputs), cell.inputs): float(g.attr("value")[0])
-                    for g in libs[b].find("cell", cell.name).groups if g.kind == "leakage_power"}
+            la = meas[a][cell.name]["leakage"][f"{GMINS[0]:g}"]
+            lb = meas[b][cell.name]["leakage"][f"{GMINS[0]:g}"]
+            liba, libb = lib_leakage(libs[a], cell), lib_leakage(libs[b], cell)
             for sk in sorted(la):
                 if abs(la[sk] - lb[sk]) <= 2 * TOL["leakage"] * max(la[sk], lb[sk]):
                     continue
                 sim = "<" if la[sk] < lb[sk] else ">"
-                got = "<" if liba.get(sk, math.nan) < libb.get(sk, math.nan) else ">"
+                if sk not in liba or sk not in libb:
+                    got = "no leakage_power"
+                else:
+                    got = "<" if liba[sk][1] < libb[sk][1] else ">"
                 out.append(Finding("leakage_order", f"{cell.name} state {sk}: {a} vs {b}", got, sim, 0, got == sim))
     return out
 

@@ -335,12 +335,10 @@ def test_leakage_does_not_move_with_gmin_ten_times_lower(measured, key, corner_n
     m = measured[key][corner_name]
     low = f"{spice.GMIN_STATIC / 10:g}"
     assert low in m["leakage"] and f"{spice.GMIN_STATIC:g}" in m["leakage"]
-    c = liberty.parse_file(liberty.lib_path(corner_name)).find("cell", cell.name)
-    for g in c.groups:
-        if g.kind == "leakage_power":
-            sk = libverify.state_key(libverify.parse_when(g.attr("when")[0], cell.inputs), cell.inputs)
-            assert libverify.within(float(g.attr("value")[0]), m["leakage"][low][sk], libverify.TOL["leakage"]), \
-                (g.attr("when"), g.attr("value"), m["leakage"][low][sk])
+    committed = libverify.lib_leakage(liberty.parse_file(liberty.lib_path(corner_name)), cell)
+    assert set(committed) == set(m["leakage"][low])
+    for sk, (when, value) in committed.items():
+        assert libverify.within(value, m["leakage"][low][sk], libverify.TOL["leakage"]), (when, value, m["leakage"][low][sk])
 
 
 # ---- the report's figures ----------------------------------------------------------------------
