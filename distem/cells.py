@@ -30,6 +30,13 @@ class Cell:
     bounds: dict = field(default_factory=dict, hash=False, compare=False)   # key -> (low, high)
     kind: str = "combinational"    # or "flop" (rising edge) / "latch" (transparent high)
     clock: str | None = None       # the clock (or gate) input of a sequential cell
+    # A flop's Liberty ff group: state (IQ, IQ_N), clocked_on, next_state.
+    ff: dict = field(default_factory=dict, hash=False, compare=False)
+
+    @property
+    def data_inputs(self) -> tuple[str, ...]:
+        """The inputs that are not the clock."""
+        return tuple(p for p in self.inputs if p != self.clock)
 
     @property
     def pins(self) -> tuple[str, ...]:
@@ -136,6 +143,11 @@ def load_cell(folder: Path) -> Cell:
                           "a combinational one none")
     if kind == "combinational" and set(meta["function"]) != set(meta["outputs"]):
         raise DistemError(f"{meta_path}: [function] must give every output of a combinational cell")
+    ff = meta.get("ff", {})
+    if kind == "flop":
+        ff = _ff_group(meta_path, meta, ff)
+    elif ff:
+        raise DistemError(f"{meta_path}: only a flop has an [ff] table")
     return Cell(
         key=folder.name,
         name=name,
@@ -148,7 +160,33 @@ def load_cell(folder: Path) -> Cell:
         bounds=bounds,
         kind=kind,
         clock=clock,
+        ff=ff,
     )
+
+
+def _ff_group(meta_path: Path, meta: dict, ff: dict) -> dict:
+    """A flop's [ff] table: two state names, clocked on its clock, a next state
+    of its data inputs; every output's function names a state variable."""
+    need = ("state", "clocked_on", "next_state")
+    missing = [k for k in need if k not in ff]
+    unknown = sorted(set(ff) - set(need))
+    if missing or unknown:
+        raise DistemError(f"{meta_path}: [ff] needs {', '.join(need)}"
+                          + (f"; missing {', '.join(missing)}" if missing else "")
+                          + (f"; unknown {', '.join(unknown)}" if unknown else ""))
+    state = ff["state"]
+    if not (isinstance(state, list) and len(state) == 2 and all(isinstance(x, str) for x in state)):
+        raise DistemError(f"{meta_path}: [ff] state must be two names, e.g. [\"IQ\", \"IQ_N\"]")
+    if ff["clocked_on"] != meta.get("clock"):
+        raise DistemError(f"{meta_path}: [ff] clocked_on '{ff['clocked_on']}' is not the clock "
+                          f"'{meta.get('clock')}'")
+    if ff["next_state"] not in meta["inputs"] or ff["next_state"] == meta.get("clock"):
+        raise DistemError(f"{meta_path}: [ff] next_state '{ff['next_state']}' is not a data input")
+    for out in meta["outputs"]:
+        if meta["function"].get(out) not in state:
+            raise DistemError(f"{meta_path}: output {out} of a flop must be a state variable "
+                              f"({' or '.join(state)}), not {meta['function'].get(out)!r}")
+    return {"state": list(state), "clocked_on": ff["clocked_on"], "next_state": ff["next_state"]}
 
 
 def registry() -> dict[str, Cell]:

@@ -78,7 +78,7 @@ CHAIN_CAP = 2e-15             # extra load on each node of the waveform-capture 
 # load. A lightly loaded edge time-scaled to a slow slew is not the edge a
 # slow real driver gives (a heavily loaded one, longer in its middle): with
 # one light shape for every slew, a real inv_2 driver at 31 ns into 1.4 fF at
-# ff gave a rise transition 9.5 % off the table (distem.libverify). Each index
+# ff gave a rise transition 9.5 % off the table (distem.liberty.verify). Each index
 # slew takes the shape whose own slew is nearest (pick_shape).
 SHAPE_LOADS = (0.0, 10e-15, 50e-15)
 # Swing fractions at which the driver's edge is sampled: dense at the ends, where

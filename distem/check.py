@@ -63,7 +63,8 @@ def drc_steps(run: Run) -> tuple[Step, list[tuple[str, Step]]]:
 
 def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
     """The phases of a cell's sign-off, in order."""
-    from . import bench, characterize, draw, kit_xor, lef_check, liberty, libverify, lvs, verilog
+    from . import bench, characterize, draw, kit_xor, lef_check, liberty, lvs, verilog
+    from .liberty import verify as libverify
     corners = list(all_corners())
     magic_drc, klayout_steps = drc_steps(run)
 
@@ -105,7 +106,7 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
          ("lef", lambda: lef_check.check(run))],
         klayout_steps
         + [(f"characterize.{c}", (lambda c=c: characterize_one(c))) for c in corners]
-        # the committed Liberty re-measured by a bench of its own (distem.libverify)
+        # the committed Liberty re-measured by a bench of its own (distem.liberty.verify)
         + [(f"liberty.verify.{c}", (lambda c=c: libverify.check(run, c))) for c in corners],
         # the report's bench drives the input edges the characterisation measured
         [(f"sim.{c}", (lambda c=c: bench.check(run, c))) for c in corners]

@@ -1,10 +1,11 @@
 """Corners: the set signed off is pinned here, each has its committed
-Liberty, and each Liberty is bound to its corner's name (distem.libverify.corner_binding)."""
+Liberty, and each Liberty is bound to its corner's name (distem.liberty.verify.corner_binding)."""
 from __future__ import annotations
 
 import pytest
 
-from distem import corners, liberty, libverify, paths
+from distem import corners, liberty, paths
+from distem.liberty import verify as libverify
 from distem.errors import DistemError
 
 # The corners this library is signed off at: the one place they are pinned. A

@@ -1,4 +1,4 @@
-"""The independent Liberty bench (distem.libverify): each check's tolerance
+"""The independent Liberty bench (distem.liberty.verify): each check's tolerance
 with a case just inside and just outside on each side, the mutant set every
 committed Liberty must catch, gmin moved ten times lower, the corner order,
 and the report's figures against the Liberty."""
@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from distem import cells, liberty, libverify, spice
+from distem import cells, liberty, spice
+from distem.liberty import verify as libverify
 from distem.artifacts import Run
 from distem.cells import Cell
 from distem.corners import all_corners, corner

@@ -15,4 +15,10 @@ kind = "flop"
 clock = "CLK"
 
 [function]
-# left empty on purpose: a flop has no combinational function; see kind.
+# Q is the stored state (the ff group below).
+Q = "IQ"
+
+[ff]
+state = ["IQ", "IQ_N"]
+clocked_on = "CLK"
+next_state = "D"

@@ -44,14 +44,15 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import liberty, paths, spice
-from .artifacts import Run
-from .cells import Cell, registry
-from .characterize import DRIVER as CHAR_DRIVER
-from .corners import Corner, corner as get_corner
-from .errors import DistemError
-from .result import StepResult
-from .vectors import evaluate
+from .. import paths, spice
+from .. import liberty
+from ..artifacts import Run
+from ..cells import Cell, registry
+from ..characterize import DRIVER as CHAR_DRIVER
+from ..corners import Corner, corner as get_corner
+from ..errors import DistemError
+from ..result import StepResult
+from ..vectors import evaluate
 
 # Tolerances, relative to the Liberty value. Measured: the largest deviation over
 # inv_2 and error4_1 at tt, ss and ff (this bench / the report's bench):
@@ -254,7 +255,7 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
     dut = _sub(run.pex_spice, cell.name, folder)
     dsub = dut if drv.name == cell.name else _sub(Run.of(drv).pex_spice, drv.name, folder)
     v = corner.vdd
-    lines = [f"* distem.libverify: {cell.name} at {corner.name}, generated",
+    lines = [f"* distem.liberty.verify: {cell.name} at {corner.name}, generated",
              *sorted({f".include {s.path}" for s in (dut, dsub)}),
              spice.model_lines(corner).rstrip(),
              f"vdrv vdrv 0 {v}", f"vdp dp 0 {v}", "vdn dn 0 0", f"vlkp lkp 0 {v}"]
@@ -580,7 +581,7 @@ def corner_binding(text: str, name: str) -> list[str]:
     operating conditions and nominal process/voltage/temperature, the supply
     voltages and the model section its header names must all be the corner's,
     as its name spells them (distem.corners.parse_name) and as corners.toml says."""
-    from .corners import parse_name
+    from ..corners import parse_name
     want = parse_name(name)
     cn = get_corner(name)
     probs = []
@@ -622,7 +623,7 @@ def corner_binding(text: str, name: str) -> list[str]:
 def load(cell: Cell, corner: str) -> dict:
     path = Run.of(cell).root / "verify" / f"{corner}.json"
     if not path.is_file():
-        raise DistemError(f"{path}: no verification record (run distem.libverify.measure for {cell.name} {corner})")
+        raise DistemError(f"{path}: no verification record (run distem.liberty.verify.measure for {cell.name} {corner})")
     return json.loads(path.read_text())
 
 
@@ -639,7 +640,7 @@ def check(run: Run, corner: str, lib_path: Path | None = None, root: Path | None
     lib = liberty.parse(text, str(lib_path))
     fs = compare(meas, lib, run.cell)
     # the area is the committed LEF's SIZE, the footprint a block places
-    from . import lef_check
+    from .. import lef_check
     size = lef_check.macro(paths.LIB / f"{run.cell.name}.lef", run.cell.name).size
     area = float(lib.find("cell", run.cell.name).attr("area")[0])
     fs.append(Finding("area", "LEF SIZE", area, round(size[0] * size[1], 6), 0,
@@ -652,7 +653,7 @@ def check(run: Run, corner: str, lib_path: Path | None = None, root: Path | None
 
 def order_check(cells: list[Cell] | None = None, corners: list[str] | None = None) -> StepResult:
     """Step liberty.order: the committed corners ordered as the models say."""
-    from .corners import all_corners
+    from ..corners import all_corners
     cells = cells or list(registry().values())
     corners = corners or list(all_corners())
     libs = {c: liberty.parse_file(liberty.lib_path(c)) for c in corners}

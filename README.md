@@ -28,7 +28,7 @@ and fail.
 | where | what |
 |---|---|
 | `cells/<key>/` | one cell, all data: `cell.toml` (name, pins, function; `kind` and `clock` for a sequential cell), `point.toml` (the committed width vector and the bounds the sizing loop may move each key in), `placement.toml` (the column plan), the xschem schematic and symbol (the LVS reference), the Verilog model, `report.md` |
-| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `compose`, `drc_magic` + `templates/drc.tcl.j2`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty`, `libverify` (the Liberty re-measured by a bench of its own), `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `block_spec`, `drills`, `proofs`, `check`, `cli` |
+| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `compose`, `drc_magic` + `templates/drc.tcl.j2`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty/` (one module a job: `write`, `read`, `compare`, `offgrid`, `sta`, and `verify`, the Liberty re-measured by a bench of its own), `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `block_spec`, `drills`, `proofs`, `check`, `cli` |
 | `distem/corners.toml` | corners as data (`tt_025C_0v50`, `ss_025C_0v50`, `ff_025C_0v50`) |
 | `lib/` | committed views: LEF per cell, Liberty per corner, Verilog |
 | `flow/distem_block/` | the OpenROAD block: every registered cell between hd flops (`distem block` refuses a block Verilog that leaves one out); `spec.toml` says what it is timed with (clock, I/O delays, derates, design limits, the RC corner of each Liberty corner), and `distem.block_spec` holds `constraint.sdc`, `config.mk`, the routed SDC and the STA script to it |
@@ -136,7 +136,7 @@ leakage 5 %.
 
 ## Truth of the views
 
-- **Every Liberty entry type re-measured** (`distem/libverify.py`, sign-off
+- **Every Liberty entry type re-measured** (`distem/liberty/verify.py`, sign-off
   step `liberty.verify.<corner>`): a bench of its own, not the
   characteriser's, drives each related pin through two of our extracted
   `distem__inv_2` (a capacitor sets the slew near a table index), holds the
@@ -149,7 +149,7 @@ leakage 5 %.
   `timing_sense`, pin `capacitance` (rise, fall, mean), `leakage_power` in
   every `when` state and `cell_leakage_power` at gmin 1e-15 S and again at
   1e-16 S, and `max_transition`/`max_capacitance` equal to the tables' largest
-  index. Tolerances (`libverify.TOL`, each with the largest deviation
+  index. Tolerances (`liberty.verify.TOL`, each with the largest deviation
   measured over both cells and three corners): delay and slew 10 % (4.8 %
   and 2.5 %), energy per edge 5 % (2.0 %), energy sum 5 % (0.9 %),
   capacitance 10 % (0.4 %), leakage 5 % (2.0 %).
@@ -163,7 +163,7 @@ leakage 5 %.
   as their simulations do. The set of corners is pinned in
   `tests/test_corners.py`; each has its committed Liberty, bound to its name
   (library name, operating conditions, nominal PVT, voltage map, the model
-  section its runs used: `libverify.corner_binding`).
+  section its runs used: `liberty.verify.corner_binding`).
 - **Tables are 5 slews x 6 loads**: a table written transposed is the wrong
   shape, which every reader refuses.
 - `tests/test_libverify.py` holds each tolerance's cases just inside and just
