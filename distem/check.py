@@ -61,16 +61,62 @@ def drc_steps(run: Run) -> tuple[Step, list[tuple[str, Step]]]:
     return magic_drc, [(f"drc.klayout.{w}", klayout(w)) for w in ("tapped", "array", "mixed")]
 
 
-def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
-    """The phases of a cell's sign-off, in order."""
-    from . import bench, characterize, draw, kit_xor, lef_check, liberty, lvs, verilog
+def _seq_steps(run: Run) -> dict[str, Callable]:
+    """The steps that differ for a flop: its characteriser, functional bench and
+    the independent checks of its Liberty (each module imported when the step
+    runs, so a failure there is that step's FAIL)."""
+    def verify(c):
+        from .liberty import verify_seq
+        return verify_seq.check(run, c)
+
+    def offgrid(c):
+        from .liberty import verify_seq
+        return verify_seq.offgrid_check(run, c)
+
+    def sim(c):
+        from . import seqfunc
+        return seqfunc.check(run, c)
+
+    def report(c):
+        from . import seqreport
+        return seqreport.report_check(run, c)
+
+    def order(corners):
+        from .liberty import verify_seq
+        return verify_seq.order_check([run.cell], corners)
+
+    def sta_path():
+        from . import sta_path as sp
+        return sp.path_check(run)
+
+    from . import seqchar
+    return {"characterize": seqchar.characterize, "verify": verify, "offgrid": offgrid, "sim": sim,
+            "report": report, "order": order, "sta_path": sta_path}
+
+
+def _comb_steps(run: Run) -> dict[str, Callable]:
+    from . import bench, characterize, liberty
     from .liberty import verify as libverify
+    return {"characterize": characterize.characterize,
+            "verify": lambda c: libverify.check(run, c),
+            "offgrid": lambda c: liberty.offgrid_check(run, c),
+            "sim": lambda c: bench.check(run, c),
+            "report": lambda c: libverify.report_check(run, c),
+            "order": lambda corners: libverify.order_check([run.cell], corners)}
+
+
+def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
+    """The phases of a cell's sign-off, in order. A flop's characterisation,
+    functional bench and Liberty checks are its own (_seq_steps); every other
+    step is the gates'."""
+    from . import characterize, draw, kit_xor, lef_check, liberty, lvs, verilog
     corners = list(all_corners())
     magic_drc, klayout_steps = drc_steps(run)
+    kind = _seq_steps(run) if run.cell.kind == "flop" else _comb_steps(run)
 
     def characterize_one(c: str) -> StepResult:
-        data = characterize.characterize(run.cell, c)
-        n = sum(1 for _ in data.get("arcs", [])) if isinstance(data, dict) else 0
+        data = kind["characterize"](run.cell, c)
+        n = len(data.get("arcs", [])) + len(data.get("constraints", []))
         return StepResult(f"characterize.{c}", True, f"{n} arc(s) characterised")
 
     def liberty_regen(c: str) -> StepResult:
@@ -97,6 +143,12 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
     first: list[tuple[str, Step]] = [("draw", lambda: draw.draw(run))]
     if run.cell.key != characterize.DRIVER:
         first.append(("driver", driver))
+    late: list[tuple[str, Step]] = [
+        ("liberty.sta", lambda: liberty.sta_check([liberty.lib_path(c) for c in corners], run.sub("lib_sta"))),
+        ("liberty.order", lambda: kind["order"](corners)),
+        ("verilog.specify", lambda: verilog.check([run.cell]))]
+    if "sta_path" in kind:
+        late.append(("sta.path", kind["sta_path"]))
     phases: list[list[tuple[str, Step]]] = [
         first,
         [("drc.magic", magic_drc),
@@ -106,17 +158,14 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
          ("lef", lambda: lef_check.check(run))],
         klayout_steps
         + [(f"characterize.{c}", (lambda c=c: characterize_one(c))) for c in corners]
-        # the committed Liberty re-measured by a bench of its own (distem.liberty.verify)
-        + [(f"liberty.verify.{c}", (lambda c=c: libverify.check(run, c))) for c in corners],
+        # the committed Liberty re-measured by a bench of its own
+        + [(f"liberty.verify.{c}", (lambda c=c: kind["verify"](c))) for c in corners],
         # the report's bench drives the input edges the characterisation measured
-        [(f"sim.{c}", (lambda c=c: bench.check(run, c))) for c in corners]
+        [(f"sim.{c}", (lambda c=c: kind["sim"](c))) for c in corners]
         + [(f"liberty.{c}.regen", (lambda c=c: liberty_regen(c))) for c in corners]
-        + [(f"liberty.offgrid.{c}", (lambda c=c: liberty.offgrid_check(run, c))) for c in corners]
-        + [("liberty.sta", lambda: liberty.sta_check([liberty.lib_path(c) for c in corners],
-                                                       run.sub("lib_sta"))),
-           ("liberty.order", lambda: libverify.order_check([run.cell], corners)),
-           ("verilog.specify", lambda: verilog.check([run.cell]))],
-        [(f"report.liberty.{c}", (lambda c=c: libverify.report_check(run, c))) for c in corners],
+        + [(f"liberty.offgrid.{c}", (lambda c=c: kind["offgrid"](c))) for c in corners]
+        + late,
+        [(f"report.liberty.{c}", (lambda c=c: kind["report"](c))) for c in corners],
     ]
     return phases
 

@@ -118,6 +118,7 @@ def library_text(corner: Corner, cells: list[dict]) -> str:
         " * end-state leakage removed. Leakage in nW: DC operating points in every input state",
         " * with ngspice's gmin lowered to " + ", ".join(sorted({f"{c['leakage_gmin']:g} S" for c in cells}))
         + "; cell_leakage_power is the mean over the states.",
+        *_flop_header(cells),
         " */",
         f'library ("{name}") {{',
         '  delay_model : "table_lookup";',
@@ -167,19 +168,100 @@ def library_text(corner: Corner, cells: list[dict]) -> str:
         f"    index_2 ({_row(range(1, n2 + 1))});",
         "  }",
     ]
+    flops = [c for c in cells if c.get("kind") == "flop"]
+    ctmpl = itmpl = ""
+    if flops:
+        m1, m2 = _constraint_shape(flops)
+        ctmpl, itmpl = f"constraint_{m1}x{m2}", f"energy_{n1}"
+        L += [f'  lu_table_template ("{ctmpl}") {{',
+              '    variable_1 : "related_pin_transition";',
+              '    variable_2 : "constrained_pin_transition";',
+              f"    index_1 ({_row(range(1, m1 + 1))});",
+              f"    index_2 ({_row(range(1, m2 + 1))});",
+              "  }",
+              f'  power_lut_template ("{itmpl}") {{',
+              '    variable_1 : "input_transition_time";',
+              f"    index_1 ({_row(range(1, n1 + 1))});",
+              "  }"]
     for c in sorted(cells, key=lambda c: c["cell"]):
-        L += _cell_lines(c, dtmpl, ptmpl)
+        L += _cell_lines(c, dtmpl, ptmpl, ctmpl, itmpl)
     L.append("}")
     return "\n".join(L) + "\n"
 
 
-def _cell_lines(c: dict, dtmpl: str, ptmpl: str) -> list[str]:
+def _flop_header(cells: list[dict]) -> list[str]:
+    """What a flop's entries mean (distem.seqchar), when the file holds a flop."""
+    flops = [c for c in cells if c.get("kind") == "flop"]
+    if not flops:
+        return []
+    cr = flops[0]["criterion"]
+    if any(c["criterion"] != cr for c in flops):
+        raise DistemError("flops characterised with different criteria cannot share one Liberty file")
+    return [
+        " * Flops (distem.seqchar): Q's tables over CLK slew x Q load; internal_power of Q is the",
+        " * energy of the CLK rising edge that switches Q minus CLK's own rise_power (Q still),",
+        " * so CLK's pin power plus Q's is the event's energy; CLK's internal_power is per CLK edge",
+        " * with Q still, D's per D edge with CLK low (when !CLK) and high (when CLK).",
+        " * setup_rising/hold_rising: index_1 CLK slew, index_2 D slew (ns); rise_constraint for",
+        " * D rising. Criterion of every constraint and pulse width: Q crosses 50 % within"
+        f" {num(100 * (1 + cr['pushout']))} %",
+        " * of its nominal clk-to-Q and is within " + f"{num(100 * cr['rail_fraction'])} % of its rail at the end of the cycle",
+        f" * (a missed capture fails); bisection of {cr['search_steps']} steps, the passing end kept; Q load"
+        f" {num(cr['search_load_pF'])} pF.",
+        f" * min_pulse_width_high/low at CLK slew {num(cr['mpw_clk_slew_ns'])} ns, the larger over both Q directions.",
+        f" * Leakage of a flop: each (CLK, D, Q) state held {num(cr['leak_hold_ms'])} ms in a transient with gmin lowered.",
+    ]
+
+
+def _constraint_shape(flops: list[dict]) -> tuple[int, int]:
+    shapes = {(len(g["index_1"]), len(g["index_2"])) for c in flops for g in c["constraints"]}
+    if len(shapes) != 1:
+        raise DistemError(f"constraint tables of different shapes {sorted(shapes)}: one template each is needed")
+    return shapes.pop()
+
+
+def _table1(name: str, template: str, i1, values, ind: str) -> list[str]:
+    if len(values) != len(i1):
+        raise DistemError(f"table {name}: {len(values)} values for {len(i1)} index points")
+    return [f'{ind}{name} ("{template}") {{', f"{ind}  index_1 ({_row(i1)});",
+            f"{ind}  values ({_row(values)});", f"{ind}}}"]
+
+
+def _input_pin_lines(c: dict, p: str, ctmpl: str, itmpl: str) -> list[str]:
+    """A flop's clock and data pins: clock flag and pulse widths, their own
+    internal energy (Q still), the setup and hold constraints."""
+    d, L = c["pins"][p], []
+    if d.get("clock"):
+        L.append("      clock : true;")
+        for k in ("min_pulse_width_high", "min_pulse_width_low"):
+            L.append(f"      {k} : {num(d[k])};")
+    for g in sorted((g for g in c.get("input_power", []) if g["pin"] == p), key=lambda g: g["when"] or ""):
+        L.append("      internal_power () {")
+        if g["when"]:
+            L.append(f'        when : "{g["when"]}";')
+        for t in POWER_TABLES:
+            L += _table1(t, itmpl, g["index_1"], g[t], "        ")
+        L.append("      }")
+    for g in (g for g in c.get("constraints", []) if g["pin"] == p):
+        L += ["      timing () {", f'        related_pin : "{g["related_pin"]}";',
+              f'        timing_type : "{g["timing_type"]}";']
+        for t in ("rise_constraint", "fall_constraint"):
+            L += _table(t, ctmpl, g["index_1"], g["index_2"], g[t], "        ")
+        L.append("      }")
+    return L
+
+
+def _cell_lines(c: dict, dtmpl: str, ptmpl: str, ctmpl: str = "", itmpl: str = "") -> list[str]:
     L = [f'  cell ("{c["cell"]}") {{',
          f"    area : {num(c['area'])};",
          f"    cell_leakage_power : {num(c['cell_leakage_power'])};"]
     for lk in sorted(c["leakage"], key=lambda x: x["when"]):
         L += ["    leakage_power () {", f'      when : "{lk["when"]}";',
               f"      value : {num(lk['value'])};", "    }"]
+    if c.get("kind") == "flop":
+        ff = c["ff"]
+        L += [f'    ff ("{ff["state"][0]}","{ff["state"][1]}") {{', f'      clocked_on : "{ff["clocked_on"]}";',
+              f'      next_state : "{ff["next_state"]}";', "    }"]
     for p, t in PG_PINS:
         L += [f'    pg_pin ("{p}") {{', f'      pg_type : "{t}";', f'      voltage_name : "{p}";', "    }"]
     pins = c["pins"]
@@ -190,6 +272,8 @@ def _cell_lines(c: dict, dtmpl: str, ptmpl: str) -> list[str]:
         if d["direction"] == "input":
             for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition"):
                 L.append(f"      {k} : {num(d[k])};")
+            if c.get("kind") == "flop":
+                L += _input_pin_lines(c, p, ctmpl, itmpl)
         else:
             if "function" not in d:
                 raise DistemError(f"{c['cell']}: output {p} has no function")
@@ -198,7 +282,8 @@ def _cell_lines(c: dict, dtmpl: str, ptmpl: str) -> list[str]:
             arcs = sorted((a for a in c["arcs"] if a["pin"] == p), key=lambda a: a["related_pin"])
             for a in arcs:
                 L += ["      timing () {", f'        related_pin : "{a["related_pin"]}";',
-                      f'        timing_sense : "{a["timing_sense"]}";', '        timing_type : "combinational";']
+                      f'        timing_sense : "{a["timing_sense"]}";',
+                      f'        timing_type : "{a.get("timing_type", "combinational")}";']
                 for t in DELAY_TABLES:
                     L += _table(t, dtmpl, a["index_1"], a["index_2"], a[t], "        ")
                 L.append("      }")
