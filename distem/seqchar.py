@@ -553,7 +553,13 @@ def _echoed(out: str, names: list[str], deck: Path) -> dict[str, float]:
 
 
 def _rail(vq: float, want: int, v: float) -> bool:
+    """Q within RAIL_FRACTION x VDD of the rail it must be at."""
     return abs(vq - want * v) <= RAIL_FRACTION * v
+
+
+def leak_settled(end: float, half: float) -> bool:
+    """A state's leakage at the hold's end within LEAK_SETTLE_REL of its value at half the hold."""
+    return abs(end - half) <= LEAK_SETTLE_REL * abs(end)
 
 
 def _assemble(cell, corner, nl, drv, pr, idx, mn, grid, searches, leak_keys, m, out, start) -> dict:
@@ -622,7 +628,7 @@ def _assemble(cell, corner, nl, drv, pr, idx, mn, grid, searches, leak_keys, m, 
         for tag in ("e", "m"):
             vals[tag] = (-m[f"{key}{tag}vp"] * v - m[f"{key}{tag}vclk"] * v * st[cell.clock]
                          - m[f"{key}{tag}vd"] * v * st[mn.d])
-        if abs(vals["e"] - vals["m"]) > LEAK_SETTLE_REL * abs(vals["e"]):
+        if not leak_settled(vals["e"], vals["m"]):
             raise DistemError(f"{cell.name} {corner.name}: leakage in state {st} still moves over the hold "
                               f"({vals['m'] * 1e9:.4g} -> {vals['e'] * 1e9:.4g} nW)")
         when = "&".join(p if st[p] else f"!{p}" for p in (cell.clock, mn.d, mn.q))

@@ -21,6 +21,10 @@ def pytest_sessionstart(session):
 
 REGISTRY = cells.registry()
 CELL_KEYS = list(REGISTRY)
+# Tests of what only one kind has (a gate's truth table and unate arcs, a
+# flop's clocked arcs and constraints) run over every cell of that kind.
+COMBINATIONAL = [k for k, c in REGISTRY.items() if c.kind == "combinational"]
+FLOPS = [k for k, c in REGISTRY.items() if c.kind == "flop"]
 
 # The users' order: the central cells first (each cell's tests together, in
 # this order), then the routed block, then the sequential cells with their

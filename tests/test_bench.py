@@ -19,6 +19,7 @@ from distem.artifacts import Run
 from distem.corners import all_corners
 from scratchdirs import scratch_dir
 from distem.errors import DistemError, ReportError
+from conftest import COMBINATIONAL
 
 CASES = Path(__file__).parent / "cases"
 REGISTRY = cells.registry()
@@ -276,7 +277,7 @@ def test_analyse_refuses_short_waveform():
 
 # ---- the Verilog model under Icarus ------------------------------------------------
 
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_verilog_model_matches_function(key, scratch):
     c = REGISTRY[key]
     d = bench.Dut(c.name, Path("unused"), (c.verilog,), (), c.inputs, c.outputs,
@@ -317,11 +318,11 @@ def test_verilog_model_x_output_fails_loudly(scratch):
 def benched(signoff) -> dict[str, tuple[Run, dict]]:
     """key -> (run, corner -> StepResult): the benches of the session's sign-off
     (every cell drawn, extracted and benched at every corner once)."""
-    return {key: (Run.of(cell), {c: signoff[key][f"sim.{c}"] for c in CORNERS})
-            for key, cell in REGISTRY.items()}
+    return {key: (Run.of(REGISTRY[key]), {c: signoff[key][f"sim.{c}"] for c in CORNERS})
+            for key in COMBINATIONAL}
 
 
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", COMBINATIONAL)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bench_passes(benched, key, corner):
     run, results = benched[key]

@@ -15,6 +15,7 @@ from distem.liberty import verify as libverify
 from distem.artifacts import Run
 from distem.cells import Cell
 from distem.corners import all_corners, corner
+from conftest import COMBINATIONAL
 
 CASES = Path(__file__).parent / "cases"
 REGISTRY = cells.registry()
@@ -187,7 +188,8 @@ def test_parse_output_fails_on_a_failed_measure():
 def measured(signoff) -> dict[str, dict[str, dict]]:
     """cell key -> corner -> the sign-off's verification record."""
     out = {}
-    for key, cell in REGISTRY.items():
+    for key in COMBINATIONAL:
+        cell = REGISTRY[key]
         for c in CORNERS:
             assert f"liberty.verify.{c}" in signoff[key], f"{cell.name}: liberty.verify.{c} did not run"
         out[key] = {c: libverify.load(cell, c) for c in CORNERS}
@@ -301,7 +303,7 @@ MUTANTS = {
 
 @pytest.mark.parametrize("mutant", list(MUTANTS))
 @pytest.mark.parametrize("corner_name", CORNERS)
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_every_mutant_of_the_committed_liberty_is_caught(measured, key, corner_name, mutant):
     cell = REGISTRY[key]
     lib = liberty.parse_file(liberty.lib_path(corner_name))
@@ -313,7 +315,7 @@ def test_every_mutant_of_the_committed_liberty_is_caught(measured, key, corner_n
     assert caught, f"{cell.name} {corner_name}: mutant {mutant} went through"
 
 
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_corners_swapped_break_the_order(measured, key):
     cell = REGISTRY[key]
     libs = {c: liberty.parse_file(liberty.lib_path(c)) for c in CORNERS}
@@ -328,7 +330,7 @@ def test_corners_swapped_break_the_order(measured, key):
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_leakage_does_not_move_with_gmin_ten_times_lower(measured, key, corner_name):
     """The committed leakage (gmin spice.GMIN_STATIC) against the bench's at
     ten times lower gmin: within the leakage tolerance, state by state."""
@@ -350,10 +352,10 @@ def _bench_record(key: str, corner_name: str) -> dict:
 
 @pytest.fixture(scope="session")
 def benched(signoff) -> dict:
-    for key in REGISTRY:
+    for key in COMBINATIONAL:
         for c in CORNERS:
             assert signoff[key][f"sim.{c}"].ok, f"{key}: sim.{c} failed"
-    return {key: {c: _bench_record(key, c) for c in CORNERS} for key in REGISTRY}
+    return {key: {c: _bench_record(key, c) for c in CORNERS} for key in COMBINATIONAL}
 
 
 def _report(rec, key, corner_name):
@@ -393,7 +395,7 @@ def test_report_checks_have_a_case_on_each_side(benched, check, kind, edit, side
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_report_mutants_are_caught(benched, key, corner_name):
     rec = benched[key][corner_name]
     assert all(f.ok for f in _report(rec, key, corner_name))
@@ -418,7 +420,7 @@ def test_the_least_delay_in_place_of_the_worst_is_caught(benched):
     (error4_1's outputs: its four pins' delays spread 3-12 %), and at
     least one cell and corner shows it."""
     caught_any = False
-    for key in REGISTRY:
+    for key in COMBINATIONAL:
         for c in CORNERS:
             rec = benched[key][c]
             for name, rising in (("rise", True), ("fall", False)):

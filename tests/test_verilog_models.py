@@ -17,6 +17,7 @@ from pathlib import Path
 import pytest
 
 from distem import cells, paths, vectors
+from conftest import COMBINATIONAL
 
 REGISTRY = cells.registry()
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
@@ -132,7 +133,7 @@ def outputs_of(text: str, n: int, outs) -> list[dict[str, str]]:
     return got
 
 
-@pytest.mark.parametrize("key", sorted(REGISTRY))
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_model_output_is_x_unless_powered(key, scratch):
     c = REGISTRY[key]
     tb, rows = bench(c.name, c)
@@ -146,7 +147,7 @@ def test_model_output_is_x_unless_powered(key, scratch):
     assert {"0", "1", "x"} <= seen, seen
 
 
-@pytest.mark.parametrize("key", sorted(REGISTRY))
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_model_answers_as_the_kit_peer_does(key, scratch):
     """The kit peer's own model (read in place, FUNCTIONAL, USE_POWER_PINS)
     under the same bench gives the same 0/1/X on every row."""
