@@ -83,6 +83,10 @@ V = (1, 0, 1, 0, 0)           # high phase: D rises (k=1), falls (k=4) with CLK 
 # D low-phase edges: falls before edge 2 (after V[0]=1), rises before edge 3.
 Q_RISE_EDGE, Q_FALL_EDGE = 3, 5
 Q_STILL_EDGES = {0: 2, 1: 4}  # Q value -> the edge that leaves Q at it
+# The falling CLK edges whose master holds D's value: after rising edges 1 and
+# 4, D moved while CLK was high, and the master flips as CLK falls (that is
+# the deferred cost of D's high-phase edge, not the clock's own energy).
+CLK_FALL_STILL_EDGES = (2, 3, 5)
 
 
 # ---------------------------------------------------------------- waveforms
@@ -294,9 +298,10 @@ class Main:
         # energy windows: [start, end) -> charges (VPWR delivered, VGND sunk, each source's end current)
         windows = {}
         for k in rise:
-            windows[f"r{k}"] = (rise[k] - self.edge_before, fall[k] - self.edge_before)
-            windows[f"f{k}"] = (fall[k] - self.edge_before, rise.get(k + 1, tstop) - self.edge_before
-                                if k + 1 in rise else tstop)
+            # A CLK edge's window ends where a D edge of the same phase may begin
+            # (a quarter period later): D's energy is D's, never the clock's.
+            windows[f"r{k}"] = (rise[k] - self.edge_before, rise[k] + h / 2 - self.edge_before)
+            windows[f"f{k}"] = (fall[k] - self.edge_before, fall[k] + h / 2 - self.edge_before)
         for (ph, e), (a, b) in d_windows.items():
             windows[f"d{ph}{e}"] = (a - self.edge_before, b - self.edge_before)
         for w, (a, b) in windows.items():
@@ -592,7 +597,7 @@ def _assemble(cell, corner, nl, drv, pr, idx, mn, grid, searches, leak_keys, m, 
             tab["fall_power"][i][j] = (en[f"r{Q_FALL_EDGE}"]["e"] - still_r - half_cv2) * pj
             if j == 0:
                 clk_rise_e[i] = still_r * pj
-                falls = [en[f"f{k}"]["e"] for k in range(2, len(U) + 1)]
+                falls = [en[f"f{k}"]["e"] for k in CLK_FALL_STILL_EDGES]
                 clk_fall_e[i] = sum(falls) / len(falls) * pj
                 for ph_e in d_e:
                     d_e[ph_e][i] = en[f"d{ph_e[0]}{ph_e[1]}"]["e"] * pj

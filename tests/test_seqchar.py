@@ -56,6 +56,11 @@ def test_the_clock_to_q_run_switches_q_once_each_way_and_leaves_it_still_twice()
     assert caps[seqchar.Q_FALL_EDGE - 1] == 0 and caps[seqchar.Q_FALL_EDGE - 2] == 1
     for q, k in seqchar.Q_STILL_EDGES.items():
         assert caps[k - 1] == q and caps[k - 2] == q
+    # the falls that give CLK's own energy follow a high phase in which D held the master's value
+    for k in seqchar.CLK_FALL_STILL_EDGES:
+        assert seqchar.V[k - 1] == seqchar.U[k - 1]
+    assert {k for k in range(1, len(caps) + 1) if seqchar.V[k - 1] == seqchar.U[k - 1]} == \
+        set(seqchar.CLK_FALL_STILL_EDGES)
     # D moves in both phases, both ways (its energy with CLK low and high)
     low = [(a, b) for a, b in zip(seqchar.V, seqchar.U[1:]) if a != b]
     high = [(a, b) for a, b in zip(seqchar.U, seqchar.V) if a != b]
