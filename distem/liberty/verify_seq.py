@@ -45,6 +45,7 @@ of the same edge with D settled long before (the reference run).
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 from dataclasses import dataclass
@@ -583,7 +584,8 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
     folder = Path(folder or (run.sub("verify") / corner.name)).resolve()    # the deck includes by absolute path
     folder.mkdir(parents=True, exist_ok=True)
     out = out or (run.sub("verify") / f"{corner.name}.json")
-    L = liberty.parse_file(lib_path or liberty.lib_path(corner.name))
+    lib_file = Path(lib_path or liberty.lib_path(corner.name))
+    L = liberty.parse_file(lib_file)
     dk = _Deck(cell, corner, L, folder)
     v = corner.vdd
     lines = dk.lines()
@@ -644,6 +646,7 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
     # optional measures (a Q that never crosses) are absent, not errors
     rec = {"cell": cell.name, "corner": corner.name, "model": corner.model, "vdd": v, "temp": corner.temp,
            "netlist": paths.portable(run.pex_spice), "driver": DRIVER, "gmins": [f"{g:g}" for g in GMINS],
+           "liberty_sha256": hashlib.sha256(lib_file.read_bytes()).hexdigest(),   # the file that sized it
            "pushout": PUSHOUT, "transients": sum(1 for ln in dk.sc.lines if ln.startswith("tran ")),
            "energy_runs": [], "constraints": [], "pulse_width": [], "leakage": {}}
     for pl in energy:
