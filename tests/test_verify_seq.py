@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import copy
 import hashlib
+from collections import Counter
 import json
 from pathlib import Path
 
@@ -82,7 +83,7 @@ def synth(lib: liberty.Group) -> dict:
         tab = vs.constraint_table(lib, TC, tt, f"{edge}_constraint")
         s_clk, s_d = tab.index_1[i] * 1.05, tab.index_2[j] * 0.95       # near the index, as measured
         val = tab.at(s_clk, s_d)
-        mg = vs.margin(val, "constraint")
+        mg = vs.margin(val, "constraint", REF)
         bench = tt.split("_")[0]
         e = 1 if edge == "rise" else 0
         x = 1 - e if bench == "hold" else e
@@ -100,7 +101,7 @@ def synth(lib: liberty.Group) -> dict:
     pw = []
     for which in ("high", "low"):
         w = float(c.find("pin", "CLK").attr(f"min_pulse_width_{which}")[0])
-        mg = vs.margin(w, "pulse_width")
+        mg = vs.margin(w, "pulse_width", REF)
         runs = [{"role": role, "bench": which, "q_edge": "rise" if e else "fall", "expect": e,
                  "offset_ns": w + sgn * vs.PLACE * mg, "q_end_v": (e if role == "pass" else 1 - e) * V,
                  "tcq_ns": REF["rise" if e else "fall"] if role == "pass" else None}
@@ -239,7 +240,7 @@ def test_constraint_margin_has_a_case_on_each_side(tt, edge, role, inside):
     g = _group(m, tt, edge)
     r = next(x for x in g["runs"] if x["role"] == role)
     val = vs.constraint_table(lib, TC, tt, f"{edge}_constraint").at(g["clk_slew_ns"], r["d_slew_ns"])
-    mg = vs.margin(val, "constraint")
+    mg = vs.margin(val, "constraint", REF)
     step = mg - DELTA_NS if inside else mg + DELTA_NS
     r["offset_ns"] = val + step if role == "pass" else val - step
     fs = [f for f in vs.compare(m, lib, TC) if not f.ok]
@@ -249,15 +250,16 @@ def test_constraint_margin_has_a_case_on_each_side(tt, edge, role, inside):
 
 
 def test_margin_is_relative_with_a_floor():
-    assert vs.margin(200.0, "constraint") == pytest.approx(200.0 * vs.TOL["constraint"])
-    assert vs.margin(-3.0, "constraint") == vs.MARGIN_FLOOR_NS
+    floor = vs.MARGIN_FLOOR_TCQ * (REF["rise"] + REF["fall"]) / 2
+    assert vs.margin(200.0, "constraint", REF) == pytest.approx(200.0 * vs.TOL["constraint"])
+    assert vs.margin(-3.0, "constraint", REF) == pytest.approx(floor)
     lib = fixture_lib()
     m = synth(lib)
     vals = [vs.constraint_table(lib, TC, g["timing_type"], g["constraint"]).at(g["clk_slew_ns"], g["d_slew_ns"])
             for g in m["constraints"]]
     # the fixture's groups exercise both regimes
-    assert any(vs.TOL["constraint"] * abs(x) > vs.MARGIN_FLOOR_NS for x in vals)
-    assert any(vs.TOL["constraint"] * abs(x) < vs.MARGIN_FLOOR_NS for x in vals)
+    assert any(vs.TOL["constraint"] * abs(x) > floor for x in vals)
+    assert any(vs.TOL["constraint"] * abs(x) < floor for x in vals)
 
 
 @pytest.mark.parametrize("inside", [True, False], ids=["inside", "outside"])
@@ -317,7 +319,7 @@ def test_pulse_width_margin_has_a_case_on_each_side(which, role, inside):
     m = synth(lib)
     g = next(x for x in m["pulse_width"] if x["which"] == which)
     w = float(lib.find("cell", TC.name).find("pin", "CLK").attr(f"min_pulse_width_{which}")[0])
-    mg = vs.margin(w, "pulse_width")
+    mg = vs.margin(w, "pulse_width", REF)
     r = [x for x in g["runs"] if x["role"] == role][0]
     step = mg - DELTA_NS if inside else mg + DELTA_NS
     r["offset_ns"] = w + step if role == "pass" else w - step
@@ -630,18 +632,28 @@ MUTANTS = {
 }
 
 
+@pytest.mark.parametrize("corner_name", CORNERS)
+@pytest.mark.parametrize("key", list(FLOPS))
+def test_the_committed_liberty_passes_its_bench(measured, key, corner_name):
+    cell = FLOPS[key]
+    fs = vs.compare(measured[key][corner_name], liberty.parse_file(liberty.lib_path(corner_name)), cell)
+    assert all(f.ok for f in fs), [f.line() for f in fs if not f.ok]
+
+
 @pytest.mark.parametrize("mutant", list(MUTANTS))
 @pytest.mark.parametrize("corner_name", CORNERS)
 @pytest.mark.parametrize("key", list(FLOPS))
 def test_every_mutant_of_the_committed_liberty_is_caught(measured, key, corner_name, mutant):
+    """Caught: some entry type has more findings outside its tolerance than the
+    unmutated Liberty has (which the test above judges on its own)."""
     cell = FLOPS[key]
     lib = liberty.parse_file(liberty.lib_path(corner_name))
     m = measured[key][corner_name]
-    assert all(f.ok for f in vs.compare(m, lib, cell)), "the unmutated Liberty must pass"
+    base = Counter(f.check for f in vs.compare(m, lib, cell) if not f.ok)
     bad = copy.deepcopy(lib)
     MUTANTS[mutant](_cg(bad, cell), corner_name)
-    caught = [f for f in vs.compare(m, bad, cell) if not f.ok]
-    assert caught, f"{cell.name} {corner_name}: mutant {mutant} went through"
+    got = Counter(f.check for f in vs.compare(m, bad, cell) if not f.ok)
+    assert any(got[c] > base[c] for c in got), f"{cell.name} {corner_name}: mutant {mutant} went through"
 
 
 @pytest.mark.parametrize("key", list(FLOPS))

@@ -48,6 +48,7 @@ from __future__ import annotations
 import hashlib
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -64,7 +65,7 @@ from .verify import (DRIVER, GMINS, MID, SETTLE, SLEW_HI, SLEW_LO, SPEED, SRC_ED
 
 # Tolerances. Relative to the Liberty value for figures; for constraints and
 # pulse widths the margin either side of the table's value (relative, with
-# MARGIN_FLOOR_NS as its least) inside which the pass and the fail run must sit.
+# MARGIN_FLOOR_TCQ as its least) inside which the pass and the fail run must sit.
 # Measured (largest deviation over dff_1 at tt, ss and ff; see the note of each):
 TOL = {
     "delay": 0.10,          # cell_rise, cell_fall
@@ -76,7 +77,10 @@ TOL = {
     "constraint": 0.10,     # setup/hold margin, relative to the table's value
     "pulse_width": 0.10,    # min_pulse_width margin, relative to the Liberty's value
 }
-MARGIN_FLOOR_NS = 2.0       # the least margin of a constraint or pulse width, ns
+# The least margin of a constraint or pulse width, as a fraction of the group's reference
+# clk-to-Q (mean of the Q edges): a constraint is resolved on the time scale of the
+# cell's own response, which spans 7x between ff and ss.
+MARGIN_FLOOR_TCQ = 0.02
 PLACE = 0.8                 # pass/fail runs sit this fraction of the margin from the value
 PUSHOUT = 0.10              # the library's criterion: clk-to-Q at most 1.1 x its reference
 # (CLK slew index, load index) of each re-measured clk-to-Q point: low slew with a
@@ -214,9 +218,23 @@ def lib_leakage(lib: liberty.Group, cell: Cell) -> dict[str, tuple[str, float]]:
     return out
 
 
-def margin(value: float, kind: str) -> float:
-    """The margin either side of a constraint or pulse width (ns)."""
-    return max(TOL[kind] * abs(value), MARGIN_FLOOR_NS)
+_PW_SLEW = re.compile(r"min_pulse_width_high/low at CLK slew ([-+\d.eE]+) ns")
+
+
+def pulse_width_slew(text: str, where: str) -> float:
+    """The CLK slew (ns) the Liberty's header states for min_pulse_width_high/low."""
+    m = _PW_SLEW.search(text)
+    if not m:
+        raise DistemError(f"{where}: the header states no CLK slew for min_pulse_width_high/low "
+                          "('min_pulse_width_high/low at CLK slew <ns> ns')")
+    return float(m.group(1))
+
+
+def margin(value: float, kind: str, ref_tcq_ns: dict[str, float]) -> float:
+    """The margin either side of a constraint or pulse width (ns): TOL[kind] of the
+    value, at least MARGIN_FLOOR_TCQ of the reference clk-to-Q (mean of both Q edges)."""
+    ref = sum(ref_tcq_ns.values()) / len(ref_tcq_ns)
+    return max(TOL[kind] * abs(value), MARGIN_FLOOR_TCQ * ref)
 
 
 # ---------------------------------------------------------------- the deck
@@ -279,6 +297,33 @@ class _Deck:
         self.sc.lines += [f"let {name} = {expr}", f"set v{name} = $&{name}"]
         return f"$v{name}"
 
+    def place(self, value: liberty.Table | float, ij: tuple[int, int] | None, cs: str, ds: str, floor: str,
+              kind: str, sign: int) -> str:
+        """Script token (s) of value + sign x PLACE x margin (`margin`, its floor the
+        token `floor`, ns). A table's value is read at the slews the reference run
+        measured (`cs`, `ds`, ns): the bilinear plane of the index cell next to point
+        ij, so a measured slew off the index still gets the table's value there."""
+        if isinstance(value, liberty.Table):
+            tab = value
+            i, j = min(ij[0], len(tab.index_1) - 2), min(ij[1], len(tab.index_2) - 2)
+            x0, x1, y0, y1 = tab.index_1[i], tab.index_1[i + 1], tab.index_2[j], tab.index_2[j + 1]
+            z = tab.values
+            z00, z10, z01, z11 = z[i][j], z[i + 1][j], z[i][j + 1], z[i + 1][j + 1]
+            u = self.let(f"({cs} - {x0:.9g}) / {x1 - x0:.9g}")
+            w = self.let(f"({ds} - {y0:.9g}) / {y1 - y0:.9g}")
+            val = self.let(f"{z00:.9g} + ({z10 - z00:.9g}) * {u} + ({z01 - z00:.9g}) * {w} "
+                           f"+ ({z11 - z10 - z01 + z00:.9g}) * {u} * {w}")
+        else:
+            val = f"{value:.9g}"
+        rel = self.let(f"{TOL[kind]:g} * abs({val})")
+        mg = self.let(f"({rel} + {floor} + abs({rel} - {floor})) / 2")      # the larger
+        return self.let(f"({val} {'+' if sign > 0 else '-'} {PLACE:g} * {mg}) * 1e-9")
+
+    def echo(self, name: str, token: str):
+        """Print a script variable as a measure the record reads."""
+        self.sc.lines.append(f'echo "M {name} {token}"')
+        self.sc.names.append(name)
+
     def wave(self, src: str, level0: int, edges: list[tuple[float | str, int]]):
         """`alter` a PWL source: level0 (0/1), then each (time, level) a SRC_EDGE ramp;
         a time is seconds or a script variable's name."""
@@ -315,11 +360,6 @@ class _Deck:
 
     def at(self, name: str, expr: str, t: float):
         self.meas(name, f"find {expr} at={t:.9e}")
-
-
-def _plus(x: float) -> str:
-    """`+ x` or `- |x|` for a script expression."""
-    return f"+ {x:.9e}" if x >= 0 else f"- {-x:.9e}"
 
 
 def _pin_node(p: str) -> str:
@@ -464,16 +504,20 @@ def _group_runs(dk: _Deck, key: str, s_clk: float, s_d: float, d_edge: str, load
     dcf = dk.let(f"{r}_cf - {T(5) + half:.9e}")
     dde = dk.let(f"{r}_de - {T(2.5) + half:.9e}")
     t_cpin = dk.let(f"{T(4) + half:.9e} + {dcr}")   # CLK pin 50 % of the tested edge (the reference's)
+    cs = dk.let(f"{r}_cs * 1e9")
+    ds = dk.let(f"abs({r}_ds) * 1e9")
+    floor = dk.let(f"{MARGIN_FLOOR_TCQ:g} * (({r}_q1 - {r}_cr) + ({r}_q2 - {r}_cr2)) / 2 * 1e9")
     runs = []
     for n, t in enumerate(tests):
         k = f"{key}t{n}"
-        o = t["offset_ns"] * 1e-9
+        o = dk.place(t["value"], t.get("ij"), cs, ds, floor, t["kind"], t["sign"])
+        dk.echo(f"{k}_placed", o)
         if t["bench"] in ("setup", "hold"):
             if t["bench"] == "setup":                   # D from 1-e to e, `o` before the CLK pin edge
-                d0, dedges = 1 - t["e"], [(dk.let(f"{t_cpin} {_plus(-o)} - {dde} - {half:.9e}"), t["e"])]
+                d0, dedges = 1 - t["e"], [(dk.let(f"{t_cpin} - ({o}) - {dde} - {half:.9e}"), t["e"])]
             else:                                       # D e, to 1-e at 2.5 slots, back to e `o` after
                 d0 = t["e"]
-                dedges = [(T(2.5), 1 - t["e"]), (dk.let(f"{t_cpin} {_plus(o)} - {dde} - {half:.9e}"), t["e"])]
+                dedges = [(T(2.5), 1 - t["e"]), (dk.let(f"{t_cpin} + ({o}) - {dde} - {half:.9e}"), t["e"])]
             dk.wave(f"vs_{clk.lower()}", 0, [(T(1), 1), (T(2), 0), (T(4), 1), (T(5), 0)])
             dk.wave(f"vs_{d.lower()}", d0, dedges)
             dk.tran(P, T(6))
@@ -484,11 +528,11 @@ def _group_runs(dk: _Deck, key: str, s_clk: float, s_d: float, d_edge: str, load
             dk.slew(f"{k}_ds", _pin_node(d), "rise" if t["e"] else "fall", T(2.2) if t["bench"] == "setup" else T(3))
         else:                                           # a CLK pulse of width o, Q to level e
             if t["bench"] == "high":                    # rises at 4 slots, falls o later
-                fall = dk.let(f"{t_cpin} {_plus(o)} - {dcf} - {half:.9e}")
+                fall = dk.let(f"{t_cpin} + ({o}) - {dcf} - {half:.9e}")
                 dk.wave(f"vs_{clk.lower()}", 0, [(T(1), 1), (T(2), 0), (T(4), 1), (fall, 0)])
                 dk.wave(f"vs_{d.lower()}", 1 - t["e"], [(T(2.5), t["e"])])
             else:                                       # high from 1 slot, low for o before 4 slots
-                fall = dk.let(f"{t_cpin} {_plus(-o)} - {dcf} - {half:.9e}")
+                fall = dk.let(f"{t_cpin} - ({o}) - {dcf} - {half:.9e}")
                 dk.wave(f"vs_{clk.lower()}", 0, [(T(1), 1), (fall, 0), (T(4), 1)])
                 dk.wave(f"vs_{d.lower()}", 1 - t["e"], [(T(2), t["e"])])
             dk.tran(P, T(6))
@@ -496,7 +540,7 @@ def _group_runs(dk: _Deck, key: str, s_clk: float, s_d: float, d_edge: str, load
             dk.cross(f"{k}_d", _pin_node(clk), "fall", T(4) if t["bench"] == "high" else T(1.5))
         dk.cross(f"{k}_q", q, "rise" if _expect(t) else "fall", T(3.5), optional=True, last=True)
         dk.at(f"{k}_qe", q, T(6))
-        runs.append({**t, "key": k})
+        runs.append({**{a: b for a, b in t.items() if a != "value"}, "key": k})
     return {"key": key, "load_pf": load, "d_edge": d_edge, "slot_s": P, "c_clk_pf": c_clk, "c_d_pf": c_d,
             "target_slew_ns": {"clk": s_clk, "d": s_d}, "runs": runs}
 
@@ -530,8 +574,9 @@ def _read_group(m: dict, g: dict, v: float, rec: dict) -> dict:
         else:
             off = tc - td                    # CLK pin fall to the next rise
         tq = m.get(f"{k}_q")
+        placed = m[f"{k}_placed"] * 1e9
         run = {"role": t["role"], "bench": t["bench"], "q_edge": "rise" if _expect(t) else "fall",
-               "expect": _expect(t), "d_level": t["e"], "placed_ns": t["offset_ns"], "offset_ns": off * 1e9, "q_end_v": m[f"{k}_qe"],
+               "expect": _expect(t), "d_level": t["e"], "placed_ns": placed, "offset_ns": off * 1e9, "q_end_v": m[f"{k}_qe"],
                "tcq_ns": None if tq is None else (tq - tc) * 1e9}
         if f"{k}_ds" in m:
             run["d_slew_ns"] = abs(m[f"{k}_ds"]) * 1e9
@@ -592,36 +637,47 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
     energy = [_energy_run(dk, f"e{n}", i, j) for n, (i, j) in enumerate(POINTS)]
     load = q_table(L, cell, "cell_rise").index_2[CONSTRAINT_LOAD_INDEX]
     groups = []
+
+    def group(tt: str, edge: str, i: int, j: int, tests: list[dict], tab: liberty.Table):
+        key = f"g{len(groups)}"
+        extra = max(abs(x["offset_ns"]) for x in tests)
+        g = _group_runs(dk, key, tab.index_1[i], tab.index_2[j], edge, load, tests, extra_ns=extra)
+        g.update({"timing_type": tt, "constraint": f"{edge}_constraint", "point": [i, j]})
+        groups.append(g)
+
     for (tt, edge), pts in CONSTRAINT_POINTS.items():
+        tab = constraint_table(L, cell, tt, f"{edge}_constraint")
+        bench, e = tt.split("_")[0], 1 if edge == "rise" else 0
         for (i, j) in pts:
-            tabs = {n: constraint_table(L, cell, tt, n) for n in CONSTRAINT_KINDS}
-            tab = tabs[f"{edge}_constraint"]
-            s_clk, s_d = tab.index_1[i], tab.index_2[j]
+            # placed in the script from the table at the measured slews; offset_ns (the
+            # value at the index point and a relative margin) only sizes the slot
             val = tab.values[i][j]
-            mg = margin(val, "constraint")
-            e = 1 if edge == "rise" else 0
-            tests = [{"role": "pass", "bench": tt.split("_")[0], "e": e, "offset_ns": val + PLACE * mg},
-                     {"role": "fail", "bench": tt.split("_")[0], "e": e, "offset_ns": val - PLACE * mg}]
-            if tt == "hold_rising":
-                # the hold table is not the setup table: a setup run at the hold value
-                # plus its margin must fail
-                tests.append({"role": "sense", "bench": "setup", "e": e, "offset_ns": val + PLACE * mg})
-            key = f"g{len(groups)}"
-            extra = max(abs(x["offset_ns"]) for x in tests)
-            g = _group_runs(dk, key, s_clk, s_d, edge, load, tests, extra_ns=extra)
-            g.update({"timing_type": tt, "constraint": f"{edge}_constraint", "point": [i, j]})
-            groups.append(g)
+            group(tt, edge, i, j, [{"role": role, "bench": bench, "e": e, "value": tab, "ij": (i, j), "sign": sgn,
+                                    "kind": "constraint", "offset_ns": val * (1 + sgn * TOL["constraint"])}
+                                   for role, sgn in (("pass", 1), ("fail", -1))], tab)
+    # The hold table is not the setup table: a setup run with D the hold value plus its
+    # margin before CLK must fail, where the Liberty puts setup farthest above hold.
+    for edge in ("rise", "fall"):
+        st = constraint_table(L, cell, "setup_rising", f"{edge}_constraint")
+        ht = constraint_table(L, cell, "hold_rising", f"{edge}_constraint")
+        if (st.index_1, st.index_2) != (ht.index_1, ht.index_2):
+            raise DistemError(f"{cell.name}: setup_rising and hold_rising {edge}_constraint have different indices")
+        i, j = max(((a, b) for a in range(len(st.index_1)) for b in range(len(st.index_2))),
+                   key=lambda ab: st.values[ab[0]][ab[1]] - ht.values[ab[0]][ab[1]])
+        val = ht.values[i][j]
+        group("hold_rising", edge, i, j, [{"role": "sense", "bench": "setup", "e": 1 if edge == "rise" else 0,
+                                           "value": ht, "ij": (i, j), "sign": 1, "kind": "constraint",
+                                           "offset_ns": val * (1 + TOL["constraint"])}], ht)
     clk_pin = _cell(L, cell).find("pin", cell.clock)
+    s_pw = pulse_width_slew(lib_file.read_text(), str(lib_file))
     pw = []
     for which in ("high", "low"):
         w = _attr(clk_pin, f"min_pulse_width_{which}")
-        mg = margin(w, "pulse_width")
-        tests = [{"role": role, "bench": which, "e": e, "offset_ns": w + sgn * PLACE * mg}
-                 for role, sgn in (("pass", 1), ("fail", -1)) for e in (1, 0)]
-        # the driver's own output edge on CLK (no added capacitor), as the library states
-        s0 = q_table(L, cell, "cell_rise").index_1[0]       # sizes the slot only
-        g = _group_runs(dk, f"w{which}", s0, s0, "rise", load, tests, c_clk=0.0, c_d=0.0,
-                        extra_ns=w + mg)
+        tests = [{"role": role, "bench": which, "e": e, "value": w, "sign": sgn, "kind": "pulse_width",
+                  "offset_ns": w * (1 + sgn * TOL["pulse_width"])} for role, sgn in (("pass", 1), ("fail", -1))
+                 for e in (1, 0)]
+        # CLK at the slew the header states (the driver's capacitor set for it)
+        g = _group_runs(dk, f"w{which}", s_pw, s_pw, "rise", load, tests, extra_ns=w * (1 + TOL["pulse_width"]))
         g.update({"which": which})
         pw.append(g)
     # leakage: holds sized from the tables' slowest clk-to-Q
@@ -632,11 +688,12 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
         dk.sc.lines.append(f"option gmin={gm:g}")
         reads, tend = _leak_walk(dk, hold)
         dk.tran(hold, tend)
-        for n, (t, st) in enumerate(reads):
+        for n, (t_end, st) in enumerate(reads):
+            t = t_end - (1 - SLOT_READ) * hold            # not at the next step's edge
             k = f"lk{len(leak_reads)}"
             for src in ["vdp"] + [f"vam_{p.lower()}" for p in cell.inputs]:
                 dk.at(f"{k}_{src}", f"i({src})", t)
-            dk.at(f"{k}_mid", "i(vdp)", t - hold / 2)
+            dk.at(f"{k}_mid", "i(vdp)", t_end - hold / 2)
             dk.at(f"{k}_q", f"v(out_{dk.q.lower()})", t)
             leak_reads.append({"key": k, "gmin": f"{gm:g}", "step": n, "state": st})
     deck = folder / "verify_seq.spice"
@@ -756,26 +813,33 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
             _check(out, f"cell_{e}", where, t.at(s, ld), r["tcq_ns"], "delay")
             _check(out, f"{e}_transition", where, q_table(lib, cell, f"{e}_transition").at(s, ld), r["q_slew_ns"],
                    "transition")
-        # the pin's own energies: CLK with Q still, D in each clock state
-        still = {e: by(f"clk_{e}") for e in ("rise", "fall")}
-        e_still = {e: _mean([r["energy_pj"] for r in rs]) for e, rs in still.items()}
-        for e, rs in still.items():
+        # The pin's own energies: CLK's edges with Q still, D's edges in each clock state.
+        # The edges of one kind differ with the held state (dff_1: 7 % between Q=0 and Q=1
+        # for CLK); the Liberty's one value must lie within the tolerance of their span.
+        def span(check, where, lib_v, rs):
+            es = [r["energy_pj"] for r in rs]
+            nearest = min(max(lib_v, min(es)), max(es))
+            _check(out, check, f"{where}, {len(rs)} edge(s) {' '.join(f'{x:.4g}' for x in es)} pJ ({pt})",
+                   lib_v, nearest, "energy_edge")
+        for e in ("rise", "fall"):
+            rs = by(f"clk_{e}")
             s = _mean([r["slew_ns"] for r in rs])
-            _check(out, f"{clk} {e}_power", f"Q still, mean of {len(rs)} edges ({pt}, slew {s:.4g} ns)",
-                   pin_power(lib, cell, clk, None, f"{e}_power").at(s), e_still[e], "energy_edge")
+            span(f"{clk} {e}_power", f"Q still, slew {s:.4g} ns", pin_power(lib, cell, clk, None, f"{e}_power").at(s), rs)
         for when, tag in ((f"!{clk}", "clk0"), (clk, "clk1")):
             for e in ("rise", "fall"):
                 rs = by(f"d_{e}_{tag}")
                 s = _mean([r["slew_ns"] for r in rs])
-                _check(out, f"{d} {e}_power", f"when {when}, mean of {len(rs)} edges ({pt}, slew {s:.4g} ns)",
-                       pin_power(lib, cell, d, when, f"{e}_power").at(s), _mean([r["energy_pj"] for r in rs]),
-                       "energy_edge")
+                span(f"{d} {e}_power", f"when {when}, slew {s:.4g} ns",
+                     pin_power(lib, cell, d, when, f"{e}_power").at(s), rs)
+        # Q's: the switching edge's energy less the Liberty's own CLK rise_power (the
+        # library's convention: CLK's pin power plus Q's is the event's energy)
         for what in ("q_rise", "q_fall"):
             r = by(what)[0]
-            e = what[2:]
-            sim = r["energy_pj"] - ld * v * v / 2 - e_still["rise"]
-            _check(out, f"{qn} {e}_power", f"CLK rise switching Q, less CLK's own ({pt}, slew {r['slew_ns']:.4g} ns)",
-                   q_table(lib, cell, f"{e}_power").at(r["slew_ns"], ld), sim, "energy_edge")
+            e, s = what[2:], r["slew_ns"]
+            own = pin_power(lib, cell, clk, None, "rise_power").at(s)
+            _check(out, f"{qn} {e}_power", f"CLK rise switching Q less the Liberty's CLK rise_power "
+                   f"{own:.4g} pJ ({pt}, slew {s:.4g} ns)", q_table(lib, cell, f"{e}_power").at(s, ld),
+                   r["energy_pj"] - ld * v * v / 2 - own, "energy_edge")
         lib_sum = sum(_event_energy(lib, cell, r, ld) for r in rows)
         _check(out, "internal_power sum", f"closed cycle of {len(rows)} events ({pt})", lib_sum,
                sum(r["vpwr_pj"] for r in rows) - ld * v * v, "energy_sum")
@@ -807,7 +871,7 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
         for r in g["runs"]:
             s_d = r.get("d_slew_ns", g["d_slew_ns"])
             val = tab.at(g["clk_slew_ns"], s_d)
-            mg = margin(val, "constraint")
+            mg = margin(val, "constraint", g["ref_tcq_ns"])
             ok_run = passes(r, g["ref_tcq_ns"], v, meas["pushout"])
             where = (f"{r['role']} run at point {g['point']} (CLK slew {g['clk_slew_ns']:.4g} ns, D {g['d_edge']} "
                      f"slew {s_d:.4g} ns): D {r['offset_ns']:.4g} ns {'before' if r['bench'] == 'setup' else 'after'} CLK, "
@@ -826,7 +890,7 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
     clk_pin = c.find("pin", clk)
     for g in meas["pulse_width"]:
         w = _attr(clk_pin, f"min_pulse_width_{g['which']}")
-        mg = margin(w, "pulse_width")
+        mg = margin(w, "pulse_width", g["ref_tcq_ns"])
         for role in ("pass", "fail"):
             rs = [r for r in g["runs"] if r["role"] == role]
             res = [passes(r, g["ref_tcq_ns"], v, meas["pushout"]) for r in rs]
