@@ -11,9 +11,12 @@ sources. This bench:
 * runs every transient of one cell and corner in ONE ngspice process (a
   `.control` script that `alter`s the sources and capacitors between runs);
   where a run must place a pin edge at a given time from another pin's
-  edge, the script first measures the chains' delays in a reference run of
-  the same capacitors and computes the source times from them (`let`), and
-  every offset that is judged is the one measured at the pins afterwards;
+  edge, the script first measures the chains' delays and the pins' slews in
+  a reference run of the same capacitors, reads the constraint table at
+  those slews (the chain cannot reach the smallest index: 17 ns against
+  11 ns at tt) and computes the source times from them (`let`); every offset
+  that is judged is the one measured at the pins afterwards (placement came
+  within 2.5 ns of its aim at ss, 0.4 ns at tt);
 * reads leakage from long static holds of the same cell, its drivers walking
   it through every (CLK, D, Q) state, with gmin at spice.GMIN_STATIC and ten
   times lower (VPWR's power plus what each driver delivers into its pin). A
@@ -31,8 +34,9 @@ the VPWR energy of that cycle; timing_sense non_unate and timing_type
 rising_edge as the runs show them; setup_rising and hold_rising, rise and
 fall, by pass/fail runs a margin either side of the table's value at every
 row and column of the tables (CONSTRAINT_POINTS), and the hold table run as
-a setup must fail; min_pulse_width_high/low by pulses a margin above and
-below; pin capacitance of CLK and D; leakage_power in every `when` state and
+a setup must fail (where the Liberty puts setup farthest above hold);
+min_pulse_width_high/low by pulses a margin above and below, both Q edges,
+at the CLK slew the header states; pin capacitance of CLK and D; leakage_power in every `when` state and
 cell_leakage_power at both gmin values; max_transition/max_capacitance; the
 ff group, Q's function and CLK's `clock : true`. `compare` is pure Python on
 the measurement record and the parsed Liberty, so a damaged Liberty is
@@ -42,6 +46,15 @@ The library's criterion for every constraint and pulse width (the flop's
 characterisation): a run passes when Q has reached the captured value at
 the end of the cycle and its clk-to-Q is at most (1 + PUSHOUT) x the clk-to-Q
 of the same edge with D settled long before (the reference run).
+
+The pin's own energies: CLK's with Q still and D's in each clock state vary
+with the state held (dff_1: 7 % between D=Q=0 and D=Q=1 for a CLK edge); the
+Liberty's one value (no `when` on the held state) must lie within the
+tolerance of the span the states measure. Q's is the switching edge's
+energy less the Liberty's own CLK rise_power, the library's convention.
+
+Cost (dff_1): 54 transients in one process, 32 s at tt and ff, 37 s at ss;
+the off-grid step one process of one transient, 6-7 s.
 """
 from __future__ import annotations
 
@@ -66,16 +79,33 @@ from .verify import (DRIVER, GMINS, MID, SETTLE, SLEW_HI, SLEW_LO, SPEED, SRC_ED
 # Tolerances. Relative to the Liberty value for figures; for constraints and
 # pulse widths the margin either side of the table's value (relative, with
 # MARGIN_FLOOR_TCQ as its least) inside which the pass and the fail run must sit.
-# Measured (largest deviation over dff_1 at tt, ss and ff; see the note of each):
+# Measured: the largest deviation of this bench from the committed dff_1 Liberty
+# over tt, ss and ff (per corner in the comment):
 TOL = {
-    "delay": 0.10,          # cell_rise, cell_fall
-    "transition": 0.10,     # rise_transition, fall_transition
-    "energy_edge": 0.05,    # each rise_power/fall_power under the library's convention
-    "energy_sum": 0.05,     # the closed cycle's Liberty energies against its VPWR energy
-    "capacitance": 0.10,    # capacitance, rise_capacitance, fall_capacitance
-    "leakage": 0.05,        # leakage_power per state, cell_leakage_power
-    "constraint": 0.10,     # setup/hold margin, relative to the table's value
-    "pulse_width": 0.10,    # min_pulse_width margin, relative to the Liberty's value
+    # cell_rise 2.0 % (ff; tt 1.6, ss 0.5), cell_fall 1.5 % (ff; tt 1.2, ss 0.4). Rise and
+    # fall differ by 35 % at one point (tt: 297 / 409 ns): a swapped edge fails.
+    "delay": 0.05,
+    # rise_transition 0.2 % (ss), fall_transition 0.5 % (ff)
+    "transition": 0.05,
+    # the Liberty's value against the span of the held states' edges: CLK rise_power
+    # 3.0 % (ss; tt 2.4, ff 1.8); D 2.2 % (ff fall when CLK); Q 0.7 % (ff rise). CLK
+    # fall_power 25.7 % (ss; tt 25.5, ff 25.2): the committed value is above every state
+    # measured (1.43-1.61 fJ against 2.08-2.15 fJ), not within this tolerance.
+    "energy_edge": 0.05,
+    # the closed cycle's Liberty energies against its VPWR energy: 12.4 % (tt; ss 12.4,
+    # ff 12.3), the excess of CLK fall_power above (four CLK falls a cycle)
+    "energy_sum": 0.05,
+    # capacitance 0.2 %, rise_capacitance 0.2 %, fall_capacitance 0.4 % (ff)
+    "capacitance": 0.05,
+    # leakage_power per state 0.3 % (ss), cell_leakage_power 0.2 % (ss), both gmin values
+    "leakage": 0.05,
+    # setup/hold margin: every pass run (0.8 margin above the value) met the criterion at
+    # all three corners; every fail run (0.8 below) missed it but one: tt hold_rising
+    # rise_constraint at CLK 53 ns / D 17 ns held with D 14.1 ns after CLK where the table
+    # (interpolated between D slew 11 and 53 ns) says 20.3 ns
+    "constraint": 0.10,
+    # min_pulse_width_high/low: pass and fail pulses as expected at tt, ss and ff
+    "pulse_width": 0.10,
 }
 # The least margin of a constraint or pulse width, as a fraction of the group's reference
 # clk-to-Q (mean of the Q edges): a constraint is resolved on the time scale of the
