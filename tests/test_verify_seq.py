@@ -302,7 +302,8 @@ def test_the_hold_table_run_as_a_setup_must_fail():
         m = synth(lib)
         g = _group(m, *tt_edge)
         r = next(x for x in g["runs"] if x["role"] == "sense")
-        val = vs.constraint_table(lib, TC, *tt_edge[:1], f"{tt_edge[1]}_constraint").at(g["clk_slew_ns"], r["d_slew_ns"])
+        tab = vs.constraint_table(lib, TC, tt_edge[0], f"{tt_edge[1]}_constraint")
+        val = tab.at(g["clk_slew_ns"], r["d_slew_ns"])
         r["offset_ns"] = val - DELTA_NS            # D not even at the hold value: proves nothing
         assert not _finding(vs.compare(m, lib, TC), f"{tt_edge[0]} {tt_edge[1]}_constraint as setup").ok
         r["offset_ns"] = val + DELTA_NS
@@ -413,7 +414,8 @@ def test_exact_entries_fail_when_wrong(edit, check):
 def test_a_missing_or_misshapen_table_is_one_bad_finding():
     text = FIXTURE.read_text()
     lib = fixture_lib()
-    fs = vs.compare(synth(lib), fixture_lib(text.replace('timing_type : "hold_rising"', 'timing_type : "hold_falling"')), TC)
+    no_hold = text.replace('timing_type : "hold_rising"', 'timing_type : "hold_falling"')
+    fs = vs.compare(synth(lib), fixture_lib(no_hold), TC)
     assert len(fs) == 1 and fs[0].check == "tables" and "hold_rising" in fs[0].sim
     short = text.replace('values ("0.001538, 0.001534, 0.001522")', 'values ("0.001538, 0.001534")')
     assert short != text
@@ -576,7 +578,8 @@ def _swap_setup_hold(cg, _):
     d = next(p for p in cg.groups if p.kind == "pin" and p.args == ("D",))
     for g in d.groups:
         if g.kind == "timing":
-            _set_attr(g, "timing_type", {"setup_rising": "hold_rising", "hold_rising": "setup_rising"}[g.attr("timing_type")[0]])
+            other = {"setup_rising": "hold_rising", "hold_rising": "setup_rising"}[g.attr("timing_type")[0]]
+            _set_attr(g, "timing_type", other)
 
 
 def _swap_pulse(cg, _):
@@ -625,7 +628,8 @@ MUTANTS = {
     "swap_rise_fall_constraint_setup": _swap_kinds("rise_constraint", "fall_constraint", "setup_rising"),
     "swap_rise_fall_constraint_hold": _swap_kinds("rise_constraint", "fall_constraint", "hold_rising"),
     "swap_min_pulse_width": _swap_pulse,
-    **{f"transposed_{tt}_{k}": _transpose(k, tt) for tt in ("setup_rising", "hold_rising") for k in vs.CONSTRAINT_KINDS},
+    **{f"transposed_{tt}_{k}": _transpose(k, tt) for tt in ("setup_rising", "hold_rising")
+       for k in vs.CONSTRAINT_KINDS},
     "capacitance_halved": _cap_halved,
     "leakage_when_swapped": _when_swapped,
     "other_corners_tables": _other_corner,
@@ -678,3 +682,19 @@ def test_leakage_does_not_move_with_gmin_ten_times_lower(measured, key, corner_n
     assert set(committed) == set(m["leakage"][low]) and len(committed) == 8
     for sk, (when, value) in committed.items():
         assert vs.within(value, m["leakage"][low][sk], vs.TOL["leakage"]), (when, value, m["leakage"][low][sk])
+
+
+# ---- bad input ----------------------------------------------------------------------------------
+
+def test_the_pulse_width_slew_is_read_from_the_header_or_refused():
+    assert vs.pulse_width_slew(" * min_pulse_width_high/low at CLK slew 24 ns, the larger", "x") == 24.0
+    with pytest.raises(DistemError, match="states no CLK slew"):
+        vs.pulse_width_slew("/* no such line */", "nokit.lib")
+
+
+def test_an_unknown_corner_or_a_missing_liberty_is_named():
+    cell = next(iter(FLOPS.values()))
+    with pytest.raises(DistemError, match="unknown corner 'xx_025C_0v50'"):
+        vs.measure(cell, "xx_025C_0v50")
+    with pytest.raises(DistemError, match="missing.lib"):
+        vs.measure(cell, CORNERS[0], lib_path=Path("missing.lib"))

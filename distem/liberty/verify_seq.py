@@ -606,7 +606,8 @@ def _read_group(m: dict, g: dict, v: float, rec: dict) -> dict:
         tq = m.get(f"{k}_q")
         placed = m[f"{k}_placed"] * 1e9
         run = {"role": t["role"], "bench": t["bench"], "q_edge": "rise" if _expect(t) else "fall",
-               "expect": _expect(t), "d_level": t["e"], "placed_ns": placed, "offset_ns": off * 1e9, "q_end_v": m[f"{k}_qe"],
+               "expect": _expect(t), "d_level": t["e"], "placed_ns": placed, "offset_ns": off * 1e9,
+               "q_end_v": m[f"{k}_qe"],
                "tcq_ns": None if tq is None else (tq - tc) * 1e9}
         if f"{k}_ds" in m:
             run["d_slew_ns"] = abs(m[f"{k}_ds"]) * 1e9
@@ -838,7 +839,8 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
             s = r["slew_ns"]
             where = f"{clk}->{qn} {e} ({pt}, CLK slew {s:.4g} ns)"
             if not t.index_1[0] <= s <= t.index_1[-1]:
-                out.append(Finding("pin_slew", where, f"{t.index_1[0]:g}-{t.index_1[-1]:g} ns", f"{s:.4g} ns", 0, False))
+                out.append(Finding("pin_slew", where, f"{t.index_1[0]:g}-{t.index_1[-1]:g} ns", f"{s:.4g} ns",
+                                   0, False))
                 continue
             _check(out, f"cell_{e}", where, t.at(s, ld), r["tcq_ns"], "delay")
             _check(out, f"{e}_transition", where, q_table(lib, cell, f"{e}_transition").at(s, ld), r["q_slew_ns"],
@@ -854,7 +856,8 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
         for e in ("rise", "fall"):
             rs = by(f"clk_{e}")
             s = _mean([r["slew_ns"] for r in rs])
-            span(f"{clk} {e}_power", f"Q still, slew {s:.4g} ns", pin_power(lib, cell, clk, None, f"{e}_power").at(s), rs)
+            span(f"{clk} {e}_power", f"Q still, slew {s:.4g} ns",
+                 pin_power(lib, cell, clk, None, f"{e}_power").at(s), rs)
         for when, tag in ((f"!{clk}", "clk0"), (clk, "clk1")):
             for e in ("rise", "fall"):
                 rs = by(f"d_{e}_{tag}")
@@ -904,7 +907,8 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
             mg = margin(val, "constraint", g["ref_tcq_ns"])
             ok_run = passes(r, g["ref_tcq_ns"], v, meas["pushout"])
             where = (f"{r['role']} run at point {g['point']} (CLK slew {g['clk_slew_ns']:.4g} ns, D {g['d_edge']} "
-                     f"slew {s_d:.4g} ns): D {r['offset_ns']:.4g} ns {'before' if r['bench'] == 'setup' else 'after'} CLK, "
+                     f"slew {s_d:.4g} ns): D {r['offset_ns']:.4g} ns "
+                     f"{'before' if r['bench'] == 'setup' else 'after'} CLK, "
                      f"{'captured' if ok_run else 'not captured in time'}; margin {mg:.3g} ns")
             if r["role"] == "pass":
                 ok = ok_run and r["offset_ns"] <= val + mg
@@ -992,7 +996,8 @@ def order(libs: dict[str, liberty.Group], meas: dict[str, dict[str, dict]], cell
                     try:
                         ta, tb = get(libs[a]), get(libs[b])
                     except DistemError as exc:
-                        out.append(Finding("corner_order", f"{cell.name} {name}", "readable tables", str(exc), 0, False))
+                        out.append(Finding("corner_order", f"{cell.name} {name}", "readable tables", str(exc),
+                                           0, False))
                         continue
                     xs, cs = _inside(ta.index_1, tb.index_1), _inside(ta.index_2, tb.index_2)
                     worse = [(x, y) for x in xs for y in cs if not ta.at(x, y) > tb.at(x, y)]
@@ -1090,7 +1095,8 @@ def offgrid_check(run: Run, corner: str, lib: Path | None = None, folder: Path |
         figs.append(f"{e} sim {r['ref_tcq_ns'][e]:.4g} ns, table {expect:.4g} ns "
                     f"({100 * (r['ref_tcq_ns'][e] - expect) / expect:+.2f} %, tol {tol:.3g} ns)")
     inside = t.index_1[1] < slew < t.index_1[2] and t.index_2[2] < load < t.index_2[3]
-    fig = f"{cell.name} {cell.clock}->{cell.outputs[0]} at CLK slew {slew:.4g} ns, load {load:.4g} pF: " + "; ".join(figs)
+    fig = (f"{cell.name} {cell.clock}->{cell.outputs[0]} at CLK slew {slew:.4g} ns, load {load:.4g} pF: "
+           + "; ".join(figs))
     if not inside:
         fig += f"; not between index points 1-2 / 2-3 ({t.index_1[1]}-{t.index_1[2]} ns)"
     return StepResult(step, ok and inside, fig)
