@@ -510,14 +510,14 @@ def test_leakage_order_follows_the_simulations():
 # ---- the committed flop Liberty: the bench's own record, and mutants ---------------------------
 
 def _record(cell: Cell, corner: str) -> dict:
-    """The bench's record of the committed Liberty: the one on disk when it was sized
-    from this very file, else measured now (one ngspice process)."""
+    """The bench's record of the committed Liberty: the one on disk when this very
+    bench measured it from this very file, else measured now (one ngspice process)."""
     lib_file = liberty.lib_path(corner)
     sha = hashlib.sha256(lib_file.read_bytes()).hexdigest()
     path = vs.record_path(cell, corner)
     if path.is_file():
         rec = json.loads(path.read_text())
-        if rec.get("liberty_sha256") == sha:
+        if rec.get("liberty_sha256") == sha and rec.get("bench_sha256") == vs.bench_sha256():
             return rec
     return vs.measure(cell, corner)
 

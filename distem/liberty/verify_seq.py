@@ -650,6 +650,11 @@ def _flop_q(walk: list[tuple[int, int]]) -> list[int | None]:
 
 # ---------------------------------------------------------------- measure
 
+def bench_sha256() -> str:
+    """This bench's source: a record made by other code is not reused."""
+    return hashlib.sha256(Path(__file__).read_bytes()).hexdigest()
+
+
 def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
             folder: Path | None = None, out: Path | None = None) -> dict:
     """Run the flop's bench at `corner` (one ngspice process) and write its record
@@ -735,6 +740,7 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
     rec = {"cell": cell.name, "corner": corner.name, "model": corner.model, "vdd": v, "temp": corner.temp,
            "netlist": paths.portable(run.pex_spice), "driver": DRIVER, "gmins": [f"{g:g}" for g in GMINS],
            "liberty_sha256": hashlib.sha256(lib_file.read_bytes()).hexdigest(),   # the file that sized it
+           "bench_sha256": bench_sha256(),
            "pushout": PUSHOUT, "transients": sum(1 for ln in dk.sc.lines if ln.startswith("tran ")),
            "energy_runs": [], "constraints": [], "pulse_width": [], "leakage": {}}
     for pl in energy:
