@@ -71,6 +71,9 @@ def _row(name: str, corner: str, netlist: str, area: float, rec: dict, cell: Cel
 
 
 def write(cell: Cell) -> "paths.Path":
+    if cell.kind == "flop":
+        from . import flopreport
+        return flopreport.write(cell)
     run = Run.of(cell)
     steps = {r["step"]: r for r in _load(run.root / "check.json")}
     kit = kit_records(cell) if cell.kit_peer else {}

@@ -17,9 +17,14 @@ parasitic C):
   (pre-layout, on their own supply) behind a 0 V source, as distem.bench;
 * the flop's VPWR/VPB and VGND/VNB on sources of their own.
 
-Clock period T (PERIOD_S, per model section, from measurement). Cycle k:
-CLK low [kT, kT + T/2), high [kT + T/2, (k+1)T) (source times; the pins lag
-by the chain's delay). Runs, every time from the sources:
+Clock period T, measured in the process: a calibration run (the toggle run
+below at CAL_PERIOD_S of the corner's model section) gives Q's settling
+after the CLK pin's 50 % (to within RAIL_FRACTION of the rail), and T =
+SETTLE_PERIODS x the longer of its rise and fall; every later time is a
+multiple of T. So each flop runs at a period of its own speed (at ss the
+kit's dfxtp_1 settles 30 times slower than dff_1) and the bisections'
+resolution is a fixed fraction of it. Cycle k: CLK low [kT, kT + T/2), high
+[kT + T/2, (k+1)T) (source times; the pins lag by the chain's delay). Runs:
 
 * toggle: D rises at 1.25T and falls at 2.25T (activity 1: D changes every
   cycle, a quarter period before the capturing edge). clk-to-Q rise (edge at
@@ -240,10 +245,10 @@ def circuit(flop: Flop, cell: Cell, corner: Corner, folder: Path, vdd: float | N
     if sources not in ("pulse", "pwl"):
         raise DistemError(f"source kind '{sources}' is not pulse or pwl")
     v = corner.vdd if vdd is None else vdd
-    drv = registry()[DRIVER]
-    dsub = _sub(Run.of(drv).pex_spice, drv.name, folder)
     if not Path(flop.netlist).is_file():
         raise DistemError(f"{flop.name}: extracted netlist {flop.netlist} is missing (run the extraction first)")
+    drv = registry()[DRIVER]
+    dsub = _sub(Run.of(drv).pex_spice, drv.name, folder)
     dut = _sub(flop.netlist, flop.subckt, folder)
     fo_path, fo_pins = _fanout_sub(folder)
     clk, d, q = cell.clock, cell.data_inputs[0], cell.outputs[0]
@@ -672,71 +677,98 @@ def lib_state_when(cell: Cell, state: str) -> str:
     return "&".join(p if b == "1" else f"!{p}" for p, b in zip(pins, state))
 
 
+def items(cell: Cell) -> dict[str, tuple[str, tuple]]:
+    """Every figure the report prints for our flop that the Liberty also holds:
+    name -> (tolerance kind, its path in a `measure` record)."""
+    clk, d = cell.clock, cell.data_inputs[0]
+    out = {"area": ("area", ("area_um2",))}
+    for e in ("rise", "fall"):
+        out[f"clk-to-Q {e}"] = ("clk_to_q", ("clk_to_q_ns", e))
+    for kind in ("setup", "hold"):
+        for e in ("rise", "fall"):
+            out[f"{kind} D {e}"] = ("constraint", ("constraints", f"{kind}_{e}", "ns"))
+    out["energy activity 1"] = ("energy", ("energy_fj", "activity1"))
+    out["energy D constant"] = ("energy", ("energy_fj", "d_constant"))
+    out["leakage mean"] = ("leakage", ("leakage_nw",))
+    for c, dv, qv in STATES:
+        out[f"leakage {c}{dv}{qv}"] = ("leakage", ("leakage_states_nw", f"{c}{dv}{qv}"))
+    for p in (clk, d):
+        for e in ("rise", "fall"):
+            out[f"{p} {e}_capacitance"] = ("capacitance", ("pin_cap_ff", p, e))
+    return out
+
+
+def get(rec: dict, path: tuple):
+    for k in path:
+        rec = rec[k]
+    return rec
+
+
+def lib_figures(rec: dict, lib, cell: Cell) -> dict[str, tuple[float, float, str]]:
+    """What the Liberty `lib` gives for every item at the record's own bench
+    point: name -> (value in the record's units, relative tolerance, where)."""
+    c = lib.find("cell", cell.name)
+    clk, d, q = cell.clock, cell.data_inputs[0], cell.outputs[0]
+    pq, pd, pc = c.find("pin", q), c.find("pin", d), c.find("pin", clk)
+    edge = _timing(pq, clk, "rising_edge")
+    cs, ds, ld = rec["clk_slew_ns"], rec["d_slew_ns"], rec["load_pf"]
+    out = {"area": (float(c.attr("area")[0]), 0.0, "Liberty area against the LEF SIZE, um2")}
+    tcq = {}
+    for e in ("rise", "fall"):
+        tcq[e] = _table(edge, f"cell_{e}").at(cs["rise"], ld[e])
+        out[f"clk-to-Q {e}"] = (tcq[e], TOL["clk_to_q"], f"cell_{e} at CLK slew {cs['rise']:.4g} ns, "
+                                f"load {ld[e]:.4g} pF (ns)")
+    scale = (tcq["rise"] + tcq["fall"]) / 2
+    for kind in ("setup", "hold"):
+        g = _timing(pd, clk, f"{kind}_rising")
+        for e in ("rise", "fall"):
+            lv = _table(g, f"{e}_constraint").at(cs["rise"], ds[e])
+            tol = max(TOL["constraint"], CONSTRAINT_ABS * scale / abs(lv) if lv else math.inf)
+            out[f"{kind} D {e}"] = (lv, tol, f"{kind}_rising {e}_constraint at CLK slew {cs['rise']:.4g} ns, "
+                                    f"D slew {ds[e]:.4g} ns (ns)")
+    # energy per cycle: the Liberty's internal energies of the cycle's events
+    # plus the load's C V^2 per Q rise (pJ -> fJ)
+    v = rec["vdd"]
+    pclk = _power(pc)
+    e_clk = _table(pclk, "rise_power").at(cs["rise"], 0) + _table(pclk, "fall_power").at(cs["fall"], 0)
+    pdl = _power(pd, when=f"!{clk}")
+    e_d = _table(pdl, "rise_power").at(ds["rise"], 0) + _table(pdl, "fall_power").at(ds["fall"], 0)
+    pqg = _power(pq, related=clk)
+    e_q = (_table(pqg, "rise_power").at(cs["rise"], ld["rise"])
+           + _table(pqg, "fall_power").at(cs["rise"], ld["fall"]))
+    c_v2 = rec["load_charge_pf"]["rise"] * v * v
+    out["energy activity 1"] = ((e_d + 2 * e_clk + e_q + c_v2) / 2 * 1e3, TOL["energy"],
+                                "(D !CLK rise+fall + 2 x CLK rise+fall + Q rise+fall + C V^2) / 2 (fJ)")
+    out["energy D constant"] = (e_clk * 1e3, TOL["energy"], "CLK rise_power + fall_power (fJ)")
+    out["leakage mean"] = (float(c.attr("cell_leakage_power")[0]), TOL["leakage"], "cell_leakage_power (nW)")
+    states = {g.attr("when")[0]: float(g.attr("value")[0]) for g in c.groups if g.kind == "leakage_power"}
+    for cc, dv, qv in STATES:
+        when = lib_state_when(cell, f"{cc}{dv}{qv}")
+        if when not in states:
+            raise DistemError(f"{cell.name}: no leakage_power when \"{when}\"")
+        out[f"leakage {cc}{dv}{qv}"] = (states[when], TOL["leakage"], f"leakage_power when {when} (nW)")
+    for p, g in ((clk, pc), (d, pd)):
+        for e in ("rise", "fall"):
+            out[f"{p} {e}_capacitance"] = (float(g.attr(f"{e}_capacitance")[0]) * 1e3, TOL["capacitance"],
+                                          f"pin {p} {e}_capacitance (fF)")
+    return out
+
+
 def report_findings(rec: dict, lib, cell: Cell) -> list:
     """Every figure the flop report prints for our cell (a `measure` record)
-    against the Liberty `lib` (parsed)."""
+    against the Liberty `lib` (parsed); a group or table that cannot be read
+    is one failing finding."""
     from .liberty.verify import Finding, within
-    out: list = []
-
-    def check(kind: str, where: str, lib_v: float, sim: float, tol: float | None = None):
-        t = TOL[kind] if tol is None else tol
-        out.append(Finding(kind, where, lib_v, sim, t, within(lib_v, sim, t)))
-
     try:
-        c = lib.find("cell", cell.name)
-        clk, d, q = cell.clock, cell.data_inputs[0], cell.outputs[0]
-        pq, pd, pc = c.find("pin", q), c.find("pin", d), c.find("pin", clk)
-        edge = _timing(pq, clk, "rising_edge")
-        cs = rec["clk_slew_ns"]
-        ld = rec["load_pf"]
-        tcq_lib = {}
-        for e in ("rise", "fall"):
-            tcq_lib[e] = _table(edge, f"cell_{e}").at(cs["rise"], ld[e])
-            check("clk_to_q", f"clk-to-Q {e} (CLK slew {cs['rise']:.4g} ns, load {ld[e]:.4g} pF)",
-                  tcq_lib[e], rec["clk_to_q_ns"][e])
-        scale = (tcq_lib["rise"] + tcq_lib["fall"]) / 2
-        ds = rec["d_slew_ns"]
-        for kind in ("setup", "hold"):
-            g = _timing(pd, clk, f"{kind}_rising")
-            for e in ("rise", "fall"):
-                lv = _table(g, f"{e}_constraint").at(cs["rise"], ds[e])
-                tol = max(TOL["constraint"], CONSTRAINT_ABS * scale / abs(lv) if lv else math.inf)
-                check("constraint", f"{kind} D {e} (CLK slew {cs['rise']:.4g} ns, D slew {ds[e]:.4g} ns)",
-                      lv, rec["constraints"][f"{kind}_{e}"]["ns"], tol)
-        # energy per cycle: the Liberty's internal energies of the cycle's events
-        # plus the load's C V^2 per Q rise (pJ -> fJ)
-        v = rec["vdd"]
-        pclk = _power(pc)
-        e_clk = _table(pclk, "rise_power").at(cs["rise"], 0) + _table(pclk, "fall_power").at(cs["fall"], 0)
-        pdl = _power(pd, when=f"!{clk}")
-        e_d = _table(pdl, "rise_power").at(ds["rise"], 0) + _table(pdl, "fall_power").at(ds["fall"], 0)
-        pqg = _power(pq, related=clk)
-        e_q = _table(pqg, "rise_power").at(cs["rise"], ld["rise"]) + _table(pqg, "fall_power").at(cs["rise"], ld["fall"])
-        c_v2 = rec["load_charge_pf"]["rise"] * v * v
-        lib_act = (e_d + 2 * e_clk + e_q + c_v2) / 2 * 1e3
-        check("energy", "per cycle at activity 1 (D changes while CLK is low)", lib_act,
-              rec["energy_fj"]["activity1"])
-        check("energy", "per cycle with D constant", e_clk * 1e3, rec["energy_fj"]["d_constant"])
-        check("leakage", "mean over the 8 (CLK, D, Q) states", float(c.attr("cell_leakage_power")[0]),
-              rec["leakage_nw"])
-        states = {}
-        for g in c.groups:
-            if g.kind == "leakage_power":
-                states[g.attr("when")[0]] = float(g.attr("value")[0])
-        for sk, p in sorted(rec["leakage_states_nw"].items()):
-            when = lib_state_when(cell, sk)
-            if when not in states:
-                out.append(Finding("leakage", f"state {when}", "a leakage_power group", "none", 0, False))
-                continue
-            check("leakage", f"state {when}", states[when], p)
-        for pin, g in ((clk, pc), (d, pd)):
-            for e in ("rise", "fall"):
-                check("capacitance", f"pin {pin} {e}_capacitance", float(g.attr(f"{e}_capacitance")[0]),
-                      rec["pin_cap_ff"][pin][e] * 1e-3)
-        area = float(c.attr("area")[0])
-        out.append(Finding("area", "LEF SIZE", area, rec["area_um2"], 0, abs(area - rec["area_um2"]) <= 1e-6))
+        ref = lib_figures(rec, lib, cell)
     except DistemError as exc:
-        out.append(Finding("tables", cell.name, "readable groups and tables", str(exc), 0, False))
+        return [Finding("tables", cell.name, "readable groups and tables", str(exc), 0, False)]
+    out = []
+    for name, (kind, path) in items(cell).items():
+        lv, tol, where = ref[name]
+        sim = get(rec, path)
+        ok = abs(sim - lv) <= 1e-6 if kind == "area" else within(lv, sim, tol)
+        out.append(Finding(kind, f"{name}: {where}", lv, sim, tol, ok))
     return out
 
 
