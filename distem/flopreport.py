@@ -33,7 +33,7 @@ def records(cell: Cell) -> dict[str, dict[str, dict]]:
 def _ratio(a: float, b: float) -> str:
     if a == 0 or b == 0 or (a > 0) != (b > 0):
         return "n/a (signs differ)" if a and b else "n/a"
-    return f"{a / b:.2f}"
+    return f"{a / b:.3g}"
 
 
 def _vmin(rec: dict) -> tuple[float, str]:

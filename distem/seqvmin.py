@@ -40,8 +40,10 @@ from .errors import DistemError
 GRID_V = 0.01               # supply step
 FLOOR_V = 0.10              # the search's lower end (must fail)
 SEARCH_STEPS = 6            # halvings: ceil(log2((0.50 - 0.10) / 0.01)) = 6
-CAL_SLOPE_V = 0.03          # calibration period x exp((0.5 V - V) / this); the settling measured on
-                            # distem__dff_1 grows more slowly (see the record's calibration rows)
+CAL_SLOPE_V = 0.03          # calibration period x exp((0.5 V - V) / this). Q's settling measured
+                            # from 0.5 V down grows as exp(-V / S) with S 0.051 V (dff_1 tt), 0.046 V
+                            # (dff_1 ss), 0.039 V (dfxtp_1 tt), 0.036 V (dfxtp_1 ss): a smaller S
+                            # keeps the calibration period ahead of the settling
 CAL_MARGIN = 4.0            # calibration period = this x the report bench's period, scaled
 SETTLE_PERIODS = 10.0       # capture period = this x Q's measured settling at that supply
 EDGE_FRACTION = 1e-3        # source edges, fraction of the period
