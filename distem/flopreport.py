@@ -114,11 +114,15 @@ def text(cell: Cell, recs: dict[str, dict[str, dict]], steps: list[dict] | None)
               f"load on the same supply; {first['vmin_ours']['period_rule']}; {first['vmin_ours']['numerics']}.", ""]
     for c, row in recs.items():
         lines += [f"### {c}", ""] + corner_table(cell, c, row) + [""]
-    tgt = ", ".join(f"{m} {v:.2f} V" for m, v in seqvmin.TARGETS_V.items())
-    lines += [f"Lowest-supply targets of {cell.name} (specification): at most {tgt}: "
-              + "; ".join(f"{c} {row['vmin_ours']['vmin_v']:.2f} V "
-                          f"({'met' if row['vmin_ours']['vmin_v'] <= seqvmin.TARGETS_V[row['ours']['model']] + 1e-9 else 'NOT met'})"
-                          for c, row in recs.items() if row["ours"]["model"] in seqvmin.TARGETS_V) + ".", "",
+    targets = seqvmin.targets(cell)
+    if targets:
+        tgt = ", ".join(f"{m} {v:.2f} V" for m, v in targets.items())
+        met = [f"{c} {row['vmin_ours']['vmin_v']:.2f} V ("
+               + ("met" if seqvmin.meets(row["vmin_ours"]["vmin_v"], targets[row["ours"]["model"]]) else "NOT met") + ")"
+               for c, row in recs.items() if row["ours"]["model"] in targets]
+        lines += [f"Lowest-supply targets of {cell.name} (specification, cell.toml): at most {tgt}: "
+                  + "; ".join(met) + ".", ""]
+    lines += [
               "## Cost of the benches", "",
               "| bench | cell | corner | ngspice processes | transient runs | wall s |", "|---|---|---|---|---|---|"]
     for c, row in recs.items():

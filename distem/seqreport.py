@@ -61,6 +61,7 @@ from __future__ import annotations
 import json
 import math
 import re
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -615,16 +616,27 @@ def measure_all(cell: Cell, corners: list[str] | None = None, which: tuple[str, 
 # Tolerances of the report's figures against the committed Liberty, at the
 # bench's own CLK and D slews and Q load (relative to the Liberty value unless
 # stated). Measured deviations: see each entry.
+# Measured on distem__dff_1 at tt, ss, ff against the characteriser's Liberty:
 TOL = {
-    "clk_to_q": 0.05,       # cell_rise / cell_fall; 5 % tells rise from fall (dff_1: 21-26 % apart)
-    "constraint": 0.10,     # setup / hold, or CONSTRAINT_ABS x the Liberty's clk-to-Q if larger
-    "energy": 0.05,         # energy per cycle against the internal energies' sum + the load's C V^2
-    "leakage": 0.05,        # cell_leakage_power and every state's leakage_power
-    "capacitance": 0.10,    # rise_capacitance / fall_capacitance of CLK and D
+    # cell_rise / cell_fall: 0.95 % (rise at ff). 5 % tells rise from fall (dff_1: 15-40 % apart).
+    "clk_to_q": 0.05,
+    # setup / hold: 8.8 % (setup D rise, ff) where the relative figure applies; or
+    # CONSTRAINT_ABS x the Liberty's clk-to-Q if larger
+    "constraint": 0.10,
+    # energy per cycle against the internal energies' sum + the load's C V^2: the D and Q
+    # parts agree within 2.6 %
+    "energy": 0.05,
+    # cell_leakage_power and every state's leakage_power: 0.00 %
+    "leakage": 0.05,
+    # rise_capacitance / fall_capacitance of CLK and D: 1.3 % (D fall, ff)
+    "capacitance": 0.10,
 }
 # A setup or hold near zero has no useful relative tolerance: the floor is this
 # fraction of the Liberty's clk-to-Q at the bench point (the timing's scale).
-CONSTRAINT_ABS = 0.03
+# Measured: at most 1.7 % of it (hold D rise at tt, 7.3 ns of 422 ns). At 2 % a
+# halved or doubled constraint fails down to |constraint| = 4 % of the clk-to-Q
+# (the smallest of dff_1: 5.3 %, hold D rise at tt).
+CONSTRAINT_ABS = 0.02
 
 
 def _table(g, name: str):
@@ -793,12 +805,30 @@ def report_check(run: Run, corner: str, lib_path: Path | None = None) -> "StepRe
     return StepResult(f"report.liberty.{corner}", not bad, summary(fs), "\n".join(f.line() for f in bad[:30]))
 
 
+_KIT_LOCK = threading.Lock()
+_KIT_EXTRACTED: set[str] = set()
+
+
+def kit_once(cell: Cell) -> Flop:
+    """The kit peer, extracted afresh once per process (corners run in threads:
+    one extraction, not one per corner into the same folder)."""
+    with _KIT_LOCK:
+        fresh = cell.kit_peer not in _KIT_EXTRACTED
+        f = kit(cell, extract=fresh)
+        _KIT_EXTRACTED.add(cell.kit_peer)
+    return f
+
+
 def bench_check(run: Run, corner: str) -> "StepResult":
-    """Step seqreport.<corner>: the report bench of our flop at one corner
-    (measured afresh)."""
+    """Step seqreport.<corner>: the report bench of our flop and of its kit
+    peer at one corner (two ngspice processes, measured afresh). A bench that
+    fails (a missed capture at the measured period, a bracket that does not
+    hold the figure, a leakage state that does not settle) raises: the step's FAIL."""
     from .result import StepResult
-    rec = measure(run.cell, corner)
-    return StepResult(f"seqreport.{corner}", True, figure(rec))
+    get_corner(corner)
+    ours_rec = measure(run.cell, corner)
+    kit_rec = measure(run.cell, corner, kit_once(run.cell))
+    return StepResult(f"seqreport.{corner}", True, f"{figure(ours_rec)}; {run.cell.kit_peer}: {figure(kit_rec)}")
 
 
 def figure(rec: dict) -> str:

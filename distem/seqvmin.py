@@ -50,7 +50,18 @@ EDGE_FRACTION = 1e-3        # source edges, fraction of the period
 STEPS_PER_PERIOD = 400      # max time step = T / this
 SAMPLE_LEAD = 0.01          # Q sampled this fraction of T before the event it precedes
 RAIL_FRACTION = seqbench.RAIL_FRACTION
-TARGETS_V = {"tt": 0.20, "ss": 0.27}   # the specification's lowest supply of distem__dff_1, per model section
+
+
+def targets(cell: Cell) -> dict[str, float]:
+    """The specification's lowest working supply of the cell per model section
+    (cell.toml [targets] vmin_v); empty when it names none."""
+    import tomllib
+    path = cell.folder / "cell.toml"
+    t = tomllib.loads(path.read_text()).get("targets", {}).get("vmin_v", {})
+    if not isinstance(t, dict) or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                          for v in t.values()):
+        raise DistemError(f"{path}: [targets] vmin_v must map model sections to volts")
+    return {k: float(v) for k, v in t.items()}
 
 
 def _grid(v: float) -> int:
@@ -294,3 +305,25 @@ def measure_all(cell: Cell, corners: list[str] | None = None, which: tuple[str, 
     with ThreadPoolExecutor(max_workers=seqreport.JOBS) as pool:
         recs = list(pool.map(lambda j: measure(cell, j[1], flops[j[0]]), jobs))
     return dict(zip(jobs, recs))
+
+
+def meets(vmin: float, target: float) -> bool:
+    """A lowest working supply at or below its target (both on the 10 mV grid)."""
+    return vmin <= target + GRID_V / 100
+
+
+def check(run, corner: str) -> "StepResult":
+    """Step seqvmin.<corner>: the lowest working supply of our flop and of its
+    kit peer (after their seqreport.<corner> records); fails when our flop's
+    is above the specification's target for the corner's model section, or
+    when a flop fails at the corner's own supply (the search raises)."""
+    from .result import StepResult
+    c = get_corner(corner)
+    ours = measure(run.cell, c)
+    kit = measure(run.cell, c, seqreport.kit(run.cell, extract=False))
+    tgt = targets(run.cell).get(c.model)
+    ok = tgt is None or meets(ours["vmin_v"], tgt)
+    fig = (f"{run.cell.name} {ours['vmin_v']:.2f} V"
+           + (f" (target <= {tgt:.2f} V)" if tgt is not None else " (no target at this model section)")
+           + f"; {kit['cell']} {kit['vmin_v']:.2f} V")
+    return StepResult(f"seqvmin.{corner}", ok, fig)

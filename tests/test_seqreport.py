@@ -176,8 +176,8 @@ def test_constraint_floor_is_the_liberty_clk_to_q_scale(flop):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_tolerances_catch_factor_two_and_swaps(flop, corner):
-    """On the measured figures: a factor of 2 on any figure type, rise and
-    fall swapped, setup and hold swapped: each fails at least one item."""
+    """On the measured figures: any figure doubled or halved, rise and fall
+    swapped, setup and hold swapped: each fails at least one item."""
     rec0 = record(flop.key, corner)
     lib = parsed(flop, rec0)
 
@@ -199,13 +199,13 @@ def test_tolerances_catch_factor_two_and_swaps(flop, corner):
     for name, (kind, path) in seqreport.items(flop).items():
         if kind in ("area",):
             continue
-
-        def double(r, path=path):
-            node = r
-            for k in path[:-1]:
-                node = node[k]
-            node[path[-1]] *= 2
-        mutants[f"{name} x 2"] = double
+        for factor in (2.0, 0.5):
+            def scale(r, path=path, factor=factor):
+                node = r
+                for k in path[:-1]:
+                    node = node[k]
+                node[path[-1]] *= factor
+            mutants[f"{name} x {factor:g}"] = scale
     for name, m in mutants.items():
         # a swap of two equal figures is no swap
         if "swapped" in name:
@@ -376,3 +376,21 @@ def test_not_a_flop_is_refused():
         seqreport.ours(comb)
     with pytest.raises(DistemError, match="not a flop"):
         seqreport.report_check(Run.of(comb), CORNERS[0])
+
+
+def test_vmin_target_limits(flop):
+    rec = record(flop.key, CORNERS[0], "vmin_ours")
+    v = rec["vmin_v"]
+    assert seqvmin.meets(v, v)
+    assert seqvmin.meets(v, round(v + seqvmin.GRID_V, 4))
+    assert not seqvmin.meets(v, round(v - seqvmin.GRID_V, 4))
+
+
+def test_vmin_targets_are_data(flop, tmp_path):
+    t = seqvmin.targets(flop)
+    assert all(m in {c.model for c in all_corners().values()} for m in t)
+    folder = tmp_path / flop.key
+    folder.mkdir()
+    (folder / "cell.toml").write_text('[targets]\nvmin_v = { tt = "low" }\n')
+    with pytest.raises(DistemError, match="cell.toml.*vmin_v"):
+        seqvmin.targets(dataclasses.replace(flop, folder=folder))
