@@ -5,6 +5,9 @@ The kit peer (cell.toml `kit_peer`, a sky130_fd_sc_hd cell of the same
 function and drive) is benched as drawn: its layout extracted by Magic with
 parasitic C (distem.kitcells.extracted), as our cells are, never its
 pre-layout netlist.
+
+A flop's report is distem.flopreport's (the flop report bench and the
+lowest-supply search beside the kit peer); `write` hands it over.
 """
 from __future__ import annotations
 

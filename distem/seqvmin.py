@@ -145,9 +145,13 @@ def script(v0: float, base_period: float) -> list[str]:
                  "let lo = $vv * " + f"{RAIL_FRACTION!r}",
                  f"meas tran sr trig v(pin_clk) val=$&h td={pc.t(1.25)} rise=1 targ v(q) val=$&hi td={pc.t(1.25)} rise=1",
                  f"meas tran sf trig v(pin_clk) val=$&h td={pc.t(2.25)} rise=1 targ v(q) val=$&lo td={pc.t(2.25)} fall=1",
+                 # the pins' levels mid-phase: a driver that no longer reaches its rails is told
+                 # apart from a flop that fails (CLK high at 1.75, D high at 2.0, CLK low at 2.25)
+                 f"meas tran ch find v(pin_clk) at={pc.t(1.75)}", f"meas tran dh find v(pin_d) at={pc.t(2.0)}",
+                 f"meas tran cl find v(pin_clk) at={pc.t(2.25)}",
                  "let per = $tc", "let calok = (sr gt 0) and (sf gt 0)",
                  "if calok", f"let per = {SETTLE_PERIODS!r} * ((sr gt sf) * sr + (sr le sf) * sf)", "end",
-                 'set per = "$&per"', 'set calok = "$&calok"', 'echo "C $n $&sr $&sf $per $tc"', "destroy all"]
+                 'set per = "$&per"', 'set calok = "$&calok"', 'echo "C $n $&sr $&sf $per $tc $&ch $&dh $&cl"', "destroy all"]
     n_cyc = len(seqbench.U)
     timing = seqbench.timing_plan("flop", 1.0)
     cap_lines = [f"alter @vs_clk[pwl] = {pm.vector(cap_clk)}", f"alter @vs_d[pwl] = {pm.vector(cap_d)}",
@@ -179,7 +183,7 @@ def script(v0: float, base_period: float) -> list[str]:
     return lines
 
 
-_C = re.compile(r"^C (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+_C = re.compile(r"^C (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 _S = re.compile(r"^S (\d+) (\w+) ?(\S*)\s*$", re.M)
 _V = re.compile(r"^V (\d+) (\S+) (\S+)\s*$", re.M)
 
@@ -202,7 +206,10 @@ def parse(out: str, deck: Path) -> list[dict]:
             raise DistemError(f"{deck}: supply step {n * GRID_V:.2f} V has no calibration line")
         steps.append({"n": n, "vdd": round(n * GRID_V, 4), "deck_ok": bool(round(float(m.group(2)))),
                       "period_s": float(m.group(3)), "cal_settle_s": [float(c.group(2)), float(c.group(3))],
-                      "cal_period_s": float(c.group(5)), "samples": samples.get(n, {})})
+                      "cal_period_s": float(c.group(5)),
+                      "cal_pins_v": {"clk_high": float(c.group(6)), "d_high": float(c.group(7)),
+                                     "clk_low": float(c.group(8))},
+                      "samples": samples.get(n, {})})
     if len(steps) < 2:
         raise DistemError(f"{deck}: {len(steps)} supply step(s) echoed; the search's two ends are missing")
     return steps
@@ -211,8 +218,14 @@ def parse(out: str, deck: Path) -> list[dict]:
 def verdict(step: dict) -> dict:
     """seqbench's verdict on one step's samples (None for a failed calibration)."""
     if not all(x > 0 for x in step["cal_settle_s"]):
+        pins = step.get("cal_pins_v", {})
+        v = step["vdd"]
+        drv = [f"{k} {x:.3f} V" for k, x in pins.items()
+               if abs(x - (0 if k.endswith("low") else v)) > RAIL_FRACTION * v]
         return {"ok": False, "faults": ["calibration: Q did not settle after both captures "
-                                        f"(settling {step['cal_settle_s']} s at a {step['cal_period_s']:.3e} s period)"]}
+                                        f"(settling {step['cal_settle_s']} s at a {step['cal_period_s']:.3e} s period)"
+                                        + (f"; the drivers miss their rails: {', '.join(drv)}" if drv else
+                                           "; the drivers reach their rails")]}
     names = [n for n, _ in sample_names()] + [m["name"] for m in seqbench.timing_plan("flop", 1.0)]
     meas = {}
     for n in names:
@@ -285,7 +298,7 @@ def measure(cell: Cell, corner: Corner | str, flop: "seqreport.Flop | None" = No
            "numerics": f"trtol=1, max step T/{STEPS_PER_PERIOD}, source edges T x {EDGE_FRACTION:g}",
            "sequence": {"d_low": list(seqbench.U), "d_high": list(seqbench.V)},
            "steps": [{k: s[k] for k in ("n", "vdd", "ok", "deck_ok", "faults", "period_s", "cal_settle_s",
-                                        "cal_period_s", "samples")} for s in steps],
+                                        "cal_period_s", "cal_pins_v", "samples")} for s in steps],
            "cost": {"ngspice_processes": 1, "transients": text.count("No. of Data Rows"), "wall_s": round(wall, 2)}}
     (out or folder.parent / f"vmin_{corner.name}.json").write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
     return rec

@@ -23,10 +23,10 @@ from distem.artifacts import Run
 from distem.corners import all_corners
 from distem.errors import DistemError
 
+from conftest import FLOPS
+
 CASES = Path(__file__).parent / "cases"
 REGISTRY = cells.registry()
-FLOPS = [c for c in REGISTRY.values() if c.kind == "flop"]
-FLOP_KEYS = [c.key for c in FLOPS]
 CORNERS = list(all_corners())
 DELTA = 0.001        # how far inside / outside a tolerance the edge cases sit
 
@@ -110,64 +110,64 @@ def bad(findings):
     return [f for f in findings if not f.ok]
 
 
-@pytest.fixture(params=FLOP_KEYS)
-def flop(request):
+@pytest.fixture(params=FLOPS)
+def cell(request):
     return REGISTRY[request.param]
 
 
 # ---------------------------------------------------------------- the comparison's tolerances
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_agreeing_liberty_passes_every_item(flop, corner):
-    rec = record(flop.key, corner)
-    fs = seqreport.report_findings(rec, parsed(flop, rec), flop)
+def test_agreeing_liberty_passes_every_item(cell, corner):
+    rec = record(cell.key, corner)
+    fs = seqreport.report_findings(rec, parsed(cell, rec), cell)
     assert not bad(fs), [f.line() for f in bad(fs)]
-    assert len(fs) == len(seqreport.items(flop))
+    assert len(fs) == len(seqreport.items(cell))
     for f in fs:
         assert abs(f.dev) < 1e-6, f.line()
 
 
-def _items_of(flop):
-    return [n for n in seqreport.items(flop) if n != "area"]
+def _items_of(cell):
+    return [n for n in seqreport.items(cell) if n != "area"]
 
 
 @pytest.mark.parametrize("side", (+1, -1))
 @pytest.mark.parametrize("inside", (True, False))
-def test_each_item_just_inside_passes_just_outside_fails_alone(flop, side, inside):
+def test_each_item_just_inside_passes_just_outside_fails_alone(cell, side, inside):
     """Every item, moved just inside / outside its tolerance on each side,
     the others left agreeing: exactly that one item fails when outside."""
-    rec0 = record(flop.key, CORNERS[0])
-    lib = parsed(flop, rec0)
-    ref = seqreport.lib_figures(rec0, lib, flop)
-    for name in _items_of(flop):
-        kind, path = seqreport.items(flop)[name]
+    rec0 = record(cell.key, CORNERS[0])
+    lib = parsed(cell, rec0)
+    ref = seqreport.lib_figures(rec0, lib, cell)
+    for name in _items_of(cell):
+        kind, path = seqreport.items(cell)[name]
         lv, tol, _ = ref[name]
         rec = copy.deepcopy(rec0)
         node = rec
         for k in path[:-1]:
             node = node[k]
         node[path[-1]] = lv + side * abs(lv) * tol * (1 - DELTA if inside else 1 + DELTA)
-        fs = seqreport.report_findings(rec, lib, flop)
+        fs = seqreport.report_findings(rec, lib, cell)
         failing = [f.where.split(":")[0] for f in bad(fs)]
         assert failing == ([] if inside else [name]), (name, failing)
 
 
-def test_area_exact(flop):
-    rec = record(flop.key, CORNERS[0])
-    lib = parsed(flop, rec)
-    assert not bad(seqreport.report_findings(rec, lib, flop))
+def test_area_exact(cell):
+    rec = record(cell.key, CORNERS[0])
+    lib = parsed(cell, rec)
+    assert not bad(seqreport.report_findings(rec, lib, cell))
     for d in (+1e-5, -1e-5):
         r = copy.deepcopy(rec)
         r["area_um2"] += d
-        assert [f.check for f in bad(seqreport.report_findings(r, lib, flop))] == ["area"]
+        assert [f.check for f in bad(seqreport.report_findings(r, lib, cell))] == ["area"]
 
 
-def test_constraint_floor_is_the_liberty_clk_to_q_scale(flop):
+def test_constraint_floor_is_the_liberty_clk_to_q_scale(cell):
     """A setup or hold near zero: the tolerance is CONSTRAINT_ABS x the
     Liberty's clk-to-Q at the point, both sides, just inside and outside."""
-    rec0 = record(flop.key, CORNERS[0])
-    lib = parsed(flop, rec0)
-    ref = seqreport.lib_figures(rec0, lib, flop)
+    rec0 = record(cell.key, CORNERS[0])
+    lib = parsed(cell, rec0)
+    ref = seqreport.lib_figures(rec0, lib, cell)
     scale = (ref["clk-to-Q rise"][0] + ref["clk-to-Q fall"][0]) / 2
     for name in ("setup D rise", "setup D fall", "hold D rise", "hold D fall"):
         lv, tol, _ = ref[name]
@@ -175,16 +175,16 @@ def test_constraint_floor_is_the_liberty_clk_to_q_scale(flop):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_tolerances_catch_factor_two_and_swaps(flop, corner):
+def test_tolerances_catch_factor_two_and_swaps(cell, corner):
     """On the measured figures: any figure doubled or halved, rise and fall
     swapped, setup and hold swapped: each fails at least one item."""
-    rec0 = record(flop.key, corner)
-    lib = parsed(flop, rec0)
+    rec0 = record(cell.key, corner)
+    lib = parsed(cell, rec0)
 
     def fails(mutate):
         r = copy.deepcopy(rec0)
         mutate(r)
-        return bool(bad(seqreport.report_findings(r, lib, flop)))
+        return bool(bad(seqreport.report_findings(r, lib, cell)))
 
     def swap(d, a, b):
         d[a], d[b] = d[b], d[a]
@@ -196,7 +196,7 @@ def test_tolerances_catch_factor_two_and_swaps(flop, corner):
         "setup/hold swapped (D rise)": lambda r: swap(r["constraints"], "setup_rise", "hold_rise"),
         "setup/hold swapped (D fall)": lambda r: swap(r["constraints"], "setup_fall", "hold_fall"),
     }
-    for name, (kind, path) in seqreport.items(flop).items():
+    for name, (kind, path) in seqreport.items(cell).items():
         if kind in ("area",):
             continue
         for factor in (2.0, 0.5):
@@ -217,18 +217,18 @@ def test_tolerances_catch_factor_two_and_swaps(flop, corner):
     assert c  # the record holds the constraints the mutants move
 
 
-def test_missing_group_is_one_failing_finding(flop):
-    rec = record(flop.key, CORNERS[0])
-    text = flop_lib(flop, rec).replace('timing_type : "hold_rising"', 'timing_type : "hold_falling"')
-    fs = seqreport.report_findings(rec, liberty.parse(text, "t"), flop)
+def test_missing_group_is_one_failing_finding(cell):
+    rec = record(cell.key, CORNERS[0])
+    text = flop_lib(cell, rec).replace('timing_type : "hold_rising"', 'timing_type : "hold_falling"')
+    fs = seqreport.report_findings(rec, liberty.parse(text, "t"), cell)
     assert len(fs) == 1 and not fs[0].ok and "hold_rising" in fs[0].sim
 
 
-def test_missing_leakage_state_fails(flop):
-    rec = record(flop.key, CORNERS[0])
-    when = seqreport.lib_state_when(flop, "101")
-    text = flop_lib(flop, rec).replace(f'when : "{when}"', 'when : "nostate"')
-    fs = seqreport.report_findings(rec, liberty.parse(text, "t"), flop)
+def test_missing_leakage_state_fails(cell):
+    rec = record(cell.key, CORNERS[0])
+    when = seqreport.lib_state_when(cell, "101")
+    text = flop_lib(cell, rec).replace(f'when : "{when}"', 'when : "nostate"')
+    fs = seqreport.report_findings(rec, liberty.parse(text, "t"), cell)
     assert len(fs) == 1 and not fs[0].ok and when in fs[0].sim
 
 
@@ -236,11 +236,11 @@ def test_missing_leakage_state_fails(flop):
 
 @pytest.mark.parametrize("which", ("ours", "kit"))
 @pytest.mark.parametrize("corner", CORNERS)
-def test_bisection_steps_on_recorded_measurements(flop, which, corner):
+def test_bisection_steps_on_recorded_measurements(cell, which, corner):
     """A D edge a margin before the found setup (hold: after) captures; a
     margin on the other side fails, by the recorded measurements; the
     recorded bisection replays to the recorded figure."""
-    rec = record(flop.key, corner, which)
+    rec = record(cell.key, corner, which)
     v = rec["vdd"]
     for key, c in rec["constraints"].items():
         kind, d_edge = key.split("_")
@@ -274,8 +274,8 @@ def test_passes_limits():
     assert not seqreport.passes(float("nan"), ref, v, 1, v)
 
 
-def test_replay_refuses_disagreeing_steps(flop):
-    rec = record(flop.key, CORNERS[0])
+def test_replay_refuses_disagreeing_steps(cell):
+    rec = record(cell.key, CORNERS[0])
     c = rec["constraints"]["setup_rise"]
     lo, hi = (f * rec["period_s"] for f in seqreport.BRACKET["setup"])
     args = (lo, hi, c["ref_tcq_ns"] * 1e-9, 1, rec["vdd"], "setup_rise")
@@ -296,8 +296,8 @@ def test_replay_refuses_disagreeing_steps(flop):
 # ---------------------------------------------------------------- the capture search
 
 @pytest.mark.parametrize("which", ("ours", "kit"))
-def test_vmin_search_replays(flop, which):
-    rec = record(flop.key, CORNERS[0], f"vmin_{which}")
+def test_vmin_search_replays(cell, which):
+    rec = record(cell.key, CORNERS[0], f"vmin_{which}")
     steps = copy.deepcopy(rec["steps"])
     got = seqvmin.replay(steps, rec["nominal_vdd"])
     assert got["vmin_v"] == rec["vmin_v"]
@@ -307,11 +307,11 @@ def test_vmin_search_replays(flop, which):
         assert round(rec["vmin_v"] - seqvmin.GRID_V, 4) in [s["vdd"] for s in steps if not s["ok"]]
 
 
-def test_vmin_sample_just_outside_the_rail_fails(flop):
+def test_vmin_sample_just_outside_the_rail_fails(cell):
     """The capture verdict on a recorded passing step: one Q sample moved just
     inside the rail band passes, just outside fails; the replay then refuses
     the deck's verdict."""
-    rec = record(flop.key, CORNERS[0], "vmin_ours")
+    rec = record(cell.key, CORNERS[0], "vmin_ours")
     step = next(s for s in rec["steps"] if s["ok"] and s["vdd"] == rec["vmin_v"])
     v = step["vdd"]
     name = "q_held3"
@@ -332,12 +332,12 @@ def test_vmin_sample_just_outside_the_rail_fails(flop):
 
 # ---------------------------------------------------------------- the report text
 
-def test_report_text(flop):
+def test_report_text(cell):
     c = CORNERS[0]
-    recs = {c: {w: record(flop.key, c, w) for w in ("ours", "kit", "vmin_ours", "vmin_kit")}}
-    text = flopreport.text(flop, recs, None)
-    assert text.startswith(f"# {flop.name}\n\nGenerated by `distem report {flop.key}`")
-    assert "extracted by Magic, parasitic C" in text and flop.kit_peer in text
+    recs = {c: {w: record(cell.key, c, w) for w in ("ours", "kit", "vmin_ours", "vmin_kit")}}
+    text = flopreport.text(cell, recs, None)
+    assert text.startswith(f"# {cell.name}\n\nGenerated by `distem report {cell.key}`")
+    assert "extracted by Magic, parasitic C" in text and cell.kit_peer in text
     o = recs[c]["ours"]
     for fig in (f"{o['clk_to_q_ns']['rise']:.4g}", f"{o['constraints']['hold_fall']['ns']:.4g}",
                 f"{o['energy_fj']['activity1']:.3f}", f"{recs[c]['vmin_ours']['vmin_v']:.2f}"):
@@ -346,28 +346,28 @@ def test_report_text(flop):
 
 # ---------------------------------------------------------------- bad input
 
-def test_unknown_corner_is_named(flop):
+def test_unknown_corner_is_named(cell):
     with pytest.raises(DistemError, match="unknown corner 'xx_025C_0v50'"):
-        seqreport.report_check(Run.of(flop), "xx_025C_0v50")
+        seqreport.report_check(Run.of(cell), "xx_025C_0v50")
     with pytest.raises(DistemError, match="unknown corner 'xx_025C_0v50'"):
-        seqreport.measure_all(flop, ["xx_025C_0v50"])
+        seqreport.measure_all(cell, ["xx_025C_0v50"])
 
 
-def test_missing_netlist_is_named(flop, tmp_path):
-    f = dataclasses.replace(seqreport.ours(flop), netlist=tmp_path / "none.spice", out_dir=tmp_path)
+def test_missing_netlist_is_named(cell, tmp_path):
+    f = dataclasses.replace(seqreport.ours(cell), netlist=tmp_path / "none.spice", out_dir=tmp_path)
     with pytest.raises(DistemError, match="none.spice is missing"):
-        seqreport.measure(flop, CORNERS[0], f)
+        seqreport.measure(cell, CORNERS[0], f)
 
 
-def test_missing_record_is_named(flop, tmp_path):
-    f = dataclasses.replace(seqreport.ours(flop), out_dir=tmp_path)
+def test_missing_record_is_named(cell, tmp_path):
+    f = dataclasses.replace(seqreport.ours(cell), out_dir=tmp_path)
     with pytest.raises(DistemError, match="no report bench record"):
-        seqvmin.measure(flop, CORNERS[0], f)
+        seqvmin.measure(cell, CORNERS[0], f)
 
 
-def test_nokit_peer_is_named(flop):
+def test_nokit_peer_is_named(cell):
     with pytest.raises(DistemError, match="nokit"):
-        seqreport.kit(dataclasses.replace(flop, kit_peer="nokit"))
+        seqreport.kit(dataclasses.replace(cell, kit_peer="nokit"))
 
 
 def test_not_a_flop_is_refused():
@@ -378,19 +378,19 @@ def test_not_a_flop_is_refused():
         seqreport.report_check(Run.of(comb), CORNERS[0])
 
 
-def test_vmin_target_limits(flop):
-    rec = record(flop.key, CORNERS[0], "vmin_ours")
+def test_vmin_target_limits(cell):
+    rec = record(cell.key, CORNERS[0], "vmin_ours")
     v = rec["vmin_v"]
     assert seqvmin.meets(v, v)
     assert seqvmin.meets(v, round(v + seqvmin.GRID_V, 4))
     assert not seqvmin.meets(v, round(v - seqvmin.GRID_V, 4))
 
 
-def test_vmin_targets_are_data(flop, tmp_path):
-    t = seqvmin.targets(flop)
+def test_vmin_targets_are_data(cell, tmp_path):
+    t = seqvmin.targets(cell)
     assert all(m in {c.model for c in all_corners().values()} for m in t)
-    folder = tmp_path / flop.key
+    folder = tmp_path / cell.key
     folder.mkdir()
     (folder / "cell.toml").write_text('[targets]\nvmin_v = { tt = "low" }\n')
     with pytest.raises(DistemError, match="cell.toml.*vmin_v"):
-        seqvmin.targets(dataclasses.replace(flop, folder=folder))
+        seqvmin.targets(dataclasses.replace(cell, folder=folder))
