@@ -81,17 +81,17 @@ Lowest-supply targets of distem__dff_1 (specification, cell.toml): at most tt 0.
 
 | bench | cell | corner | ngspice processes | transient runs | wall s |
 |---|---|---|---|---|---|
-| report | distem__dff_1 | tt_025C_0v50 | 1 | 76 | 46.7 |
-| report | sky130_fd_sc_hd__dfxtp_1 | tt_025C_0v50 | 1 | 76 | 45.4 |
-| lowest supply | distem__dff_1 | tt_025C_0v50 | 1 | 14 | 36.8 |
-| lowest supply | sky130_fd_sc_hd__dfxtp_1 | tt_025C_0v50 | 1 | 14 | 33.1 |
+| report | distem__dff_1 | tt_025C_0v50 | 1 | 76 | 55.5 |
+| report | sky130_fd_sc_hd__dfxtp_1 | tt_025C_0v50 | 1 | 76 | 54.9 |
+| lowest supply | distem__dff_1 | tt_025C_0v50 | 1 | 14 | 31.6 |
+| lowest supply | sky130_fd_sc_hd__dfxtp_1 | tt_025C_0v50 | 1 | 14 | 30.8 |
 | report | distem__dff_1 | ss_025C_0v50 | 1 | 76 | 57.3 |
 | report | sky130_fd_sc_hd__dfxtp_1 | ss_025C_0v50 | 1 | 76 | 48.6 |
-| lowest supply | distem__dff_1 | ss_025C_0v50 | 1 | 16 | 29.2 |
-| lowest supply | sky130_fd_sc_hd__dfxtp_1 | ss_025C_0v50 | 1 | 14 | 42.6 |
+| lowest supply | distem__dff_1 | ss_025C_0v50 | 1 | 16 | 29.6 |
+| lowest supply | sky130_fd_sc_hd__dfxtp_1 | ss_025C_0v50 | 1 | 14 | 36.3 |
 | report | distem__dff_1 | ff_025C_0v50 | 1 | 76 | 47.7 |
 | report | sky130_fd_sc_hd__dfxtp_1 | ff_025C_0v50 | 1 | 76 | 56.6 |
-| lowest supply | distem__dff_1 | ff_025C_0v50 | 1 | 14 | 31.5 |
-| lowest supply | sky130_fd_sc_hd__dfxtp_1 | ff_025C_0v50 | 1 | 14 | 33.8 |
+| lowest supply | distem__dff_1 | ff_025C_0v50 | 1 | 14 | 34.8 |
+| lowest supply | sky130_fd_sc_hd__dfxtp_1 | ff_025C_0v50 | 1 | 14 | 27.6 |
 
 Every figure above of our cell (area, clk-to-Q, setup, hold, energies, leakage and its states, pin capacitances) is compared with the committed Liberty at the bench's own CLK and D slews and Q load (sign-off steps report.liberty.<corner>).
