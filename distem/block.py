@@ -1,10 +1,13 @@
 """A real OpenROAD block with every Distem cell, and its sign-off.
 
-flow/distem_block/ holds the design: hd flops (sky130_fd_sc_hd, timed from
-hd's tt_025C_1v80 Liberty; hd has no Liberty near 0.5 V) feed hand-placed
-instances of every registered Distem cell (timed from lib/distem__<corner>.lib)
-whose outputs hd flops capture. ORFS (sky130hd) builds it in build/block/;
-then the sign-off steps:
+flow/distem_block/ holds the design: hand-instantiated Distem cells (timed
+from lib/distem__<corner>.lib), every registered cell among them, between
+flops of two kinds side by side: Distem flops (distem__dff_1) launch into
+and capture from half of the logic, hd flops (sky130_fd_sc_hd, timed from
+hd's tt_025C_1v80 Liberty; hd has no Liberty near 0.5 V) the other half.
+flow/distem_block/place_distem.tcl places the Distem cells, one column a
+type. ORFS (sky130hd) builds it in build/block/ from the cells' LEFs with
+their mcon cuts added (flow_lefs); then the sign-off steps:
 
   block.flow          the flow finished, final GDS/ODB exist, every Distem
                       instance of the source survived into 6_final.v
@@ -15,7 +18,10 @@ then the sign-off steps:
                       power-aware Verilog + kit cell SPICE + our references
   block.sta.<corner>  OpenSTA with routed netlist and SPEF, the Distem cells
                       from their Liberty at each corner, and a path through
-                      each Distem cell type, under the constraints of
+                      each Distem cell type, and each Distem flop type's
+                      worst setup and hold checks (its Liberty's
+                      setup_rising/hold_rising) and the clk-to-Q of the worst
+                      path it launches, under the constraints of
                       flow/distem_block/spec.toml (distem.block_spec): every
                       slack >= 0, no limit violation but hd's known one
 
@@ -118,6 +124,69 @@ def design_instances() -> dict[str, list[str]]:
     return got
 
 
+# The cell abstracts the flow reads: each cell's Magic LEF with the cell's
+# mcon cuts added as obstructions (tech.MCON_GDS, read from the cell's GDS).
+# Without them the router, which sees a pin's li1 and met1 but not the cut
+# joining them, placed its own li1-met1 via overlapping a cell's mcon (ct.1 in
+# the kit's deck, mcon.1 in Magic's). The GDS the block merges is unchanged.
+CUTS_SCRIPT = r'''
+import json, sys
+import klayout.db as db
+args = json.load(open(sys.argv[1]))
+out = {}
+for name, gds in sorted(args["cells"].items()):
+    ly = db.Layout()
+    ly.read(gds)
+    cell = ly.cell(name)
+    if cell is None:
+        raise SystemExit("no cell %s in %s" % (name, gds))
+    li = ly.find_layer(*args["layer"])
+    rects = []
+    if li is not None:
+        for p in db.Region(cell.begin_shapes_rec(li)).each():
+            if not p.is_box():
+                raise SystemExit("%s: a cut of layer %s is not a rectangle: %s" % (name, args["layer"], p))
+            b = p.bbox()
+            rects.append([b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu])
+    out[name] = sorted(rects)
+json.dump(out, open(sys.argv[2], "w"))
+'''
+
+
+def lef_with_cuts(lef_text: str, macro: str, cuts: list[list[float]], layer: str) -> str:
+    """A Magic LEF of `macro` with `cuts` (um rectangles) on `layer` in its OBS
+    (a new OBS section when it has none); DistemError if the macro's END is missing."""
+    if not cuts:
+        return lef_text
+    rects = "".join(f"        RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;\n" for a, b, c, d in cuts)
+    block = f"      LAYER {layer} ;\n{rects}"
+    end = re.search(rf"^END {re.escape(macro)}\s*$", lef_text, re.M)
+    if not end:
+        raise DistemError(f"block: LEF of {macro} has no 'END {macro}' line")
+    head, tail = lef_text[:end.start()], lef_text[end.start():]
+    obs = re.search(r"^  OBS\s*$(.*?)^  END\s*$", head, re.M | re.S)
+    if obs:
+        return head[:obs.end(1)] + block + head[obs.end(1):] + tail
+    return head + "  OBS\n" + block + "  END\n" + tail
+
+
+def flow_lefs(root: Path) -> Path:
+    """root/lef/<cell>.lef for every registered cell (see CUTS_SCRIPT's comment)."""
+    from . import tech
+    folder = root / "lef"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    runs = {c.name: artifacts.Run.of(c) for c in block_cells()}
+    cuts = klayout_drc.run_klayout_python(
+        CUTS_SCRIPT, {"cells": {n: str(r.gds) for n, r in runs.items()}, "layer": list(tech.MCON_GDS)},
+        folder, "cell_cuts")
+    for name, run in runs.items():
+        if name not in cuts:
+            raise ReportError(f"block: the cut reader returned nothing for {name}")
+        (folder / run.lef.name).write_text(lef_with_cuts(run.lef.read_text(), name, cuts[name], tech.MCON_LEF))
+    return folder
+
+
 def num_cores() -> int:
     """NUM_CORES for the flow: $NUM_CORES if set (the 2-core budget), else nproc."""
     v = os.environ.get("NUM_CORES", "").strip()
@@ -148,7 +217,7 @@ def flow(root: Path, lib: Path | None = None) -> StepResult:
     for sub in ("results", "logs", "objects", "reports"):
         shutil.rmtree(root / sub, ignore_errors=True)
     root.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, DISTEM_REPO=str(paths.REPO))
+    env = dict(os.environ, DISTEM_REPO=str(paths.REPO), DISTEM_LEFS=str(flow_lefs(root)))
     cores = num_cores()
     cmd = ["make", "-f", str(paths.flow_home() / "Makefile"), f"DESIGN_CONFIG={config}",
            f"NUM_CORES={cores}", f"OR_SEED={OR_SEED}", f"ADDITIONAL_LIBS={lib}"]
@@ -395,7 +464,7 @@ puts "DISTEM_STA hold"
 report_checks -path_delay min -digits 3
 puts "DISTEM_STA distem"
 report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name =~ distem__*" *] -filter "direction == output"]
-{through}puts "DISTEM_STA limits"
+{through}{flops}puts "DISTEM_STA limits"
 report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
 puts "DISTEM_STA done"
 """
@@ -405,6 +474,19 @@ puts "DISTEM_STA through {cell}"
 report_checks -path_delay max -digits 3 -through [get_pins -of_objects [get_cells -filter "ref_name == {cell}" *] -filter "direction == output"]
 """
 
+# Three sections a Distem flop type: the worst setup and hold checks at its
+# data inputs (the library setup/hold time from its Liberty) and the worst
+# path it launches (its clk-to-Q arc), each over all its instances.
+STA_FLOP = """\
+puts "DISTEM_STA flop {cell} setup"
+report_checks -path_delay max -digits 3 -to [get_pins {{{data}}}]
+puts "DISTEM_STA flop {cell} hold"
+report_checks -path_delay min -digits 3 -to [get_pins {{{data}}}]
+puts "DISTEM_STA flop {cell} launch"
+report_checks -path_delay max -digits 3 -from [get_pins {{{clock}}}]
+"""
+FLOP_PARTS = ("setup", "hold", "launch")
+
 SLACK_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)", re.M)
 UNANNOTATED_RE = re.compile(r"^Found (\d+) unannotated drivers\.", re.M)
 PARTIAL_RE = re.compile(r"^Found (\d+) partially unannotated drivers\.", re.M)
@@ -413,10 +495,12 @@ UNITS_WARNING_RE = re.compile(r"^Warning \d+: .*scale .* does not match library 
 SECTIONS = ("annotation", "setup", "hold", "distem", "limits", "done")
 
 
-def _sections(text: str, log: Path, cells_: tuple[str, ...] = ()) -> dict[str, str]:
+def _sections(text: str, log: Path, cells_: tuple[str, ...] = (),
+              flops: tuple[str, ...] = ()) -> dict[str, str]:
     parts: dict[str, str] = {}
     pos = []
-    names = SECTIONS[:4] + tuple(f"through {c}" for c in cells_) + SECTIONS[4:]
+    names = (SECTIONS[:4] + tuple(f"through {c}" for c in cells_)
+             + tuple(f"flop {c} {k}" for c in flops for k in FLOP_PARTS) + SECTIONS[4:])
     for name in names:
         m = re.search(rf"^DISTEM_STA {name}$", text, re.M)
         if not m:
@@ -532,13 +616,71 @@ def judge_limits(rows: list[LimitRow], inst_cells: dict[str, str], spec: block_s
     return gating, gap
 
 
-def parse_sta(text: str, log: Path, cells_: tuple[str, ...] = ()) -> dict:
+PATH_ROW_RE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$", re.M)
+LIBRARY_CHECK_RE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+library (setup|hold) time\s*$", re.M)
+POINT_RE = {"Startpoint": re.compile(r"^Startpoint: (\S+)", re.M), "Endpoint": re.compile(r"^Endpoint: (\S+)", re.M)}
+
+
+@dataclass(frozen=True)
+class FlopPaths:
+    """The block's worst paths at one Distem flop type (ns)."""
+    setup_slack: float
+    setup: float        # the library setup time of that check
+    hold_slack: float
+    hold: float         # the library hold time of that check
+    clk_to_q: float     # the clock-to-output delay of the worst path it launches (derated)
+    endpoint: str       # instance of the setup check
+    startpoint: str     # instance that launches the worst path
+
+
+def _flop_paths(sec: dict[str, str], cell: str, clock: str, log: Path) -> tuple[FlopPaths, dict]:
+    """The setup/hold checks at a flop type's data inputs and the clk-to-Q of
+    the worst path it launches. ReportError when a report lacks the library
+    check row, or when its end (start) point is not an instance of `cell`."""
+    slacks, values, points = {}, {}, {}
+    for kind in FLOP_PARTS:
+        name = f"flop {cell} {kind}"
+        text = sec[name]
+        m = SLACK_RE.search(text)
+        if not m:
+            raise ReportError(f"STA log {log}: no slack line in the {name} report")
+        slacks[kind] = (float(m.group(1)), m.group(2) == "VIOLATED")
+        which = "Startpoint" if kind == "launch" else "Endpoint"
+        pm = POINT_RE[which].search(text)
+        if not pm:
+            raise ReportError(f"STA log {log}: no {which} line in the {name} report")
+        inst = pm.group(1)
+        rows = [r for r in PATH_ROW_RE.findall(text) if r[3].rsplit("/", 1)[0] == inst]
+        if not any(r[4] == cell for r in rows):
+            raise ReportError(f"STA log {log}: the {name} report's {which.lower()} {inst} is not a {cell}")
+        points[kind] = inst
+        if kind == "launch":
+            out = [r for r in rows if r[4] == cell and r[3].rsplit("/", 1)[1] != clock]
+            if not out:
+                raise ReportError(f"STA log {log}: the {name} report has no output row of {inst}")
+            values[kind] = float(out[0][0])
+        else:
+            checks = LIBRARY_CHECK_RE.findall(text)
+            if len(checks) != 1 or checks[0][2] != kind:
+                raise ReportError(f"STA log {log}: the {name} report has no single 'library {kind} time' row")
+            # the setup time is subtracted from the required time: its row shows -setup
+            values[kind] = -float(checks[0][0]) if kind == "setup" else float(checks[0][0])
+    fp = FlopPaths(slacks["setup"][0], values["setup"], slacks["hold"][0], values["hold"], values["launch"],
+                   points["setup"], points["launch"])
+    return fp, {f"flop {cell} {k}": v for k, v in slacks.items()}
+
+
+def parse_sta(text: str, log: Path, cells_: tuple[str, ...] = (),
+              flops: dict[str, str] | None = None) -> dict:
     """Slacks and checks from the STA script's log; ReportError if any
     section or summary line is missing, or if the path reported through a
-    cell type of `cells_` does not pass through an instance of it."""
+    cell type of `cells_` does not pass through an instance of it. `flops`
+    (flop cell name -> its clock pin) adds each flop type's setup, hold and
+    launch reports (_flop_paths)."""
+    flops = flops or {}
     errors = [ln for ln in text.splitlines() if re.match(r"^(Error|\[ERROR)", ln)]
     errors += UNITS_WARNING_RE.findall(text)
-    sec = _sections(text, log, cells_)
+    sec = _sections(text, log, cells_, tuple(flops))
     un, part = UNANNOTATED_RE.search(sec["annotation"]), PARTIAL_RE.search(sec["annotation"])
     if not un or not part:
         raise ReportError(f"STA log {log}: report_parasitic_annotation summary is missing")
@@ -558,10 +700,15 @@ def parse_sta(text: str, log: Path, cells_: tuple[str, ...] = ()) -> dict:
             raise ReportError(f"STA log {log}: the path reported through {c} passes no instance of it")
         slacks[f"through {c}"] = slack(f"through {c}")
         through[c] = slacks[f"through {c}"][0]
+    flop_paths = {}
+    for c, clock in flops.items():
+        flop_paths[c], more = _flop_paths(sec, c, clock, log)
+        slacks.update(more)
     limits = parse_limits(sec["limits"], log)
     return {
         "errors": errors,
         "through": through,
+        "flops": flop_paths,
         "unannotated": int(un.group(1)) + int(part.group(1)),
         "unannotated_pins": listed,
         "setup": slacks["setup"][0],
@@ -586,11 +733,12 @@ def _unconnected(netlist: str, pin: str) -> bool:
 
 
 def judge_sta(text: str, log: Path, cells_: tuple[str, ...], netlist: str, spec: block_spec.Spec,
-              step: str) -> StepResult:
+              step: str, flops: dict[str, str] | None = None) -> StepResult:
     """The verdict of one corner's STA log: PASS needs no tool error, every
     driver with a net annotated, every slack >= 0 (0.000 passes, -0.001
-    fails), and no limit violation but the known hd one (judge_limits)."""
-    r = parse_sta(text, log, cells_)
+    fails; the setup and hold checks at each Distem flop type among them),
+    and no limit violation but the known hd one (judge_limits)."""
+    r = parse_sta(text, log, cells_, flops)
     if len(r["unannotated_pins"]) != r["unannotated"]:
         raise ReportError(f"STA log {log}: {r['unannotated']} unannotated drivers but "
                           f"{len(r['unannotated_pins'])} listed")
@@ -603,6 +751,9 @@ def judge_sta(text: str, log: Path, cells_: tuple[str, ...], netlist: str, spec:
     gap_kinds = sorted({g.kind for g in gap})
     fig = (f"setup {r['setup']:.3f} ns, hold {r['hold']:.3f} ns, "
            + ", ".join(f"via {c.removeprefix('distem__')} {s:.3f} ns" for c, s in r["through"].items())
+           + "".join(f", at {c.removeprefix('distem__')}: setup {f.setup_slack:.3f} ns (library setup "
+                     f"{f.setup:.3f}), hold {f.hold_slack:.3f} ns (library hold {f.hold:.3f}), "
+                     f"clk-to-Q {f.clk_to_q:.3f} ns" for c, f in r["flops"].items())
            + f", unannotated {missing} (+{len(floating)} unconnected outputs), "
            f"limit violations {len(gating)}"
            + (f" (+{len(gap)} max {'/'.join(gap_kinds)} at hd pins against hd's 1.8 V limits, known gap)"
@@ -615,6 +766,24 @@ def judge_sta(text: str, log: Path, cells_: tuple[str, ...], netlist: str, spec:
     return StepResult(step, ok, fig, detail="; ".join(problems))
 
 
+def block_flops() -> dict[str, str]:
+    """Flop cell name -> its clock pin, for every registered flop."""
+    return {c.name: c.clock for c in block_cells() if c.kind == "flop"}
+
+
+def flop_pins() -> list[tuple[cells.Cell, list[str], list[str]]]:
+    """(flop cell, its instances' data input pins, their clock pins) of the
+    block Verilog, for each registered flop."""
+    insts = design_instances()
+    out = []
+    for c in block_cells():
+        if c.kind != "flop":
+            continue
+        names = [i.removeprefix("\\") for i in insts[c.name]]
+        out.append((c, [f"{i}/{p}" for i in names for p in c.data_inputs], [f"{i}/{c.clock}" for i in names]))
+    return out
+
+
 def sta_script(spec: block_spec.Spec, corner: str, res: Path) -> str:
     """The STA script of `corner`, from the spec (see STA)."""
     c = spec.corners[corner]
@@ -624,7 +793,9 @@ def sta_script(spec: block_spec.Spec, corner: str, res: Path) -> str:
                       rules=rc.rules, model_index=rc.model_index, spef_name=rc.spef,
                       hd_lib=hd, lib=paths.LIB / c.distem_liberty, verilog=res / "6_final.v", top=spec.design,
                       sdc=res / spec.routed_sdc, spef=res / rc.spef,
-                      through="".join(STA_THROUGH.format(cell=cl.name) for cl in block_cells()))
+                      through="".join(STA_THROUGH.format(cell=cl.name) for cl in block_cells()),
+                      flops="".join(STA_FLOP.format(cell=cl.name, data=" ".join(data), clock=" ".join(clk))
+                                    for cl, data, clk in flop_pins()))
 
 
 def sta(root: Path, corner: str) -> StepResult:
@@ -653,7 +824,7 @@ def sta(root: Path, corner: str) -> StepResult:
         return StepResult(step, False, f"{len(off)} disagreement(s) with {spec.where}", detail="; ".join(off))
     log = folder / "sta.log"
     out = _run([paths.tool("sta"), "-exit", str(script)], folder, log, "OpenSTA")
-    return judge_sta(out, log, names, (res / "6_final.v").read_text(), spec, step)
+    return judge_sta(out, log, names, (res / "6_final.v").read_text(), spec, step, block_flops())
 
 
 # ---------------------------------------------------------------- all

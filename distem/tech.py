@@ -110,3 +110,11 @@ def on_grid(x: float) -> bool:
 def snap(x: float) -> float:
     """Round to the 5 nm grid (coordinates are computed, then snapped once)."""
     return round(round(x / GRID) * GRID, 3)
+
+# --- the cut a cell's LEF must carry for the router (block flow) ---
+# mcon (li1 to met1 contact) is GDS layer 67/44 in the kit's layer map and the
+# CUT layer "mcon" of the sky130hd technology LEF; ct.1: exactly 0.17 square,
+# ct.2: 0.19 spacing. Magic's `lef write` leaves a cell's cuts out, so a router
+# that reaches a pin on li1 may drop its own mcon onto the cell's.
+MCON_GDS = (67, 44)
+MCON_LEF = "mcon"

@@ -48,6 +48,7 @@ def test_block_keeps_every_distem_instance(block_run):
     want = block.design_instances()
     assert set(want) == {c.name for c in cells.registry().values()}
     assert len(want["distem__inv_2"]) == 8 and len(want["distem__error4_1"]) == 2
+    assert len(want["distem__dff_1"]) == 13
     got = block.distem_instances((block.results_dir(paths.BUILD / "block") / "6_final.v").read_text())
     assert got == want
 
@@ -304,3 +305,31 @@ def test_sta_step_refuses_a_routed_sdc_that_left_the_spec(scratch):
     r = block.sta(scratch, "tt_025C_0v50")
     assert not r.ok and "spec derate.late 1.1" in r.detail
     assert not (scratch / "sta" / "tt_025C_0v50" / "sta.log").exists()
+
+
+# ---- the cell abstracts the flow reads (block.lef_with_cuts)
+
+LEF_TAIL = "  PIN A\n    PORT\n      LAYER li1 ;\n        RECT 0.1 0.1 0.3 0.3 ;\n    END\n  END A\n"
+
+
+def test_cuts_join_an_existing_obs_section():
+    lef = ("MACRO distem__x\n" + LEF_TAIL + "  OBS\n      LAYER met1 ;\n        RECT 0 0 1 1 ;\n  END\n"
+           "END distem__x\nEND LIBRARY\n")
+    out = block.lef_with_cuts(lef, "distem__x", [[0.145, 1.105, 0.315, 1.275]], "mcon")
+    assert out.count("  OBS\n") == 1
+    obs = out[out.index("  OBS\n"):out.index("END distem__x")]
+    assert "LAYER met1" in obs and "      LAYER mcon ;\n        RECT 0.145 1.105 0.315 1.275 ;\n" in obs
+    assert out.endswith("  END\nEND distem__x\nEND LIBRARY\n")
+
+
+def test_cuts_open_an_obs_section_when_there_is_none():
+    lef = "MACRO distem__x\n" + LEF_TAIL + "END distem__x\nEND LIBRARY\n"
+    out = block.lef_with_cuts(lef, "distem__x", [[0.0, 0.0, 0.17, 0.17]], "mcon")
+    assert out.endswith("  END A\n  OBS\n      LAYER mcon ;\n        RECT 0.000 0.000 0.170 0.170 ;\n"
+                        "  END\nEND distem__x\nEND LIBRARY\n")
+    assert block.lef_with_cuts(lef, "distem__x", [], "mcon") == lef
+
+
+def test_cuts_refuse_a_lef_without_the_macro_end():
+    with pytest.raises(DistemError, match="no 'END distem__x' line"):
+        block.lef_with_cuts("MACRO distem__x\n" + LEF_TAIL, "distem__x", [[0, 0, 0.17, 0.17]], "mcon")

@@ -19,15 +19,24 @@ global_connect
 # (OpenROAD 26Q2) loops in repair_design until it crashes. STA sign-off still
 # reports those slews: block.sta counts them as the known gap (hd has no 0.5 V
 # Liberty) and fails on any other limit violation (distem/block.py).
+# A flop's clock pin (its Liberty `clock : true`) is the exception: the clock
+# net belongs to clock-tree synthesis, which must buffer it like any other
+# sink's, so it is left free.
 set n_nets 0
+set n_clock 0
 foreach inst $distem_insts {
   set_dont_touch $inst
   foreach pin [get_pins -of_objects $inst] {
     set net [get_nets -quiet -of_objects $pin]
-    if {$net ne ""} {
-      set_dont_touch $net
-      incr n_nets
+    if {$net eq ""} {
+      continue
     }
+    if {[get_property $pin is_register_clock]} {
+      incr n_clock
+      continue
+    }
+    set_dont_touch $net
+    incr n_nets
   }
 }
-puts "pre_floorplan: [llength $distem_insts] distem instances connected and dont_touch ($n_nets signal pins' nets dont_touch)"
+puts "pre_floorplan: [llength $distem_insts] distem instances connected and dont_touch ($n_nets signal pins' nets dont_touch, $n_clock clock pins left to CTS)"
