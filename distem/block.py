@@ -483,7 +483,7 @@ report_checks -path_delay max -digits 3 -to [get_pins {{{data}}}]
 puts "DISTEM_STA flop {cell} hold"
 report_checks -path_delay min -digits 3 -to [get_pins {{{data}}}]
 puts "DISTEM_STA flop {cell} launch"
-report_checks -path_delay max -digits 3 -from [get_pins {{{clock}}}]
+report_checks -path_delay max -digits 3 -from [get_pins {{{clock}}}] -fields {{slew cap}}
 """
 FLOP_PARTS = ("setup", "hold", "launch")
 
@@ -617,6 +617,8 @@ def judge_limits(rows: list[LimitRow], inst_cells: dict[str, str], spec: block_s
 
 
 PATH_ROW_RE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$", re.M)
+# A row of a report with -fields {slew cap}: [cap] [slew] delay time, edge, pin, (cell).
+FIELDS_ROW_RE = re.compile(r"^\s*((?:-?\d+\.\d+\s+){2,4})([v^])\s+(\S+)\s+\((\S+)\)\s*$", re.M)
 LIBRARY_CHECK_RE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+library (setup|hold) time\s*$", re.M)
 POINT_RE = {"Startpoint": re.compile(r"^Startpoint: (\S+)", re.M), "Endpoint": re.compile(r"^Endpoint: (\S+)", re.M)}
 
@@ -629,6 +631,8 @@ class FlopPaths:
     hold_slack: float
     hold: float         # the library hold time of that check
     clk_to_q: float     # the clock-to-output delay of the worst path it launches (derated)
+    clk_slew: float     # the clock slew at that flop's clock pin
+    q_load: float       # the load on its output (pF)
     endpoint: str       # instance of the setup check
     startpoint: str     # instance that launches the worst path
 
@@ -650,15 +654,21 @@ def _flop_paths(sec: dict[str, str], cell: str, clock: str, log: Path) -> tuple[
         if not pm:
             raise ReportError(f"STA log {log}: no {which} line in the {name} report")
         inst = pm.group(1)
-        rows = [r for r in PATH_ROW_RE.findall(text) if r[3].rsplit("/", 1)[0] == inst]
-        if not any(r[4] == cell for r in rows):
+        rows = [(r[0].split(), r[2], r[3]) for r in FIELDS_ROW_RE.findall(text)
+                if r[2].rsplit("/", 1)[0] == inst]
+        if not any(r[2] == cell for r in rows):
             raise ReportError(f"STA log {log}: the {name} report's {which.lower()} {inst} is not a {cell}")
         points[kind] = inst
         if kind == "launch":
-            out = [r for r in rows if r[4] == cell and r[3].rsplit("/", 1)[1] != clock]
-            if not out:
-                raise ReportError(f"STA log {log}: the {name} report has no output row of {inst}")
-            values[kind] = float(out[0][0])
+            clk = [r for r in rows if r[2] == cell and r[1].rsplit("/", 1)[1] == clock]
+            out = [r for r in rows if r[2] == cell and r[1].rsplit("/", 1)[1] != clock]
+            if not out or not clk:
+                raise ReportError(f"STA log {log}: the {name} report has no clock and output rows of {inst}")
+            if len(out[0][0]) != 4 or len(clk[0][0]) < 3:
+                raise ReportError(f"STA log {log}: the {name} report lacks the slew and cap columns")
+            values[kind] = float(out[0][0][-2])
+            values["clk_slew"] = float(clk[0][0][-3])
+            values["q_load"] = float(out[0][0][0])
         else:
             checks = LIBRARY_CHECK_RE.findall(text)
             if len(checks) != 1 or checks[0][2] != kind:
@@ -666,7 +676,7 @@ def _flop_paths(sec: dict[str, str], cell: str, clock: str, log: Path) -> tuple[
             # the setup time is subtracted from the required time: its row shows -setup
             values[kind] = -float(checks[0][0]) if kind == "setup" else float(checks[0][0])
     fp = FlopPaths(slacks["setup"][0], values["setup"], slacks["hold"][0], values["hold"], values["launch"],
-                   points["setup"], points["launch"])
+                   values["clk_slew"], values["q_load"], points["setup"], points["launch"])
     return fp, {f"flop {cell} {k}": v for k, v in slacks.items()}
 
 
@@ -753,7 +763,8 @@ def judge_sta(text: str, log: Path, cells_: tuple[str, ...], netlist: str, spec:
            + ", ".join(f"via {c.removeprefix('distem__')} {s:.3f} ns" for c, s in r["through"].items())
            + "".join(f", at {c.removeprefix('distem__')}: setup {f.setup_slack:.3f} ns (library setup "
                      f"{f.setup:.3f}), hold {f.hold_slack:.3f} ns (library hold {f.hold:.3f}), "
-                     f"clk-to-Q {f.clk_to_q:.3f} ns" for c, f in r["flops"].items())
+                     f"clk-to-Q {f.clk_to_q:.3f} ns (CLK slew {f.clk_slew:.3f} ns, Q load {f.q_load:.4f} pF)"
+                     for c, f in r["flops"].items())
            + f", unannotated {missing} (+{len(floating)} unconnected outputs), "
            f"limit violations {len(gating)}"
            + (f" (+{len(gap)} max {'/'.join(gap_kinds)} at hd pins against hd's 1.8 V limits, known gap)"

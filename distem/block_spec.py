@@ -843,29 +843,45 @@ def compare_rc(spec: Spec, rules_text: str, final_report_text: str, platform_con
     return p
 
 
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
 def derived_limits(libs: dict[str, Path], slew_corner: str) -> tuple[float, float]:
     """(max_transition, max_capacitance) by the spec's rule, from the distem
-    Liberty of each corner: the largest input-slew index every cell's tables
-    reach at `slew_corner`, and the largest output-load index that the widest
-    cell's tables reach at every corner."""
+    Liberty of each corner: the largest input-slew index that every input pin
+    of every cell reaches at `slew_corner` (a pin's slews are the index_1 of
+    the delay and constraint tables related to it, and the index_2 of the
+    constraint tables it is constrained by: a flop's data slews), and the
+    largest output-load index that the widest cell's tables reach at every
+    corner."""
     from . import liberty
-    slew: dict[str, dict[str, float]] = {}
+    slew: dict[tuple[str, str], dict[str, float]] = {}
     load: dict[str, dict[str, float]] = {}
     for corner, path in libs.items():
         lib = liberty.parse_file(path)
         for cell in (g for g in lib.groups if g.kind == "cell"):
-            s, c = [], []
+            name = cell.args[0]
+            s: dict[str, list[float]] = {}
+            c: list[float] = []
             for pin in (g for g in cell.groups if g.kind == "pin"):
                 for t in (g for g in pin.groups if g.kind == "timing"):
-                    for tab in (g for g in t.groups if g.kind in liberty.DELAY_TABLES):
-                        s += liberty.numbers(tab.attr("index_1")) or []
-                        c += liberty.numbers(tab.attr("index_2")) or []
-            if not s or not c:
-                raise SpecError(f"{path}: cell {cell.args[0]} has no delay table")
-            slew.setdefault(cell.args[0], {})[corner] = max(s)
-            load.setdefault(cell.args[0], {})[corner] = max(c)
+                    related = t.attr("related_pin")[0]
+                    for tab in t.groups:
+                        if tab.kind in liberty.DELAY_TABLES:
+                            s.setdefault(related, []).extend(liberty.numbers(tab.attr("index_1")) or [])
+                            c += liberty.numbers(tab.attr("index_2")) or []
+                        elif tab.kind in CONSTRAINT_TABLES:
+                            s.setdefault(related, []).extend(liberty.numbers(tab.attr("index_1")) or [])
+                            s.setdefault(pin.args[0], []).extend(liberty.numbers(tab.attr("index_2")) or [])
+            if not c or not any(s.values()):
+                raise SpecError(f"{path}: cell {name} has no delay table")
+            for pin_name, v in s.items():
+                if not v:
+                    raise SpecError(f"{path}: cell {name} pin {pin_name}: a table without index values")
+                slew.setdefault((name, pin_name), {})[corner] = max(v)
+            load.setdefault(name, {})[corner] = max(c)
     if slew_corner not in libs:
         raise SpecError(f"no Liberty of corner {slew_corner} given")
-    max_tr = min(v[slew_corner] for v in slew.values())
+    max_tr = min(v[slew_corner] for v in slew.values() if slew_corner in v)
     max_cap = max(min(v.values()) for v in load.values())
     return max_tr, max_cap

@@ -302,3 +302,29 @@ def test_sta_script_without_read_spef_raises():
 def test_sta_script_of_an_unknown_corner_raises():
     with pytest.raises(SpecError, match="corner 'xx_025C_0v50' is not in the spec"):
         block_spec.compare_sta(SPEC, "xx_025C_0v50", _sta("tt_025C_0v50"), "sta.tcl")
+
+
+# ---- the max_transition rule reaches every input pin, a flop's data input too
+
+def _lib(d_slews: str) -> str:
+    delay = ('cell_rise ("t") {{ index_1 ("{s}"); index_2 ("0.001, 0.002, 0.004"); '
+             'values ("1, 2, 3", "1, 2, 3", "1, 2, 3"); }}')
+    constraint = ('rise_constraint ("c") {{ index_1 ("{s}"); index_2 ("{d}"); '
+                  'values ("1, 2, 3", "1, 2, 3", "1, 2, 3"); }}')
+    return ('library (x) {\n'
+            '  cell ("c_inv") { pin ("Y") { timing () { related_pin : "A"; '
+            + delay.format(s="50, 300, 950") + ' } } }\n'
+            '  cell ("c_ff") {\n'
+            '    pin ("Q") { timing () { related_pin : "CLK"; timing_type : "rising_edge"; '
+            + delay.format(s="50, 500, 1300") + ' } }\n'
+            '    pin ("D") { timing () { related_pin : "CLK"; timing_type : "setup_rising"; '
+            + constraint.format(s="50, 500, 1300", d=d_slews) + ' } }\n'
+            '  }\n}\n')
+
+
+@pytest.mark.parametrize("d_slews, want", [("50, 400, 900", 900.0), ("50, 500, 1000", 950.0)])
+def test_derived_max_transition_takes_a_flop_data_pin(tmp_path, d_slews, want):
+    p = tmp_path / "x.lib"
+    p.write_text(_lib(d_slews))
+    tr, cap = block_spec.derived_limits({"c": p}, "c")
+    assert tr == want and cap == 0.004
