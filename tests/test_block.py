@@ -5,6 +5,7 @@ STA gates (every slack >= 0, no limit violation but hd's known one) each have
 a case on their limit and one just past it."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -249,17 +250,17 @@ def test_limit_against_the_design_limit_at_an_hd_pin_zero_passes_and_past_fails(
     assert "clkbuf_0_clk/X max capacitance 0.0311 > 0.031 against the spec's design limit" in r.detail
 
 
-@pytest.mark.parametrize("actual, slack, ok", [("950.0000", "-948.5000", True), ("950.0010", "-948.5010", False)])
+@pytest.mark.parametrize("actual, slack, ok", [("910.0000", "-908.5000", True), ("910.0010", "-908.5010", False)])
 def test_hd_pin_past_its_own_limit_is_the_gap_only_within_the_design_limit(actual, slack, ok):
     text = _row("max slew", f"q_in[2]$_DFF_P_/D                       1.5000  {actual} {slack} (VIOLATED)")
     r = _judge(text)
     assert r.ok is ok, r.detail
-    assert ("q_in[2]$_DFF_P_/D max slew 950.001 > 1.5 beyond the spec's design limit 950" in r.detail) is not ok
+    assert ("q_in[2]$_DFF_P_/D max slew 910.001 > 1.5 beyond the spec's design limit 910" in r.detail) is not ok
 
 
 def test_limit_at_a_port_fails():
-    r = _judge(_row("max slew", "dout[3]                                 950.0000  950.0010   -0.0010 (VIOLATED)"))
-    assert not r.ok and "dout[3] max slew 950.001 > 950 at a port" in r.detail
+    r = _judge(_row("max slew", "dout[3]                                 910.0000  910.0010   -0.0010 (VIOLATED)"))
+    assert not r.ok and "dout[3] max slew 910.001 > 910 at a port" in r.detail
 
 
 def test_fanout_violation_fails():
@@ -333,3 +334,84 @@ def test_cuts_open_an_obs_section_when_there_is_none():
 def test_cuts_refuse_a_lef_without_the_macro_end():
     with pytest.raises(DistemError, match="no 'END distem__x' line"):
         block.lef_with_cuts("MACRO distem__x\n" + LEF_TAIL, "distem__x", [[0, 0, 0.17, 0.17]], "mcon")
+
+
+# ---- the Distem flop's checks in the block (block._flop_paths). block_sta_dff_ss.txt
+# is block.sta.ss_025C_0v50 of a real run with distem__dff_1 registering half the
+# logic, block_6_final_dff.v that run's routed netlist.
+
+DFF_CELLS = ("distem__dff_1", "distem__error4_1", "distem__inv_2")
+DFF_FLOPS = {"distem__dff_1": "CLK"}
+DFF_NETLIST = (CASES / "block_6_final_dff.v").read_text()
+DFF_REAL = (CASES / "block_sta_dff_ss.txt").read_text()
+
+
+def _judge_dff(text: str):
+    return block.judge_sta(text, CASES / "block_sta_dff_ss.txt", DFF_CELLS, DFF_NETLIST, SPEC,
+                           "block.sta.ss_025C_0v50", DFF_FLOPS)
+
+
+def _in_section(section: str, old: str, new: str, text: str = DFF_REAL) -> str:
+    i = text.index(f"DISTEM_STA {section}\n")
+    j = text.index(old, i)
+    assert j < text.index("DISTEM_STA ", i + 1), f"{old!r} is not in the {section} section"
+    return text[:j] + new + text[j + len(old):]
+
+
+def test_real_dff_log_passes_with_the_flop_checks():
+    r = _judge_dff(DFF_REAL)
+    assert r.ok, r.detail
+    assert ("at dff_1: setup 719.976 ns (library setup 484.214), hold 727.096 ns (library hold 372.579), "
+            "clk-to-Q 2098.198 ns (CLK slew 0.064 ns, Q load 0.0050 pF)") in r.figure
+    f = block.parse_sta(DFF_REAL, CASES / "x", DFF_CELLS, DFF_FLOPS)["flops"]["distem__dff_1"]
+    assert (f.endpoint, f.startpoint) == ("u_eany0", "u_erq0")
+
+
+@pytest.mark.parametrize("section, old", [("flop distem__dff_1 setup", "719.976"),
+                                          ("flop distem__dff_1 hold", "727.096")])
+def test_flop_check_slack_zero_passes_and_minus_one_ps_fails(section, old):
+    def at(new: str) -> str:
+        return _in_section(section, f"{old}   slack (MET)", new)
+    assert _judge_dff(at("0.000   slack (MET)")).ok
+    for bad in ("-0.001   slack (VIOLATED)", "-0.000   slack (VIOLATED)"):
+        r = _judge_dff(at(bad))
+        assert not r.ok and f"slack below 0 in the {section} report" in r.detail
+
+
+@pytest.mark.parametrize("section, old, words", [
+    ("flop distem__dff_1 setup", "library setup time", "no single 'library setup time' row"),
+    ("flop distem__dff_1 hold", "library hold time", "no single 'library hold time' row"),
+    ("flop distem__dff_1 setup", "Endpoint: u_eany0", "endpoint dout_hd"),
+    ("flop distem__dff_1 launch", "Startpoint: u_erq0", "startpoint q_err"),
+])
+def test_flop_reports_that_cannot_be_read_raise(section, old, words):
+    new = {"library setup time": "library setup", "library hold time": "library hold",
+           "Endpoint: u_eany0": "Endpoint: dout_hd[4]$_DFF_P_",
+           "Startpoint: u_erq0": "Startpoint: q_err[4]$_DFF_P_"}[old]
+    with pytest.raises(ReportError, match=re.escape(words)):
+        _judge_dff(_in_section(section, old, new))
+
+
+def test_flop_launch_report_without_its_slew_and_cap_columns_raises():
+    text = _in_section("flop distem__dff_1 launch",
+                       "   0.005  271.720 2098.198 2098.523 v u_erq0/Q (distem__dff_1)",
+                       "2098.198 2098.523 v u_erq0/Q (distem__dff_1)")
+    with pytest.raises(ReportError, match="lacks the slew and cap columns"):
+        _judge_dff(text)
+
+
+def test_a_missing_flop_section_raises():
+    i = DFF_REAL.index("DISTEM_STA flop distem__dff_1 hold\n")
+    j = DFF_REAL.index("DISTEM_STA flop distem__dff_1 launch\n")
+    with pytest.raises(ReportError, match="DISTEM_STA flop distem__dff_1 hold"):
+        _judge_dff(DFF_REAL[:i] + DFF_REAL[j:])
+
+
+def test_sta_script_reports_every_flop_instance():
+    """The flop sections name every distem__dff_1 instance's data and clock pins."""
+    script = block.sta_script(SPEC, "ss_025C_0v50", Path("results"))
+    insts = block.design_instances()["distem__dff_1"]
+    for pin in ("D", "CLK"):
+        m = re.search(r"-(?:to|from) \[get_pins \{([^}]*)\}\]", script[script.index(
+            f"DISTEM_STA flop distem__dff_1 {'setup' if pin == 'D' else 'launch'}"):])
+        assert sorted(m.group(1).split()) == sorted(f"{i}/{pin}" for i in insts)

@@ -82,14 +82,14 @@ def test_spec_rc_corner_is_the_one_extraction_orfs_writes():
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("period = 2500.0\n", "", "[clock] lacks 'period'"),
-    ("period = 2500.0", "period = 2500.0\nperod = 1", "unknown key(s) perod"),
-    ("period = 2500.0", 'period = "fast"', "period = 'fast' is not a number"),
+    ("period = 5500.0\n", "", "[clock] lacks 'period'"),
+    ("period = 5500.0", "period = 5500.0\nperod = 1", "unknown key(s) perod"),
+    ("period = 5500.0", 'period = "fast"', "period = 'fast' is not a number"),
     ("max_fanout = 8", "max_fanout = 8.5", "max_fanout = 8.5 is not an integer"),
-    ("period = 2500.0", "period = 0.0", "clock.period = 0.0 must be positive"),
+    ("period = 5500.0", "period = 0.0", "clock.period = 0.0 must be positive"),
     ("early = 0.90", "early = 1.01", "derate.early = 1.01"),
     ("late = 1.10", "late = 0.99", "derate.late = 0.99"),
-    ("input_delay = 500.0", "input_delay = 2500.0", "io.input_delay = 2500.0"),
+    ("input_delay = 1100.0", "input_delay = 5500.0", "io.input_delay = 5500.0"),
     ('time = "ns"', 'time = "ps"', "[units] time = 'ps'"),
     ('[corners.ff_025C_0v50]\ndistem_liberty = "distem__ff_025C_0v50.lib"\n'
      'hd_liberty = "sky130_fd_sc_hd__tt_025C_1v80.lib"\nrc = "X"\n', "",
@@ -138,19 +138,19 @@ def test_sta_script_agrees_with_the_spec(corner):
 
 # (spec key, anchor in constraint.sdc, same value written otherwise, up, down)
 SDC_NUDGES = [
-    ("clock.period", "set clk_period    2500.0", "set clk_period 2500",
-     "set clk_period 2500.001", "set clk_period 2499.999"),
+    ("clock.period", "set clk_period    5500.0", "set clk_period 5500",
+     "set clk_period 5500.001", "set clk_period 5499.999"),
     ("io.input_delay", "set_input_delay  [expr {$clk_period * $clk_io_pct}]",
-     "set_input_delay 500.0000",
+     "set_input_delay 1100.0000",
      "set_input_delay [expr {$clk_period * $clk_io_pct + 0.001}]",
      "set_input_delay [expr {$clk_period * $clk_io_pct - 0.001}]"),
     ("io.output_delay", "set_output_delay [expr {$clk_period * $clk_io_pct}]",
      "set_output_delay [expr {$clk_period / 5}]",
-     "set_output_delay 500.001", "set_output_delay 499.999"),
+     "set_output_delay 1100.001", "set_output_delay 1099.999"),
     ("derate.early", "-early 0.90", "-early 0.9000", "-early 0.901", "-early 0.899"),
     ("derate.late", "-late  1.10", "-late 1.1", "-late 1.101", "-late 1.099"),
-    ("limits.max_transition", "set_max_transition  950.0", "set_max_transition 950",
-     "set_max_transition 950.001", "set_max_transition 949.999"),
+    ("limits.max_transition", "set_max_transition  910.0", "set_max_transition 910",
+     "set_max_transition 910.001", "set_max_transition 909.999"),
     # write_sdc prints 4 decimals: 0.0001 pF is the step the routed SDC can show
     ("limits.max_capacitance", "set_max_capacitance 0.031", "set_max_capacitance 0.0310",
      "set_max_capacitance 0.0311", "set_max_capacitance 0.0309"),
@@ -173,17 +173,17 @@ def test_sdc_value_nudged_fails_and_same_passes(key, anchor, same, up, down):
 
 # (spec key, anchor in the routed 6_final.sdc, up, down)
 ROUTED_NUDGES = [
-    ("clock.period", "-period 2500.0000", "-period 2500.0010", "-period 2499.9990"),
-    ("io.input_delay", "set_input_delay 500.0000 -clock [get_clocks {core_clock}] -add_delay [get_ports {din[3]}]",
-     "set_input_delay 500.0010 -clock [get_clocks {core_clock}] -add_delay [get_ports {din[3]}]",
-     "set_input_delay 499.9990 -clock [get_clocks {core_clock}] -add_delay [get_ports {din[3]}]"),
-    ("io.output_delay", "set_output_delay 500.0000 -clock [get_clocks {core_clock}] -add_delay [get_ports {err_any[1]}]",
-     "set_output_delay 500.0010 -clock [get_clocks {core_clock}] -add_delay [get_ports {err_any[1]}]",
-     "set_output_delay 499.9990 -clock [get_clocks {core_clock}] -add_delay [get_ports {err_any[1]}]"),
+    ("clock.period", "-period 5500.0000", "-period 5500.0010", "-period 5499.9990"),
+    ("io.input_delay", "set_input_delay 1100.0000 -clock [get_clocks {core_clock}] -add_delay [get_ports {din[3]}]",
+     "set_input_delay 1100.0010 -clock [get_clocks {core_clock}] -add_delay [get_ports {din[3]}]",
+     "set_input_delay 1099.9990 -clock [get_clocks {core_clock}] -add_delay [get_ports {din[3]}]"),
+    ("io.output_delay", "set_output_delay 1100.0000 -clock [get_clocks {core_clock}] -add_delay [get_ports {err_any[1]}]",
+     "set_output_delay 1100.0010 -clock [get_clocks {core_clock}] -add_delay [get_ports {err_any[1]}]",
+     "set_output_delay 1099.9990 -clock [get_clocks {core_clock}] -add_delay [get_ports {err_any[1]}]"),
     ("derate.early", "-early 0.9000", "-early 0.9010", "-early 0.8990"),
     ("derate.late", "-late 1.1000", "-late 1.1010", "-late 1.0990"),
-    ("limits.max_transition", "set_max_transition 950.0000", "set_max_transition 950.0010",
-     "set_max_transition 949.9990"),
+    ("limits.max_transition", "set_max_transition 910.0000", "set_max_transition 910.0010",
+     "set_max_transition 909.9990"),
     ("limits.max_capacitance", "set_max_capacitance 0.0310", "set_max_capacitance 0.0311",
      "set_max_capacitance 0.0309"),
     ("limits.max_fanout", "set_max_fanout 8", "set_max_fanout 9", "set_max_fanout 7"),
@@ -202,7 +202,7 @@ def test_routed_sdc_value_nudged_fails(key, anchor, up, down):
     ("set clk_port_name clk", "set clk_port_name din", "spec clock.port clk"),
     ("set_units -time ns -capacitance pF", "set_units -time ps -capacitance pF", "spec units.time ns"),
     ("set_timing_derate -early 0.90", "set_timing_derate -early -data 0.90", "restricted by -data"),
-    ("set_max_transition  950.0 [current_design]", "set_max_transition 950.0 [all_outputs]",
+    ("set_max_transition  910.0 [current_design]", "set_max_transition 910.0 [all_outputs]",
      "is not on the design alone (limits.max_transition"),
     ("current_design distem_block", "current_design other_block", "spec flow.design distem_block"),
     ("set non_clock_inputs [all_inputs -no_clocks]", "set non_clock_inputs [get_ports {din[0] din[1]}]",
@@ -234,7 +234,7 @@ def test_sdc_missing_statement_raises(drop, words):
 
 def test_routed_sdc_may_lack_set_units_but_not_a_port_delay():
     assert "set_units" not in ROUTED and _routed(ROUTED) == []
-    cut = _edit(ROUTED, "set_input_delay 500.0000 -clock [get_clocks {core_clock}] -add_delay "
+    cut = _edit(ROUTED, "set_input_delay 1100.0000 -clock [get_clocks {core_clock}] -add_delay "
                         "[get_ports {err[5]}]\n", "")
     assert any("no set_input_delay on err[5]" in p for p in _routed(cut))
 

@@ -10,7 +10,7 @@ set_units -time ns -capacitance pF
 
 set clk_name      core_clock
 set clk_port_name clk
-set clk_period    2500.0
+set clk_period    5500.0
 set clk_io_pct    0.2
 
 set clk_port [get_ports $clk_port_name]
@@ -25,6 +25,6 @@ set_timing_derate -early 0.90
 set_timing_derate -late  1.10
 
 # Design limits; a pin's own Liberty limit still binds where it is smaller.
-set_max_transition  950.0 [current_design]
+set_max_transition  910.0 [current_design]
 set_max_capacitance 0.031 [current_design]
 set_max_fanout      8     [current_design]
