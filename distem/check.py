@@ -89,9 +89,18 @@ def _seq_steps(run: Run) -> dict[str, Callable]:
         from . import sta_path as sp
         return sp.path_check(run)
 
+    def report_bench(c):
+        from . import seqreport
+        return seqreport.bench_check(run, c)
+
+    def vmin(c):
+        from . import seqvmin
+        return seqvmin.check(run, c)
+
     from . import seqchar
     return {"characterize": seqchar.characterize, "verify": verify, "offgrid": offgrid, "sim": sim,
-            "report": report, "order": order, "sta_path": sta_path}
+            "report": report, "order": order, "sta_path": sta_path, "report_bench": report_bench,
+            "vmin": vmin}
 
 
 def _comb_steps(run: Run) -> dict[str, Callable]:
@@ -149,6 +158,10 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
         ("verilog.specify", lambda: verilog.check([run.cell]))]
     if "sta_path" in kind:
         late.append(("sta.path", kind["sta_path"]))
+    # a flop's report bench (beside its kit peer) and its lowest working supply
+    bench_steps = [(f"seqreport.{c}", (lambda c=c: kind["report_bench"](c))) for c in corners] \
+        if "report_bench" in kind else []
+    vmin_steps = [(f"seqvmin.{c}", (lambda c=c: kind["vmin"](c))) for c in corners] if "vmin" in kind else []
     phases: list[list[tuple[str, Step]]] = [
         first,
         [("drc.magic", magic_drc),
@@ -164,8 +177,8 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
         [(f"sim.{c}", (lambda c=c: kind["sim"](c))) for c in corners]
         + [(f"liberty.{c}.regen", (lambda c=c: liberty_regen(c))) for c in corners]
         + [(f"liberty.offgrid.{c}", (lambda c=c: kind["offgrid"](c))) for c in corners]
-        + late,
-        [(f"report.liberty.{c}", (lambda c=c: kind["report"](c))) for c in corners],
+        + late + bench_steps,
+        [(f"report.liberty.{c}", (lambda c=c: kind["report"](c))) for c in corners] + vmin_steps,
     ]
     return phases
 

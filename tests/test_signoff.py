@@ -2,6 +2,7 @@
 import pytest
 
 from distem.corners import all_corners
+from conftest import FLOPS
 
 CORNERS = list(all_corners())
 STEPS = (
@@ -15,6 +16,21 @@ STEPS = (
     + [f"report.liberty.{c}" for c in CORNERS]
     + ["liberty.order"]
 )
+
+
+# A flop's own steps: the flop-to-flop path OpenSTA times, its report bench
+# beside the kit peer and its lowest working supply.
+FLOP_STEPS = ["sta.path"] + [f"seqreport.{c}" for c in CORNERS] + [f"seqvmin.{c}" for c in CORNERS]
+
+
+@pytest.mark.parametrize("step", FLOP_STEPS)
+@pytest.mark.parametrize("key", FLOPS)
+def test_flop_step_passes(signoff, key, step):
+    results = signoff[key]
+    assert step in results, f"{key}: step {step} did not run (ran: {sorted(results)})"
+    r = results[step]
+    print(r.line())
+    assert r.ok, f"{key} {step}: {r.figure}\n{r.detail}"
 
 
 @pytest.mark.parametrize("step", STEPS)
