@@ -26,8 +26,8 @@ to the index slews):
   state's leakage removed; Q's rise/fall_power is the event's energy minus
   CLK's own rise energy with Q still and minus the load's C VDD^2 / 2 share,
   so CLK's pin power plus Q's equals the event.
-* setup_rising / hold_rising (N_CONSTRAINT CLK slews x N_CONSTRAINT D
-  slews, both D edges): bisection of the D edge's time against the CLK
+* setup_rising / hold_rising (CONSTRAINT_CLK_SLEW_INDEX CLK slews x
+  CONSTRAINT_D_SLEW_INDEX D slews, both D edges): bisection of the D edge's time against the CLK
   edge. Criterion (one for every constraint and pulse width): Q has crossed
   50 % towards its new value by the CLK 50 % time + (1 + PUSHOUT) x the
   nominal clk-to-Q (measured in the same process with D far from the edge),
@@ -61,12 +61,17 @@ from .cells import Cell, registry
 from .corners import Corner, corner as get_corner
 from .errors import DistemError
 
-N_CONSTRAINT = 3              # CLK slews x D slews of the setup and hold tables
-CONSTRAINT_SLEW_INDEX = (0, 2, 4)   # which clk-to-Q slew indices the constraint tables use
+# Which clk-to-Q slew indices the constraint tables use: 3 CLK slews x 4 D
+# slews. Not square (a table written transposed is the wrong shape), and the D
+# slews dense at the fast end, where a real driver's edges lie and the hold
+# time bends most (with D slews 11, 53, 240 ns at tt, a hold read between the
+# first two was 6 ns, 30 %, off a run at 17 ns).
+CONSTRAINT_CLK_SLEW_INDEX = (0, 2, 4)
+CONSTRAINT_D_SLEW_INDEX = (0, 1, 2, 4)
 MPW_SLEW_INDEX = 1            # CLK slew index of the pulse-width searches
 PUSHOUT = 0.10                # 10 % clk-to-Q push-out criterion
 RAIL_FRACTION = 0.10          # Q at the end of the cycle within 10 % of its rail
-SEARCH_STEPS = 8              # bisection steps of every search (bracket / 256)
+SEARCH_STEPS = 10             # bisection steps of every search (bracket / 1024)
 CONSTRAINT_LOAD_INDEX = 1     # Q load of the searches (a load index)
 LEAK_HOLD_S = 20e-3           # hold time of a leakage state
 LEAK_SETTLE_REL = 0.02        # leakage at the hold's end within 2 % of its value at half the hold
@@ -371,10 +376,10 @@ class Main:
         # Brackets from the probe's estimate of the slowest response: the passing
         # end is checked to pass and the failing end run (a bracket that is
         # wrong fails loudly, never silently narrows the search).
-        if kind == "setup":
-            lo, hi = -0.5 * resp, resp + span_d
-        elif kind == "hold":
-            lo, hi = -0.5 * resp, resp + span_d
+        # (measured: setup and hold lie within -0.3 and +0.6 x resp at every corner;
+        # the final bracket, (resp + span) / 1024, stays under 1 % of the clk-to-Q)
+        if kind in ("setup", "hold"):
+            lo, hi = -0.5 * resp, 0.5 * resp + span_d
         elif kind in ("mpw_high", "mpw_low"):
             # at lo the pulse's two edges (nearly) touch
             lo, hi = 1.02 * span_c, min(h, 2 * resp + span_c)
@@ -510,33 +515,32 @@ def characterize(cell: Cell, corner: Corner | str, nl: ch.Netlist | None = None,
     idx = choose_indices(pr)
     mn = Main(nl, cell, corner, pr["shapes"], idx)
     v = corner.vdd
-    # Three processes a corner (PARTS), each one ngspice load: the clk-to-Q and
-    # energy runs with the leakage states, the setup searches, the hold and
-    # pulse-width searches.
+    # Three processes a corner, each one ngspice load and about a third of the
+    # runs: the clk-to-Q and energy runs with the pulse-width searches (the
+    # leakage states last, gmin lowered), the setup searches, the hold searches.
     parts = {}
-    grid = [[mn.clk_to_q_run(i, j) for j in range(ch.N_LOAD)] for i in range(ch.N_SLEW)]
-    mn.sc.append(f"option gmin={spice.GMIN_STATIC:g}")
-    leak_keys = [(st, mn.leakage_run(st)) for st in
-                 ({cell.clock: c_, mn.d: d_, mn.q: q_} for c_, d_, q_ in itertools.product((0, 1), repeat=3))]
-    parts["clk_to_q"] = mn.take()
-    cslews = [idx["slews"][i] for i in CONSTRAINT_SLEW_INDEX]
     c_search = idx["loads"][CONSTRAINT_LOAD_INDEX] * 1e-12
     searches = {}
-    for kind in ("setup", "hold"):
-        for q_new, de in ((1, "rise"), (0, "fall")):
-            for a, cs in enumerate(cslews):
-                for b, ds in enumerate(cslews):
-                    # hold_rising's rise_constraint is the D rise that must wait: the captured value is 0
-                    qn = q_new if kind == "setup" else 1 - q_new
-                    searches[(kind, de, a, b)] = mn.search(f"{kind[0]}{de[0]}{a}{b}", kind, qn,
-                                                           cs * 1e-9, ds * 1e-9, c_search)
-        if kind == "setup":
-            parts["setup"] = mn.take()
+    grid = [[mn.clk_to_q_run(i, j) for j in range(ch.N_LOAD)] for i in range(ch.N_SLEW)]
     mpw_slew = idx["slews"][MPW_SLEW_INDEX] * 1e-9
     for kind in ("mpw_high", "mpw_low"):
         for q_new in (1, 0):
             searches[(kind, q_new)] = mn.search(f"{kind[4]}w{q_new}", kind, q_new, mpw_slew, mpw_slew, c_search)
-    parts["hold_mpw"] = mn.take()
+    mn.sc.append(f"option gmin={spice.GMIN_STATIC:g}")
+    leak_keys = [(st, mn.leakage_run(st)) for st in
+                 ({cell.clock: c_, mn.d: d_, mn.q: q_} for c_, d_, q_ in itertools.product((0, 1), repeat=3))]
+    parts["clk_to_q"] = mn.take()
+    cslews = [idx["slews"][i] for i in CONSTRAINT_CLK_SLEW_INDEX]
+    dslews = [idx["slews"][i] for i in CONSTRAINT_D_SLEW_INDEX]
+    for kind in ("setup", "hold"):
+        for q_new, de in ((1, "rise"), (0, "fall")):
+            for a, cs in enumerate(cslews):
+                for b, ds in enumerate(dslews):
+                    # hold_rising's rise_constraint is the D rise that must wait: the captured value is 0
+                    qn = q_new if kind == "setup" else 1 - q_new
+                    searches[(kind, de, a, b)] = mn.search(f"{kind[0]}{de[0]}{a}{b}", kind, qn,
+                                                           cs * 1e-9, ds * 1e-9, c_search)
+        parts[kind] = mn.take()
     includes = ch.include_lines([nl], folder)
 
     def one(name: str) -> dict[str, float]:
@@ -614,14 +618,15 @@ def _assemble(cell, corner, nl, drv, pr, idx, mn, grid, searches, leak_keys, m, 
                            "final_ns": [m[f"{k}lo"] * ns, m[f"{k}hi"] * ns], "failing_end_passes": lo_ok,
                            "nominal_clk_to_q_ns": m[f"{k}nom"] * ns, "value_ns": val * ns})
         constraints[key] = val * ns
-    cidx = [idx["slews"][i] for i in CONSTRAINT_SLEW_INDEX]
+    cidx = [idx["slews"][i] for i in CONSTRAINT_CLK_SLEW_INDEX]
+    didx = [idx["slews"][i] for i in CONSTRAINT_D_SLEW_INDEX]
     cons = []
     for kind in ("setup", "hold"):
         g = {"pin": mn.d, "related_pin": cell.clock, "timing_type": f"{kind}_rising",
-             "index_1": cidx, "index_2": cidx}
+             "index_1": cidx, "index_2": didx}
         for de in ("rise", "fall"):
-            g[f"{de}_constraint"] = [[constraints[(kind, de, a, b)] for b in range(N_CONSTRAINT)]
-                                     for a in range(N_CONSTRAINT)]
+            g[f"{de}_constraint"] = [[constraints[(kind, de, a, b)] for b in range(len(didx))]
+                                     for a in range(len(cidx))]
         cons.append(g)
     mpw_h = max(constraints[("mpw_high", q)] for q in (0, 1))
     mpw_l = max(constraints[("mpw_low", q)] for q in (0, 1))

@@ -78,7 +78,7 @@ def synth(lib: liberty.Group) -> dict:
                 row["q_slew_ns"] = vs.q_table(lib, TC, f"{what[2:]}_transition").at(row["slew_ns"], LOAD)
         rows.append(row)
     groups = []
-    for (tt, edge), pts in vs.CONSTRAINT_POINTS.items():
+    for (tt, edge), pts in vs.constraint_points(3, 3).items():
         i, j = pts[0]
         tab = vs.constraint_table(lib, TC, tt, f"{edge}_constraint")
         s_clk, s_d = tab.index_1[i] * 1.05, tab.index_2[j] * 0.95       # near the index, as measured
@@ -222,7 +222,7 @@ def test_each_tolerance_has_a_case_on_each_side(check, where, kind, edit, side, 
 
 # ---- constraints and pulse widths: the margin, the push-out, Q at the end --------------------
 
-GROUPS = list(vs.CONSTRAINT_POINTS)
+GROUPS = list(vs.constraint_points(3, 3))
 
 
 def _group(m, tt, edge):
@@ -348,9 +348,20 @@ def test_one_missed_pulse_among_met_ones_fails_and_one_met_among_missed_is_enoug
     assert len(bad) == 1 and bad[0].where.startswith("fail"), [x.line() for x in bad]
 
 
+@pytest.mark.parametrize("n1,n2", [(3, 3), (3, 4), (4, 3)])
+def test_constraint_points_cover_every_row_and_column_off_the_diagonal(n1, n2):
+    pts = vs.constraint_points(n1, n2)
+    for key, group in pts.items():
+        assert {i for i, _ in group} == set(range(n1)) and {j for _, j in group} == set(range(n2)), key
+    for edge in ("rise", "fall"):
+        assert not set(pts[("setup_rising", edge)]) & set(pts[("hold_rising", edge)]), edge
+    if n1 == n2:
+        assert all(i != j for group in pts.values() for i, j in group)
+
+
 def test_one_constraint_run_outside_among_passing_ones_fails_alone():
     lib = fixture_lib()
-    for n_group in range(len(vs.CONSTRAINT_POINTS)):
+    for n_group in range(len(vs.constraint_points(3, 3))):
         m = synth(lib)
         g = m["constraints"][n_group]
         r = g["runs"][0]                                  # its pass run, captured too late

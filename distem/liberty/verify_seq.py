@@ -33,7 +33,7 @@ under the library's convention and their sum over a closed cycle against
 the VPWR energy of that cycle; timing_sense non_unate and timing_type
 rising_edge as the runs show them; setup_rising and hold_rising, rise and
 fall, by pass/fail runs a margin either side of the table's value at every
-row and column of the tables (CONSTRAINT_POINTS), and the hold table run as
+row and column of the tables (constraint_points), and the hold table run as
 a setup must fail (where the Liberty puts setup farthest above hold);
 min_pulse_width_high/low by pulses a margin above and below, both Q edges,
 at the CLK slew the header states; pin capacitance of CLK and D; leakage_power in every `when` state and
@@ -116,13 +116,20 @@ PUSHOUT = 0.10              # the library's criterion: clk-to-Q at most 1.1 x it
 # (CLK slew index, load index) of each re-measured clk-to-Q point: low slew with a
 # large load and high slew with a small load (a table and its transpose differ there).
 POINTS = ((2, 3), (3, 1))
-# (CLK slew index, D slew index) of the 3 x 3 constraint tables: each row and column
-# once, off the diagonal (a transposed table reads other values there); the two sets
-# are disjoint, so setup and hold of one D edge are tried at six different points.
-CYCLE_A = ((0, 1), (1, 2), (2, 0))
-CYCLE_B = ((0, 2), (1, 0), (2, 1))
-CONSTRAINT_POINTS = {("setup_rising", "rise"): CYCLE_A, ("setup_rising", "fall"): CYCLE_B,
-                     ("hold_rising", "rise"): CYCLE_B, ("hold_rising", "fall"): CYCLE_A}
+
+
+def constraint_points(n1: int, n2: int) -> dict[tuple[str, str], tuple[tuple[int, int], ...]]:
+    """(CLK slew index, D slew index) of the constraint runs of an n1 x n2 table:
+    every row and every column at least once, off the diagonal (a table read
+    transposed gives other values there); setup and hold of one D edge at
+    disjoint points, so each D edge is tried at twice as many points."""
+    n = max(n1, n2)
+    a = tuple((k % n1, (k + 1) % n2) for k in range(n))
+    b = tuple((k % n1, (k + n2 - 1) % n2) for k in range(n))
+    return {("setup_rising", "rise"): a, ("setup_rising", "fall"): b,
+            ("hold_rising", "rise"): b, ("hold_rising", "fall"): a}
+
+
 CONSTRAINT_LOAD_INDEX = 1   # Q load (clk-to-Q table index_2) of the constraint and pulse runs
 D_SLEW_INDEX = 2            # D slew (D power table index) of the clk-to-Q/energy runs
 WINDOW_FACTOR = 6.0         # a slot = this x (driver delay + clk-to-Q), from the Liberty
@@ -681,10 +688,10 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
         g.update({"timing_type": tt, "constraint": f"{edge}_constraint", "point": [i, j]})
         groups.append(g)
 
-    for (tt, edge), pts in CONSTRAINT_POINTS.items():
+    for (tt, edge) in constraint_points(1, 1):
         tab = constraint_table(L, cell, tt, f"{edge}_constraint")
         bench, e = tt.split("_")[0], 1 if edge == "rise" else 0
-        for (i, j) in pts:
+        for (i, j) in constraint_points(len(tab.index_1), len(tab.index_2))[(tt, edge)]:
             # placed in the script from the table at the measured slews; offset_ns (the
             # value at the index point and a relative margin) only sizes the slot
             val = tab.values[i][j]
