@@ -6,6 +6,7 @@ sanity, OpenSTA reading every file. The off-grid check, driven by our own
 inverter chain, is a sign-off step (tests/test_signoff.py)."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -282,7 +283,9 @@ def _cell(key: str, inputs: tuple[str, ...], fn: str, folder: Path = Path(".")) 
     """A Cell built in place (fields by name: the registry may grow fields with defaults)."""
     fields = {"key": key, "name": f"distem__{key}", "inputs": inputs,
               "outputs": ("Y",), "functions": {"Y": fn}, "folder": folder, "point": {}}
-    extra = {f: None for f in Cell.__dataclass_fields__ if f not in fields}
+    # fields without a default get None; those with one (kind, clock, ...) keep it
+    extra = {f.name: None for f in dataclasses.fields(Cell) if f.name not in fields
+             and f.default is dataclasses.MISSING and f.default_factory is dataclasses.MISSING}
     return Cell(**fields, **extra)
 
 
@@ -335,7 +338,9 @@ def test_specify_check_catches_a_stale_model(scratch):
     assert not verilog.check([cell], lib).ok
     verilog.write(cell, lib)
     assert verilog.check([cell], lib).ok
-    halved = small_lib(scratch, lambda d: d["arcs"][0]["cell_fall"][2].__setitem__(2, 1.0), name="h.lib")
+    # the same file name: the block's first line names its source, so only the number differs
+    halved = small_lib(scratch, lambda d: d["arcs"][0]["cell_fall"][2].__setitem__(2, 1.0))
+    assert halved == lib
     assert not verilog.check([cell], halved).ok
 
 

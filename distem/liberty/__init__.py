@@ -14,12 +14,12 @@ one module a job.
 """
 from .compare import FLOORS, REL_TOL, TIME_ABS_NS, compare, quantity, within
 from .offgrid import DRIVER, OFFGRID_ABS_NS, OFFGRID_REL, offgrid_agrees, offgrid_check
-from .read import Group, Table, numbers, parse, parse_file, table
+from .read import Group, Table, numbers, parse, parse_file, table, table_of
 from .sta import sta_check
 from .write import (DELAY_TABLES, PG_PINS, POWER_TABLES, PROCESS, cell_area, cell_data, collect,
                     lib_path, library_text, num, write)
 
 __all__ = ["FLOORS", "REL_TOL", "TIME_ABS_NS", "compare", "quantity", "within", "DRIVER", "OFFGRID_ABS_NS",
            "OFFGRID_REL", "offgrid_agrees", "offgrid_check", "Group", "Table", "numbers", "parse",
-           "parse_file", "table", "sta_check", "DELAY_TABLES", "PG_PINS", "POWER_TABLES", "PROCESS",
+           "parse_file", "table", "table_of", "sta_check", "DELAY_TABLES", "PG_PINS", "POWER_TABLES", "PROCESS",
            "cell_area", "cell_data", "collect", "lib_path", "library_text", "num", "write"]

@@ -160,6 +160,28 @@ class Table:
                 + (1 - fx) * fy * z[i][j + 1] + fx * fy * z[i + 1][j + 1])
 
 
+def table_of(t: Group, where: str) -> Table:
+    """A table group (cell_rise ("delay_5x6") { index_1; index_2; values }) as
+    numbers; DistemError naming `where` when its values are not len(index_1)
+    rows of len(index_2) numbers (a transposed table, for one). A table of one
+    index (energy_5) reads as one row over index_1, index_2 empty."""
+    rows = [numbers((r,)) for r in t.attr("values")]
+    i1 = numbers(t.attr("index_1"))
+    i2 = numbers(t.attr("index_2")) if any(k == "index_2" for k, _ in t.attrs) else None
+    if i1 is None or (i2 is None and len(rows) != 1):
+        raise DistemError(f"{where}: table {t.kind} has malformed indices")
+    if i2 is None:
+        if rows[0] is None or len(rows[0]) != len(i1):
+            raise DistemError(f"{where}: table {t.kind} holds {len(rows[0] or [])} values "
+                              f"for {len(i1)} index points")
+        return Table(i1, [], [rows[0]])
+    if len(rows) != len(i1) or any(r is None or len(r) != len(i2) for r in rows):
+        shape = f"{len(rows)} x {'/'.join(str(len(r or [])) for r in rows)}"
+        raise DistemError(f"{where}: table {t.kind} holds {shape} values "
+                          f"for {len(i1)} x {len(i2)} index points")
+    return Table(i1, i2, rows)
+
+
 def table(lib: Group, cell: str, pin: str, related: str, name: str) -> Table:
     """A table of `cell`; DistemError when it is missing or its values are not
     len(index_1) rows of len(index_2) numbers (a transposed table, for one)."""
@@ -169,11 +191,5 @@ def table(lib: Group, cell: str, pin: str, related: str, name: str) -> Table:
         if g.kind in ("timing", "internal_power") and g.attr("related_pin") == (related,):
             for t in g.groups:
                 if t.kind == name:
-                    vals = [numbers((r,)) for r in t.attr("values")]
-                    i1, i2 = numbers(t.attr("index_1")), numbers(t.attr("index_2"))
-                    if len(vals) != len(i1) or any(r is None or len(r) != len(i2) for r in vals):
-                        shape = f"{len(vals)} x {'/'.join(str(len(r or [])) for r in vals)}"
-                        raise DistemError(f"{cell}: table {name} for {related} -> {pin} holds {shape} values "
-                                          f"for {len(i1)} x {len(i2)} index points")
-                    return Table(i1, i2, vals)
+                    return table_of(t, f"{cell}: {related} -> {pin}")
     raise DistemError(f"{cell}: no table {name} for {related} -> {pin}")
