@@ -149,6 +149,9 @@ class Dut:
 def dut_of(run: Run) -> Dut:
     """Our cell as extracted (Run.pex_spice) with its committed Verilog model."""
     c = run.cell
+    if c.kind != "combinational":
+        raise DistemError(f"{c.name} is a {c.kind}: this bench applies combinational vectors; "
+                          "a sequential cell's functional bench is distem.seqfunc")
     if not run.pex_spice.is_file():
         raise DistemError(f"{c.name}: extracted netlist {run.pex_spice} is missing "
                           "(run the extraction first)")
@@ -250,36 +253,48 @@ def parse_icarus(text: str, n: int, inputs: tuple[str, ...], outputs: tuple[str,
     return out
 
 
-def icarus_expected(dut: Dut, seq: list[vectors.Vector], folder: Path) -> list[dict[str, int]]:
-    """Expected outputs: the model with and without power pins must agree with
-    each other and with the logic function."""
+def icarus_variants(module: str, sources: tuple[Path, ...], defines: tuple[str, ...], tb_text: str,
+                    folder: Path, n: int, inputs: tuple[str, ...], outputs: tuple[str, ...],
+                    seq: list[vectors.Vector] | None = None) -> list[dict[str, int]]:
+    """The testbench `tb_text` (one 'VEC k pin=v ...' line per row, then
+    'END n') compiled with the model sources and run under Icarus, with and
+    without USE_POWER_PINS; each printout read by parse_icarus (missing lines
+    or X/Z fail loudly); the two must agree. Returns the rows' outputs."""
     tb = folder / "tb.v"
-    tb.write_text(testbench(dut, seq))
+    tb.write_text(tb_text)
     results = []
-    for variant, defs in (("pp", dut.defines + ("USE_POWER_PINS",)), ("nopp", dut.defines)):
+    for variant, defs in (("pp", defines + ("USE_POWER_PINS",)), ("nopp", defines)):
         exe = folder / f"tb_{variant}.vvp"
         cmd = [paths.tool("iverilog"), "-g2005", "-o", str(exe)]
-        cmd += [f"-D{d}" for d in defs] + [str(p) for p in dut.verilog] + [str(tb)]
+        cmd += [f"-D{d}" for d in defs] + [str(p) for p in sources] + [str(tb)]
         comp = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         if comp.returncode != 0:
-            raise DistemError(f"iverilog failed on {dut.name} ({variant}):\n"
+            raise DistemError(f"iverilog failed on {module} ({variant}):\n"
                               + (comp.stdout + comp.stderr)[-2000:])
         sim = subprocess.run([paths.tool("vvp"), "-n", str(exe)], capture_output=True,
                              text=True, stdin=subprocess.DEVNULL, cwd=folder)
         (folder / f"tb_{variant}.log").write_text(sim.stdout + sim.stderr)
         if sim.returncode != 0:
-            raise DistemError(f"vvp failed on {dut.name} ({variant}, exit {sim.returncode}):\n"
+            raise DistemError(f"vvp failed on {module} ({variant}, exit {sim.returncode}):\n"
                               + (sim.stdout + sim.stderr)[-2000:])
-        results.append(parse_icarus(sim.stdout, len(seq), dut.inputs, dut.outputs, seq))
+        results.append(parse_icarus(sim.stdout, n, inputs, outputs, seq))
     if results[0] != results[1]:
-        raise DistemError(f"{dut.name}: Verilog model differs with and without USE_POWER_PINS")
-    for k, (vec, got) in enumerate(zip(seq, results[0])):
+        raise DistemError(f"{module}: Verilog model differs with and without USE_POWER_PINS")
+    return results[0]
+
+
+def icarus_expected(dut: Dut, seq: list[vectors.Vector], folder: Path) -> list[dict[str, int]]:
+    """Expected outputs: the model with and without power pins must agree with
+    each other and with the logic function."""
+    got_rows = icarus_variants(dut.name, dut.verilog, dut.defines, testbench(dut, seq), folder,
+                               len(seq), dut.inputs, dut.outputs, seq)
+    for k, (vec, got) in enumerate(zip(seq, got_rows)):
         for o in dut.outputs:
             want = vectors.evaluate(dut.functions[o], vec)
             if got[o] != want:
                 raise DistemError(f"{dut.name}: Verilog model gives {o}={got[o]} for {vec}, "
                                   f"function {o} = {dut.functions[o]} gives {want}")
-    return results[0]
+    return got_rows
 
 
 # ---- SPICE deck ---------------------------------------------------------------

@@ -96,22 +96,37 @@ def expected_q(kind: str, u=U, v=V) -> list[dict[str, int | None]]:
     return rows
 
 
-def _d_points(period: float, vdd: float) -> str:
-    pts, level = [(0.0, U[0] * vdd)], U[0]
+def edges(period: float) -> dict[str, tuple[int, list[tuple[float, int]]]]:
+    """The stimulus as logic: signal ("d", "clk") -> (value at t=0, [(start of
+    an edge, the value it goes to), ...]). Each edge is a linear EDGE_S ramp
+    in the deck (its 50 % point EDGE_S / 2 after its start); a model under a
+    logic simulator sees the same changes at those 50 % points."""
+    d, level = [], U[0]
     for k in range(len(U)):
         for t, val in ((k * period + period / 4, U[k]), (k * period + 3 * period / 4, V[k])):
             if val != level:
-                pts += [(t, level * vdd), (t + EDGE_S, val * vdd)]
+                d.append((t, val))
                 level = val
+    clk = []
+    for k in range(len(U)):
+        clk += [(k * period + period / 2, 1), ((k + 1) * period, 0)]
+    return {"d": (U[0], d), "clk": (0, clk)}
+
+
+def _pwl_points(initial: int, changes: list[tuple[float, int]], vdd: float) -> str:
+    pts, level = [(0.0, initial * vdd)], initial
+    for t, val in changes:
+        pts += [(t, level * vdd), (t + EDGE_S, val * vdd)]
+        level = val
     return " ".join(f"{t:.6e} {x:.4g}" for t, x in pts)
+
+
+def _d_points(period: float, vdd: float) -> str:
+    return _pwl_points(*edges(period)["d"], vdd)
 
 
 def _clk_points(period: float, vdd: float) -> str:
-    pts = [(0.0, 0.0)]
-    for k in range(len(U)):
-        r, f = k * period + period / 2, (k + 1) * period
-        pts += [(r, 0.0), (r + EDGE_S, vdd), (f, vdd), (f + EDGE_S, 0.0)]
-    return " ".join(f"{t:.6e} {x:.4g}" for t, x in pts)
+    return _pwl_points(*edges(period)["clk"], vdd)
 
 
 def _sample_times(period: float) -> list[dict[str, float]]:
@@ -165,6 +180,12 @@ def deck_text(netlist: Path, subckt: str, pin_order: tuple[str, ...], roles: dic
                      f"TARG v(q) VAL={half:g} TD={td:.6e} {targ}=1")
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+def measure_names(kind: str, period: float = PERIOD_S) -> list[str]:
+    """Every .meas the deck of `kind` writes: the Q samples, then the timings."""
+    names = [f"q_{key}{k}" for k in range(len(U)) for key in ("after_edge", "before_fall", "held")]
+    return names + [m["name"] for m in timing_plan(kind, period)]
 
 
 def parse_measures(text: str, names: list[str]) -> dict[str, float | None]:
@@ -281,9 +302,7 @@ def capture_check(netlist: Path, subckt: str, pins: tuple[str, ...], corner: str
     deck = folder / "seqbench.spice"
     deck.write_text(deck_text(Path(local.name), subckt, pin_order, roles, c, kind))
     out = spice.run(deck, log=folder / "seqbench.ngspice.log")
-    names = [f"q_{key}{k}" for k in range(len(U)) for key in ("after_edge", "before_fall", "held")]
-    names += [m["name"] for m in timing_plan(kind, PERIOD_S)]
-    res = evaluate(parse_measures(out, names), kind, c.vdd)
+    res = evaluate(parse_measures(out, measure_names(kind)), kind, c.vdd)
     cq = [t["delay_s"] for t in res["timings"] if t["what"] == "clk_to_q" and t["delay_s"]]
     return {
         "cell": subckt, "kind": kind, "pins": dict(roles),

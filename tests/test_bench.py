@@ -22,6 +22,8 @@ from distem.errors import DistemError, ReportError
 
 CASES = Path(__file__).parent / "cases"
 REGISTRY = cells.registry()
+# This bench applies combinational vectors; a flop's sim step is distem.seqfunc (tests/test_seqfunc.py).
+GATES = [k for k, c in REGISTRY.items() if c.kind == "combinational"]
 CORNERS = list(all_corners())
 VDD = 0.5
 
@@ -276,7 +278,7 @@ def test_analyse_refuses_short_waveform():
 
 # ---- the Verilog model under Icarus ------------------------------------------------
 
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", GATES)
 def test_verilog_model_matches_function(key, scratch):
     c = REGISTRY[key]
     d = bench.Dut(c.name, Path("unused"), (c.verilog,), (), c.inputs, c.outputs,
@@ -317,11 +319,11 @@ def test_verilog_model_x_output_fails_loudly(scratch):
 def benched(signoff) -> dict[str, tuple[Run, dict]]:
     """key -> (run, corner -> StepResult): the benches of the session's sign-off
     (every cell drawn, extracted and benched at every corner once)."""
-    return {key: (Run.of(cell), {c: signoff[key][f"sim.{c}"] for c in CORNERS})
-            for key, cell in REGISTRY.items()}
+    return {key: (Run.of(REGISTRY[key]), {c: signoff[key][f"sim.{c}"] for c in CORNERS})
+            for key in GATES}
 
 
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", GATES)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bench_passes(benched, key, corner):
     run, results = benched[key]
@@ -342,7 +344,7 @@ def test_bench_passes(benched, key, corner):
     assert re.fullmatch(r"tpd_r=\d+\.\dns tpd_f=\d+\.\dns E=\d+\.\d\dfJ", r.figure)
 
 
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", GATES)
 def test_real_waveform_comparison_catches_wrong_expected(benched, key):
     """The recorded bench waveform, judged against flipped expectations."""
     run, _ = benched[key]
@@ -380,6 +382,12 @@ def test_check_reports_missing_extraction():
     run = Run.of(REGISTRY["inv_2"], _scratch("no_pex"))
     r = bench.check(run, CORNERS[0])
     assert not r.ok and "extracted netlist" in r.detail
+
+
+@pytest.mark.parametrize("key", [k for k in REGISTRY if k not in GATES])
+def test_check_refuses_a_sequential_cell(key):
+    r = bench.check(Run.of(REGISTRY[key], _scratch("seq", key)), CORNERS[0])
+    assert not r.ok and "distem.seqfunc" in r.detail
 
 
 def test_kit_inv_2_same_bench():
