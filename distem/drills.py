@@ -221,12 +221,27 @@ def pasted_short(run: Run) -> tuple[bool, str]:
     return _lvs_of_damaged(run, "pasted_short", [(a.hull(y).um(), "paint locali")])
 
 
+def swap_pair(cell) -> tuple[str, str]:
+    """The two pins whose labels swapped_pins exchanges, from the cell's data:
+    a sequential cell's clock and the data input it captures (the [ff] next
+    state), a gate's first and last input (for error4_1 A and D, the two ends
+    of its series stack), or a one-input gate's input and output."""
+    if cell.kind != "combinational":
+        data = cell.ff.get("next_state") if cell.ff else None
+        data = data if data in cell.data_inputs else cell.data_inputs[0]
+        return cell.clock, data
+    if len(cell.inputs) > 1:
+        return cell.inputs[0], cell.inputs[-1]
+    return cell.inputs[0], cell.outputs[0]
+
+
 def swapped_pins(run: Run) -> tuple[bool, str]:
-    """The labels of the first and the last input swapped in a drawn copy (for
-    error4_1 A and D, the two ends of its series stack; a one-input cell swaps
-    its input and output): LVS must fail."""
+    """The labels of swap_pair's two pins swapped in a drawn copy: LVS must
+    fail; for a sequential cell (clock and data swapped) so must its
+    functional bench (distem.seqfunc at tt) on the copy's extraction: the drill
+    is caught only when both fail."""
     cell = run.cell
-    a, b = (cell.inputs[0], cell.inputs[-1]) if len(cell.inputs) > 1 else (cell.inputs[0], cell.outputs[0])
+    a, b = swap_pair(cell)
     folder = _folder(run, "swapped_pins")
     lines = _layout(run).read_text().splitlines()
     swap = {a: b, b: a}
@@ -241,34 +256,59 @@ def swapped_pins(run: Run) -> tuple[bool, str]:
     mags = folder / "mag"
     mags.mkdir()
     (mags / run.mag.name).write_text("\n".join(lines) + "\n")
-    return _lvs_of_gds(run, folder, _gds_of_mag(run, mags), f"{a} and {b} swapped")
+    caught, detail = _lvs_of_gds(run, folder, _gds_of_mag(run, mags), f"{a} and {b} swapped")
+    if cell.kind == "combinational":
+        return caught, detail
+    sim_caught, sim_detail = _sim_of_damaged(Run.of(cell, folder), SIM_CORNER)
+    return caught and sim_caught, f"{detail}; {sim_detail}"
+
+
+SIM_CORNER = "tt_025C_0v50"
+
+
+def _sim_of_damaged(drun: Run, corner: str) -> tuple[bool, str]:
+    """The sign-off's functional bench of a sequential cell (seqfunc.check) on
+    the damaged GDS standing in drun: extracted with parasitic C as the
+    cell's own, then benched; caught when the bench fails."""
+    from . import lvs, seqfunc
+    try:
+        lvs.extract_pex(drun)
+    except lvs.PortError as exc:
+        return True, f"extraction refused the GDS: {str(exc)[:200]}"
+    r = seqfunc.check(drun, corner)
+    first = r.detail.split("; ")[0] if r.detail else ""
+    return (not r.ok), f"sim.{corner} {'passed' if r.ok else 'failed'}: {r.figure}" + (f" ({first})" if first else "")
 
 
 def moved_lef_pin(run: Run) -> tuple[bool, str]:
-    """Pin A's rectangle moved 0.5 um off its shape: the LEF pin check must fail."""
+    """The first input's pin rectangle moved 0.5 um off its shape: the LEF pin check must fail."""
     from . import lef_check
     folder = _folder(run, "moved_lef_pin")
     text = run.lef.read_text()
-    m = re.search(r"(PIN A\b.*?RECT )([\d.\-]+) ([\d.\-]+) ([\d.\-]+) ([\d.\-]+)", text, re.S)
+    pin = run.cell.inputs[0]
+    m = re.search(rf"(PIN {re.escape(pin)}\b.*?RECT )([\d.\-]+) ([\d.\-]+) ([\d.\-]+) ([\d.\-]+)", text, re.S)
     if not m:
-        raise DistemError(f"{run.lef}: no RECT for pin A")
+        raise DistemError(f"{run.lef}: no RECT for pin {pin}")
     x0, y0, x1, y1 = (float(m.group(i)) for i in range(2, 6))
     moved = f"{m.group(1)}{x0 + 0.5:.3f} {y0:.3f} {x1 + 0.5:.3f} {y1:.3f}"
     bad = folder / run.lef.name
     bad.write_text(text[:m.start()] + moved + text[m.end():])
     problems = lef_check.pins_on_geometry(bad, run.gds, run.cell.name)
-    return bool(problems), f"{len(problems)} pin problem(s): {'; '.join(map(str, problems))[:200]}"
+    return bool(problems), f"pin {pin}: {len(problems)} pin problem(s): {'; '.join(map(str, problems))[:200]}"
 
 
 def halved_delay(run: Run) -> tuple[bool, str]:
-    """One cell_rise table of the committed Liberty halved: the Liberty check must fail."""
+    """The cell's first cell_rise table in the committed Liberty halved: the Liberty check must fail."""
     from . import liberty, paths
     folder = _folder(run, "halved_delay")
     committed = paths.LIB / "distem__tt_025C_0v50.lib"
     text = committed.read_text()
-    m = re.search(r"cell_rise\s*\([^)]*\)\s*\{.*?values\s*\((.*?)\)\s*;", text, re.S)
-    if not m:
-        raise DistemError(f"{committed}: no cell_rise values")
+    start = text.find(f'cell ("{run.cell.name}")')
+    if start < 0:
+        raise DistemError(f"{committed}: no cell {run.cell.name}")
+    m = re.compile(r"cell_rise\s*\([^)]*\)\s*\{.*?values\s*\((.*?)\)\s*;", re.S).search(text, start)
+    if not m or text.find('\n  cell ("', start + 1, m.start()) >= 0:
+        raise DistemError(f"{committed}: no cell_rise values in cell {run.cell.name}")
 
     def half(num: re.Match) -> str:
         return f"{float(num.group(0)) / 2:.6g}"
