@@ -19,11 +19,10 @@ from distem.artifacts import Run
 from distem.corners import all_corners
 from scratchdirs import scratch_dir
 from distem.errors import DistemError, ReportError
+from conftest import COMBINATIONAL, FLOPS
 
 CASES = Path(__file__).parent / "cases"
 REGISTRY = cells.registry()
-# This bench applies combinational vectors; a flop's sim step is distem.seqfunc (tests/test_seqfunc.py).
-GATES = [k for k, c in REGISTRY.items() if c.kind == "combinational"]
 CORNERS = list(all_corners())
 VDD = 0.5
 
@@ -278,7 +277,7 @@ def test_analyse_refuses_short_waveform():
 
 # ---- the Verilog model under Icarus ------------------------------------------------
 
-@pytest.mark.parametrize("key", GATES)
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_verilog_model_matches_function(key, scratch):
     c = REGISTRY[key]
     d = bench.Dut(c.name, Path("unused"), (c.verilog,), (), c.inputs, c.outputs,
@@ -320,10 +319,10 @@ def benched(signoff) -> dict[str, tuple[Run, dict]]:
     """key -> (run, corner -> StepResult): the benches of the session's sign-off
     (every cell drawn, extracted and benched at every corner once)."""
     return {key: (Run.of(REGISTRY[key]), {c: signoff[key][f"sim.{c}"] for c in CORNERS})
-            for key in GATES}
+            for key in COMBINATIONAL}
 
 
-@pytest.mark.parametrize("key", GATES)
+@pytest.mark.parametrize("key", COMBINATIONAL)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bench_passes(benched, key, corner):
     run, results = benched[key]
@@ -344,7 +343,7 @@ def test_bench_passes(benched, key, corner):
     assert re.fullmatch(r"tpd_r=\d+\.\dns tpd_f=\d+\.\dns E=\d+\.\d\dfJ", r.figure)
 
 
-@pytest.mark.parametrize("key", GATES)
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_real_waveform_comparison_catches_wrong_expected(benched, key):
     """The recorded bench waveform, judged against flipped expectations."""
     run, _ = benched[key]
@@ -384,7 +383,7 @@ def test_check_reports_missing_extraction():
     assert not r.ok and "extracted netlist" in r.detail
 
 
-@pytest.mark.parametrize("key", [k for k in REGISTRY if k not in GATES])
+@pytest.mark.parametrize("key", FLOPS)
 def test_check_refuses_a_sequential_cell(key):
     r = bench.check(Run.of(REGISTRY[key], _scratch("seq", key)), CORNERS[0])
     assert not r.ok and "distem.seqfunc" in r.detail

@@ -4,6 +4,7 @@ import pytest
 from distem import cells, draw, drills
 from distem.artifacts import Run
 from scratchdirs import scratch_dir
+from conftest import FLOPS
 
 
 @pytest.mark.parametrize("drill", list(drills.DRILLS))
@@ -17,7 +18,6 @@ def test_drill_is_caught(signoff, cell, drill):
 # ---- the swapped pair, and a flop's swap caught by both LVS and its bench
 
 REGISTRY = cells.registry()
-FLOPS = sorted(k for k, c in REGISTRY.items() if c.kind == "flop")
 
 
 @pytest.mark.parametrize("key", list(REGISTRY))

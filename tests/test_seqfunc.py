@@ -18,10 +18,11 @@ from distem.corners import all_corners
 from distem.artifacts import Run
 from distem.errors import DistemError, ReportError
 from scratchdirs import scratch_dir
+from conftest import FLOPS
 
 CASES = Path(__file__).parent / "cases" / "seqfunc"
 REGISTRY = cells.registry()
-FLOPS = sorted(k for k, c in REGISTRY.items() if c.kind == "flop")
+
 TT = "tt_025C_0v50"
 CORNERS = list(all_corners())
 VDD = 0.5

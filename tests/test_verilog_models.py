@@ -18,6 +18,7 @@ from pathlib import Path
 import pytest
 
 from distem import cells, liberty, paths, vectors, verilog
+from conftest import FLOPS
 
 REGISTRY = cells.registry()
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
@@ -208,7 +209,6 @@ def test_bench_sees_a_model_that_ignores_power(scratch):
 # ---- a flop's specify block (distem.verilog) against its Liberty
 
 DEV_LIB = Path(__file__).parent / "cases" / "liberty_dff_dev.lib"   # hand-written development fixture
-FLOPS = sorted(k for k, c in REGISTRY.items() if c.kind == "flop")
 NUM = r"(-?\d+(?:\.\d+)?)"
 
 
