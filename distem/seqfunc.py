@@ -16,6 +16,15 @@ model against the cell's data), and every SPICE sample must equal Icarus'
 Q at that time (the layout against the model). A missing line, a missing
 END or an X/Z fails loudly (bench.parse_icarus).
 
+Window (seqbench.PERIOD_S, sized there on the pre-layout proof flop), as
+measured on the extracted dff_1 with this deck: clock-to-Q (50 %-50 %,
+rise / fall) tt 326 / 431 ns, ss 1371 / 1910 ns, ff 97 / 120 ns; every Q
+sample, 2.98 us after the edge, sat within 0.02 mV of its rail. The ss fall
+leaves 1.07 us of those 2.98 us: a flop about 1.5x slower at ss fails the
+bench by design and needs a longer PERIOD_S, never a looser check. The same
+figures read from the committed Liberty at this deck's point (CLK 12 ns
+20-80 %, 5 fF) agree within 1.5 % at tt (tests/test_seqfunc.py).
+
 Record: build/<cell>/sim/<corner>.json (clock-to-Q of every toggling edge,
 every sample with both values, faults, ok); work files in
 build/<cell>/sim/<corner>/.

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from distem import cells, draw, lvs, seqbench, seqfunc
+from distem import cells, draw, liberty, lvs, seqbench, seqfunc
 from distem.corners import all_corners
 from distem.artifacts import Run
 from distem.errors import DistemError, ReportError
@@ -162,6 +162,18 @@ def test_real_run_at_tt(dff_run):
     assert rec["clk_to_q_rise_ns"] and rec["clk_to_q_fall_ns"]
     assert all(0 < x < seqbench.PERIOD_S / 4 * 1e9 for x in rec["clk_to_q_rise_ns"] + rec["clk_to_q_fall_ns"])
     assert re.fullmatch(r"tcq_r=\d+\.\dns tcq_f=\d+\.\dns 30/30 samples match", r.figure)
+    # Against the committed Liberty (another bench: the characteriser's, with the
+    # driver's edge shapes) at this bench's point: a 20 ns linear CLK ramp (12 ns
+    # 20-80 %) and LOAD_F on Q. Measured 1.5 % apart at tt; rise and fall differ
+    # by 30 %, so 10 % catches a swapped edge or a factor of 2.
+    lib = liberty.parse_file(liberty.lib_path(TT))
+    slew_ns, load_pf = 0.6 * rec["edge_ns"], seqbench.LOAD_F * 1e12
+    for edge in ("rise", "fall"):
+        want = liberty.table(lib, DFF.name, "Q", "CLK", f"cell_{edge}").at(slew_ns, load_pf)
+        got = rec[f"clk_to_q_{edge}_max_ns"]
+        assert abs(got - want) <= 0.10 * want, f"clk-to-Q {edge}: bench {got:.1f} ns, Liberty {want:.1f} ns"
+    other = liberty.table(lib, DFF.name, "Q", "CLK", "cell_fall").at(slew_ns, load_pf)
+    assert abs(rec["clk_to_q_rise_max_ns"] - other) > 0.10 * other      # the edges are told apart
 
 
 def test_real_run_with_a_wrong_model_fails(dff_run):
