@@ -321,9 +321,14 @@ def halved_delay(run: Run) -> tuple[bool, str]:
 
 def halved_capacitance(run: Run) -> tuple[bool, str]:
     """The cell's pin capacitances halved in a copy of the committed tt Liberty:
-    the independent Liberty bench (the sign-off step liberty.verify) must fail it."""
+    the independent Liberty bench of the cell's kind (the sign-off step
+    liberty.verify: distem.liberty.verify for a gate, verify_seq for a flop)
+    must fail it."""
     from . import liberty
-    from .liberty import verify as libverify
+    if run.cell.kind == "flop":
+        from .liberty import verify_seq as libverify
+    else:
+        from .liberty import verify as libverify
     folder = _folder(run, "halved_capacitance")
     committed = liberty.lib_path("tt_025C_0v50")
     text = committed.read_text()
