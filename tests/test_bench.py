@@ -19,7 +19,7 @@ from distem.artifacts import Run
 from distem.corners import all_corners
 from scratchdirs import scratch_dir
 from distem.errors import DistemError, ReportError
-from conftest import COMBINATIONAL
+from conftest import COMBINATIONAL, FLOPS
 
 CASES = Path(__file__).parent / "cases"
 REGISTRY = cells.registry()
@@ -343,7 +343,7 @@ def test_bench_passes(benched, key, corner):
     assert re.fullmatch(r"tpd_r=\d+\.\dns tpd_f=\d+\.\dns E=\d+\.\d\dfJ", r.figure)
 
 
-@pytest.mark.parametrize("key", list(REGISTRY))
+@pytest.mark.parametrize("key", COMBINATIONAL)
 def test_real_waveform_comparison_catches_wrong_expected(benched, key):
     """The recorded bench waveform, judged against flipped expectations."""
     run, _ = benched[key]
@@ -381,6 +381,12 @@ def test_check_reports_missing_extraction():
     run = Run.of(REGISTRY["inv_2"], _scratch("no_pex"))
     r = bench.check(run, CORNERS[0])
     assert not r.ok and "extracted netlist" in r.detail
+
+
+@pytest.mark.parametrize("key", FLOPS)
+def test_check_refuses_a_sequential_cell(key):
+    r = bench.check(Run.of(REGISTRY[key], _scratch("seq", key)), CORNERS[0])
+    assert not r.ok and "distem.seqfunc" in r.detail
 
 
 def test_kit_inv_2_same_bench():
