@@ -385,6 +385,9 @@ class Main:
             lo, hi = 1.02 * span_c, min(h, 2 * resp + span_c)
         else:
             raise DistemError(f"unknown search kind '{kind}'")
+        # the reference run: the D edge (or the pulse's second edge) as far from
+        # the test edge as the phase allows
+        nominal = h if kind in ("mpw_high", "mpw_low") else h - 2 * span_d
         # the test edge's 50 % point: t2, except mpw_low, where it is t1 + h + x
         tedge = f"{t1 + h:.12e} + {key}x" if kind == "mpw_low" else f"{t2:.12e}"
         tstop = t2 + 2 * h
@@ -425,7 +428,12 @@ class Main:
                 ok = f"{key}ql lt {mid:g} and {key}qe lt {RAIL_FRACTION * v:g}"
             self.sc += [f"{indent}let {key}ok = {ok}"]
 
-        run(f"{hi:.12e}", "", "nom")
+        # The nominal clk-to-Q with D far from the test edge: for a hold search,
+        # D moves back only at the end of the high phase (at the bracket's
+        # passing end it would move while Q is still switching and kick the
+        # reference it is judged by).
+        run(f"{nominal:.12e}", "", "nom")
+        run(f"{hi:.12e}", "", "h")
         self.sc.append(f'echo "M {key}vh $&{key}ok"')
         run(f"{lo:.12e}", "", "l")
         self.sc.append(f'echo "M {key}vl $&{key}ok"')

@@ -263,21 +263,33 @@ def test_margin_is_relative_with_a_floor():
 
 
 @pytest.mark.parametrize("inside", [True, False], ids=["inside", "outside"])
+def test_pushout_criterion_has_a_case_on_each_side(inside):
+    """clk-to-Q at (1 + PUSHOUT) x the reference, a hair either way: the
+    library's criterion (distem.liberty.verify_seq.passes) passes just inside."""
+    m = synth(fixture_lib())
+    g = _group(m, "setup_rising", "rise")
+    r = next(x for x in g["runs"] if x["role"] == "pass")
+    r["q_end_v"] = r["expect"] * V
+    r["tcq_ns"] = g["ref_tcq_ns"][r["q_edge"]] * (1 + vs.PUSHOUT + (-DELTA if inside else DELTA))
+    assert vs.passes(r, g["ref_tcq_ns"], V) == inside
+
+
+@pytest.mark.parametrize("inside", [True, False], ids=["inside", "outside"])
 @pytest.mark.parametrize("role", ["pass", "fail"])
-def test_pushout_criterion_has_a_case_on_each_side(role, inside):
-    """clk-to-Q at (1 + PUSHOUT) x the reference, a hair either way: a pass run just
-    inside passes, just outside fails; a fail run (Q at the right level) just
-    outside is a failure as required, just inside it passed and the check fails."""
+def test_constraint_runs_are_judged_within_the_pushout_band(role, inside):
+    """A constraint's pass run may push Q out by up to PUSHOUT + PUSHOUT_AGREE, its
+    fail run must push it out by at least PUSHOUT - PUSHOUT_AGREE: a hair inside
+    each limit the check passes, a hair outside it fails."""
     lib = fixture_lib()
     m = synth(lib)
     g = _group(m, "setup_rising", "rise")
     r = next(x for x in g["runs"] if x["role"] == role)
     r["q_end_v"] = r["expect"] * V
-    r["tcq_ns"] = g["ref_tcq_ns"][r["q_edge"]] * (1 + vs.PUSHOUT + (-DELTA if inside else DELTA))
-    run_passes = vs.passes(r, g["ref_tcq_ns"], V)
-    assert run_passes == inside
+    limit = vs.PUSHOUT + (vs.PUSHOUT_AGREE if role == "pass" else -vs.PUSHOUT_AGREE)
+    step = -DELTA if role == "pass" else DELTA          # inside: towards the safe side of the limit
+    r["tcq_ns"] = g["ref_tcq_ns"][r["q_edge"]] * (1 + limit + (step if inside else -step))
     f = [x for x in vs.compare(m, lib, TC) if x.check == "setup_rising rise_constraint" and x.where.startswith(role)]
-    assert len(f) == 1 and f[0].ok == (run_passes if role == "pass" else not run_passes), f[0].line()
+    assert len(f) == 1 and f[0].ok == inside, f[0].line()
 
 
 @pytest.mark.parametrize("inside", [True, False], ids=["inside", "outside"])
@@ -361,11 +373,11 @@ def test_constraint_points_cover_every_row_and_column_off_the_diagonal(n1, n2):
 
 def test_one_constraint_run_outside_among_passing_ones_fails_alone():
     lib = fixture_lib()
-    for n_group in range(len(vs.constraint_points(3, 3))):
+    for n_group in range(len(synth(lib)["constraints"])):
         m = synth(lib)
         g = m["constraints"][n_group]
         r = g["runs"][0]                                  # its pass run, captured too late
-        r["tcq_ns"] = g["ref_tcq_ns"][r["q_edge"]] * (1 + vs.PUSHOUT + DELTA)
+        r["tcq_ns"] = g["ref_tcq_ns"][r["q_edge"]] * (1 + vs.PUSHOUT + vs.PUSHOUT_AGREE + DELTA)
         bad = [f for f in vs.compare(m, lib, TC) if not f.ok]
         assert len(bad) == 1 and bad[0].check == f"{g['timing_type']} {g['constraint']}", [f.line() for f in bad]
 

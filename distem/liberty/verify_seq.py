@@ -87,22 +87,22 @@ TOL = {
     "delay": 0.05,
     # rise_transition 0.2 % (ss), fall_transition 0.5 % (ff)
     "transition": 0.05,
-    # the Liberty's value against the span of the held states' edges: CLK rise_power
-    # 3.0 % (ss; tt 2.4, ff 1.8); D 2.2 % (ff fall when CLK); Q 0.7 % (ff rise). CLK
-    # fall_power 25.7 % (ss; tt 25.5, ff 25.2): the committed value is above every state
-    # measured (1.43-1.61 fJ against 2.08-2.15 fJ), not within this tolerance.
+    # the Liberty's value against the span of the held states' edges: CLK rise_power and
+    # fall_power inside the span at every corner; D 2.2 % (ff fall when CLK); Q 0.7 %
+    # (ff rise). (With CLK windows that held D's edges the committed CLK fall_power had
+    # been 25 % above every state: this tolerance caught it.)
     "energy_edge": 0.05,
-    # the closed cycle's Liberty energies against its VPWR energy: 12.4 % (tt; ss 12.4,
-    # ff 12.3), the excess of CLK fall_power above (four CLK falls a cycle)
+    # the closed cycle's Liberty energies against its VPWR energy: 0.5 % (ff; tt 0.3,
+    # ss 0.2); 12.4 % with the CLK fall_power above
     "energy_sum": 0.05,
     # capacitance 0.2 %, rise_capacitance 0.2 %, fall_capacitance 0.4 % (ff)
     "capacitance": 0.05,
     # leakage_power per state 0.3 % (ss), cell_leakage_power 0.2 % (ss), both gmin values
     "leakage": 0.05,
-    # setup/hold margin: every pass run (0.8 margin above the value) met the criterion at
-    # all three corners; every fail run (0.8 below) missed it but one: tt hold_rising
-    # rise_constraint at CLK 53 ns / D 17 ns held with D 14.1 ns after CLK where the table
-    # (interpolated between D slew 11 and 53 ns) says 20.3 ns
+    # setup/hold margin: every pass run (0.8 margin above the value) met the criterion
+    # within PUSHOUT_AGREE at all three corners and every fail run (0.8 below) missed it
+    # by more; the 3 x 4 tables' D slews now include 24 ns (a tt hold read between D
+    # slews 11 and 53 ns had been 6 ns off a run at 17 ns)
     "constraint": 0.10,
     # min_pulse_width_high/low: pass and fail pulses as expected at tt, ss and ff
     "pulse_width": 0.10,
@@ -113,6 +113,16 @@ TOL = {
 MARGIN_FLOOR_TCQ = 0.02
 PLACE = 0.8                 # pass/fail runs sit this fraction of the margin from the value
 PUSHOUT = 0.10              # the library's criterion: clk-to-Q at most 1.1 x its reference
+# How near the criterion two benches' verdicts on one constraint run may fall: a pass
+# run must push Q out by at most PUSHOUT + this, a fail run by at least PUSHOUT - this
+# (or miss the capture). At 0.5 V a D edge well after CLK still slows Q's switching,
+# so the push-out flattens near the criterion: at tt, CLK 53 ns, D rising 17 ns, a D
+# edge 14 to 31 ns after CLK pushes Q's fall out by 10.0 % down to 9.4 % only (real
+# inv_2 drivers), and the 10 % crossing moves several ns with the edge's shape (the
+# characteriser's ideal sources: 19.0 ns; these drivers: 12.8 to 14.5 ns). Judged in
+# push-out, the two agree within 0.5 % of the clk-to-Q; a table halved, doubled or
+# swapped puts its runs far outside the band.
+PUSHOUT_AGREE = 0.01
 # (CLK slew index, load index) of each re-measured clk-to-Q point: low slew with a
 # large load and high slew with a small load (a table and its transpose differ there).
 POINTS = ((2, 3), (3, 1))
@@ -919,15 +929,17 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
             val = tab.at(g["clk_slew_ns"], s_d)
             mg = margin(val, "constraint", g["ref_tcq_ns"])
             ok_run = passes(r, g["ref_tcq_ns"], v, meas["pushout"])
+            near = {"pass": passes(r, g["ref_tcq_ns"], v, meas["pushout"] + PUSHOUT_AGREE),
+                    "fail": passes(r, g["ref_tcq_ns"], v, meas["pushout"] - PUSHOUT_AGREE)}
             where = (f"{r['role']} run at point {g['point']} (CLK slew {g['clk_slew_ns']:.4g} ns, D {g['d_edge']} "
                      f"slew {s_d:.4g} ns): D {r['offset_ns']:.4g} ns "
                      f"{'before' if r['bench'] == 'setup' else 'after'} CLK, "
                      f"{'captured' if ok_run else 'not captured in time'}; margin {mg:.3g} ns")
             if r["role"] == "pass":
-                ok = ok_run and r["offset_ns"] <= val + mg
+                ok = near["pass"] and r["offset_ns"] <= val + mg
                 check = f"{g['timing_type']} {g['constraint']}"
             elif r["role"] == "fail":
-                ok = not ok_run and r["offset_ns"] >= val - mg
+                ok = not near["fail"] and r["offset_ns"] >= val - mg
                 check = f"{g['timing_type']} {g['constraint']}"
             else:
                 # the hold table run as a setup: D that far before CLK must not be captured
