@@ -25,7 +25,7 @@ CORNERS = list(all_corners())
 FLOP = cells.get("dff_1")
 FLOPS = [c for c in cells.registry().values() if c.kind == "flop"]
 LIBS = {c: liberty.parse_file(CASES / f"{c}.lib") for c in CORNERS}
-LOGS = {c: (CASES / f"{c}.log").read_text() for c in CORNERS}
+LOGS = {c: (CASES / f"{c}.sta.txt").read_text() for c in CORNERS}
 TT = CORNERS[0]
 
 
@@ -84,7 +84,7 @@ def test_settings_interpolate_between_index_points():
 
 def test_truncated_log_raises():
     with pytest.raises(ReportError, match="max fall|min fall|done"):
-        _judge(_with(CORNERS[1], (CASES / "truncated.log").read_text()))
+        _judge(_with(CORNERS[1], (CASES / "truncated.sta.txt").read_text()))
 
 
 @pytest.mark.parametrize("pattern, words", [
@@ -106,7 +106,7 @@ def test_a_missing_line_raises_naming_it(pattern, words):
 
 @pytest.mark.parametrize("case", ["clkq_high", "clkq_low"])
 def test_clk_to_q_just_past_the_tolerance_fails(case):
-    r = _judge(_with(TT, (CASES / f"{case}.log").read_text()))
+    r = _judge(_with(TT, (CASES / f"{case}.sta.txt").read_text()))
     assert not r.ok
     assert r.detail.startswith(f"{TT}: max rise: clk-to-Q (cell_rise)")
     assert r.detail.count(";") == 0          # that one figure, nothing else

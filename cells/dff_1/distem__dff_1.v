@@ -93,13 +93,13 @@ module distem__dff_1 (
 // CLK slew 53 ns, load 0.0019 pF.
 // $setuphold (setup, hold): setup_rising and hold_rising rise_constraint (data
 // rising, posedge) and fall_constraint (data falling, negedge) at table point
-// (CLK slew index 1, data slew index 1), counted from 0: CLK slew 53 ns, data slew 53 ns.
+// (CLK slew index 1, data slew index 1), counted from 0: CLK slew 53 ns, data slew 24 ns.
 // $width: CLK's min_pulse_width_high (posedge) and min_pulse_width_low (negedge).
 specify
     (posedge CLK => (Q +: D)) = (354.034, 463.054);  // rising_edge
-    $setuphold(posedge CLK, posedge D, 163.114, -4.226, notifier);
-    $setuphold(posedge CLK, negedge D, 66.233, 57.426, notifier);
-    $width(posedge CLK, 198.389, 0, notifier);
+    $setuphold(posedge CLK, posedge D, 134.142, 15.676, notifier);
+    $setuphold(posedge CLK, negedge D, 43.509, 81.333, notifier);
+    $width(posedge CLK, 194.681, 0, notifier);
     $width(negedge CLK, 267.617, 0, notifier);
 endspecify
 // END specify
