@@ -6,8 +6,12 @@ No release is cut while a row remains.
 | what | measured | target | issue |
 |---|---|---|---|
 | Block timing corner of the kit's hd cells | hd Liberty tt_025C_1v80 (the kit has none below 1.28 V) | hd cells characterised at 0.5 V (tt_025C_0v50) beside distem's | #2 |
-| Max-slew violations at hd flop D pins in the block (reported by block.sta, not gating; every other limit violation gates) | 10 at each corner: 8 after distem__inv_2 (output slews 18.9-22.9 ns tt, 73-88 ns ss, 6.8-8.3 ns ff) and 2 after distem__error4_1 (86.8-89.4 ns tt, 368-384 ns ss, 24.4-25.0 ns ff), against the 1.5 ns limit of hd's 1.8 V Liberty | 0, judged against hd Liberty at 0.5 V | #2 |
+| Max-slew violations at hd flop D pins in the block (reported by block.sta, not gating; every other limit violation gates) | 5 at each corner: 4 after distem__inv_2 (output slews 20.1-23.0 ns tt, 77.7-88.9 ns ss, 7.2-8.3 ns ff) and 1 after distem__error4_1 (105.4 ns tt, 487.5 ns ss, 28.4 ns ff), against the 1.5 ns limit of hd's 1.8 V Liberty | 0, judged against hd Liberty at 0.5 V | #2 |
 | Width of the row generator's flop proof (tests/cases/cells/proof_dff) | 20 sites (9.20 um), with seven routing spacers; 15 sites without them, which the router cannot route | at most 18 sites (8.28 um) | #5 |
 | Python time of the row generator on the flop proof, and on distem__error4_1 | about 35-55 s on the flop proof, about 6-7 s on error4_1 (negotiated routing, tens of passes) | under 1 s | #5 |
 | Parasitic RC corner of the block's timing | one extraction (the platform's rcx_patterns.rules, corner X in 6_final.spef) paired with all three Liberty corners (flow/distem_block/spec.toml) | a worst-case RC corner with ss_025C_0v50 and a best-case one with ff_025C_0v50 | #7 |
 | On-chip-variation derate of the block | a flat +/-10 % (early 0.90, late 1.10), a judgement: twice OpenLane's 1.8 V allowance | a derate computed from Monte-Carlo (mismatch) delay figures of the cells at 0.5 V | #7 |
+| Area of the plain flop distem__dff_1 | 20 sites (9.20 x 2.72 um = 25.02 um2), 1.25 x sky130_fd_sc_hd__dfxtp_1 (16 sites, 20.02 um2) | at most 1.15 x dfxtp_1 (18 sites) | #8 |
+| CLK slew at the block's distem__dff_1 | 0.061-0.065 ns from the hd clock tree (timed with hd's 1.8 V Liberty), below dff_1's smallest CLK slew index (11 ns tt, 48 ns ss, 3.3 ns ff): OpenSTA extrapolates clk-to-Q and setup/hold (at ss clk-to-Q 1902 ns against 1947 ns at 48 ns, 2.3 % lower) | clock cells timed at 0.5 V, CLK slews inside the tables | #8 |
+| hvtp between rows in the block | cells placed by OpenROAD freely gave 3 hvtp.1 and 2 hvtp.2 (KLayout deck) where a Distem cell overlaps one in the next row by a site, or stands at a row end above or below an hd cell; the block places its Distem cells in fixed columns | a row convention clean in any placement | #8 |
+| Contacts in the committed LEFs | lib/*.lef carry no mcon (Magic's lef write leaves contacts out): the router put a via on error4_1's X-pin mcon (ct.1, mcon.1); the block writes its own LEF copies with each cell's mcons as obstructions | lib/*.lef with the contacts the block needs | #8 |

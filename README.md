@@ -41,9 +41,46 @@ and fail.
 |---|---|---|---|---|
 | `distem__inv_2` | Y = !A | 3 sites | `sky130_fd_sc_hd__inv_2` | `cells/inv_2/report.md` |
 | `distem__error4_1` | X = A \| B \| C \| D, the error merge | 6 sites | `sky130_fd_sc_hd__or4_1` | `cells/error4_1/report.md` |
+| `distem__dff_1` | Q takes D at each rising CLK edge (the plain flop) | 20 sites | `sky130_fd_sc_hd__dfxtp_1` (16 sites) | `cells/dff_1/report.md` |
 
 Each is signed off at every corner of `distem/corners.toml` and sits in the
 block.
+
+## Flops
+
+A flop's `cell.toml` says `kind = "flop"`, its `clock` and its Liberty `[ff]`
+group (state, clocked_on, next_state); its output's function names the state.
+Its sign-off has steps of its own where a gate's would not fit:
+
+- `characterize.<corner>` (`distem.seqchar`): one probe process (the driver's
+  edge shapes, pin capacitance, Q's own slews, which size indices and windows)
+  and three processes of `.control` runs: clk-to-Q, Q's transition and
+  energies over 5 CLK slews x 6 Q loads (one six-period run a point: Q rises,
+  falls and stays at each value, D moves in both clock phases both ways), the
+  setup and hold tables (3 CLK slews x 4 D slews, both D edges) and the pulse
+  widths as bisections of 10 steps inside the process, and the leakage of every
+  (CLK, D, Q) state held 20 ms with gmin lowered. One criterion for every
+  constraint and pulse width: Q crosses 50 % within 1.1 x its nominal
+  clk-to-Q and is within 10 % of its rail at the end of the cycle. The Liberty
+  has the `ff` group, `clock : true`, `rising_edge` arcs, `setup_rising` /
+  `hold_rising` tables, `min_pulse_width_high/low`, CLK's and D's own
+  internal power (D's with CLK low and high) and Q's net of CLK's.
+- `sim.<corner>` (`distem.seqfunc`): the extracted flop captures a D sequence
+  (held and toggled values) and every Q sample equals the Verilog model's under
+  Icarus on the same edges.
+- `liberty.verify.<corner>`, `liberty.offgrid.<corner>`, `liberty.order`
+  (`distem.liberty.verify_seq`): a bench of its own drives CLK and D through
+  our extracted inv_2 and re-measures every entry type; setup, hold and pulse
+  widths by pass and fail runs a margin either side of the table, at points
+  that visit every row and column.
+- `sta.path` (`distem.sta_path`): OpenSTA times a flop-to-flop path through the
+  cell; its clk-to-Q, setup and hold equal the tables.
+- `seqreport.<corner>`, `report.liberty.<corner>`, `seqvmin.<corner>`: the
+  report's bench beside the kit peer (extracted with parasitic C), every
+  figure of it against the Liberty, and the lowest supply at which the flop
+  still captures a D sequence (10 mV steps, the period scaled with the supply,
+  our inv_2 as drivers on the same supply), judged against `[targets]` in
+  `cell.toml`.
 
 ## The row generator (`distem/layout/`)
 
