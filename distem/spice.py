@@ -1,18 +1,30 @@
 """Run ngspice in batch, one thread a run, with the kit's continuous models.
 
-Every deck includes $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+Every deck's models come from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 (section tt, ss, ...), which loads several times faster than the ngspice
-folder's and is continuous across W and L. A `.spiceinit` beside the deck
+folder's and is continuous across W and L. By default a deck includes the copy
+of that section trimmed to the devices the benches place (distem.models: 0.2 s
+a process to load instead of 6 s, the same results); `model_lines(corner,
+full=True)` names the kit's library itself. A `.spiceinit` beside the deck
 carries the kit's combined/spinit settings plus `set num_threads=1`.
+
+`run` counts what every ngspice process did: within `with counting() as c:`,
+c.processes and c.transients say how many processes and transient analyses the
+code inside took (threads included), for a sign-off step or a benchmark to read.
 """
 from __future__ import annotations
 
+import re
 import subprocess
+import threading
+from contextlib import contextmanager
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Iterator
 
-from . import paths
+from . import models, paths
 from .corners import Corner
-from .errors import DistemError
+from .errors import DistemError, ReportError
 
 # Node charges at 0.5 V are about a femtocoulomb: tighter than the defaults.
 OPTIONS = ".option chgtol=1e-17 abstol=1e-15 reltol=1e-4 method=gear"
@@ -30,9 +42,12 @@ def spiceinit_text() -> str:
     return base.rstrip() + "\nset num_threads=1\n"
 
 
-def model_lines(corner: Corner) -> str:
-    return (f".lib {paths.spice_models()} {corner.model}\n"
-            f".temp {corner.temp}\n{OPTIONS}\n")
+def model_lines(corner: Corner, full: bool = False) -> str:
+    """Model, temperature and option lines of a deck at `corner`: the trimmed
+    copy of the kit's section (distem.models), or with `full` the kit's library."""
+    lib = (f".lib {paths.spice_models()} {corner.model}" if full
+           else f".include {models.model_file(corner.model)}")
+    return f"{lib}\n.temp {corner.temp}\n{OPTIONS}\n"
 
 
 def clean_netlist(text: str) -> str:
@@ -40,8 +55,98 @@ def clean_netlist(text: str) -> str:
     return "\n".join(ln.split("**FLOATING")[0].rstrip() for ln in text.splitlines()) + "\n"
 
 
+# ---------------------------------------------------------------- counting
+
+@dataclass
+class Count:
+    """ngspice work done inside a `counting()` block: processes started, transient
+    and other analyses (operating points, DC sweeps) they ran, and one
+    (deck name, transients) entry a process."""
+    processes: int = 0
+    transients: int = 0
+    other_analyses: int = 0
+    failed: int = 0                   # processes that failed (counted in `processes` too)
+    runs: list[tuple[str, int]] = field(default_factory=list)
+
+    def add(self, deck: str, analyses: "Analyses", failed: bool = False) -> None:
+        self.processes += 1
+        self.failed += failed
+        self.transients += analyses.transients
+        self.other_analyses += analyses.others
+        self.runs.append((deck, analyses.transients))
+
+
+def _record(deck: str, analyses: "Analyses", failed: bool = False) -> None:
+    with _COUNTS_LOCK:
+        for c in _COUNTS:
+            c.add(deck, analyses, failed)
+
+
+_COUNTS: list[Count] = []
+_COUNTS_LOCK = threading.Lock()
+
+
+@contextmanager
+def counting() -> Iterator[Count]:
+    """Count every ngspice process `run` starts while the block runs (any thread);
+    blocks may nest, each counting what ran inside it."""
+    c = Count()
+    with _COUNTS_LOCK:
+        _COUNTS.append(c)
+    try:
+        yield c
+    finally:
+        with _COUNTS_LOCK:
+            _COUNTS.remove(c)
+
+
+@dataclass(frozen=True)
+class Analyses:
+    transients: int
+    others: int
+
+
+# ngspice 45 opens every analysis with this line and closes it with
+# "No. of Data Rows : N"; a transient prints its initial solution (or, with
+# uic, that it skipped it) in between.
+_ANALYSIS = "Doing analysis at TEMP"
+_ROWS = re.compile(r"^No\. of Data Rows\s*:\s*\d+", re.M)
+_TRAN_MARKS = ("Initial Transient Solution", "Operating point simulation skipped by 'uic'")
+_TRAN_IN_DECK = re.compile(r"^\s*\.?tran\s", re.I | re.M)
+
+
+def count_analyses(out: str, deck_text: str | None = None, strict: bool = True) -> Analyses:
+    """Transient and other analyses in one ngspice process's output. Every
+    analysis must end with its 'No. of Data Rows' line, and a deck that asks for
+    a transient must show one: else ReportError, naming what is missing.
+    `strict=False` (a process that failed) counts only the finished analyses."""
+    chunks = out.split(_ANALYSIS)[1:]
+    tran = other = 0
+    for i, chunk in enumerate(chunks):
+        if not _ROWS.search(chunk):
+            if not strict:
+                continue
+            raise ReportError(f"ngspice output: analysis {i + 1} of {len(chunks)} has no "
+                              "'No. of Data Rows' line: cannot count it")
+        if any(m in chunk for m in _TRAN_MARKS):
+            tran += 1
+        else:
+            other += 1
+    if not strict:
+        return Analyses(tran, other)
+    if len(_ROWS.findall(out)) != len(chunks):
+        raise ReportError(f"ngspice output: {len(_ROWS.findall(out))} 'No. of Data Rows' lines "
+                          f"for {len(chunks)} '{_ANALYSIS}' lines: cannot count the analyses")
+    if deck_text is not None and tran == 0 and _TRAN_IN_DECK.search(deck_text):
+        raise ReportError("ngspice output shows no transient analysis, though the deck asks for one")
+    return Analyses(tran, other)
+
+
+# ---------------------------------------------------------------- running
+
 def run(deck: Path, log: Path | None = None) -> str:
-    """Run `ngspice -b deck` in the deck's folder; return stdout+stderr."""
+    """Run `ngspice -b deck` in the deck's folder; return stdout+stderr. The
+    process and its analyses are added to every active `counting()` block."""
     ngspice = paths.tool("ngspice")
     (deck.parent / ".spiceinit").write_text(spiceinit_text())
     proc = subprocess.run([ngspice, "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
@@ -49,11 +154,21 @@ def run(deck: Path, log: Path | None = None) -> str:
     out = proc.stdout + proc.stderr
     if log is not None:
         log.write_text(out)
+    failed = (proc.returncode != 0 or "simulation(s) aborted" in out or "Timestep too small" in out)
+    if failed:
+        # a failed process still cost a process: counted, with what it finished
+        _record(deck.name, count_analyses(out, strict=False), failed=True)
+    unknown = models.unknown_devices(out)
+    if unknown:
+        raise DistemError(f"ngspice failed on {deck}: no model for device(s) {', '.join(unknown)} "
+                          f"(the trimmed model files hold only {', '.join(models.DEVICES)}; "
+                          "a device a bench places belongs in distem.models.DEVICES)")
     # ngspice exits 0 after a transient it gave up on ("Timestep too small"):
     # the waveform then ends early, which must never pass for a short run.
-    if proc.returncode != 0 or "simulation(s) aborted" in out or "Timestep too small" in out:
+    if failed:
         tail = "\n".join(out.splitlines()[-15:])
         raise DistemError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
+    _record(deck.name, count_analyses(out, deck.read_text()))
     return out
 
 

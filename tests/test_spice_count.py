@@ -1,0 +1,88 @@
+"""Counting ngspice's work (distem.spice.counting, count_analyses) on outputs
+ngspice 45 printed for the decks beside them in tests/fixtures/ngspice/ (each
+deck's MODELS placeholder was the trimmed tt model file), and on live runs."""
+from __future__ import annotations
+
+import threading
+from pathlib import Path
+
+import pytest
+
+from distem import models, spice
+from distem.errors import DistemError, ReportError
+
+FIX = Path(__file__).parent / "fixtures" / "ngspice"
+
+# deck -> (transients, other analyses), read off each deck's own text
+RECORDED = {
+    "tran_loop": (3, 2),      # op, three tran with alter between, a dc sweep
+    "tran_netlist": (1, 0),   # a .tran card with a .meas, no .control
+    "tran_uic": (2, 1),       # .tran by `run`, a `tran ... uic` (no initial solution), op
+    "op_only": (0, 1),
+}
+
+
+def recorded(name: str) -> tuple[str, str]:
+    return (FIX / f"{name}.out").read_text(), (FIX / f"{name}.spice").read_text()
+
+
+@pytest.mark.parametrize("name", sorted(RECORDED))
+def test_recorded_outputs_are_counted(name):
+    out, deck = recorded(name)
+    a = spice.count_analyses(out, deck)
+    assert (a.transients, a.others) == RECORDED[name]
+
+
+def test_an_analysis_without_its_rows_line_cannot_be_counted():
+    out, deck = recorded("tran_loop")
+    i = out.index("No. of Data Rows", out.index("Initial Transient Solution"))   # the first tran's
+    cut = out[:i] + out[out.index("\n", i) + 1:]
+    with pytest.raises(ReportError, match=r"analysis 2 of 5 has no 'No. of Data Rows' line"):
+        spice.count_analyses(cut, deck)
+
+
+def test_rows_lines_without_analysis_headers_cannot_be_counted():
+    out, deck = recorded("tran_netlist")
+    with pytest.raises(ReportError, match=r"1 'No. of Data Rows' lines for 0"):
+        spice.count_analyses(out.replace("Doing analysis at TEMP", "Doing nothing at TEMP"), deck)
+
+
+def test_a_deck_asking_for_a_transient_that_shows_none_fails():
+    out, _ = recorded("op_only")
+    _, tran_deck = recorded("tran_netlist")
+    assert spice.count_analyses(out, None).transients == 0
+    with pytest.raises(ReportError, match="no transient analysis, though the deck asks for one"):
+        spice.count_analyses(out, tran_deck)
+
+
+def _live_deck(folder: Path, name: str) -> Path:
+    d = folder / f"{name}.spice"
+    d.write_text((FIX / f"{name}.spice").read_text().replace("MODELS", str(models.model_file("tt"))))
+    return d
+
+
+def test_counting_sees_every_process_and_transient_in_nested_blocks_and_threads(scratch):
+    (scratch / "a").mkdir()
+    (scratch / "b").mkdir()
+    with spice.counting() as outer:
+        spice.run(_live_deck(scratch, "tran_loop"))
+        with spice.counting() as inner:
+            threads = [threading.Thread(target=spice.run, args=(_live_deck(scratch / s, n),))
+                       for s, n in (("a", "tran_uic"), ("b", "tran_netlist"))]
+            for t in threads:
+                t.start()
+            for t in threads:
+                t.join()
+    spice.run(_live_deck(scratch, "op_only"))          # outside every block: counted by none
+    assert (inner.processes, inner.transients, inner.other_analyses) == (2, 3, 1)
+    assert (outer.processes, outer.transients, outer.other_analyses) == (3, 6, 3)
+    assert sorted(outer.runs) == [("tran_loop.spice", 3), ("tran_netlist.spice", 1), ("tran_uic.spice", 2)]
+
+
+def test_a_failed_process_is_counted_as_one(scratch):
+    bad = scratch / "bad.spice"
+    bad.write_text("* no such device\nv1 a 0 1\nxbad a 0 nokit_cell\n.tran 1n 10n\n.end\n")
+    with spice.counting() as c:
+        with pytest.raises(DistemError, match="nokit_cell"):
+            spice.run(bad)
+    assert (c.processes, c.failed, c.transients) == (1, 1, 0)
