@@ -7,7 +7,7 @@ VPY     := $(VENV)/bin/python
 DISTEM  := $(VENV)/bin/distem
 STAMP   := $(VENV)/.installed
 
-.PHONY: all install cells views block drills summary test clean
+.PHONY: all install cells views block drills summary throughput test clean
 
 all: install
 	$(DISTEM) all
@@ -35,6 +35,10 @@ drills: install
 
 summary: install
 	$(DISTEM) summary
+
+# Simulation cost of the characterisation on two cores, three runs: reports/throughput.md
+throughput: install
+	taskset -c 0,1 $(DISTEM) throughput --repeat 3 --write
 
 test: install
 	$(VPY) -m pytest -p no:cacheprovider -rA -q tests

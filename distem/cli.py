@@ -89,6 +89,12 @@ def cmd_all(args) -> bool:
     return ok
 
 
+def cmd_throughput(args) -> bool:
+    from . import throughput
+    throughput.main(args.cells, args.repeat, args.write)
+    return True
+
+
 def cmd_summary(args) -> bool:
     from . import summary
     print(summary.table())
@@ -108,6 +114,12 @@ def main(argv: list[str] | None = None) -> int:
         p.add_argument("cells", nargs="*", help="cell keys (inv_2) or names; default all")
         p.add_argument("--all", action="store_true", help="every registered cell")
         p.set_defaults(fn=fn)
+    p = sub.add_parser("throughput", help="time the characterisation: wall time, ngspice processes "
+                       "and transients per cell, model load time full and trimmed (a measurement, no gate)")
+    p.add_argument("cells", nargs="*", help="cell keys; default distem.throughput.THROUGHPUT_CELLS")
+    p.add_argument("--repeat", type=int, default=3, help="runs; the report gives medians (default 3)")
+    p.add_argument("--write", action="store_true", help="write reports/throughput.md")
+    p.set_defaults(fn=cmd_throughput)
     for name, fn, help_ in [
         ("views", cmd_views, "write lib/ (LEF, Liberty per corner, Verilog) from build/"),
         ("block", cmd_block, "run the OpenROAD block and its sign-off"),
