@@ -10,7 +10,8 @@ carries the kit's combined/spinit settings plus `set num_threads=1`.
 
 `run` counts what every ngspice process did: within `with counting() as c:`,
 c.processes and c.transients say how many processes and transient analyses the
-code inside took (threads included), for a sign-off step or a benchmark to read.
+code inside took (threads included; `counting(this_thread=True)` for a step
+that runs beside others), for a sign-off step or a benchmark to read.
 """
 from __future__ import annotations
 
@@ -67,6 +68,7 @@ class Count:
     other_analyses: int = 0
     failed: int = 0                   # processes that failed (counted in `processes` too)
     runs: list[tuple[str, int]] = field(default_factory=list)
+    thread: int | None = None         # counts only this thread's runs (None: every thread's)
 
     def add(self, deck: str, analyses: "Analyses", failed: bool = False) -> None:
         self.processes += 1
@@ -77,9 +79,11 @@ class Count:
 
 
 def _record(deck: str, analyses: "Analyses", failed: bool = False) -> None:
+    me = threading.get_ident()
     with _COUNTS_LOCK:
         for c in _COUNTS:
-            c.add(deck, analyses, failed)
+            if c.thread is None or c.thread == me:
+                c.add(deck, analyses, failed)
 
 
 _COUNTS: list[Count] = []
@@ -87,10 +91,14 @@ _COUNTS_LOCK = threading.Lock()
 
 
 @contextmanager
-def counting() -> Iterator[Count]:
-    """Count every ngspice process `run` starts while the block runs (any thread);
-    blocks may nest, each counting what ran inside it."""
-    c = Count()
+def counting(this_thread: bool = False) -> Iterator[Count]:
+    """Count every ngspice process `run` starts while the block runs, in any
+    thread; blocks may nest, each counting what ran inside it. With
+    `this_thread`, only the processes this thread starts: a sign-off step that
+    runs beside other steps (distem.check runs a phase's steps in threads)
+    counts its own work and none of theirs; threads the step starts itself are
+    then not counted."""
+    c = Count(thread=threading.get_ident() if this_thread else None)
     with _COUNTS_LOCK:
         _COUNTS.append(c)
     try:

@@ -86,3 +86,21 @@ def test_a_failed_process_is_counted_as_one(scratch):
         with pytest.raises(DistemError, match="nokit_cell"):
             spice.run(bad)
     assert (c.processes, c.failed, c.transients) == (1, 1, 0)
+
+
+def test_a_thread_scoped_block_counts_only_its_own_thread(scratch):
+    got = {}
+
+    def step(name: str):
+        (scratch / name).mkdir()
+        with spice.counting(this_thread=True) as c:
+            spice.run(_live_deck(scratch / name, name))
+        got[name] = (c.processes, c.transients)
+    with spice.counting() as every:
+        threads = [threading.Thread(target=step, args=(n,)) for n in ("tran_loop", "tran_netlist")]
+        for t in threads:
+            t.start()
+        for t in threads:
+            t.join()
+    assert got == {"tran_loop": (1, 3), "tran_netlist": (1, 1)}
+    assert (every.processes, every.transients) == (2, 4)
