@@ -173,8 +173,22 @@ leakage 5 %.
   leakage `when` states swapped, capacitance halved, another corner's tables.
 
 Other commands: `distem proofs`, `distem layout`, `distem views`, `distem
-block`, `distem report`, `distem summary`; the Makefile has `cells`, `views`,
-`block`, `drills`.
+block`, `distem report`, `distem summary`, `distem throughput`; the Makefile
+has `cells`, `views`, `block`, `drills`, `throughput`.
+
+## Models and simulation cost
+
+Every deck takes its models from the kit's combined library, section by
+corner, through a copy trimmed to the five devices the benches place
+(distem.models.DEVICES: our cells' nfet_01v8_lvt and pfet_01v8, the kit hd
+cells' nfet_01v8, pfet_01v8_hvt and special_nfet_01v8). It is generated under
+build/models/ and named by a hash of every kit file the section reads, so a
+changed kit file gives a new copy. One process loads it in about 0.1 s instead
+of 5 s, with the same numbers (tests/test_models.py: a reference bench at every
+corner, full against trimmed); a deck placing any other device fails, naming
+it. `spice.counting()` counts the ngspice processes and transient analyses of
+the code inside it; `make throughput` times the characterisation on two cores
+into reports/throughput.md.
 
 Python packages are those of `pyproject.toml` (numpy, scipy, pytest, jinja2,
 pinned); all were served by the registry as named.
