@@ -9,9 +9,9 @@ of one ngspice process per corner, with the kit's full combined library and with
 the trimmed copy (distem.models). Repeated; the report gives the medians.
 
 A cell's characteriser is found by its kind (CHARACTERISERS): the gates'
-distem.characterize, the flops' distem.seqchar (`characterize(cell, corner)`).
-A kind whose module is not in this tree yet is reported as pending, by name; it
-joins the benchmark as soon as the module exists.
+distem.characterize, the flops' distem.seqchar, both `characterize(cell,
+corner, out=..., folder=...)`. A kind whose module is not in this tree is
+reported as pending, by name; it joins the benchmark as soon as the module exists.
 
 Timing is a measurement here, never a limit: nothing passes or fails on it.
 """
@@ -94,9 +94,7 @@ def bench_cell(cell: Cell, corners: list[str], root: Path) -> dict:
     shutil.rmtree(root / cell.key, ignore_errors=True)
 
     def one(c: str):
-        if cell.kind == "combinational":
-            return fn(cell, c, out=root / cell.key / f"{c}.json", folder=root / cell.key / c)
-        return fn(cell, c)                    # the flops' characteriser: characterize(cell, corner)
+        return fn(cell, c, out=root / cell.key / f"{c}.json", folder=root / cell.key / c)
     t = time.monotonic()
     with spice.counting() as n:
         with ThreadPoolExecutor(max_workers=min(check.workers(), len(corners))) as pool:
