@@ -15,8 +15,10 @@ that runs beside others), for a sign-off step or a benchmark to read.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
+import tempfile
 import threading
 from contextlib import contextmanager
 from dataclasses import dataclass, field
@@ -41,6 +43,37 @@ def spiceinit_text() -> str:
     spinit = paths.sky130a() / "libs.tech" / "combined" / "spinit"
     base = spinit.read_text() if spinit.is_file() else ""
     return base.rstrip() + "\nset num_threads=1\n"
+
+
+def write_spiceinit(folder: Path) -> Path:
+    """The folder's .spiceinit, written only when missing or different, and then
+    whole under a temporary name and renamed. Runs started at once in one folder
+    (distem.seqchar starts three) must never read a file another is rewriting: a
+    truncated one gave a process without `set num_threads=1` and without the
+    kit's `ngbehavior=hsa` (measured: 1 start in 45 with three runs started at
+    once; two flop decks of 31 s and 62 s then ran over 30 minutes each)."""
+    path = folder / ".spiceinit"
+    text = spiceinit_text()
+    if path.is_file() and path.read_text() == text:
+        return path
+    fd, tmp = tempfile.mkstemp(dir=folder, prefix=".spiceinit.", suffix=".tmp")
+    with os.fdopen(fd, "w") as fh:
+        fh.write(text)
+    os.chmod(tmp, 0o644)
+    os.replace(tmp, path)
+    return path
+
+
+# The kit's spinit asks for HSPICE compatibility; ngspice says so at start. A run
+# whose output lacks the line did not read the .spiceinit.
+_COMPAT = re.compile(r"^\s*set\s+ngbehavior\s*=\s*hsa\b", re.M)
+COMPAT_NOTE = "Compatibility modes selected: hs a"
+
+
+def check_spiceinit_read(out: str, deck: Path) -> None:
+    if _COMPAT.search(spiceinit_text()) and COMPAT_NOTE not in out:
+        raise DistemError(f"ngspice on {deck} did not read its .spiceinit (no '{COMPAT_NOTE}' "
+                          "line): the kit's settings and one thread a run are not in force")
 
 
 def model_lines(corner: Corner, full: bool = False) -> str:
@@ -156,7 +189,7 @@ def run(deck: Path, log: Path | None = None) -> str:
     """Run `ngspice -b deck` in the deck's folder; return stdout+stderr. The
     process and its analyses are added to every active `counting()` block."""
     ngspice = paths.tool("ngspice")
-    (deck.parent / ".spiceinit").write_text(spiceinit_text())
+    write_spiceinit(deck.parent)
     proc = subprocess.run([ngspice, "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, timeout=3600)
     out = proc.stdout + proc.stderr
@@ -176,6 +209,7 @@ def run(deck: Path, log: Path | None = None) -> str:
     if failed:
         tail = "\n".join(out.splitlines()[-15:])
         raise DistemError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
+    check_spiceinit_read(out, deck)
     _record(deck.name, count_analyses(out, deck.read_text()))
     return out
 

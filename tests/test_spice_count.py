@@ -104,3 +104,27 @@ def test_a_thread_scoped_block_counts_only_its_own_thread(scratch):
             t.join()
     assert got == {"tran_loop": (1, 3), "tran_netlist": (1, 1)}
     assert (every.processes, every.transients) == (2, 4)
+
+
+# ---- the .spiceinit every run reads
+
+def test_an_unchanged_spiceinit_is_not_rewritten_and_a_stale_one_is_replaced_whole(scratch):
+    init = spice.write_spiceinit(scratch)
+    assert init.read_text() == spice.spiceinit_text() and "set num_threads=1" in init.read_text()
+    before = (init.stat().st_ino, init.stat().st_mtime_ns)
+    spice.run(_live_deck(scratch, "op_only"))
+    assert (init.stat().st_ino, init.stat().st_mtime_ns) == before    # never truncated under a running start
+    init.write_text("* stale\n")
+    stale_ino = init.stat().st_ino
+    spice.write_spiceinit(scratch)
+    assert init.read_text() == spice.spiceinit_text() and init.stat().st_ino != stale_ino   # renamed in
+    assert not list(scratch.glob(".spiceinit.*.tmp"))
+
+
+def test_a_run_that_did_not_read_its_spiceinit_fails():
+    out, _ = recorded("op_only")
+    spice.check_spiceinit_read(out, FIX / "op_only.spice")
+    assert spice.COMPAT_NOTE in out
+    with pytest.raises(DistemError, match=r"did not read its \.spiceinit"):
+        spice.check_spiceinit_read(out.replace(spice.COMPAT_NOTE, "No compatibility mode selected!"),
+                                   FIX / "op_only.spice")
