@@ -5,6 +5,9 @@ The kit peer (cell.toml `kit_peer`, a sky130_fd_sc_hd cell of the same
 function and drive) is benched as drawn: its layout extracted by Magic with
 parasitic C (distem.kitcells.extracted), as our cells are, never its
 pre-layout netlist.
+
+A flop's report is distem.flopreport's (the flop report bench and the
+lowest-supply search beside the kit peer); `write` hands it over.
 """
 from __future__ import annotations
 
@@ -71,6 +74,9 @@ def _row(name: str, corner: str, netlist: str, area: float, rec: dict, cell: Cel
 
 
 def write(cell: Cell) -> "paths.Path":
+    if cell.kind == "flop":
+        from . import flopreport
+        return flopreport.write(cell)
     run = Run.of(cell)
     steps = {r["step"]: r for r in _load(run.root / "check.json")}
     kit = kit_records(cell) if cell.kit_peer else {}
