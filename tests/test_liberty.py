@@ -439,3 +439,36 @@ def test_committed_liberty_has_every_registered_cell():
         lib = liberty.parse_file(liberty.lib_path(c))
         names = {g.args[0] for g in lib.groups if g.kind == "cell"}
         assert names == {cell.name for cell in REGISTRY.values()}, (c, names)
+
+
+
+def _without_flops(text: str) -> str:
+    """A committed Liberty text with every flop's cell group and the templates only
+    flops use cut out: the file a gate's own regeneration writes."""
+    flops = [c.name for c in REGISTRY.values() if c.kind == "flop"]
+    for name in flops:
+        start = text.index(f'  cell ("{name}") {{')
+        end = text.find('\n  cell ("', start + 1)
+        end = text.rindex("\n}") if end < 0 else end
+        text = text[:start] + text[end + 1:]
+    return re.sub(r'  (lu_table_template|power_lut_template) \("(constraint_\w+|energy_\d+)"\) \{.*?\n  \}\n',
+                  "", text, flags=re.S)
+
+
+def test_compare_of_one_cell_keeps_only_the_templates_it_uses(scratch):
+    """The committed file (every cell, the flops' templates too) against one with a
+    gate's group and no flop: no difference for the gate; a template the gate's
+    tables name, changed, is one."""
+    lib = liberty.lib_path(CORNERS[0])
+    text = lib.read_text()
+    assert 'lu_table_template ("constraint_' in text
+    gate = next(c for c in REGISTRY.values() if c.kind == "combinational")
+    alone = scratch / "gate.lib"
+    alone.write_text(_without_flops(text))
+    assert "constraint_" not in alone.read_text() and liberty.parse_file(alone)
+    assert liberty.compare(lib, alone, [gate.name]) == []
+    assert liberty.compare(lib, alone, None), "the whole files differ (a flop is missing)"
+    bad = scratch / "bad.lib"
+    bad.write_text(alone.read_text().replace('variable_1 : "input_net_transition";',
+                                             'variable_1 : "input_transition_time";', 1))
+    assert liberty.compare(lib, bad, [gate.name]), "a changed template the gate uses went through"

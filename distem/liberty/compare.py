@@ -93,18 +93,35 @@ def _compare_groups(a: Group, b: Group, path: tuple[str, ...], problems: list[st
             _compare_groups(g, bg[k], path + (k,), problems)
 
 
+TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
+
+
+def _templates_used(groups: list[Group]) -> set[tuple[str, ...]]:
+    """The template names (as group args) the tables under `groups` name."""
+    out: set[tuple[str, ...]] = set()
+    for g in groups:
+        if g.args and not g.groups and any(k == "values" for k, _ in g.attrs):
+            out.add(g.args[:1])
+        out |= _templates_used(g.groups)
+    return out
+
+
 def compare(committed: Path, regenerated: Path, cells: list[str] | None = None) -> list[str]:
     """Every difference beyond tolerance between two Liberty files (empty: they agree).
 
     Times (delays, slews, slew indices, max_transition): within 1 % or 0.5 ps.
     Other figures: within 1 % or the floor in FLOORS. Strings must be equal.
-    `cells` restricts the comparison to those cell groups (library header included).
+    `cells` restricts the comparison to those cell groups and the table templates
+    they use (library header included): a file written for one gate has no flop
+    templates, the committed file of every cell has them.
     """
     a, b = parse_file(committed), parse_file(regenerated)
     if cells is not None:
         keep = {f"cell({c})" for c in cells}
         for g in (a, b):
             g.groups = [x for x in g.groups if x.kind != "cell" or x.key() in keep]
+            used = _templates_used([x for x in g.groups if x.kind == "cell"])
+            g.groups = [x for x in g.groups if x.kind not in TEMPLATE_KINDS or x.args[:1] in used]
         for c in keep:
             for g, what in ((a, "committed"), (b, "regenerated")):
                 if c not in {x.key() for x in g.groups}:
