@@ -492,17 +492,27 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
         top = max(max(liberty.numbers(t.attr(idx))) for t in tabs)
         got = float(g.attr(attr)[0])
         out.append(Finding(attr, f"pin {g.args[0]}", got, top, 0, abs(got - top) <= 1e-9 * top))
-    lib_leak = lib_leakage(lib, cell)
-    for gm, states in meas["leakage"].items():
+    return out + leakage_findings(meas["leakage"], lib_leakage(lib, cell),
+                                  float(c.attr("cell_leakage_power")[0]), TOL["leakage"])
+
+
+def leakage_findings(measured: dict[str, dict[str, float]], lib_leak: dict[str, tuple[str, float]],
+                     mean: float, tol: float) -> list[Finding]:
+    """leakage_power in every `when` state (lib_leak: state key -> (when, nW)) and
+    cell_leakage_power (`mean`) against a bench's leakage (gmin -> state key ->
+    nW), within `tol`; the states must be the Liberty's, every one."""
+    out: list[Finding] = []
+    for gm, states in measured.items():
         if set(states) != set(lib_leak):
             out.append(Finding("leakage_power", f"gmin {gm}: states", ",".join(sorted(lib_leak)),
                                ",".join(sorted(states)), 0, False))
             continue
         for sk, p in sorted(states.items()):
             when, val = lib_leak[sk]
-            _check(out, "leakage_power", f"when {when} (gmin {gm} S)", val, p, "leakage")
-        _check(out, "cell_leakage_power", f"mean over states (gmin {gm} S)",
-               float(c.attr("cell_leakage_power")[0]), sum(states.values()) / len(states), "leakage")
+            out.append(Finding("leakage_power", f"when {when} (gmin {gm} S)", val, p, tol, within(val, p, tol)))
+        sim = sum(states.values()) / len(states)
+        out.append(Finding("cell_leakage_power", f"mean over states (gmin {gm} S)", mean, sim, tol,
+                           within(mean, sim, tol)))
     return out
 
 

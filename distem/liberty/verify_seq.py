@@ -72,7 +72,7 @@ from ..corners import Corner, corner as get_corner
 from ..errors import DistemError
 from ..result import StepResult
 from .offgrid import offgrid_agrees
-from .verify import (DRIVER, GMINS, MID, SETTLE, SLEW_HI, SLEW_LO, SPEED, SRC_EDGE, STAGE1_CAP, Finding,
+from .verify import (leakage_findings, DRIVER, GMINS, MID, SETTLE, SLEW_HI, SLEW_LO, SPEED, SRC_EDGE, STAGE1_CAP, Finding,
                      Script, _driver_cap, _inside, _inst, _sub, corner_binding, parse_output, parse_when,
                      summary, within)
 
@@ -982,18 +982,8 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
                            (qn, "max_capacitance", max(t.index_2[-1] for t in dtabs))):
         got = _attr(c.find("pin", pin), attr)
         out.append(Finding(attr, f"pin {pin}", got, top, 0, abs(got - top) <= 1e-9 * top))
-    lib_leak = lib_leakage(lib, cell)
-    for gm, states in meas["leakage"].items():
-        if set(states) != set(lib_leak):
-            out.append(Finding("leakage_power", f"gmin {gm}: states", ",".join(sorted(lib_leak)),
-                               ",".join(sorted(states)), 0, False))
-            continue
-        for sk, p in sorted(states.items()):
-            when, val = lib_leak[sk]
-            _check(out, "leakage_power", f"when {when} (gmin {gm} S)", val, p, "leakage")
-        _check(out, "cell_leakage_power", f"mean over states (gmin {gm} S)",
-               _attr(c, "cell_leakage_power"), sum(states.values()) / len(states), "leakage")
-    return out
+    return out + leakage_findings(meas["leakage"], lib_leakage(lib, cell), _attr(c, "cell_leakage_power"),
+                                  TOL["leakage"])
 
 
 # ---------------------------------------------------------------- corners
