@@ -1,13 +1,14 @@
 """Characterise a rising-edge flop at one corner with ngspice on its extracted netlist.
 
-Two ngspice processes a corner:
+Four ngspice processes a corner:
 
 * the probe (a deck of independent instances, distem.characterize.Deck): the
   driver cell's real output edges (the shapes every input edge follows, as
   for the gates), the pin capacitance of CLK and D from ramps, and Q's own
   clk-to-Q and slew at two loads, which size the tables' indices and the
   windows;
-* the main run: one instance of the cell, every measurement a `tran` of a
+* three processes of one instance of the cell each (clk-to-Q, energies,
+  pulse widths and leakage; setup; hold), every measurement a `tran` of a
   `.control` script that `alter`s the sources and the load between runs; the
   searches (setup, hold, pulse widths) are bisections inside the script,
   bounded by a count of steps (SEARCH_STEPS), never by time.
@@ -15,20 +16,22 @@ Two ngspice processes a corner:
 What each run measures (CLK and D edges follow the driver's shapes, scaled
 to the index slews):
 
-* clk-to-Q (N_SLEW CLK slews x N_LOAD Q loads): one run a point, six clock
-  periods with D low-phase values u = 0 0 1 1 0 and high-phase edges
-  (module constant PERIODS): rising edge 3 switches Q up, 5 down (cell_rise,
-  cell_fall, rise/fall_transition); 2 and 4 leave Q still (CLK's own rise
-  energy, Q at 0 and 1); every falling CLK edge leaves Q still (CLK's fall
-  energy); D moves once in each phase each way (D's energy with CLK low and
-  with CLK high), with the D slew equal to the run's CLK slew. Energies:
+* clk-to-Q (N_SLEW CLK slews x N_LOAD Q loads): one run a point, five clock
+  periods with D's low-phase values U and high-phase values V (module
+  constants): rising edge 3 switches Q up, 5 down (cell_rise, cell_fall,
+  rise/fall_transition); 2 and 4 leave Q still (CLK's own rise energy, Q at
+  0 and 1); the falls whose master already holds D give CLK's fall energy
+  (CLK_FALL_STILL_EDGES); D moves once in each phase each way (D's energy
+  with CLK low and with CLK high), with the D slew equal to the run's CLK
+  slew. Each CLK edge's window ends a quarter period after it, where a D
+  edge of its phase may begin. Energies:
   VDD x (charge from VPWR + charge into VGND) / 2 over a window, the end
   state's leakage removed; Q's rise/fall_power is the event's energy minus
   CLK's own rise energy with Q still and minus the load's C VDD^2 / 2 share,
   so CLK's pin power plus Q's equals the event.
 * setup_rising / hold_rising (CONSTRAINT_CLK_SLEW_INDEX CLK slews x
-  CONSTRAINT_D_SLEW_INDEX D slews, both D edges): bisection of the D edge's time against the CLK
-  edge. Criterion (one for every constraint and pulse width): Q has crossed
+  CONSTRAINT_D_SLEW_INDEX D slews, both D edges): bisection of the D edge's
+  time against the CLK edge. Criterion (one for every constraint and pulse width): Q has crossed
   50 % towards its new value by the CLK 50 % time + (1 + PUSHOUT) x the
   nominal clk-to-Q (measured in the same process with D far from the edge),
   and Q is within RAIL_FRACTION of its rail at the end of the cycle; a
@@ -78,7 +81,7 @@ LEAK_SETTLE_REL = 0.02        # leakage at the hold's end within 2 % of its valu
 LEAK_EDGE_S = 100e-9          # source edges of the leakage runs (gmin lowered: slow edges converge)
 PROBE_PHASE0 = 2e-6           # first probe half-period; doubled up to PROBE_TRIES times
 PROBE_TRIES = 5
-PHASE_FACTOR = 4.0            # half-period = longest edge + this x (clk-to-Q + slew), estimated
+PHASE_FACTOR = 4.0            # half-period = two whole edges + this x (clk-to-Q + slew), estimated
 
 # The clk-to-Q run: per period k, the D value during the low phase before
 # rising edge k (captured by it) and during the high phase after it.
@@ -158,13 +161,11 @@ def probe(nl: ch.Netlist, cell: Cell, corner: Corner, folder: Path, drv: ch.Netl
         for qe in ("rise", "fall"):
             first, second = (0, 1) if qe == "rise" else (1, 0)
             for load in ch.PROBE_LOADS:
-                ramp = ch.ramp(0, v, 0, ch.PROBE_FAST_SLEW)
-                full = ch.PROBE_FAST_SLEW / 0.6
+                full = ch.PROBE_FAST_SLEW / ((ch.SLEW_HI_PCT - ch.SLEW_LO_PCT) / 100)
                 # CLK rises at t0 (captures `first`), falls at t0 + phase, rises at t0 + 2 phase
                 cpts = [(0, 0), (t0, 0), (t0 + full, v), (t0 + phase, v), (t0 + phase + full, 0),
                         (t0 + 2 * phase, 0), (t0 + 2 * phase + full, v)]
                 dpts = [(0, first * v), (t0 + 1.5 * phase, first * v), (t0 + 1.5 * phase + full, second * v)]
-                del ramp
                 src = {clk: "pwl(" + " ".join(f"{t:.6e} {x:g}" for t, x in cpts) + ")",
                        d: "pwl(" + " ".join(f"{t:.6e} {x:g}" for t, x in dpts) + ")"}
                 k = dk.instance(src, [q], load)
@@ -262,7 +263,7 @@ class Main:
 
     # -- the clk-to-Q and energy runs
     def clk_to_q_run(self, i: int, j: int) -> dict:
-        """Six periods (U, V above); returns the names of this run's measures by role."""
+        """Five periods (U, V above); returns the names of this run's measures by role."""
         s = self.idx["slews"][i] * 1e-9
         c = self.idx["loads"][j] * 1e-12
         T, h = 2 * self.half, self.half
