@@ -124,13 +124,14 @@ def text(cell: Cell, recs: dict[str, dict[str, dict]], steps: list[dict] | None)
                   + "; ".join(met) + ".", ""]
     lines += [
               "## Cost of the benches", "",
-              "| bench | cell | corner | ngspice processes | transient runs | wall s |", "|---|---|---|---|---|---|"]
+              # counts only: a committed report is rebuilt identically (wall times are the benchmark's)
+              "| bench | cell | corner | ngspice processes | transient runs |", "|---|---|---|---|---|"]
     for c, row in recs.items():
         for key, name in (("ours", "report"), ("kit", "report"), ("vmin_ours", "lowest supply"),
                           ("vmin_kit", "lowest supply")):
             r = row[key]
             lines.append(f"| {name} | {r['cell']} | {c} | {r['cost']['ngspice_processes']} | "
-                         f"{r['cost']['transients']} | {r['cost']['wall_s']:.1f} |")
+                         f"{r['cost']['transients']} |")
     lines += ["", "Every figure above of our cell (area, clk-to-Q, setup, hold, energies, leakage and its states, "
               "pin capacitances) is compared with the committed Liberty at the bench's own CLK and D slews and Q "
               "load (sign-off steps report.liberty.<corner>).", ""]
