@@ -1,4 +1,4 @@
-* devices: mini_nfet (binned model inside), mini_pfet (through a helper subcircuit
+* devices: mini_nfet (binned model inside), mini_pfet (through a wrapper subcircuit
 * and a top-level binned model), mini_unused (never asked for), a top-level diode model.
 .subckt mini_nfet d g s b mult=1
 .param l=1 w=1
@@ -8,7 +8,7 @@ mmini_nfet d g s b mini_nfet_model l={l} w={w}
 .ends mini_nfet
 
 .subckt mini_pfet d g s b
-* the helper carries the device
+* the wrapper carries the device
 xcore d g s b mini_pfet_core
 .ends mini_pfet
 
