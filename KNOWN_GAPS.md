@@ -15,3 +15,4 @@ No release is cut while a row remains.
 | CLK slew at the block's distem__dff_1 | 0.061-0.065 ns from the hd clock tree (timed with hd's 1.8 V Liberty), below dff_1's smallest CLK slew index (11 ns tt, 48 ns ss, 3.3 ns ff): OpenSTA extrapolates clk-to-Q and setup/hold (at ss clk-to-Q 1902 ns against 1947 ns at 48 ns, 2.3 % lower) | clock cells timed at 0.5 V, CLK slews inside the tables | #8 |
 | hvtp between rows in the block | cells placed by OpenROAD freely gave 3 hvtp.1 and 2 hvtp.2 (KLayout deck) where a Distem cell overlaps one in the next row by a site, or stands at a row end above or below an hd cell; the block places its Distem cells in fixed columns | a row convention clean in any placement | #8 |
 | Contacts in the committed LEFs | lib/*.lef carry no mcon (Magic's lef write leaves contacts out): the router put a via on error4_1's X-pin mcon (ct.1, mcon.1); the block writes its own LEF copies with each cell's mcons as obstructions | lib/*.lef with the contacts the block needs | #8 |
+| Width bounds of distem__dff_1 | the committed point only (wn 0.42, wp 0.55, wno 0.50, wpo 1.00): a flop point takes the row generator 35-55 s, and CI draws every corner of a cell's bounds | the box the flop proof was drawn over (wn 0.42-0.46, wp 0.42-0.58, wno 0.42-0.515, wpo 0.42-1.00) or wider, any point drawn in at most a second | #8 |
