@@ -341,3 +341,35 @@ def test_npc_has_no_step_within_npc2_of_a_side_edge(key, scratch):
     for xs in (range(0, R.NPC_SPACE, 5), range(w - R.NPC_SPACE, w, 5)):
         profiles = {cols[x] for x in xs}
         assert len(profiles) == 1, (key, sorted(profiles))
+
+
+def test_a_route_is_kept_only_for_the_same_netlist_plan_and_ports(scratch):
+    """The router is deterministic and a flop's route takes tens of seconds: a
+    route found is kept for the process, keyed by everything it depends on. The
+    same inputs give the same layout; a changed netlist, column plan or port list
+    is routed afresh; a drill's own router is never kept."""
+    import distem.layout as L
+    c = REGISTRY["inv_2"]
+    text = fixture_text(c.name)
+    first = build(c.name, text, c.placement, c.inputs, c.outputs)
+    key = L._route_key(c.name, text, c.placement, c.inputs + c.outputs)
+    assert key in L._ROUTES
+    again = build(c.name, text, c.placement, c.inputs, c.outputs)
+    assert again.shapes == first.shapes and again.pins == first.pins and again.shapes is not first.shapes
+    plan = scratch / "placement.toml"
+    plan.write_text(c.placement.read_text() + "# the same plan, another text\n")
+    wider = re.sub(r"(?<=\s)WN=\S+", "WN=0.45", text, count=1)
+    for other in (L._route_key(c.name, text, plan, c.inputs + c.outputs),
+                  L._route_key(c.name, wider, c.placement, c.inputs + c.outputs),
+                  L._route_key(c.name, text, c.placement, c.outputs + c.inputs)):
+        assert other != key
+    n = len(L._ROUTES)
+    build(c.name, text, plan, c.inputs, c.outputs)
+    assert len(L._ROUTES) == n + 1                       # a new plan text: a new route
+    calls = []
+
+    def router(*args):
+        calls.append(1)
+        return routing.route(*args)
+    build(c.name, text, c.placement, c.inputs, c.outputs, route=router)
+    assert calls and len(L._ROUTES) == n + 1             # a handed-in router runs, and is not kept

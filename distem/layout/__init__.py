@@ -14,6 +14,8 @@ than return a layout whose shapes break a spacing rule or short two nets.
 """
 from __future__ import annotations
 
+import copy
+import hashlib
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -45,10 +47,26 @@ class CellLayout:
         return [s for s in self.shapes if s.net == net and (layer is None or s.layer == layer)]
 
 
+# The routes this process found, by everything a route depends on: the cell's
+# name, its sized netlist, its column plan's text and its ports. The router is
+# deterministic, and a flop takes it tens of seconds; the sign-off's draw and
+# every fault drill of that cell ask for the same route.
+_ROUTES: dict[str, "routing.Routed"] = {}
+
+
+def _route_key(name: str, netlist_text: str, plan_path: Path, ports: tuple[str, ...]) -> str:
+    h = hashlib.sha256()
+    for part in (name, netlist_text, Path(plan_path).read_text(), " ".join(ports)):
+        h.update(part.encode() + b"\0")
+    return h.hexdigest()
+
+
 def build(name: str, netlist_text: str, plan_path: Path, inputs: tuple[str, ...],
           outputs: tuple[str, ...], route=None) -> CellLayout:
     """The cell's layout as data. `route` replaces the router (the fault drill
-    hands in one that shorts two nets, which build must refuse)."""
+    hands in one that shorts two nets, which build must refuse); the project's
+    own router's routes are kept for the process (_ROUTES)."""
+    key = None if route else _route_key(name, netlist_text, plan_path, tuple(inputs) + tuple(outputs))
     route = route or routing.route
     t0 = time.perf_counter()
     nl = N.parse(netlist_text, name)
@@ -64,7 +82,12 @@ def build(name: str, netlist_text: str, plan_path: Path, inputs: tuple[str, ...]
     if bad:
         raise DistemError(f"{name}: the placement itself breaks a rule: " + "; ".join(bad[:3]))
     order = plan["route"].get("order")
-    routed = route(pl, fixed, ports, order)
+    if key is not None and key in _ROUTES:
+        routed = copy.deepcopy(_ROUTES[key])
+    else:
+        routed = route(pl, fixed, ports, order)
+        if key is not None:
+            _ROUTES[key] = copy.deepcopy(routed)
     shapes = fixed + routed.shapes
     drawn = [s for s in shapes if s.layer != "gate" and s.magic]
     bad = violations(drawn) + small_pieces(drawn)
