@@ -17,3 +17,4 @@ No release is cut while a row remains.
 | Contacts in the committed LEFs | lib/*.lef carry no mcon (Magic's lef write leaves contacts out): the router put a via on error4_1's X-pin mcon (ct.1, mcon.1); the block writes its own LEF copies with each cell's mcons as obstructions | lib/*.lef with the contacts the block needs | #8 |
 | Width bounds of distem__dff_1 | the committed point only (wn 0.42, wp 0.55, wno 0.50, wpo 1.00): a flop point takes the row generator 35-55 s, and CI draws every corner of a cell's bounds | the box the flop proof was drawn over (wn 0.42-0.46, wp 0.42-0.58, wno 0.42-0.515, wpo 0.42-1.00) or wider, any point drawn in at most a second | #8 |
 | Characterisation time of distem__dff_1, three corners on 2 cores | 388 s, median of 3 (reports/throughput.md): 13 ngspice processes, 2146 transient runs, of them 676 a corner in the 52 bisections of 13 runs each (48 setup and hold, 4 pulse widths) | at most 180 s | #8 |
+| Wall time of .ci/run on 2 cores | not measured: 30.7 min on 8 cores (1338 tests, a fresh clone, empty HOME) | within 60 min on 2 cores | #8 |
