@@ -41,7 +41,7 @@ throughput: install
 	taskset -c 0,1 $(DISTEM) throughput --repeat 3 --write
 
 test: install
-	$(VPY) -m pytest -p no:cacheprovider -rA -q tests
+	$(VPY) -m pytest -p no:cacheprovider -rA -q --durations=25 tests
 
 clean:
 	rm -rf build

@@ -47,7 +47,6 @@ import json
 import math
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -601,7 +600,7 @@ def characterize_corners(cell: Cell, corners: list[str], nl: Netlist | None = No
         if root is not None:
             out, folder = root / f"{name}.json", root / name
         return characterize(cell, name, nl, out, folder)
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with spice.pool(max_workers=JOBS) as pool:
         return dict(zip(corners, pool.map(one, corners)))
 
 

@@ -8,13 +8,17 @@ from __future__ import annotations
 
 import json
 import os
+import time
 import traceback
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
 from typing import Callable
 
+from . import spice
 from .artifacts import Run
 from .cells import Cell, registry
 from .corners import all_corners
+from .errors import DistemError
 from .result import StepResult
 
 Step = Callable[[], "StepResult | list[StepResult]"]
@@ -25,22 +29,66 @@ def workers() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def _guard(name: str, fn: Step) -> list[StepResult]:
-    try:
-        r = fn()
-    except Exception as exc:  # a crashed step is a failed step, with its cause
-        msg = f"{type(exc).__name__}: {exc}".replace("\n", " ")
-        return [StepResult(name, False, msg[:300], traceback.format_exc())]
-    return r if isinstance(r, list) else [r]
+@dataclass(frozen=True)
+class Timing:
+    """What one step cost: wall seconds (beside the other steps of its phase),
+    and the ngspice processes, transient and other analyses it ran itself."""
+    step: str
+    phase: int
+    seconds: float
+    processes: int
+    transients: int
+    others: int
 
 
-def _phase(steps: list[tuple[str, Step]]) -> list[StepResult]:
+def _guard(name: str, fn: Step, phase: int = 0) -> tuple[list[StepResult], Timing]:
+    t0 = time.monotonic()
+    with spice.counting(this_thread=True) as n:
+        try:
+            r = fn()
+        except Exception as exc:  # a crashed step is a failed step, with its cause
+            msg = f"{type(exc).__name__}: {exc}".replace("\n", " ")
+            r = [StepResult(name, False, msg[:300], traceback.format_exc())]
+    t = Timing(name, phase, round(time.monotonic() - t0, 1), n.processes, n.transients, n.other_analyses)
+    return (r if isinstance(r, list) else [r]), t
+
+
+def _phase(steps: list[tuple[str, Step]], phase: int = 0,
+           timings: list[Timing] | None = None) -> list[StepResult]:
     with ThreadPoolExecutor(max_workers=min(workers(), len(steps))) as pool:
-        futures = [pool.submit(_guard, name, fn) for name, fn in steps]
+        futures = [pool.submit(_guard, name, fn, phase) for name, fn in steps]
         out: list[StepResult] = []
         for f in futures:
-            out.extend(f.result())
+            res, t = f.result()
+            out.extend(res)
+            if timings is not None:
+                timings.append(t)
     return out
+
+
+def timing_table(timings: list[Timing], title: str = "") -> str:
+    """The step times of one sign-off, a line a step, the phases' wall times
+    (a phase lasts as long as its slowest step) and their sum."""
+    lines = [f"{title}step times (wall s, ngspice processes, transient and other analyses)" if title
+             else "step times (wall s, ngspice processes, transient and other analyses)"]
+    w = max([len(t.step) for t in timings] + [4])
+    for t in timings:
+        lines.append(f"  {t.step:<{w}}  {t.seconds:8.1f}  {t.processes:4d}  {t.transients:5d}  {t.others:4d}")
+    phases = sorted({t.phase for t in timings})
+    walls = [max(t.seconds for t in timings if t.phase == p) for p in phases]
+    lines.append(f"  {'phases':<{w}}  " + " + ".join(f"{x:.1f}" for x in walls)
+                 + f" = {sum(walls):.1f} s; {sum(t.processes for t in timings)} processes, "
+                 f"{sum(t.transients for t in timings)} transients")
+    return "\n".join(lines)
+
+
+def load(path) -> dict:
+    """A check.json: {"cell", "workers", "steps": [results], "timings": [Timing]};
+    a file without those keys is an error naming it."""
+    data = json.loads(open(path).read())
+    if not isinstance(data, dict) or "steps" not in data or "timings" not in data:
+        raise DistemError(f"{path}: not a sign-off record (no 'steps' and 'timings'): rerun distem check")
+    return data
 
 
 def drc_steps(run: Run) -> tuple[Step, list[tuple[str, Step]]]:
@@ -186,15 +234,19 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
 def check(cell: Cell, echo: Callable[[str], None] | None = print) -> list[StepResult]:
     run = Run.of(cell)
     results: list[StepResult] = []
-    for phase in steps_for(run):
-        got = _phase(phase)
+    timings: list[Timing] = []
+    for i, phase in enumerate(steps_for(run)):
+        got = _phase(phase, i, timings)
         for r in got:
             if echo:
                 echo(r.line())
         results.extend(got)
         if any(r.step == "draw" and not r.ok for r in got):
             break   # nothing to check without a layout
+    if echo:
+        echo(timing_table(timings))
     (run.root / "check.json").write_text(json.dumps(
-        [{"step": r.step, "ok": r.ok, "figure": r.figure, "detail": r.detail} for r in results],
-        indent=1) + "\n")
+        {"cell": cell.name, "workers": workers(),
+         "steps": [{"step": r.step, "ok": r.ok, "figure": r.figure, "detail": r.detail} for r in results],
+         "timings": [asdict(t) for t in timings]}, indent=1) + "\n")
     return results

@@ -6,7 +6,6 @@ by distem.seqreport.report_check (steps report.liberty.<corner>).
 """
 from __future__ import annotations
 
-import json
 
 from . import paths, seqreport, seqvmin
 from .artifacts import Run
@@ -143,7 +142,8 @@ def write(cell: Cell) -> "paths.Path":
         raise DistemError(f"{cell.name} is not a flop: its report is distem.report's")
     run = Run.of(cell)
     check = run.root / "check.json"
-    steps = json.loads(check.read_text()) if check.is_file() else None
+    from .check import load
+    steps = load(check)["steps"] if check.is_file() else None
     out = cell.folder / "report.md"
     out.write_text(text(cell, records(cell), steps))
     return out

@@ -12,9 +12,8 @@ lowest-supply search beside the kit peer); `write` hands it over.
 from __future__ import annotations
 
 import json
-from concurrent.futures import ThreadPoolExecutor
 
-from . import bench, kitcells, paths
+from . import bench, kitcells, paths, spice
 from .artifacts import Run
 from .cells import Cell
 from .check import workers
@@ -42,7 +41,7 @@ def kit_records(cell: Cell) -> dict[str, dict]:
     dut = bench.kit_dut(cell.kit_peer, cell.inputs, cell.outputs, cell.functions, extracted=True)
     corners = list(all_corners())
     # the kit peer is driven by the same input edges as our cell
-    with ThreadPoolExecutor(max_workers=min(workers(), len(corners))) as pool:
+    with spice.pool(max_workers=min(workers(), len(corners))) as pool:
         results = list(pool.map(lambda c: bench.check_kit(c, dut, bench.input_shapes(cell, c)), corners))
     bad = [r.line() + " " + r.detail for r in results if not r.ok]
     if bad:
@@ -78,7 +77,10 @@ def write(cell: Cell) -> "paths.Path":
         from . import flopreport
         return flopreport.write(cell)
     run = Run.of(cell)
-    steps = {r["step"]: r for r in _load(run.root / "check.json")}
+    from .check import load
+    if not (run.root / "check.json").is_file():
+        raise DistemError(f"{run.root / 'check.json'} is missing: run `distem check` first")
+    steps = {r["step"]: r for r in load(run.root / "check.json")["steps"]}
     kit = kit_records(cell) if cell.kit_peer else {}
     arcs = ", ".join(f"{p}->{o}" for o in cell.outputs for p in cell.inputs)
     lines = [f"# {cell.name}",

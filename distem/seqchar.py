@@ -54,7 +54,6 @@ import itertools
 import json
 import math
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import characterize as ch
@@ -559,7 +558,7 @@ def characterize(cell: Cell, corner: Corner | str, nl: ch.Netlist | None = None,
         return _echoed(spice.run(deck, log=folder / f"{name}.log"), names, deck)
 
     m: dict[str, float] = {}
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+    with spice.pool(max_workers=len(parts)) as pool:
         for got in pool.map(one, sorted(parts)):
             m.update(got)
     return _assemble(cell, corner, nl, drv, pr, idx, mn, grid, searches, leak_keys, m, out, start)

@@ -598,7 +598,6 @@ def measure_all(cell: Cell, corners: list[str] | None = None, which: tuple[str, 
                 extract: bool = True) -> dict[tuple[str, str], dict]:
     """Every (flop, corner) record, JOBS processes at a time; the kit peer is
     extracted once before its corners run."""
-    from concurrent.futures import ThreadPoolExecutor
     corners = corners or list(all_corners())
     for c in corners:
         get_corner(c)                       # an unknown corner fails before anything runs
@@ -606,7 +605,7 @@ def measure_all(cell: Cell, corners: list[str] | None = None, which: tuple[str, 
     if "kit" in which:
         flops["kit"] = kit(cell, extract)
     jobs = [(w, c) for w in flops for c in corners]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with spice.pool(max_workers=JOBS) as pool:
         recs = list(pool.map(lambda j: measure(cell, j[1], flops[j[0]]), jobs))
     return dict(zip(jobs, recs))
 

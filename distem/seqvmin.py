@@ -305,7 +305,6 @@ def measure(cell: Cell, corner: Corner | str, flop: "seqreport.Flop | None" = No
 
 
 def measure_all(cell: Cell, corners: list[str] | None = None, which: tuple[str, ...] = ("ours", "kit")) -> dict:
-    from concurrent.futures import ThreadPoolExecutor
     corners = corners or list(all_corners())
     for c in corners:
         get_corner(c)
@@ -315,7 +314,7 @@ def measure_all(cell: Cell, corners: list[str] | None = None, which: tuple[str, 
     if "kit" in which:
         flops["kit"] = seqreport.kit(cell, extract=False)
     jobs = [(w, c) for w in flops for c in corners]
-    with ThreadPoolExecutor(max_workers=seqreport.JOBS) as pool:
+    with spice.pool(max_workers=seqreport.JOBS) as pool:
         recs = list(pool.map(lambda j: measure(cell, j[1], flops[j[0]]), jobs))
     return dict(zip(jobs, recs))
 

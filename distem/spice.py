@@ -11,7 +11,8 @@ carries the kit's combined/spinit settings plus `set num_threads=1`.
 `run` counts what every ngspice process did: within `with counting() as c:`,
 c.processes and c.transients say how many processes and transient analyses the
 code inside took (threads included; `counting(this_thread=True)` for a step
-that runs beside others), for a sign-off step or a benchmark to read.
+that runs beside others, which then also counts the threads it starts through
+`pool()`), for a sign-off step or a benchmark to read.
 """
 from __future__ import annotations
 
@@ -20,6 +21,7 @@ import re
 import subprocess
 import tempfile
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -111,16 +113,46 @@ class Count:
         self.runs.append((deck, analyses.transients))
 
 
+def _lineage(me: int) -> set[int]:
+    """This thread and every thread that started it through `pool()`."""
+    out = {me}
+    while me in _PARENT:
+        me = _PARENT[me]
+        out.add(me)
+    return out
+
+
 def _record(deck: str, analyses: "Analyses", failed: bool = False) -> None:
-    me = threading.get_ident()
     with _COUNTS_LOCK:
+        mine = _lineage(threading.get_ident())
         for c in _COUNTS:
-            if c.thread is None or c.thread == me:
+            if c.thread is None or c.thread in mine:
                 c.add(deck, analyses, failed)
 
 
 _COUNTS: list[Count] = []
 _COUNTS_LOCK = threading.Lock()
+_PARENT: dict[int, int] = {}      # a pool() worker thread -> the thread that submitted to it
+
+
+class pool(ThreadPoolExecutor):
+    """A thread pool whose workers count, while they run a task, as the thread
+    that submitted it: a step's `counting(this_thread=True)` then sees the
+    ngspice processes its own workers start."""
+
+    def submit(self, fn, /, *args, **kwargs):
+        parent = threading.get_ident()
+
+        def task():
+            me = threading.get_ident()
+            with _COUNTS_LOCK:
+                _PARENT[me] = parent
+            try:
+                return fn(*args, **kwargs)
+            finally:
+                with _COUNTS_LOCK:
+                    _PARENT.pop(me, None)
+        return super().submit(task)
 
 
 @contextmanager

@@ -4,6 +4,7 @@ from __future__ import annotations
 import json
 
 from . import cells, paths
+from .check import load
 
 
 def _rows() -> list[tuple[str, str, bool, str]]:
@@ -13,7 +14,7 @@ def _rows() -> list[tuple[str, str, bool, str]]:
         if not f.is_file():
             rows.append((cell.name, "check", False, "not run"))
             continue
-        rows += [(cell.name, r["step"], r["ok"], r["figure"]) for r in json.loads(f.read_text())]
+        rows += [(cell.name, r["step"], r["ok"], r["figure"]) for r in load(f)["steps"]]
     f = paths.BUILD / "block" / "block.json"
     if f.is_file():
         rows += [("block", r["step"], r["ok"], r["figure"]) for r in json.loads(f.read_text())]

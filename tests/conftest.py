@@ -65,6 +65,10 @@ def pytest_collection_modifyitems(session, config, items):
     items.sort(key=rank)
 
 
+# cell key -> its sign-off's step-time table, printed at the end of the run
+SIGNOFF_TIMES: dict[str, str] = {}
+
+
 @pytest.fixture(scope="session")
 def signoff() -> dict[str, dict]:
     """cell key -> {step: StepResult}: every cell rebuilt from source and checked once."""
@@ -72,7 +76,18 @@ def signoff() -> dict[str, dict]:
     out = {}
     for key, cell in REGISTRY.items():
         out[key] = {r.step: r for r in check.check(cell, echo=None)}
+        rec = check.load(paths.BUILD / key / "check.json")
+        SIGNOFF_TIMES[key] = check.timing_table([check.Timing(**t) for t in rec["timings"]],
+                                                f"{cell.name}, {rec['workers']} core(s): ")
     return out
+
+
+def pytest_terminal_summary(terminalreporter):
+    """Where the sign-off's time went, a table a cell (read, not guessed)."""
+    if SIGNOFF_TIMES:
+        terminalreporter.section("sign-off step times")
+        for text in SIGNOFF_TIMES.values():
+            terminalreporter.write_line(text)
 
 
 @pytest.fixture

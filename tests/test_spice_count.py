@@ -128,3 +128,28 @@ def test_a_run_that_did_not_read_its_spiceinit_fails():
     with pytest.raises(DistemError, match=r"did not read its \.spiceinit"):
         spice.check_spiceinit_read(out.replace(spice.COMPAT_NOTE, "No compatibility mode selected!"),
                                    FIX / "op_only.spice")
+
+
+def test_a_thread_scoped_block_counts_the_pool_workers_its_thread_starts(scratch):
+    """A sign-off step runs beside others and spreads its own runs over a pool:
+    its count holds its workers' processes and none of its neighbour's."""
+    got = {}
+
+    def step(name: str, decks: tuple[str, ...]):
+        with spice.counting(this_thread=True) as c:
+            with spice.pool(max_workers=2) as p:
+                for f in [p.submit(spice.run, _live_deck(scratch / name / d, d))
+                          for d in decks]:
+                    f.result()
+        got[name] = (c.processes, c.transients, c.other_analyses)
+    for name, decks in (("s1", ("tran_loop", "op_only")), ("s2", ("tran_uic",))):
+        for d in decks:
+            (scratch / name / d).mkdir(parents=True)
+    threads = [threading.Thread(target=step, args=a)
+               for a in (("s1", ("tran_loop", "op_only")), ("s2", ("tran_uic",)))]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    assert got == {"s1": (2, 3, 3), "s2": (1, 2, 1)}
+    assert not spice._PARENT          # no worker left counted under a finished step
