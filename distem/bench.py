@@ -87,9 +87,14 @@ CAL_PERIOD_S = 1e-6         # first calibration period; x CAL_GROWTH if unsettle
 CAL_GROWTH = 4
 CAL_TRIES = 5               # 1 us .. 256 us
 PERIOD_MARGIN = 3.0         # period >= ramp + margin x measured settling time
-POINTS_PER_RAMP = 40        # bench max time step = shortest ramp / this ...
-POINTS_PER_PERIOD = 1000    # ... or period / this, whichever is shorter
-CAL_POINTS_PER_PERIOD = 2000  # calibration max step = period / this (only sizes the bench)
+# Time steps: bounded loosely (shortest ramp / POINTS_PER_RAMP or period /
+# POINTS_PER_PERIOD, the shorter), the edges resolved by truncation error at
+# spice.TRTOL. On error4_1 at tt every figure (tpd, slews, energies, leakage)
+# came within 0.04 % of ramp / 40 and period / 1000 (2000 for the calibration)
+# at the default trtol, in 10 s instead of 55 s.
+POINTS_PER_RAMP = 4
+POINTS_PER_PERIOD = 100
+CAL_POINTS_PER_PERIOD = 100  # calibration max step = period / this (only sizes the bench)
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 TB_STEP_NS = 100000         # Icarus vector period: zero delay (no -gspecify), but long
                             # enough for any 0.5 V path delay if specify is ever on
@@ -342,6 +347,7 @@ def deck_text(dut: Dut, netlist: Path, pins: tuple[str, ...], seq: list[vectors.
              spice.model_lines(corner).rstrip()]
     if gmin is not None:
         lines.append(f".option gmin={gmin:g}")
+    lines.append(f".option trtol={spice.TRTOL:g}")
     lines.append(f".include {kit_hd}")
     if netlist != kit_hd:
         lines.append(f".include {netlist}")

@@ -50,7 +50,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import paths, spice
+from . import paths, reuse, spice
 from .artifacts import Run
 from .cells import Cell, registry
 from .corners import Corner, corner as get_corner
@@ -87,7 +87,13 @@ SHAPE_LEVELS = (0.001, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35,
 PROBE_WINDOW0 = 2e-6          # first probe window; doubled up to PROBE_TRIES times
 PROBE_TRIES = 5
 SETTLE_TOL = 0.02             # an output at the window's end must be this close (x VDD) to its rail
-STEPS_PER_WINDOW = 4000       # .tran print step = window / this
+STEPS_PER_WINDOW = 4000       # .tran print step = window / this (the probe)
+# A table point's own transient: the largest step its window / STEPS_PER_POINT,
+# the edges resolved by truncation error (spice.TRTOL). The 30 points of
+# error4_1's A->X rise at tt so took 1.6 s; as 30 instances in one transient at
+# window / 4000, 13.3 s, no closer to window / 16000.
+STEPS_PER_POINT = 100
+SETTLE_TRIES = 3              # windows a table point may take (each twice the last)
 JOBS = 2                      # corners simulated at once (one ngspice thread each)
 
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
@@ -187,6 +193,7 @@ class Deck:
         self.body: list[str] = []
         self.meas: list[str] = []
         self.names: list[str] = []
+        self.sc: list[str] = []           # a .control script (run_control)
         self.n = 0
 
     def instance(self, inputs: dict[str, str], outputs: list[str], load: float) -> int:
@@ -212,23 +219,38 @@ class Deck:
         self.names.append(name.lower())
         self.meas.append(f".meas tran {name} {text}")
 
-    def text(self, includes: list[str], tstop: float) -> str:
-        step = tstop / STEPS_PER_WINDOW
+    def text(self, includes: list[str], tstop: float, fast: bool = False) -> str:
+        """The deck; `fast`: the step bounded by STEPS_PER_POINT and the edges by
+        TRTOL, as every table point runs (else the print step STEPS_PER_WINDOW)."""
+        step = tstop / (STEPS_PER_POINT if fast else STEPS_PER_WINDOW)
         return "\n".join([
             f"* {self.title}",
             *includes,
             spice.model_lines(self.corner).rstrip(),
+            *([f".option trtol={spice.TRTOL:g}"] if fast else []),
             *self.body,
             # a little past tstop, so measures AT=tstop lie inside the simulated interval
-            f".tran {step:.4e} {tstop * (1 + 1e-4):.6e}",
+            f".tran {step:.4e} {tstop * (1 + 1e-4):.6e}" + (f" 0 {step:.4e}" if fast else ""),
             *self.meas,
             ".end", ""])
 
-    def run(self, folder: Path, name: str, tstop: float) -> dict[str, float]:
+    def run_control(self, folder: Path, name: str) -> dict[str, float]:
+        """Run the deck's `.control` script (its transients and measures);
+        every measure named must give a number, else DistemError."""
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.spice"
+        deck.write_text("\n".join([
+            f"* {self.title}", *include_lines(self.netlists, folder),
+            spice.model_lines(self.corner).rstrip(), *self.body,
+            ".control", *self.sc, "quit", ".endc", ".end", ""]))
+        out = spice.run(deck, log=folder / f"{name}.log")
+        return parse_measures(out, self.names, deck)
+
+    def run(self, folder: Path, name: str, tstop: float, fast: bool = False) -> dict[str, float]:
         """Run; every .meas must give a number, else DistemError naming the failures."""
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{name}.spice"
-        deck.write_text(self.text(include_lines(self.netlists, folder), tstop))
+        deck.write_text(self.text(include_lines(self.netlists, folder), tstop, fast))
         out = spice.run(deck, log=folder / f"{name}.log")
         return parse_measures(out, self.names, deck)
 
@@ -412,6 +434,30 @@ def geometric(lo: float, hi: float, n: int) -> list[float]:
     return [nice(lo * r ** i) for i in range(n)]
 
 
+def driver_shapes(corner: Corner, drv: Netlist, drv_cell: Cell, folder: Path) -> dict[str, list[dict]]:
+    """The driver cell's real output edges at `corner` (shapes_from): chains of
+    it in a deck of their own, measured once for every cell and step that asks
+    with the same deck (distem.reuse: keyed by the deck's text and the
+    contents of its netlist and model file). The window starts at
+    PROBE_WINDOW0 and doubles while an edge has not finished in it."""
+    window = PROBE_WINDOW0
+    for attempt in range(PROBE_TRIES):
+        d = Deck(drv, corner, f"driver edge shapes {drv.subckt} {corner.name}")
+        names = add_driver_chains(d, drv, drv_cell.inputs[0], drv_cell.outputs[0], window * 0.01)
+        text = d.text(include_lines(d.netlists, folder), window)
+
+        def compute() -> dict:
+            m = d.run(folder, "shapes", window)
+            return {"window_ns": window * 1e9, "shapes": shapes_from(m, names)}
+        try:
+            return reuse.once("shapes", text, folder, compute)["shapes"]
+        except DistemError:
+            if attempt == PROBE_TRIES - 1:
+                raise
+            window *= 2
+    raise AssertionError("unreachable")
+
+
 def probe(nl: Netlist, cell: Cell, corner: Corner, folder: Path, drv: Netlist, drv_cell: Cell) -> dict:
     """Pin capacitance, own output slew/delay at two loads, and the
     driver cell's real output edges (the shape of every table's input waveform)."""
@@ -420,8 +466,7 @@ def probe(nl: Netlist, cell: Cell, corner: Corner, folder: Path, drv: Netlist, d
     window = PROBE_WINDOW0
     for attempt in range(PROBE_TRIES):
         t0 = window * 0.01
-        d = Deck(nl, corner, f"probe {cell.name} {corner.name}", extra=(drv,))
-        chains = add_driver_chains(d, drv, drv_cell.inputs[0], drv_cell.outputs[0], t0)
+        d = Deck(nl, corner, f"probe {cell.name} {corner.name}")
         plan = []
         for arc in arcs:
             for out_edge in ("rise", "fall"):
@@ -436,7 +481,7 @@ def probe(nl: Netlist, cell: Cell, corner: Corner, folder: Path, drv: Netlist, d
                     add_charge_measures(d, k, arc["related_pin"], t0, window)
                     plan.append((arc, in_edge, out_edge, load, k))
         try:
-            m = d.run(folder, "probe", window)
+            m = d.run(folder, "probe", window, fast=True)
             for arc, ie, oe, load, k in plan:
                 settled(m, k, v, oe, f"{folder}/probe.spice")
             break
@@ -453,7 +498,7 @@ def probe(nl: Netlist, cell: Cell, corner: Corner, folder: Path, drv: Netlist, d
             pincap.setdefault(arc["related_pin"], {})[ie] = abs(q["qi"]) / v
         own.setdefault((arc["related_pin"], arc["pin"], oe), {})[load] = (m[f"d{k}"], m[f"t{k}"])
     return {"window": window, "t0": t0, "pincap": pincap, "own": own,
-            "shapes": shapes_from(m, chains)}
+            "shapes": driver_shapes(corner, drv, drv_cell, folder)}
 
 
 def leakage(nl: Netlist, cell: Cell, corner: Corner, folder: Path,
@@ -496,8 +541,11 @@ def choose_indices(pr: dict) -> dict:
 # ---------------------------------------------------------------- tables
 
 def arc_window(idx: dict, family: list[dict]) -> tuple[float, float]:
-    """t0 and tstop for an arc deck: the slowest input edge, then 4x the slowest response
-    estimated from the probe (the settle check catches an estimate that is short)."""
+    """t0 and tstop for an arc's points: the slowest input edge, then 4x the slowest response
+    estimated from the probe (the settle check catches an estimate that is short). One
+    window for every point: a point's energy integrates the supply's slow tail (a stack's
+    inner nodes settle for microseconds at 0.5 V), and a window cut to the point's own
+    response dropped error4_1's rise energy by up to 6 %."""
     smax = max(idx["slews"]) * 1e-9
     full = max(s * 1e-9 * shape_span(pick_shape(family, s)) for s in idx["slews"])
     resp = (idx["delay_max_est_ns"] + idx["own_slew_slow_ns"]) * 1e-9
@@ -507,34 +555,81 @@ def arc_window(idx: dict, family: list[dict]) -> tuple[float, float]:
 
 def measure_arc(nl: Netlist, cell: Cell, corner: Corner, arc: dict, out_edge: str,
                 idx: dict, shapes: dict, folder: Path) -> dict:
+    """The tables of one arc and output edge: every (slew, load) point a
+    transient of its own in one ngspice process (`alter` of the input edge and
+    the load between runs) over the arc's window (arc_window), its step bounded
+    by STEPS_PER_POINT and the truncation error by spice.TRTOL. Points whose output
+    has not settled at the window's end run again with the window doubled, at
+    most SETTLE_TRIES times."""
     v = corner.vdd
     in_edge = out_edge if arc["timing_sense"] == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
     v0, v1 = edge_levels(v, in_edge)
     t0, tstop = arc_window(idx, shapes[in_edge])
-    d = Deck(nl, corner, f"{cell.name} {corner.name} {arc['related_pin']} {in_edge} -> {arc['pin']} {out_edge}")
-    grid = []
+    pts = {}
     for i, s in enumerate(idx["slews"]):
+        shape = pick_shape(shapes[in_edge], s)
         for j, c in enumerate(idx["loads"]):
-            srcs = {p: str(v * b) for p, b in arc["side"].items()}
-            srcs[arc["related_pin"]] = shaped(v0, v1, t0, s * 1e-9, pick_shape(shapes[in_edge], s))
-            k = d.instance(srcs, list(cell.outputs), c * 1e-12)
-            add_timing_measures(d, k, arc["related_pin"], in_edge, arc["pin"], out_edge, t0, tstop)
-            add_charge_measures(d, k, arc["related_pin"], t0, tstop)
-            grid.append((i, j, k))
+            pts[(i, j)] = {"t0": t0, "tstop": tstop,
+                           "src": shaped(v0, v1, t0, s * 1e-9, shape), "load": c * 1e-12}
     name = f"{arc['related_pin']}_{arc['pin']}_{out_edge}"
-    m = d.run(folder, name, tstop)
+    m: dict[str, float] = {}
+    todo = sorted(pts)
+    for attempt in range(SETTLE_TRIES):
+        tag = name if attempt == 0 else f"{name}_{attempt}"
+        got = _arc_runs(nl, cell, corner, arc, in_edge, out_edge, pts, todo, folder, tag)
+        short = [ij for ij in todo if abs(got[f"p{ij[0]}_{ij[1]}_vo0"] - (v if out_edge == "rise" else 0.0))
+                 > SETTLE_TOL * v]
+        m.update(got)
+        if not short:
+            break
+        if attempt == SETTLE_TRIES - 1:
+            i, j = short[0]
+            raise DistemError(f"{folder / tag}.spice: point (slew {idx['slews'][i]} ns, load "
+                              f"{idx['loads'][j]} pF) output at the window's end is "
+                              f"{got[f'p{i}_{j}_vo0']:.4f} V, not settled after {SETTLE_TRIES} windows")
+        for ij in short:
+            p = pts[ij]
+            p["tstop"] = p["t0"] + 2 * (p["tstop"] - p["t0"])
+        todo = short
     delay = [[0.0] * N_LOAD for _ in range(N_SLEW)]
     trans = [[0.0] * N_LOAD for _ in range(N_SLEW)]
     energy = [[0.0] * N_LOAD for _ in range(N_SLEW)]
-    for i, j, k in grid:
-        settled(m, k, v, out_edge, str(folder / f"{name}.spice"))
-        delay[i][j] = m[f"d{k}"] * 1e9
-        trans[i][j] = m[f"t{k}"] * 1e9
-        q = charges(m, k, t0, tstop)
-        c = idx["loads"][j] * 1e-12
-        e = v * (q["qp"] + q["qn"]) / 2 - c * v * v / 2
+    for (i, j), p in pts.items():
+        pre = f"p{i}_{j}_"
+        delay[i][j] = m[f"{pre}d0"] * 1e9
+        trans[i][j] = m[f"{pre}t0"] * 1e9
+        q = charges(m, 0, p["t0"], p["tstop"], pre)
+        e = v * (q["qp"] + q["qn"]) / 2 - p["load"] * v * v / 2
         energy[i][j] = e * 1e12                                  # pJ
-    return {"delay": delay, "transition": trans, "energy": energy, "window_ns": tstop * 1e9}
+    return {"delay": delay, "transition": trans, "energy": energy,
+            "window_ns": max(p["tstop"] for p in pts.values()) * 1e9}
+
+
+def _arc_runs(nl: Netlist, cell: Cell, corner: Corner, arc: dict, in_edge: str, out_edge: str,
+              pts: dict, todo: list, folder: Path, tag: str) -> dict[str, float]:
+    """One ngspice process: one instance of the cell, a transient a point of
+    `todo`, its measures named by the point ("p1_3_d0", "p1_3_vo0", ...)."""
+    v = corner.vdd
+    d = Deck(nl, corner, f"{cell.name} {corner.name} {arc['related_pin']} {in_edge} -> {arc['pin']} {out_edge}")
+    srcs = {p: str(v * b) for p, b in arc["side"].items()}
+    d.sc.append(f"option trtol={spice.TRTOL:g}")
+    first = pts[todo[0]]
+    srcs[arc["related_pin"]] = first["src"]
+    d.instance(srcs, list(cell.outputs), first["load"])
+    for (i, j) in todo:
+        p = pts[(i, j)]
+        d.sc.append(f"alter @vi0_{arc['related_pin']}[pwl] = [ {p['src'][4:-1]} ]")
+        d.sc += [f"alter @cl0_{o}[capacitance] = {p['load']:.6e}" for o in cell.outputs]
+        tmax = p["tstop"] / STEPS_PER_POINT
+        d.sc.append(f"tran {tmax:.4e} {p['tstop'] * (1 + 1e-4):.6e} 0 {tmax:.4e}")
+        n0 = len(d.meas)
+        pre = f"p{i}_{j}_"
+        add_timing_measures(d, 0, arc["related_pin"], in_edge, arc["pin"], out_edge, p["t0"], p["tstop"], pre)
+        add_charge_measures(d, 0, arc["related_pin"], p["t0"], p["tstop"], pre)
+        # this point's measures run in the script, after its transient
+        d.sc += [line[1:] for line in d.meas[n0:]]
+        del d.meas[n0:]
+    return d.run_control(folder, tag)
 
 
 # ---------------------------------------------------------------- driver

@@ -55,6 +55,7 @@ def _guard(name: str, fn: Step, phase: int = 0) -> tuple[list[StepResult], Timin
 
 def _phase(steps: list[tuple[str, Step]], phase: int = 0,
            timings: list[Timing] | None = None) -> list[StepResult]:
+    t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=min(workers(), len(steps))) as pool:
         futures = [pool.submit(_guard, name, fn, phase) for name, fn in steps]
         out: list[StepResult] = []
@@ -63,22 +64,28 @@ def _phase(steps: list[tuple[str, Step]], phase: int = 0,
             out.extend(res)
             if timings is not None:
                 timings.append(t)
+    if timings is not None:     # the phase as a whole: its steps share the cores
+        timings.append(Timing(PHASE, phase, round(time.monotonic() - t0, 1),
+                              *(sum(getattr(t, f) for t in timings if t.phase == phase)
+                                for f in ("processes", "transients", "others"))))
     return out
 
 
+PHASE = "(phase)"      # the Timing of a whole phase: its wall time and its steps' sums
+
+
 def timing_table(timings: list[Timing], title: str = "") -> str:
-    """The step times of one sign-off, a line a step, the phases' wall times
-    (a phase lasts as long as its slowest step) and their sum."""
-    lines = [f"{title}step times (wall s, ngspice processes, transient and other analyses)" if title
-             else "step times (wall s, ngspice processes, transient and other analyses)"]
-    w = max([len(t.step) for t in timings] + [4])
-    for t in timings:
+    """The step times of one sign-off, a line a step, each phase's own wall
+    time (its steps run side by side on the allowed cores) and their sum."""
+    lines = [f"{title}step times (wall s, ngspice processes, transient and other analyses)"]
+    steps = [t for t in timings if t.step != PHASE]
+    phases = [t for t in timings if t.step == PHASE]
+    w = max([len(t.step) for t in steps] + [6])
+    for t in steps:
         lines.append(f"  {t.step:<{w}}  {t.seconds:8.1f}  {t.processes:4d}  {t.transients:5d}  {t.others:4d}")
-    phases = sorted({t.phase for t in timings})
-    walls = [max(t.seconds for t in timings if t.phase == p) for p in phases]
-    lines.append(f"  {'phases':<{w}}  " + " + ".join(f"{x:.1f}" for x in walls)
-                 + f" = {sum(walls):.1f} s; {sum(t.processes for t in timings)} processes, "
-                 f"{sum(t.transients for t in timings)} transients")
+    lines.append(f"  {'phases':<{w}}  " + " + ".join(f"{p.seconds:.1f}" for p in phases)
+                 + f" = {sum(p.seconds for p in phases):.1f} s wall; "
+                 f"{sum(t.processes for t in steps)} processes, {sum(t.transients for t in steps)} transients")
     return "\n".join(lines)
 
 
@@ -162,6 +169,29 @@ def _comb_steps(run: Run) -> dict[str, Callable]:
             "order": lambda corners: libverify.order_check([run.cell], corners)}
 
 
+# What a drawn and extracted cell follows from: its own folder, and the code,
+# templates and rules that draw and extract it.
+_DRAWN_FROM = ("layout/*.py", "templates/*.j2", "generate.py", "draw.py", "magic.py", "lvs.py",
+               "tech.py", "schematic.py", "paths.py")
+
+
+def driver_key(cell: Cell, extra: tuple = ()) -> str:
+    """SHA-256 over the cell's source files (its report aside) and the drawing
+    and extracting code (_DRAWN_FROM), names and contents, and Magic's setup
+    file: any change gives a new key."""
+    import hashlib
+    from pathlib import Path
+    from . import paths
+    pkg = Path(__file__).parent
+    files = sorted(f for f in cell.folder.iterdir() if f.name != "report.md") + sorted(f for g in _DRAWN_FROM for f in pkg.glob(g))
+    files += [paths.magicrc(), *extra]
+    h = hashlib.sha256()
+    for f in files:
+        if f.is_file():
+            h.update(f.name.encode() + b"\0" + f.read_bytes() + b"\0")
+    return h.hexdigest()
+
+
 def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
     """The phases of a cell's sign-off, in order. A flop's characterisation,
     functional bench and Liberty checks are its own (_seq_steps); every other
@@ -189,12 +219,21 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
 
     def driver() -> StepResult:
         """The cell whose real edges shape every characterisation input
-        (characterize.DRIVER) drawn and extracted afresh: never a stale copy."""
+        (characterize.DRIVER), drawn and extracted once a run: reused while its
+        sources and the code that draws and extracts it are unchanged
+        (driver_key), never a stale copy."""
         drv = Run.of(registry()[characterize.DRIVER])
+        key = driver_key(drv.cell)
+        stamp = drv.root / "driver.key"
+        if drv.pex_spice.is_file() and stamp.is_file() and stamp.read_text() == key:
+            return StepResult("driver", True, f"{drv.cell.name} reused (drawn and extracted from "
+                                              f"sources {key[:12]})")
+        stamp.unlink(missing_ok=True)
         d = draw.draw(drv)
         if not d.ok:
             return StepResult("driver", False, f"{drv.cell.name}: {d.figure}", d.detail)
         p = lvs.extract_pex(drv)
+        stamp.write_text(key)
         return StepResult("driver", p.is_file(), f"{drv.cell.name} drawn and extracted")
 
     first: list[tuple[str, Step]] = [("draw", lambda: draw.draw(run))]

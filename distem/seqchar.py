@@ -147,8 +147,7 @@ def probe(nl: ch.Netlist, cell: Cell, corner: Corner, folder: Path, drv: ch.Netl
     phase = PROBE_PHASE0
     for attempt in range(PROBE_TRIES):
         t0 = phase * 0.01
-        dk = ch.Deck(nl, corner, f"probe {cell.name} {corner.name}", extra=(drv,))
-        chains = ch.add_driver_chains(dk, drv, drv_cell.inputs[0], drv_cell.outputs[0], t0)
+        dk = ch.Deck(nl, corner, f"probe {cell.name} {corner.name}")
         caps = {}
         for pin, other in ((clk, d), (d, clk)):
             for e in ("rise", "fall"):
@@ -192,7 +191,8 @@ def probe(nl: ch.Netlist, cell: Cell, corner: Corner, folder: Path, drv: ch.Netl
         qq = ch.charges(m, k, t0, phase)
         pincap.setdefault(pin, {})[e] = abs(qq["qi"]) / v
     own_t = {key: (m[f"d{k}"], m[f"t{k}"]) for key, k in own.items()}
-    return {"phase": phase, "pincap": pincap, "own": own_t, "shapes": ch.shapes_from(m, chains)}
+    return {"phase": phase, "pincap": pincap, "own": own_t,
+            "shapes": ch.driver_shapes(corner, drv, drv_cell, folder)}
 
 
 def choose_indices(pr: dict) -> dict:

@@ -33,6 +33,13 @@ from .errors import DistemError, ReportError
 
 # Node charges at 0.5 V are about a femtocoulomb: tighter than the defaults.
 OPTIONS = ".option chgtol=1e-17 abstol=1e-15 reltol=1e-4 method=gear"
+# ngspice's truncation-error factor (default 7) for transients whose largest step
+# is loose (a window / 100): the edges are then resolved by the error estimate,
+# not by the bound. On error4_1's A->X rise at tt, 30 table points at trtol 0.2
+# and window / 100 came within 0.014 % (delay), 0.15 % (slew) and 0.04 %
+# (charge) of window / 16000 at the default, eight times faster than window / 4000;
+# trtol 1 and window / 200 was 0.34 % off in slew.
+TRTOL = 0.2
 # gmin for every static figure (leakage). ngspice's default 1e-12 S from every
 # node is comparable with real leakage at 0.5 V: it made 97 % of a kit flop's
 # simulated leakage (3.35 pW against 0.10 pW) and 65 % of distem__inv_2's with

@@ -86,6 +86,9 @@ STAGE1_CAP = 2e-15            # load of the chain's first stage, F
 SRC_EDGE = 1e-9               # the ideal source's edge into the first stage, s
 WINDOW_FACTOR = 6.0           # half window = this x (driver + cell delay and slew), estimated
 SETTLE = 0.02                 # an output at a half's end within this x VDD of its rail
+STEPS = 100                   # a run's largest step = its window / this, edges resolved at spice.TRTOL
+                              # (every figure of error4_1 and inv_2 within 0.1 % of window / 2000 at
+                              # the default trtol, 2-3 times faster)
 SLEW_LO, SLEW_HI, MID = 0.2, 0.8, 0.5
 SPEED = {"ss": 0, "tt": 1, "ff": 2}   # process corners ordered slow to fast
 
@@ -278,6 +281,7 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
     lines += [_inst("xdut", dut, conn), _inst("xlk", dut, lconn)]
 
     sc = Script()
+    sc.lines.append(f"option trtol={spice.TRTOL:g}")
     plan = []
     lo, hi, mid = v * SLEW_LO, v * SLEW_HI, v * MID
     for a, arc in enumerate(sensitising(cell)):
@@ -299,7 +303,7 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
             n, o = arc["related_pin"].lower(), arc["pin"].lower()
             sc.lines += [f"alter @cdrv_{n}[capacitance] = {max(c_drv, 1e-6) * 1e-12:.6e}",
                          f"alter @cload_{o}[capacitance] = {load * 1e-12:.6e}",
-                         f"tran {2 * half / 2000:.4e} {t2 * (1 + 1e-4):.6e}"]
+                         f"tran {2 * half / 2000:.4e} {t2 * (1 + 1e-4):.6e} 0 {2 * half / STEPS:.4e}"]
             pin, outv = f"v(pin_{n})", f"v(out_{o})"
             for h, (ta, tb, e) in enumerate(((t0, t1, "rise"), (t1, t2, "fall"))):
                 f = f"{k}h{h}"
