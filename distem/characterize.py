@@ -4,16 +4,16 @@ What is measured (all on build/<cell>/pex/<name>.spice, parasitic C included):
 
 * NLDM tables cell_rise/cell_fall/rise_transition/fall_transition and the
   internal energy tables rise_power/fall_power, on N_SLEW input slews x
-  N_LOAD output loads. One transient deck per arc and output edge holds all
-  (slew, load) points as independent instances, each with its own input
-  source, its own supply sources and its own load capacitor.
+  N_LOAD output loads. One ngspice process per arc and output edge: one
+  instance of the cell, a transient a (slew, load) point, the input edge and
+  the load changed by `alter` between them (measure_arc).
 * input pin capacitance from the charge an ideal ramp source delivers into
   the pin over a full transition (Miller charge included), per edge;
 * leakage power in every input state, from DC operating points with gmin
   lowered to spice.GMIN_STATIC (the default 1e-12 S is comparable with the
   cell's own leakage at 0.5 V).
 
-Index choice for 0.5 V: a probe deck first measures the cell's input
+Index choice for 0.5 V: a probe deck (independent instances) first measures the cell's input
 capacitance and its own output slews at two loads. Loads then run
 geometrically from C_MIN to LOAD_FANOUT x the largest input capacitance;
 input slews run geometrically from half the cell's own fastest output slew
@@ -22,9 +22,9 @@ chain of library cells lands inside the table.
 
 Input waveforms: not ramps. At 0.5 V a gate keeps speeding up as its input
 creeps the last tens of mV to the rail, so a ramp with the same 20-80 % slew
-as a real edge gives a delay 10-20 % off (measured on distem__inv_2). The probe
-deck therefore also runs chains of the DRIVER cell and samples real rising
-and falling edges, each with the captured node under one of SHAPE_LOADS; every
+as a real edge gives a delay 10-20 % off (measured on distem__inv_2). A deck
+of its own (driver_shapes: measured once, then kept by distem.reuse) therefore
+runs chains of the DRIVER cell and samples real rising and falling edges, each with the captured node under one of SHAPE_LOADS; every
 table input is the edge whose own slew is nearest the index slew, time-scaled
 to it (`pick_shape`, `shaped`). Pin capacitance and the probe's own-slew runs use ramps
 (charge and index choice do not depend on the shape).

@@ -256,16 +256,21 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
          ("extract.pex", pex),
          ("kit_xor", lambda: kit_xor.check(run)),
          ("lef", lambda: lef_check.check(run))],
-        klayout_steps
+        # a flop's report bench needs only the extractions: it starts beside the
+        # characterisation, the longest steps first (fewer idle cores at a phase's end)
+        bench_steps
         + [(f"characterize.{c}", (lambda c=c: characterize_one(c))) for c in corners]
         # the committed Liberty re-measured by a bench of its own
-        + [(f"liberty.verify.{c}", (lambda c=c: kind["verify"](c))) for c in corners],
-        # the report's bench drives the input edges the characterisation measured
-        [(f"sim.{c}", (lambda c=c: kind["sim"](c))) for c in corners]
+        + [(f"liberty.verify.{c}", (lambda c=c: kind["verify"](c))) for c in corners]
+        + klayout_steps,
+        # the gate bench drives the input edges the characterisation measured;
+        # the lowest-supply search starts from the report bench's period
+        vmin_steps
+        + [(f"sim.{c}", (lambda c=c: kind["sim"](c))) for c in corners]
         + [(f"liberty.{c}.regen", (lambda c=c: liberty_regen(c))) for c in corners]
         + [(f"liberty.offgrid.{c}", (lambda c=c: kind["offgrid"](c))) for c in corners]
-        + late + bench_steps,
-        [(f"report.liberty.{c}", (lambda c=c: kind["report"](c))) for c in corners] + vmin_steps,
+        + late,
+        [(f"report.liberty.{c}", (lambda c=c: kind["report"](c))) for c in corners],
     ]
     return phases
 

@@ -10,7 +10,9 @@ from .errors import MissingTool, NoKit
 REPO = Path(__file__).resolve().parent.parent
 CELLS = REPO / "cells"
 LIB = REPO / "lib"
-BUILD = REPO / "build"
+# Run folders: build/, or DISTEM_BUILD (a benchmark's cold sign-off runs in a
+# folder of its own, touching nothing the sign-off built).
+BUILD = Path(os.environ["DISTEM_BUILD"]).resolve() if os.environ.get("DISTEM_BUILD") else REPO / "build"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 

@@ -1,12 +1,11 @@
 """Characterise a rising-edge flop at one corner with ngspice on its extracted netlist.
 
-Four ngspice processes a corner:
+Four ngspice processes a corner (and the driver's edge shapes,
+distem.characterize.driver_shapes, measured once a corner for every cell):
 
 * the probe (a deck of independent instances, distem.characterize.Deck): the
-  driver cell's real output edges (the shapes every input edge follows, as
-  for the gates), the pin capacitance of CLK and D from ramps, and Q's own
-  clk-to-Q and slew at two loads, which size the tables' indices and the
-  windows;
+  pin capacitance of CLK and D from ramps, and Q's own clk-to-Q and slew at
+  two loads, which size the tables' indices and the windows;
 * three processes of one instance of the cell each (clk-to-Q, energies,
   pulse widths and leakage; setup; hold), every measurement a `tran` of a
   `.control` script that `alter`s the sources and the load between runs; the

@@ -825,8 +825,11 @@ def bench_check(run: Run, corner: str) -> "StepResult":
     hold the figure, a leakage state that does not settle) raises: the step's FAIL."""
     from .result import StepResult
     get_corner(corner)
-    ours_rec = measure(run.cell, corner)
-    kit_rec = measure(run.cell, corner, kit_once(run.cell))
+    kit_flop = kit_once(run.cell)
+    with spice.pool(max_workers=2) as pool:       # the two flops side by side
+        ours = pool.submit(measure, run.cell, corner)
+        kit = pool.submit(measure, run.cell, corner, kit_flop)
+        ours_rec, kit_rec = ours.result(), kit.result()
     return StepResult(f"seqreport.{corner}", True, f"{figure(ours_rec)}; {run.cell.kit_peer}: {figure(kit_rec)}")
 
 

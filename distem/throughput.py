@@ -1,29 +1,35 @@
-"""`distem throughput`: what characterising the library costs in simulation.
+"""`distem throughput`: what signing off the library costs.
 
-For each cell (default: THROUGHPUT_CELLS) its characteriser runs at every
-corner, the corners side by side on the cores this process may use (as the
-sign-off's phases run them, distem.check.workers), into build/throughput/ so
-nothing the sign-off built is touched. Per cell: wall time, ngspice processes
-and transient analyses (distem.spice.counting). Before that, the model load time
-of one ngspice process per corner, with the kit's full combined library and with
-the trimmed copy (distem.models). Repeated; the report gives the medians.
+For each cell (default: THROUGHPUT_CELLS) its whole sign-off, `distem check
+<cell>` at every corner, runs cold: a fresh process in a fresh build folder of
+its own (DISTEM_BUILD=build/throughput/signoff/<cell>: nothing the sign-off
+built is touched, nothing is reused from an earlier run), on the cores this
+process may use (distem.check.workers). Per cell: the wall time, whether every
+step passed, the ngspice processes and transient analyses, and where the time
+went (the step times of its check.json, summed by STEP_GROUPS). Before that,
+the model load time of one ngspice process per corner, with the kit's full
+combined library and with the trimmed copy (distem.models). Repeated; the
+report gives the medians, beside the specification's target of each cell
+(cell.toml [targets] signoff_s, on 2 cores).
 
 A cell's characteriser is found by its kind (CHARACTERISERS): the gates'
-distem.characterize, the flops' distem.seqchar, both `characterize(cell,
-corner, out=..., folder=...)`. A kind whose module is not in this tree is
-reported as pending, by name; it joins the benchmark as soon as the module exists.
+distem.characterize, the flops' distem.seqchar. A kind whose module is not in
+this tree is reported as pending, by name.
 
-Timing is a measurement here, never a limit: nothing passes or fails on it.
+Timing is a measurement here, never a gate in the tests: the report says
+which targets are met; KNOWN_GAPS.md lists those that are not.
 """
 from __future__ import annotations
 
 import importlib
+import os
 import platform
 import shutil
 import statistics
 import subprocess
+import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+import tomllib
 from pathlib import Path
 from typing import Callable
 
@@ -33,6 +39,12 @@ from .corners import Corner, all_corners
 from .errors import DistemError
 
 THROUGHPUT_CELLS = ("inv_2", "error4_1", "dff_1")
+# Where a sign-off's time goes: step name prefix -> group (first match wins).
+STEP_GROUPS = (("draw", "draw"), ("driver", "draw"), ("drc.", "drc"), ("lvs", "lvs+pex"),
+               ("extract", "lvs+pex"), ("characterize.", "characterize"), ("liberty.verify", "verify"),
+               ("liberty.offgrid", "verify"), ("sim.", "sim"), ("seqreport.", "report bench"),
+               ("seqvmin.", "vmin"))
+GROUPS = ("draw", "drc", "lvs+pex", "characterize", "verify", "sim", "report bench", "vmin", "other")
 CHARACTERISERS = {"combinational": "distem.characterize", "flop": "distem.seqchar"}
 REPORT = paths.REPO / "reports" / "throughput.md"
 
@@ -85,22 +97,48 @@ def load_time(corner: Corner, full: bool, folder: Path) -> float:
     return dt
 
 
-def bench_cell(cell: Cell, corners: list[str], root: Path) -> dict:
-    """Characterise `cell` at `corners` (side by side on the allowed cores): wall
-    time, processes, transients. A cell whose characteriser is pending says so."""
-    fn = characteriser(cell)
-    if fn is None:
-        return {"cell": cell.key, "pending": CHARACTERISERS[cell.kind]}
-    shutil.rmtree(root / cell.key, ignore_errors=True)
+def group_of(step: str) -> str:
+    return next((g for pre, g in STEP_GROUPS if step.startswith(pre)), "other")
 
-    def one(c: str):
-        return fn(cell, c, out=root / cell.key / f"{c}.json", folder=root / cell.key / c)
+
+def target_s(cell: Cell) -> float | None:
+    """The specification's sign-off time of the cell on 2 cores (cell.toml
+    [targets] signoff_s), or None when it names none."""
+    path = cell.folder / "cell.toml"
+    t = tomllib.loads(path.read_text()).get("targets", {}).get("signoff_s")
+    if t is not None and (isinstance(t, bool) or not isinstance(t, (int, float)) or t <= 0):
+        raise DistemError(f"{path}: [targets] signoff_s must be a positive number of seconds")
+    return None if t is None else float(t)
+
+
+def summarise(cell: Cell, record: dict, wall: float, ok: bool) -> dict:
+    """One run's row from its check.json record (distem.check.load)."""
+    steps = [t for t in record["timings"] if t["step"] != check.PHASE]
+    groups = {g: 0.0 for g in GROUPS}
+    for t in steps:
+        groups[group_of(t["step"])] += t["seconds"]
+    return {"cell": cell.key, "wall_s": wall, "ok": ok,
+            "processes": sum(t["processes"] for t in steps),
+            "transients": sum(t["transients"] for t in steps),
+            "other_analyses": sum(t["others"] for t in steps), "groups": groups}
+
+
+def signoff_cell(cell: Cell, root: Path) -> dict:
+    """`distem check <cell>` in a fresh process and a fresh build folder `root`."""
+    if characteriser(cell) is None:
+        return {"cell": cell.key, "pending": CHARACTERISERS[cell.kind]}
+    shutil.rmtree(root, ignore_errors=True)
+    root.mkdir(parents=True)
+    env = {**os.environ, "DISTEM_BUILD": str(root)}
     t = time.monotonic()
-    with spice.counting() as n:
-        with ThreadPoolExecutor(max_workers=min(check.workers(), len(corners))) as pool:
-            list(pool.map(one, corners))
-    return {"cell": cell.key, "wall_s": time.monotonic() - t, "processes": n.processes,
-            "transients": n.transients, "other_analyses": n.other_analyses, "failed": n.failed}
+    proc = subprocess.run([sys.executable, "-m", "distem.cli", "check", cell.key], cwd=paths.REPO, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    wall = time.monotonic() - t
+    (root / "check.out").write_text(proc.stdout + proc.stderr)
+    rec = root / cell.key / "check.json"
+    if not rec.is_file():
+        raise DistemError(f"distem check {cell.key} wrote no {rec} (exit {proc.returncode}): see {root / 'check.out'}")
+    return summarise(cell, check.load(rec), wall, proc.returncode == 0)
 
 
 def run(cells: list[Cell], repeats: int, echo=print) -> dict:
@@ -115,18 +153,20 @@ def run(cells: list[Cell], repeats: int, echo=print) -> dict:
                 loads[name][what].append(dt)
                 echo(f"repeat {r + 1}: load {name} {what} {dt:.2f} s")
         for cell in cells:
-            row = bench_cell(cell, corners, root)
+            row = signoff_cell(cell, root / "signoff" / cell.key)
             rows[cell.key].append(row)
             echo(f"repeat {r + 1}: " + _row_line(row))
     return {"repeats": repeats, "corners": corners, "workers": check.workers(),
-            "loads": loads, "rows": rows}
+            "loads": loads, "rows": rows,
+            "targets": {c.key: target_s(c) for c in cells}}
 
 
 def _row_line(row: dict) -> str:
     if "pending" in row:
         return f"{row['cell']}: pending ({row['pending']} not in this tree)"
-    return (f"{row['cell']}: {row['wall_s']:.1f} s, {row['processes']} ngspice processes, "
-            f"{row['transients']} transients, {row['other_analyses']} other analyses")
+    return (f"{row['cell']}: sign-off {'PASS' if row['ok'] else 'FAIL'} in {row['wall_s']:.1f} s, "
+            f"{row['processes']} ngspice processes, {row['transients']} transients, "
+            f"{row['other_analyses']} other analyses")
 
 
 def _same(rows: list[dict], key: str) -> str:
@@ -154,7 +194,7 @@ def _commit() -> str:
 
 def report_text(res: dict) -> str:
     n = res["repeats"]
-    lines = ["# Simulation throughput of the characterisation", "",
+    lines = ["# What signing off a cell costs", "",
              f"Generated by `distem throughput --repeat {n} --write` (distem.throughput) at commit "
              f"{_commit()}, {time.strftime('%Y-%m-%d', time.gmtime())}; {_ngspice_version()}, "
              f"{res['workers']} cores allowed (`taskset -c 0,1`), one thread a ngspice process; "
@@ -168,24 +208,41 @@ def report_text(res: dict) -> str:
     for c in res["corners"]:
         f, t = (statistics.median(res["loads"][c][w]) for w in ("full", "trimmed"))
         lines.append(f"| {c} | {f:.2f} | {t:.2f} | {f / t:.0f} |")
-    saved = statistics.mean(statistics.median(res["loads"][c]["full"]) - statistics.median(res["loads"][c]["trimmed"])
-                            for c in res["corners"])
-    lines += ["", f"## Characterisation, {len(res['corners'])} corners a cell "
-              f"({', '.join(res['corners'])}), trimmed models", "",
-              "Corners side by side on the allowed cores. Load time saved: processes x the mean "
-              "difference of the load times above (the CPU time the full library would add).", "",
-              "| cell | wall (s) | ngspice processes | transient analyses | other analyses | load time saved (CPU s) |",
-              "|---|---:|---:|---:|---:|---:|"]
+    lines += ["", f"## Whole sign-off, {len(res['corners'])} corners a cell ({', '.join(res['corners'])})", "",
+              "`distem check <cell>` from a fresh build folder, in a fresh process (nothing reused from an "
+              "earlier run), every step and corner. Target: the specification's (cell.toml [targets] "
+              "signoff_s, on 2 cores). The step groups are the steps' own wall times summed (steps of a "
+              "phase run side by side, so the groups add up to more than the wall).", "",
+              "| cell | wall (s) | min-max (s) | target (s) | met | every step passed | ngspice processes "
+              "| transient analyses | " + " | ".join(f"{g} (s)" for g in GROUPS) + " |",
+              "|---|---:|---:|---:|---|---|---:|---:|" + "---:|" * len(GROUPS)]
     for key, rows in res["rows"].items():
         if "pending" in rows[0]:
-            lines.append(f"| {key} | pending: its characteriser {rows[0]['pending']} is not in this tree "
-                         "| | | | |")
+            lines.append(f"| {key} | pending: its characteriser {rows[0]['pending']} is not in this tree |"
+                         + " |" * (6 + len(GROUPS)))
             continue
-        procs = statistics.median(r["processes"] for r in rows)
-        lines.append(f"| {key} | {statistics.median(r['wall_s'] for r in rows):.1f} | {_same(rows, 'processes')} "
-                     f"| {_same(rows, 'transients')} | {_same(rows, 'other_analyses')} | {procs * saved:.0f} |")
+        walls = [r["wall_s"] for r in rows]
+        med = statistics.median(walls)
+        tgt = res["targets"].get(key)
+        met = "no target" if tgt is None else ("yes" if med <= tgt else "no")
+        passed = "yes" if all(r["ok"] for r in rows) else "NO"
+        groups = " | ".join(f"{statistics.median(r['groups'][g] for r in rows):.1f}" for g in GROUPS)
+        lines.append(f"| {key} | {med:.1f} | {min(walls):.1f}-{max(walls):.1f} | "
+                     f"{'' if tgt is None else f'{tgt:g}'} | {met} | {passed} | {_same(rows, 'processes')} "
+                     f"| {_same(rows, 'transients')} | {groups} |")
     lines.append("")
     return "\n".join(lines)
+
+
+def missed(res: dict) -> list[str]:
+    """The cells whose median sign-off time is over their target."""
+    out = []
+    for key, rows in res["rows"].items():
+        tgt = res["targets"].get(key)
+        if "pending" not in rows[0] and tgt is not None and \
+                statistics.median(r["wall_s"] for r in rows) > tgt:
+            out.append(key)
+    return out
 
 
 def main(cell_keys: list[str], repeats: int, write: bool, echo=print) -> dict:

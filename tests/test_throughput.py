@@ -1,5 +1,6 @@
-"""The throughput benchmark's plumbing (distem.throughput): which characteriser a
-cell gets, and the report it writes. Timing itself is a measurement, not tested."""
+"""The sign-off benchmark's plumbing (distem.throughput): which characteriser a
+cell gets, where a step's time is counted, the targets read and judged, and
+the report it writes. Timing itself is a measurement, not tested."""
 from __future__ import annotations
 
 import dataclasses
@@ -7,7 +8,7 @@ import importlib.util
 
 import pytest
 
-from distem import cells, characterize, paths, throughput
+from distem import cells, characterize, check, paths, throughput
 from distem.errors import DistemError
 
 
@@ -18,7 +19,7 @@ def test_every_registered_cell_has_a_characteriser_or_a_named_pending_one(key):
     module = throughput.CHARACTERISERS[cell.kind]
     if importlib.util.find_spec(module) is None:
         assert fn is None                       # reported as pending, by module name
-        row = throughput.bench_cell(cell, ["tt_025C_0v50"], None)
+        row = throughput.signoff_cell(cell, None)
         assert row == {"cell": key, "pending": module}
     else:
         assert callable(fn) and fn.__module__ == module
@@ -34,18 +35,68 @@ def test_unknown_kind_is_refused():
         throughput.characteriser(odd)
 
 
-def test_report_gives_medians_and_flags_counts_that_differ():
+def _row(key, wall, procs=8, ok=True):
+    groups = {g: 0.0 for g in throughput.GROUPS}
+    groups["characterize"] = wall / 2
+    return {"cell": key, "wall_s": wall, "ok": ok, "processes": procs, "transients": 6,
+            "other_analyses": 2, "groups": groups}
+
+
+def _res(rows, targets):
     corners = ["tt_025C_0v50", "ss_025C_0v50"]
-    row = lambda w, p: {"cell": "inv_2", "wall_s": w, "processes": p, "transients": 6,
-                        "other_analyses": 2, "failed": 0}
-    res = {"repeats": 3, "corners": corners, "workers": 2,
-           "loads": {c: {"full": [6.0, 7.0, 5.0], "trimmed": [0.1, 0.3, 0.2]} for c in corners},
-           "rows": {"inv_2": [row(10.0, 8), row(30.0, 8), row(20.0, 8)],
-                    "error4_1": [row(1.0, 20), row(1.0, 21), row(1.0, 20)],
-                    "dff_1": [{"cell": "dff_1", "pending": "distem.seqchar"}]}}
+    return {"repeats": 3, "corners": corners, "workers": 2,
+            "loads": {c: {"full": [6.0, 7.0, 5.0], "trimmed": [0.1, 0.3, 0.2]} for c in corners},
+            "rows": rows, "targets": targets}
+
+
+def test_report_gives_medians_targets_and_flags_counts_that_differ():
+    res = _res({"inv_2": [_row("inv_2", 10.0), _row("inv_2", 30.0), _row("inv_2", 20.0)],
+                "error4_1": [_row("error4_1", 1.0, 20), _row("error4_1", 1.0, 21), _row("error4_1", 1.0, 20, False)],
+                "dff_1": [{"cell": "dff_1", "pending": "distem.seqchar"}]},
+               {"inv_2": 15.0, "error4_1": 180.0, "dff_1": 300.0})
     text = throughput.report_text(res)
     assert "| tt_025C_0v50 | 6.00 | 0.20 | 30 |" in text
-    assert "| inv_2 | 20.0 | 8 | 6 | 2 | 46 |" in text          # 8 processes x 5.8 s
-    assert "| error4_1 | 1.0 | 20 / 21 (differ between runs) |" in text
+    assert "| inv_2 | 20.0 | 10.0-30.0 | 15 | no | yes | 8 | 6 | 0.0 | 0.0 | 0.0 | 10.0 |" in text
+    assert "| error4_1 | 1.0 | 1.0-1.0 | 180 | yes | NO | 20 / 21 (differ between runs) |" in text
     assert "| dff_1 | pending: its characteriser distem.seqchar is not in this tree" in text
     assert str(paths.REPO) not in text and "medians of 3 runs" in text
+
+
+@pytest.mark.parametrize("walls, target, missed", [
+    ((60.0, 60.0, 61.0), 60.0, False),      # the median exactly at the target
+    ((60.1, 60.1, 10.0), 60.0, True),       # just over
+    ((59.9, 200.0, 1.0), 60.0, False),      # just under, whatever one run did
+    ((61.0, 61.0, 61.0), None, False)])     # no target: never missed
+def test_a_cell_is_missed_only_when_its_median_is_over_its_target(walls, target, missed):
+    res = _res({"inv_2": [_row("inv_2", w) for w in walls],
+                "error4_1": [_row("error4_1", 1.0)] * 3}, {"inv_2": target, "error4_1": 180.0})
+    assert throughput.missed(res) == (["inv_2"] if missed else [])
+
+
+def test_steps_are_counted_in_their_group_and_a_phase_line_nowhere():
+    rec = {"timings": [{"step": "draw", "phase": 0, "seconds": 2.0, "processes": 0, "transients": 0, "others": 0},
+                       {"step": "characterize.tt_025C_0v50", "phase": 2, "seconds": 5.0, "processes": 3,
+                        "transients": 40, "others": 1},
+                       {"step": "seqvmin.ss_025C_0v50", "phase": 4, "seconds": 7.0, "processes": 2,
+                        "transients": 9, "others": 0},
+                       {"step": "verilog.specify", "phase": 3, "seconds": 0.5, "processes": 0,
+                        "transients": 0, "others": 0},
+                       {"step": check.PHASE, "phase": 2, "seconds": 99.0, "processes": 3, "transients": 40,
+                        "others": 1}]}
+    row = throughput.summarise(cells.get("inv_2"), rec, 20.0, True)
+    assert (row["processes"], row["transients"], row["other_analyses"]) == (5, 49, 1)
+    g = row["groups"]
+    assert (g["draw"], g["characterize"], g["vmin"], g["other"]) == (2.0, 5.0, 7.0, 0.5)
+    assert sum(g.values()) == 14.5
+
+
+def test_the_signoff_target_is_data_and_a_bad_one_is_refused(tmp_path):
+    assert throughput.target_s(cells.get("inv_2")) > 0
+    folder = tmp_path / "inv_2"
+    folder.mkdir()
+    for bad in ('"fast"', "0", "-5", "true"):
+        (folder / "cell.toml").write_text(f"[targets]\nsignoff_s = {bad}\n")
+        with pytest.raises(DistemError, match=r"cell\.toml: \[targets\] signoff_s must be a positive"):
+            throughput.target_s(dataclasses.replace(cells.get("inv_2"), folder=folder))
+    (folder / "cell.toml").write_text("[targets]\n")
+    assert throughput.target_s(dataclasses.replace(cells.get("inv_2"), folder=folder)) is None

@@ -52,8 +52,9 @@ A flop's `cell.toml` says `kind = "flop"`, its `clock` and its Liberty `[ff]`
 group (state, clocked_on, next_state); its output's function names the state.
 Its sign-off has steps of its own where a gate's would not fit:
 
-- `characterize.<corner>` (`distem.seqchar`): one probe process (the driver's
-  edge shapes, pin capacitance, Q's own slews, which size indices and windows)
+- `characterize.<corner>` (`distem.seqchar`): one probe process (pin
+  capacitance, Q's own slews, which size indices and windows; the driver's
+  edge shapes are the gates', measured once)
   and three processes of `.control` runs: clk-to-Q, Q's transition and
   energies over 5 CLK slews x 6 Q loads (one six-period run a point: Q rises,
   falls and stays at each value, D moves in both clock phases both ways), the
@@ -143,6 +144,30 @@ The first run of a new cell fails the steps that compare with `lib/` (LEF,
 Liberty, specify) until `distem views` has written its views; run `distem
 check`, `distem views`, `distem check` again.
 
+## Where the time goes
+
+- `distem check` ends with a table of every step's wall time, ngspice
+  processes and transient and other analyses, and each phase's wall time
+  (the steps of a phase share the cores); the same is in
+  `build/<key>/check.json` (`timings`). `make test` prints that table for
+  every cell of its sign-off run, and pytest's 25 slowest tests.
+- Work done once: the driver's edge shapes (`characterize.driver_shapes`)
+  are kept under `build/cache/` by `distem.reuse`, keyed by the deck's whole
+  text with each included file replaced by its content's hash (corner,
+  supply, temperature, model section, netlist and bench all change the key);
+  the driver cell is drawn and extracted once while its sources and the code
+  that draws it are unchanged (`check.driver_key`).
+- Numerics: a gate's table points are each a transient of one instance in one
+  ngspice process an arc (`alter` between runs), the step bounded at a
+  hundredth of the window and the edges resolved by truncation error
+  (`spice.TRTOL`, 0.2); the gate bench and the Liberty's own bench run the
+  same way. Flops keep ngspice's default truncation error: their runs are
+  bounded by breakpoints and a tighter one made them slower.
+- `make throughput` times the whole sign-off of each cell cold (a fresh
+  process and build folder, cores 0 and 1, three runs) and writes the medians
+  beside each cell's target (`[targets] signoff_s` in `cell.toml`) to
+  `reports/throughput.md`.
+
 ## Test order
 
 `make test` runs the tests in the users' order (tests/conftest.py): the
@@ -224,8 +249,8 @@ changed kit file gives a new copy. One process loads it in about 0.1 s instead
 of 5 s, with the same numbers (tests/test_models.py: a reference bench at every
 corner, full against trimmed); a deck placing any other device fails, naming
 it. `spice.counting()` counts the ngspice processes and transient analyses of
-the code inside it; `make throughput` times the characterisation on two cores
-into reports/throughput.md.
+the code inside it; `make throughput` times each cell's whole sign-off on two
+cores into reports/throughput.md.
 
 Python packages are those of `pyproject.toml` (numpy, scipy, pytest, jinja2,
 pinned); all were served by the registry as named.
