@@ -18,8 +18,9 @@ import hashlib
 import json
 import os
 import re
+from contextlib import contextmanager
 from pathlib import Path
-from typing import Callable
+from typing import Callable, Iterator
 
 from . import paths
 from .errors import DistemError
@@ -43,8 +44,22 @@ def deck_key(text: str, folder: Path) -> str:
     return hashlib.sha256(_INCLUDE.sub(sub, text).encode()).hexdigest()
 
 
+_ROOT: list[Path] = []         # a folder set by `elsewhere`, innermost last
+
+
 def root() -> Path:
-    return paths.BUILD / "cache"
+    return _ROOT[-1] if _ROOT else paths.BUILD / "cache"
+
+
+@contextmanager
+def elsewhere(folder: Path) -> Iterator[None]:
+    """Keep and look up results in `folder` while the block runs (a benchmark's
+    cold run: nothing kept by an earlier run is found)."""
+    _ROOT.append(folder)
+    try:
+        yield
+    finally:
+        _ROOT.remove(folder)
 
 
 def get(kind: str, key: str) -> dict | None:

@@ -33,7 +33,7 @@ import tomllib
 from pathlib import Path
 from typing import Callable
 
-from . import check, paths, spice
+from . import check, paths, reuse, spice
 from .cells import Cell, get as get_cell
 from .corners import Corner, all_corners
 from .errors import DistemError
@@ -141,11 +141,31 @@ def signoff_cell(cell: Cell, root: Path) -> dict:
     return summarise(cell, check.load(rec), wall, proc.returncode == 0)
 
 
+def bench_cell(cell: Cell, corners: list[str], root: Path) -> dict:
+    """Characterise `cell` at `corners` (side by side on the allowed cores) on the
+    sign-off's extracted netlists, nothing kept from an earlier run (the driver's
+    edge shapes measured afresh): wall time, processes, transients."""
+    fn = characteriser(cell)
+    if fn is None:
+        return {"cell": cell.key, "pending": CHARACTERISERS[cell.kind]}
+    shutil.rmtree(root / cell.key, ignore_errors=True)
+
+    def one(c: str):
+        return fn(cell, c, out=root / cell.key / f"{c}.json", folder=root / cell.key / c)
+    t = time.monotonic()
+    with spice.counting() as n, reuse.elsewhere(root / cell.key / "cache"):
+        with spice.pool(max_workers=min(check.workers(), len(corners))) as pool:
+            list(pool.map(one, corners))
+    return {"cell": cell.key, "wall_s": time.monotonic() - t, "processes": n.processes,
+            "transients": n.transients, "other_analyses": n.other_analyses, "failed": n.failed}
+
+
 def run(cells: list[Cell], repeats: int, echo=print) -> dict:
     corners = list(all_corners())
     root = paths.run_dir("throughput")
     loads: dict[str, dict[str, list[float]]] = {c: {"full": [], "trimmed": []} for c in corners}
     rows: dict[str, list[dict]] = {c.key: [] for c in cells}
+    chars: dict[str, list[dict]] = {c.key: [] for c in cells}
     for r in range(repeats):
         for name, c in all_corners().items():
             for what in ("full", "trimmed"):
@@ -156,8 +176,12 @@ def run(cells: list[Cell], repeats: int, echo=print) -> dict:
             row = signoff_cell(cell, root / "signoff" / cell.key)
             rows[cell.key].append(row)
             echo(f"repeat {r + 1}: " + _row_line(row))
+        for cell in cells:
+            row = bench_cell(cell, corners, root / "characterise")
+            chars[cell.key].append(row)
+            echo(f"repeat {r + 1}: characterisation " + _char_line(row))
     return {"repeats": repeats, "corners": corners, "workers": check.workers(),
-            "loads": loads, "rows": rows,
+            "loads": loads, "rows": rows, "chars": chars,
             "targets": {c.key: target_s(c) for c in cells}}
 
 
@@ -167,6 +191,13 @@ def _row_line(row: dict) -> str:
     return (f"{row['cell']}: sign-off {'PASS' if row['ok'] else 'FAIL'} in {row['wall_s']:.1f} s, "
             f"{row['processes']} ngspice processes, {row['transients']} transients, "
             f"{row['other_analyses']} other analyses")
+
+
+def _char_line(row: dict) -> str:
+    if "pending" in row:
+        return f"{row['cell']}: pending ({row['pending']} not in this tree)"
+    return (f"{row['cell']}: {row['wall_s']:.1f} s, {row['processes']} ngspice processes, "
+            f"{row['transients']} transients, {row['other_analyses']} other analyses")
 
 
 def _same(rows: list[dict], key: str) -> str:
@@ -230,6 +261,17 @@ def report_text(res: dict) -> str:
         lines.append(f"| {key} | {med:.1f} | {min(walls):.1f}-{max(walls):.1f} | "
                      f"{'' if tgt is None else f'{tgt:g}'} | {met} | {passed} | {_same(rows, 'processes')} "
                      f"| {_same(rows, 'transients')} | {groups} |")
+    lines += ["", f"## Characterisation alone, {len(res['corners'])} corners a cell", "",
+              "The cell's characteriser at every corner, corners side by side on the allowed cores, on "
+              "the sign-off's extracted netlists, the driver's edge shapes measured afresh.", "",
+              "| cell | wall (s) | ngspice processes | transient analyses | other analyses |",
+              "|---|---:|---:|---:|---:|"]
+    for key, rows in res.get("chars", {}).items():
+        if "pending" in rows[0]:
+            lines.append(f"| {key} | pending: its characteriser {rows[0]['pending']} is not in this tree | | | |")
+            continue
+        lines.append(f"| {key} | {statistics.median(r['wall_s'] for r in rows):.1f} | {_same(rows, 'processes')} "
+                     f"| {_same(rows, 'transients')} | {_same(rows, 'other_analyses')} |")
     lines.append("")
     return "\n".join(lines)
 

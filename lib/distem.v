@@ -100,11 +100,11 @@ module distem__dff_1 (
 // (CLK slew index 1, data slew index 1), counted from 0: CLK slew 53 ns, data slew 24 ns.
 // $width: CLK's min_pulse_width_high (posedge) and min_pulse_width_low (negedge).
 specify
-    (posedge CLK => (Q +: D)) = (354.034, 463.054);  // rising_edge
-    $setuphold(posedge CLK, posedge D, 134.142, 15.676, notifier);
-    $setuphold(posedge CLK, negedge D, 43.509, 81.333, notifier);
-    $width(posedge CLK, 194.681, 0, notifier);
-    $width(negedge CLK, 267.617, 0, notifier);
+    (posedge CLK => (Q +: D)) = (354.068, 463.067);  // rising_edge
+    $setuphold(posedge CLK, posedge D, 133.976, 15.553, notifier);
+    $setuphold(posedge CLK, negedge D, 43.375, 81.185, notifier);
+    $width(posedge CLK, 194.753, 0, notifier);
+    $width(negedge CLK, 267.691, 0, notifier);
 endspecify
 // END specify
 
@@ -171,10 +171,10 @@ module distem__error4_1 (
 // (slew index 2, load index 2), counted from 0:
 // input slew 56 ns, load 0.0018 pF.
 specify
-    (A => X) = (140.957, 500.462);  // positive_unate
-    (B => X) = (139.516, 485.710);  // positive_unate
-    (C => X) = (137.764, 466.477);  // positive_unate
-    (D => X) = (135.329, 439.262);  // positive_unate
+    (A => X) = (140.952, 500.498);  // positive_unate
+    (B => X) = (139.516, 485.741);  // positive_unate
+    (C => X) = (137.760, 466.506);  // positive_unate
+    (D => X) = (135.328, 439.290);  // positive_unate
 endspecify
 // END specify
 
@@ -235,7 +235,7 @@ module distem__inv_2 (
 // (slew index 2, load index 2), counted from 0:
 // input slew 32 ns, load 0.0026 pF.
 specify
-    (A => Y) = (41.645, 44.133);  // negative_unate
+    (A => Y) = (41.652, 44.138);  // negative_unate
 endspecify
 // END specify
 

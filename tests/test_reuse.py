@@ -93,3 +93,14 @@ def test_driver_shapes_are_measured_once_and_afresh_when_any_key_part_changes(tm
     assert len(list((tmp_path / "cache" / "shapes").glob("*.json"))) == 6
     kept = json.loads(next((tmp_path / "cache" / "shapes").glob("*.json")).read_text())
     assert {"window_ns", "shapes"} <= set(kept)
+
+
+def test_a_cold_run_keeps_and_finds_nothing_outside_its_own_folder(tmp_path):
+    default = reuse.root()
+    with reuse.elsewhere(tmp_path / "cold"):
+        assert reuse.root() == tmp_path / "cold"
+        reuse.put("shapes", "k1", {"x": 1})
+        assert reuse.get("shapes", "k1") == {"x": 1}
+    assert reuse.root() == default
+    assert (tmp_path / "cold" / "shapes" / "k1.json").is_file()
+    assert not (default / "shapes" / "k1.json").exists()

@@ -19,8 +19,8 @@ def test_every_registered_cell_has_a_characteriser_or_a_named_pending_one(key):
     module = throughput.CHARACTERISERS[cell.kind]
     if importlib.util.find_spec(module) is None:
         assert fn is None                       # reported as pending, by module name
-        row = throughput.signoff_cell(cell, None)
-        assert row == {"cell": key, "pending": module}
+        assert throughput.signoff_cell(cell, None) == {"cell": key, "pending": module}
+        assert throughput.bench_cell(cell, ["tt_025C_0v50"], None) == {"cell": key, "pending": module}
     else:
         assert callable(fn) and fn.__module__ == module
 
@@ -46,7 +46,9 @@ def _res(rows, targets):
     corners = ["tt_025C_0v50", "ss_025C_0v50"]
     return {"repeats": 3, "corners": corners, "workers": 2,
             "loads": {c: {"full": [6.0, 7.0, 5.0], "trimmed": [0.1, 0.3, 0.2]} for c in corners},
-            "rows": rows, "targets": targets}
+            "rows": rows, "targets": targets,
+            "chars": {"inv_2": [{"cell": "inv_2", "wall_s": w, "processes": 13, "transients": 180,
+                                 "other_analyses": 3, "failed": 0} for w in (3.0, 1.0, 2.0)]}}
 
 
 def test_report_gives_medians_targets_and_flags_counts_that_differ():
@@ -59,6 +61,7 @@ def test_report_gives_medians_targets_and_flags_counts_that_differ():
     assert "| inv_2 | 20.0 | 10.0-30.0 | 15 | no | yes | 8 | 6 | 0.0 | 0.0 | 0.0 | 10.0 |" in text
     assert "| error4_1 | 1.0 | 1.0-1.0 | 180 | yes | NO | 20 / 21 (differ between runs) |" in text
     assert "| dff_1 | pending: its characteriser distem.seqchar is not in this tree" in text
+    assert "| inv_2 | 2.0 | 13 | 180 | 3 |" in text                # characterisation alone, median
     assert str(paths.REPO) not in text and "medians of 3 runs" in text
 
 

@@ -96,11 +96,11 @@ module distem__dff_1 (
 // (CLK slew index 1, data slew index 1), counted from 0: CLK slew 53 ns, data slew 24 ns.
 // $width: CLK's min_pulse_width_high (posedge) and min_pulse_width_low (negedge).
 specify
-    (posedge CLK => (Q +: D)) = (354.034, 463.054);  // rising_edge
-    $setuphold(posedge CLK, posedge D, 134.142, 15.676, notifier);
-    $setuphold(posedge CLK, negedge D, 43.509, 81.333, notifier);
-    $width(posedge CLK, 194.681, 0, notifier);
-    $width(negedge CLK, 267.617, 0, notifier);
+    (posedge CLK => (Q +: D)) = (354.068, 463.067);  // rising_edge
+    $setuphold(posedge CLK, posedge D, 133.976, 15.553, notifier);
+    $setuphold(posedge CLK, negedge D, 43.375, 81.185, notifier);
+    $width(posedge CLK, 194.753, 0, notifier);
+    $width(negedge CLK, 267.691, 0, notifier);
 endspecify
 // END specify
 

@@ -55,10 +55,10 @@ module distem__error4_1 (
 // (slew index 2, load index 2), counted from 0:
 // input slew 56 ns, load 0.0018 pF.
 specify
-    (A => X) = (140.957, 500.462);  // positive_unate
-    (B => X) = (139.516, 485.710);  // positive_unate
-    (C => X) = (137.764, 466.477);  // positive_unate
-    (D => X) = (135.329, 439.262);  // positive_unate
+    (A => X) = (140.952, 500.498);  // positive_unate
+    (B => X) = (139.516, 485.741);  // positive_unate
+    (C => X) = (137.760, 466.506);  // positive_unate
+    (D => X) = (135.328, 439.290);  // positive_unate
 endspecify
 // END specify
 

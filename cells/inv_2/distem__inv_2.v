@@ -49,7 +49,7 @@ module distem__inv_2 (
 // (slew index 2, load index 2), counted from 0:
 // input slew 32 ns, load 0.0026 pF.
 specify
-    (A => Y) = (41.645, 44.133);  // negative_unate
+    (A => Y) = (41.652, 44.138);  // negative_unate
 endspecify
 // END specify
 
