@@ -226,8 +226,9 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
         key = driver_key(drv.cell)
         stamp = drv.root / "driver.key"
         if drv.pex_spice.is_file() and stamp.is_file() and stamp.read_text() == key:
-            return StepResult("driver", True, f"{drv.cell.name} reused (drawn and extracted from "
-                                              f"sources {key[:12]})")
+            # the figure is the same either way: a report must not depend on the order cells ran in
+            return StepResult("driver", True, f"{drv.cell.name} drawn and extracted",
+                              f"kept from an earlier step of this run (sources {key[:12]})")
         stamp.unlink(missing_ok=True)
         d = draw.draw(drv)
         if not d.ok:
