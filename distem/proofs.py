@@ -23,7 +23,8 @@ from .result import StepResult
 CASES = paths.REPO / "tests" / "cases" / "cells"
 REPORT = CASES / "report.md"
 CORNER = "tt_025C_0v50"
-# Target of issue 5: the flop within 18 sites (dfxtp_1 is 16).
+# The specification's target for the row generator's proofs: the flop within
+# 18 sites (dfxtp_1 is 16).
 FLOP_SITES_MAX = 18
 
 

@@ -76,7 +76,7 @@ def test_driver_shapes_are_measured_once_and_afresh_when_any_key_part_changes(tm
     assert n == 1 and set(first) == {"rise", "fall"}
     again, n = shapes()
     assert n == 0 and again == first                                   # reused
-    for changed in (dataclasses.replace(tt, temp=-40.0),               # temperature
+    for changed in (dataclasses.replace(tt, temp=50.0),                # temperature
                     dataclasses.replace(tt, vdd=0.45),                 # supply
                     get_corner("ss_025C_0v50")):                       # model section
         got, n = shapes(changed)

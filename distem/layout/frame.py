@@ -1,6 +1,6 @@
 """The row frame every cell shares: rails, wells, implant stripes, npc, hvtp.
 
-Rules and row conventions from distem.tech (issue 2 found them on the block):
+Rules and row conventions from distem.tech (the block's first DRC runs found them):
 met1 rails over li1 rails with one mcon a site; the hd n-well line; nsdm and
 psdm as full-width stripes reaching the tap cell's; the npc stripe in hd's
 band; hvtp strips centred on the side edges; lvtn kept inside the edges

@@ -25,8 +25,8 @@ near the index value (measured at the pin and looked up there). The stimulus
 comparison (`compare`) is pure Python on the recorded measurement, so a
 damaged Liberty is judged without simulating again.
 
-What `compare` checks, each against TOL (the note of the issue gives the
-measurement behind each): cell_rise/cell_fall at the output's own edge,
+What `compare` checks, each against TOL (the README's "Truth of the views"
+gives the measurement behind each): cell_rise/cell_fall at the output's own edge,
 rise/fall_transition (output slews), rise/fall_power each under the library's
 convention and their sum against the full cycle's VPWR energy, the
 timing_sense of every arc, pin capacitance (rise, fall and their mean), and
