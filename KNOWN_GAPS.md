@@ -16,6 +16,6 @@ No release is cut while a row remains.
 | hvtp between rows in the block | cells placed by OpenROAD freely gave 3 hvtp.1 and 2 hvtp.2 (KLayout deck) where a Distem cell overlaps one in the next row by a site, or stands at a row end above or below an hd cell; the block places its Distem cells in fixed columns | a row convention clean in any placement | The plain flop, block |
 | Contacts in the committed LEFs | lib/*.lef carry no mcon (Magic's lef write leaves contacts out): the router put a via on error4_1's X-pin mcon (ct.1, mcon.1); the block writes its own LEF copies with each cell's mcons as obstructions | lib/*.lef with the contacts the block needs | The plain flop, views |
 | Width bounds of distem__dff_1 | the committed point only (wn 0.42, wp 0.55, wno 0.50, wpo 1.00): a flop point takes the row generator 35-55 s, and CI draws every corner of a cell's bounds | the box the flop proof was drawn over (wn 0.42-0.46, wp 0.42-0.58, wno 0.42-0.515, wpo 0.42-1.00) or wider, any point drawn in at most a second | The plain flop, bounds |
-| Characterisation time of distem__dff_1, three corners on 2 cores | 479 s, median of 3 (reports/throughput.md): 17 ngspice processes, 2150 transients, 1872 of them the 144 setup and hold bisections of 13 runs; the benchmark's model load ran 7.4-7.8 s against 6.0-6.6 s a day earlier (a slower machine) | at most 180 s | The plain flop, characterisation |
+| Characterisation time of distem__dff_1, three corners on 2 cores | 479 s, median of 3 (reports/throughput.md): 17 ngspice processes, 2150 transients, 1872 of them the 144 setup and hold bisections of 13 runs; the benchmark's model load ran 7.4-7.8 s against 6.0-6.6 s in the benchmark before (a slower machine) | at most 180 s | The plain flop, characterisation |
 | Whole sign-off time of distem__dff_1 on 2 cores | 980 s, median of 3 (829-1076 s, reports/throughput.md); of the steps' own times, characterisation 928 s, report bench beside dfxtp_1 378 s, lowest-supply search 257 s, Liberty bench 156 s, draw 76 s (they run side by side) | at most 300 s | Sign-off at library scale, targets |
 | Wall time of .ci/run on 2 cores | 35.6 min (1354 tests, a fresh clone, empty HOME, cores 2-3, the sign-off benchmark running on cores 0-1): the sign-off fixture 18 min of it, dff_1's sign-off 15.7 min | at most 30 min (every cell then present) | Sign-off at library scale, targets |
