@@ -93,7 +93,6 @@ STEPS_PER_WINDOW = 4000       # .tran print step = window / this (the probe)
 # error4_1's A->X rise at tt so took 1.6 s; as 30 instances in one transient at
 # window / 4000, 13.3 s, no closer to window / 16000.
 STEPS_PER_POINT = 100
-SETTLE_TRIES = 3              # windows a table point may take (each twice the last)
 JOBS = 2                      # corners simulated at once (one ngspice thread each)
 
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
@@ -558,39 +557,20 @@ def measure_arc(nl: Netlist, cell: Cell, corner: Corner, arc: dict, out_edge: st
     """The tables of one arc and output edge: every (slew, load) point a
     transient of its own in one ngspice process (`alter` of the input edge and
     the load between runs) over the arc's window (arc_window), its step bounded
-    by STEPS_PER_POINT and the truncation error by spice.TRTOL. Points whose output
-    has not settled at the window's end run again with the window doubled, at
-    most SETTLE_TRIES times."""
+    by STEPS_PER_POINT and the truncation error by spice.TRTOL. An output not
+    settled at the window's end fails, naming the point (settled)."""
     v = corner.vdd
     in_edge = out_edge if arc["timing_sense"] == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
     v0, v1 = edge_levels(v, in_edge)
     t0, tstop = arc_window(idx, shapes[in_edge])
-    pts = {}
-    for i, s in enumerate(idx["slews"]):
-        shape = pick_shape(shapes[in_edge], s)
-        for j, c in enumerate(idx["loads"]):
-            pts[(i, j)] = {"t0": t0, "tstop": tstop,
-                           "src": shaped(v0, v1, t0, s * 1e-9, shape), "load": c * 1e-12}
+    pts = {(i, j): {"t0": t0, "tstop": tstop, "load": c * 1e-12,
+                    "src": shaped(v0, v1, t0, s * 1e-9, pick_shape(shapes[in_edge], s))}
+           for i, s in enumerate(idx["slews"]) for j, c in enumerate(idx["loads"])}
     name = f"{arc['related_pin']}_{arc['pin']}_{out_edge}"
-    m: dict[str, float] = {}
-    todo = sorted(pts)
-    for attempt in range(SETTLE_TRIES):
-        tag = name if attempt == 0 else f"{name}_{attempt}"
-        got = _arc_runs(nl, cell, corner, arc, in_edge, out_edge, pts, todo, folder, tag)
-        short = [ij for ij in todo if abs(got[f"p{ij[0]}_{ij[1]}_vo0"] - (v if out_edge == "rise" else 0.0))
-                 > SETTLE_TOL * v]
-        m.update(got)
-        if not short:
-            break
-        if attempt == SETTLE_TRIES - 1:
-            i, j = short[0]
-            raise DistemError(f"{folder / tag}.spice: point (slew {idx['slews'][i]} ns, load "
-                              f"{idx['loads'][j]} pF) output at the window's end is "
-                              f"{got[f'p{i}_{j}_vo0']:.4f} V, not settled after {SETTLE_TRIES} windows")
-        for ij in short:
-            p = pts[ij]
-            p["tstop"] = p["t0"] + 2 * (p["tstop"] - p["t0"])
-        todo = short
+    m = _arc_runs(nl, cell, corner, arc, in_edge, out_edge, pts, sorted(pts), folder, name)
+    for (i, j) in pts:
+        settled(m, 0, v, out_edge, f"{folder / name}.spice, point (slew {idx['slews'][i]} ns, "
+                                   f"load {idx['loads'][j]} pF)", f"p{i}_{j}_")
     delay = [[0.0] * N_LOAD for _ in range(N_SLEW)]
     trans = [[0.0] * N_LOAD for _ in range(N_SLEW)]
     energy = [[0.0] * N_LOAD for _ in range(N_SLEW)]
@@ -601,8 +581,7 @@ def measure_arc(nl: Netlist, cell: Cell, corner: Corner, arc: dict, out_edge: st
         q = charges(m, 0, p["t0"], p["tstop"], pre)
         e = v * (q["qp"] + q["qn"]) / 2 - p["load"] * v * v / 2
         energy[i][j] = e * 1e12                                  # pJ
-    return {"delay": delay, "transition": trans, "energy": energy,
-            "window_ns": max(p["tstop"] for p in pts.values()) * 1e9}
+    return {"delay": delay, "transition": trans, "energy": energy, "window_ns": tstop * 1e9}
 
 
 def _arc_runs(nl: Netlist, cell: Cell, corner: Corner, arc: dict, in_edge: str, out_edge: str,

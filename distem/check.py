@@ -6,15 +6,17 @@ FAIL whose figure is the error, never a skip.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import time
 import traceback
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
+from pathlib import Path
 from typing import Callable
 
-from . import spice
+from . import paths, spice
 from .artifacts import Run
 from .cells import Cell, registry
 from .corners import all_corners
@@ -39,6 +41,9 @@ class Timing:
     processes: int
     transients: int
     others: int
+
+
+PHASE = "(phase)"      # the Timing of a whole phase: its wall time and its steps' sums
 
 
 def _guard(name: str, fn: Step, phase: int = 0) -> tuple[list[StepResult], Timing]:
@@ -69,9 +74,6 @@ def _phase(steps: list[tuple[str, Step]], phase: int = 0,
                               *(sum(getattr(t, f) for t in timings if t.phase == phase)
                                 for f in ("processes", "transients", "others"))))
     return out
-
-
-PHASE = "(phase)"      # the Timing of a whole phase: its wall time and its steps' sums
 
 
 def timing_table(timings: list[Timing], title: str = "") -> str:
@@ -179,12 +181,9 @@ def driver_key(cell: Cell, extra: tuple = ()) -> str:
     """SHA-256 over the cell's source files (its report aside) and the drawing
     and extracting code (_DRAWN_FROM), names and contents, and Magic's setup
     file: any change gives a new key."""
-    import hashlib
-    from pathlib import Path
-    from . import paths
     pkg = Path(__file__).parent
-    files = sorted(f for f in cell.folder.iterdir() if f.name != "report.md") + sorted(f for g in _DRAWN_FROM for f in pkg.glob(g))
-    files += [paths.magicrc(), *extra]
+    files = sorted(f for f in cell.folder.iterdir() if f.name != "report.md")
+    files += sorted(f for g in _DRAWN_FROM for f in pkg.glob(g)) + [paths.magicrc(), *extra]
     h = hashlib.sha256()
     for f in files:
         if f.is_file():
