@@ -86,9 +86,10 @@ STAGE1_CAP = 2e-15            # load of the chain's first stage, F
 SRC_EDGE = 1e-9               # the ideal source's edge into the first stage, s
 WINDOW_FACTOR = 6.0           # half window = this x (driver + cell delay and slew), estimated
 SETTLE = 0.02                 # an output at a half's end within this x VDD of its rail
-STEPS = 100                   # a run's largest step = its window / this, edges resolved at spice.TRTOL
-                              # (every figure of error4_1 and inv_2 within 0.1 % of window / 2000 at
-                              # the default trtol, 2-3 times faster)
+STEPS = 100                   # a run's largest step = its window / this, edges resolved at spice.TRTOL:
+                              # 2-3 times faster than window / 2000 at the default trtol; on error4_1
+                              # each entry type's worst deviation from the Liberty moved by at most
+                              # 0.2 points of %, but one (rise slew at ss, +1.4 % to +0.3 %)
 SLEW_LO, SLEW_HI, MID = 0.2, 0.8, 0.5
 SPEED = {"ss": 0, "tt": 1, "ff": 2}   # process corners ordered slow to fast
 
