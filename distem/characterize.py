@@ -13,9 +13,9 @@ What is measured (all on build/<cell>/pex/<name>.spice, parasitic C included):
   lowered to spice.GMIN_STATIC (the default 1e-12 S is comparable with the
   cell's own leakage at 0.5 V).
 
-Index choice for 0.5 V: a probe deck (independent instances) first measures the cell's input
-capacitance and its own output slews at two loads. Loads then run
-geometrically from C_MIN to LOAD_FANOUT x the largest input capacitance;
+Index choice for 0.5 V: a probe deck (independent instances) first measures
+the cell's input capacitance and its own output slews at two loads. Loads then
+run geometrically from C_MIN to LOAD_FANOUT x the largest input capacitance;
 input slews run geometrically from half the cell's own fastest output slew
 (at C_MIN) to SLEW_MARGIN x its slowest output slew at the largest load, so a
 chain of library cells lands inside the table.
@@ -24,9 +24,9 @@ Input waveforms: not ramps. At 0.5 V a gate keeps speeding up as its input
 creeps the last tens of mV to the rail, so a ramp with the same 20-80 % slew
 as a real edge gives a delay 10-20 % off (measured on distem__inv_2). A deck
 of its own (driver_shapes: measured once, then kept by distem.reuse) therefore
-runs chains of the DRIVER cell and samples real rising and falling edges, each with the captured node under one of SHAPE_LOADS; every
-table input is the edge whose own slew is nearest the index slew, time-scaled
-to it (`pick_shape`, `shaped`). Pin capacitance and the probe's own-slew runs use ramps
+runs chains of the DRIVER cell and samples real rising and falling edges,
+each with the captured node under one of SHAPE_LOADS; every table input is
+the edge whose own slew is nearest the index slew, time-scaled to it (`pick_shape`, `shaped`). Pin capacitance and the probe's own-slew runs use ramps
 (charge and index choice do not depend on the shape).
 
 Thresholds: delays at 50 % of VDD, slews 20 %-80 % (reported as measured,
@@ -234,22 +234,23 @@ class Deck:
             ".end", ""])
 
     def run_control(self, folder: Path, name: str) -> dict[str, float]:
-        """Run the deck's `.control` script (its transients and measures);
-        every measure named must give a number, else DistemError."""
+        """Run the deck's `.control` script (its transients and measures)."""
         folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / f"{name}.spice"
-        deck.write_text("\n".join([
+        return self._run(folder, name, "\n".join([
             f"* {self.title}", *include_lines(self.netlists, folder),
             spice.model_lines(self.corner).rstrip(), *self.body,
             ".control", *self.sc, "quit", ".endc", ".end", ""]))
-        out = spice.run(deck, log=folder / f"{name}.log")
-        return parse_measures(out, self.names, deck)
 
     def run(self, folder: Path, name: str, tstop: float, fast: bool = False) -> dict[str, float]:
-        """Run; every .meas must give a number, else DistemError naming the failures."""
+        """Run the deck's .tran and .meas cards."""
         folder.mkdir(parents=True, exist_ok=True)
+        return self._run(folder, name, self.text(include_lines(self.netlists, folder), tstop, fast))
+
+    def _run(self, folder: Path, name: str, text: str) -> dict[str, float]:
+        """Write and run `text`; every measure named must give a number, else
+        DistemError naming the failures."""
         deck = folder / f"{name}.spice"
-        deck.write_text(self.text(include_lines(self.netlists, folder), tstop, fast))
+        deck.write_text(text)
         out = spice.run(deck, log=folder / f"{name}.log")
         return parse_measures(out, self.names, deck)
 
@@ -563,52 +564,41 @@ def measure_arc(nl: Netlist, cell: Cell, corner: Corner, arc: dict, out_edge: st
     in_edge = out_edge if arc["timing_sense"] == "positive_unate" else ("fall" if out_edge == "rise" else "rise")
     v0, v1 = edge_levels(v, in_edge)
     t0, tstop = arc_window(idx, shapes[in_edge])
-    pts = {(i, j): {"t0": t0, "tstop": tstop, "load": c * 1e-12,
-                    "src": shaped(v0, v1, t0, s * 1e-9, pick_shape(shapes[in_edge], s))}
-           for i, s in enumerate(idx["slews"]) for j, c in enumerate(idx["loads"])}
     name = f"{arc['related_pin']}_{arc['pin']}_{out_edge}"
-    m = _arc_runs(nl, cell, corner, arc, in_edge, out_edge, pts, sorted(pts), folder, name)
-    for (i, j) in pts:
-        settled(m, 0, v, out_edge, f"{folder / name}.spice, point (slew {idx['slews'][i]} ns, "
-                                   f"load {idx['loads'][j]} pF)", f"p{i}_{j}_")
+    d = Deck(nl, corner, f"{cell.name} {corner.name} {arc['related_pin']} {in_edge} -> {arc['pin']} {out_edge}")
+    srcs = {p: str(v * b) for p, b in arc["side"].items()}
+    srcs[arc["related_pin"]] = "pwl(0 0 1 0)"          # every run alters it
+    d.instance(srcs, list(cell.outputs), C_MIN)
+    tmax = tstop / STEPS_PER_POINT
+    d.sc.append(f"option trtol={spice.TRTOL:g}")
+    for i, s in enumerate(idx["slews"]):
+        src = shaped(v0, v1, t0, s * 1e-9, pick_shape(shapes[in_edge], s))
+        for j, c in enumerate(idx["loads"]):
+            d.sc.append(f"alter @vi0_{arc['related_pin']}[pwl] = [ {src[4:-1]} ]")
+            d.sc += [f"alter @cl0_{o}[capacitance] = {c * 1e-12:.6e}" for o in cell.outputs]
+            d.sc.append(f"tran {tmax:.4e} {tstop * (1 + 1e-4):.6e} 0 {tmax:.4e}")
+            n0 = len(d.meas)
+            pre = f"p{i}_{j}_"
+            add_timing_measures(d, 0, arc["related_pin"], in_edge, arc["pin"], out_edge, t0, tstop, pre)
+            add_charge_measures(d, 0, arc["related_pin"], t0, tstop, pre)
+            # this point's measures run in the script, after its transient
+            d.sc += [line[1:] for line in d.meas[n0:]]
+            del d.meas[n0:]
+    m = d.run_control(folder, name)
     delay = [[0.0] * N_LOAD for _ in range(N_SLEW)]
     trans = [[0.0] * N_LOAD for _ in range(N_SLEW)]
     energy = [[0.0] * N_LOAD for _ in range(N_SLEW)]
-    for (i, j), p in pts.items():
-        pre = f"p{i}_{j}_"
-        delay[i][j] = m[f"{pre}d0"] * 1e9
-        trans[i][j] = m[f"{pre}t0"] * 1e9
-        q = charges(m, 0, p["t0"], p["tstop"], pre)
-        e = v * (q["qp"] + q["qn"]) / 2 - p["load"] * v * v / 2
-        energy[i][j] = e * 1e12                                  # pJ
+    for i in range(N_SLEW):
+        for j, c in enumerate(idx["loads"]):
+            pre = f"p{i}_{j}_"
+            settled(m, 0, v, out_edge, f"{folder / name}.spice, point (slew {idx['slews'][i]} ns, "
+                                       f"load {c} pF)", pre)
+            delay[i][j] = m[f"{pre}d0"] * 1e9
+            trans[i][j] = m[f"{pre}t0"] * 1e9
+            q = charges(m, 0, t0, tstop, pre)
+            e = v * (q["qp"] + q["qn"]) / 2 - c * 1e-12 * v * v / 2
+            energy[i][j] = e * 1e12                                  # pJ
     return {"delay": delay, "transition": trans, "energy": energy, "window_ns": tstop * 1e9}
-
-
-def _arc_runs(nl: Netlist, cell: Cell, corner: Corner, arc: dict, in_edge: str, out_edge: str,
-              pts: dict, todo: list, folder: Path, tag: str) -> dict[str, float]:
-    """One ngspice process: one instance of the cell, a transient a point of
-    `todo`, its measures named by the point ("p1_3_d0", "p1_3_vo0", ...)."""
-    v = corner.vdd
-    d = Deck(nl, corner, f"{cell.name} {corner.name} {arc['related_pin']} {in_edge} -> {arc['pin']} {out_edge}")
-    srcs = {p: str(v * b) for p, b in arc["side"].items()}
-    d.sc.append(f"option trtol={spice.TRTOL:g}")
-    first = pts[todo[0]]
-    srcs[arc["related_pin"]] = first["src"]
-    d.instance(srcs, list(cell.outputs), first["load"])
-    for (i, j) in todo:
-        p = pts[(i, j)]
-        d.sc.append(f"alter @vi0_{arc['related_pin']}[pwl] = [ {p['src'][4:-1]} ]")
-        d.sc += [f"alter @cl0_{o}[capacitance] = {p['load']:.6e}" for o in cell.outputs]
-        tmax = p["tstop"] / STEPS_PER_POINT
-        d.sc.append(f"tran {tmax:.4e} {p['tstop'] * (1 + 1e-4):.6e} 0 {tmax:.4e}")
-        n0 = len(d.meas)
-        pre = f"p{i}_{j}_"
-        add_timing_measures(d, 0, arc["related_pin"], in_edge, arc["pin"], out_edge, p["t0"], p["tstop"], pre)
-        add_charge_measures(d, 0, arc["related_pin"], p["t0"], p["tstop"], pre)
-        # this point's measures run in the script, after its transient
-        d.sc += [line[1:] for line in d.meas[n0:]]
-        del d.meas[n0:]
-    return d.run_control(folder, tag)
 
 
 # ---------------------------------------------------------------- driver

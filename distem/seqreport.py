@@ -818,6 +818,15 @@ def kit_once(cell: Cell) -> Flop:
     return f
 
 
+def side_by_side(measure_fn, cell: Cell, corner, kit_flop: Flop) -> tuple[dict, dict]:
+    """`measure_fn(cell, corner)` of our flop and `measure_fn(cell, corner,
+    kit_flop)` of its kit peer, two ngspice processes at once."""
+    with spice.pool(max_workers=2) as pool:
+        ours = pool.submit(measure_fn, cell, corner)
+        kit = pool.submit(measure_fn, cell, corner, kit_flop)
+        return ours.result(), kit.result()
+
+
 def bench_check(run: Run, corner: str) -> "StepResult":
     """Step seqreport.<corner>: the report bench of our flop and of its kit
     peer at one corner (two ngspice processes, measured afresh). A bench that
@@ -825,11 +834,7 @@ def bench_check(run: Run, corner: str) -> "StepResult":
     hold the figure, a leakage state that does not settle) raises: the step's FAIL."""
     from .result import StepResult
     get_corner(corner)
-    kit_flop = kit_once(run.cell)
-    with spice.pool(max_workers=2) as pool:       # the two flops side by side
-        ours = pool.submit(measure, run.cell, corner)
-        kit = pool.submit(measure, run.cell, corner, kit_flop)
-        ours_rec, kit_rec = ours.result(), kit.result()
+    ours_rec, kit_rec = side_by_side(measure, run.cell, corner, kit_once(run.cell))
     return StepResult(f"seqreport.{corner}", True, f"{figure(ours_rec)}; {run.cell.kit_peer}: {figure(kit_rec)}")
 
 

@@ -331,11 +331,7 @@ def check(run, corner: str) -> "StepResult":
     when a flop fails at the corner's own supply (the search raises)."""
     from .result import StepResult
     c = get_corner(corner)
-    kit_flop = seqreport.kit(run.cell, extract=False)
-    with spice.pool(max_workers=2) as pool:       # the two flops side by side
-        fo = pool.submit(measure, run.cell, c)
-        fk = pool.submit(measure, run.cell, c, kit_flop)
-        ours, kit = fo.result(), fk.result()
+    ours, kit = seqreport.side_by_side(measure, run.cell, c, seqreport.kit(run.cell, extract=False))
     tgt = targets(run.cell).get(c.model)
     ok = tgt is None or meets(ours["vmin_v"], tgt)
     fig = (f"{run.cell.name} {ours['vmin_v']:.2f} V"
