@@ -7,7 +7,7 @@ VPY     := $(VENV)/bin/python
 DISTEM  := $(VENV)/bin/distem
 STAMP   := $(VENV)/.installed
 
-.PHONY: all install cells views block drills summary throughput test clean
+.PHONY: all install cells views block drills summary gaps release throughput throughput-generator throughput-ci test clean
 
 all: install
 	$(DISTEM) all
@@ -36,9 +36,24 @@ drills: install
 summary: install
 	$(DISTEM) summary
 
-# Simulation cost of the characterisation on two cores, three runs: reports/throughput.md
+# The list of what the specification asks for and is not met, written to KNOWN_GAPS.md
+gaps: install
+	$(DISTEM) gaps --write
+
+# build/release/distem-<version>/: refused while KNOWN_GAPS.md holds a row
+release: install
+	$(DISTEM) release
+
+# Simulation cost of the characterisation on two cores, three runs: reports/throughput.md;
+# the row generator's time of one point: reports/generator.md; CI on 2 cores: reports/ci.md
 throughput: install
 	taskset -c 0,1 $(DISTEM) throughput --repeat 3 --write
+
+throughput-generator: install
+	taskset -c 0 $(DISTEM) throughput --generator --repeat 3 --write
+
+throughput-ci: install
+	$(DISTEM) throughput --ci --repeat 3 --write
 
 test: install
 	$(VPY) -m pytest -p no:cacheprovider -rA -q --durations=25 tests

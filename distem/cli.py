@@ -45,7 +45,10 @@ def cmd_views(args) -> bool:
 
 def cmd_block(args) -> bool:
     from . import block
-    return _print_results("block", block.run_all())
+    results = block.run_all()
+    block.report_path().write_text(block.report_text(results))
+    print(f"wrote {block.report_path().relative_to(block.paths.REPO)}")
+    return _print_results("block", results)
 
 
 def cmd_drills(args) -> bool:
@@ -78,20 +81,56 @@ def cmd_proofs(args) -> bool:
 
 def cmd_all(args) -> bool:
     """What `make` runs: every cell's sign-off, the views, the reports (each
-    cell beside its kit peer), the block, the generator's proofs, the summary."""
+    cell beside its kit peer), the block, the generator's proofs, the list of
+    what is not met, the summary."""
     from . import summary
     ok = cmd_check(argparse.Namespace(cells=[], all=True))
     ok &= cmd_views(args)
     ok &= cmd_report(argparse.Namespace(cells=[], all=True))
     ok &= cmd_block(args)
     ok &= cmd_proofs(args)
+    from . import gaps
+    print(f"wrote {gaps.write().name}: {len(gaps.rows())} rows")
     print(summary.table())
     return ok
 
 
 def cmd_throughput(args) -> bool:
+    if args.generator:
+        from . import genbench
+        genbench.main(args.repeat, args.write)
+        return True
+    if args.ci:
+        from . import cibench
+        cibench.main(args.repeat, args.write)
+        return True
     from . import throughput
     throughput.main(args.cells, args.repeat, args.write)
+    return True
+
+
+def cmd_gaps(args) -> bool:
+    """Print the computed list; --write replaces KNOWN_GAPS.md, --check
+    compares the committed file with it (non-zero exit on a difference)."""
+    from . import gaps, spec
+    pj = gaps.Project(spec=spec.load(args.spec))
+    if args.check:
+        diff = gaps.check(pj)
+        for line in diff:
+            print(line)
+        if diff:
+            print("KNOWN_GAPS.md differs from the computed list: run `distem gaps --write`", file=sys.stderr)
+        return not diff
+    if args.write:
+        print(f"wrote {gaps.write(pj).name}: {len(gaps.rows(pj))} rows")
+        return True
+    print(gaps.text(pj), end="")
+    return True
+
+
+def cmd_release(args) -> bool:
+    from . import release
+    print(f"wrote {release.make(args.spec)}")
     return True
 
 
@@ -118,8 +157,19 @@ def main(argv: list[str] | None = None) -> int:
                        "and transients per cell, model load time full and trimmed (a measurement, no gate)")
     p.add_argument("cells", nargs="*", help="cell keys; default distem.throughput.THROUGHPUT_CELLS")
     p.add_argument("--repeat", type=int, default=3, help="runs; the report gives medians (default 3)")
-    p.add_argument("--write", action="store_true", help="write reports/throughput.md")
+    p.add_argument("--write", action="store_true", help="write the report (reports/throughput.md, "
+                   "reports/generator.md or reports/ci.md)")
+    p.add_argument("--generator", action="store_true", help="the row generator's Python time of one point")
+    p.add_argument("--ci", action="store_true", help="the wall time of .ci/run on 2 cores, fresh clones, empty HOME")
     p.set_defaults(fn=cmd_throughput)
+    p = sub.add_parser("gaps", help="the list of what the specification asks for and is not met")
+    p.add_argument("--spec", default=None, help="the specification (default spec/library.toml)")
+    p.add_argument("--write", action="store_true", help="write KNOWN_GAPS.md")
+    p.add_argument("--check", action="store_true", help="fail when KNOWN_GAPS.md is not the computed list")
+    p.set_defaults(fn=cmd_gaps)
+    p = sub.add_parser("release", help="write build/release/distem-<version>/; refused while the list holds a row")
+    p.add_argument("--spec", default=None, help="the specification (default spec/library.toml)")
+    p.set_defaults(fn=cmd_release)
     for name, fn, help_ in [
         ("views", cmd_views, "write lib/ (LEF, Liberty per corner, Verilog) from build/"),
         ("block", cmd_block, "run the OpenROAD block and its sign-off"),

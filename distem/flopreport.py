@@ -119,7 +119,7 @@ def text(cell: Cell, recs: dict[str, dict[str, dict]], steps: list[dict] | None)
         met = [f"{c} {row['vmin_ours']['vmin_v']:.2f} V ("
                + ("met" if seqvmin.meets(row["vmin_ours"]["vmin_v"], targets[row["ours"]["model"]]) else "NOT met") + ")"
                for c, row in recs.items() if row["ours"]["model"] in targets]
-        lines += [f"Lowest-supply targets of {cell.name} (specification, cell.toml): at most {tgt}: "
+        lines += [f"Lowest-supply targets of {cell.name} (specification, spec/library.toml): at most {tgt}: "
                   + "; ".join(met) + ".", ""]
     lines += [
               "## Cost of the benches", "",
@@ -137,13 +137,18 @@ def text(cell: Cell, recs: dict[str, dict[str, dict]], steps: list[dict] | None)
     return "\n".join(lines)
 
 
-def write(cell: Cell) -> "paths.Path":
+def report_text(cell: Cell) -> str:
+    """The flop's report from its last sign-off's records (build/<cell>/)."""
     if cell.kind != "flop":
         raise DistemError(f"{cell.name} is not a flop: its report is distem.report's")
     run = Run.of(cell)
     check = run.root / "check.json"
     from .check import load
     steps = load(check)["steps"] if check.is_file() else None
+    return text(cell, records(cell), steps)
+
+
+def write(cell: Cell) -> "paths.Path":
     out = cell.folder / "report.md"
-    out.write_text(text(cell, records(cell), steps))
+    out.write_text(report_text(cell))
     return out

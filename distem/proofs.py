@@ -23,9 +23,12 @@ from .result import StepResult
 CASES = paths.REPO / "tests" / "cases" / "cells"
 REPORT = CASES / "report.md"
 CORNER = "tt_025C_0v50"
-# The specification's target for the row generator's proofs: the flop within
-# 18 sites (dfxtp_1 is 16).
-FLOP_SITES_MAX = 18
+
+
+def site_targets() -> dict[str, float]:
+    """The specification's widths of the row generator's proofs, in sites."""
+    from . import spec
+    return {t.data["proof"]: t.data["max"] for t in spec.load().targets if t.data["measure"] == "proof_sites"}
 
 
 def cases() -> dict[str, cells.Cell]:
@@ -107,7 +110,8 @@ def report_text(results: dict[str, list[StepResult]], root: Path | None = None) 
             # clk-to-Q moves with each extraction's parasitics: the check prints it, the report does not
             figure = r.figure.split(", clk-to-Q")[0]
             lines.append(f"| distem__{key} | {r.step} | {'PASS' if r.ok else 'FAIL'} | {figure} |")
-    lines += ["", f"Target: the flop within {FLOP_SITES_MAX} sites; a wider one is a row of KNOWN_GAPS.md.", ""]
+    lines += ["", "Targets (spec/library.toml): " + ", ".join(f"{k} at most {v:g} sites" for k, v in site_targets().items())
+              + "; a wider proof is a row of KNOWN_GAPS.md.", ""]
     return "\n".join(lines)
 
 

@@ -73,9 +73,16 @@ def _row(name: str, corner: str, netlist: str, area: float, rec: dict, cell: Cel
 
 
 def write(cell: Cell) -> "paths.Path":
+    out = cell.folder / "report.md"
+    out.write_text(text(cell))
+    return out
+
+
+def text(cell: Cell) -> str:
+    """The cell's report from its last sign-off's records (build/<cell>/)."""
     if cell.kind == "flop":
         from . import flopreport
-        return flopreport.write(cell)
+        return flopreport.report_text(cell)
     run = Run.of(cell)
     from .check import load
     if not (run.root / "check.json").is_file():
@@ -118,6 +125,4 @@ def write(cell: Cell) -> "paths.Path":
               f"input states of DC operating points, gmin {ours['leakage_gmin']:g} S.", "",
               "Every figure above of our cell is compared with the committed Liberty at the bench's "
               "own input slew and load (sign-off steps report.liberty.<corner>).", ""]
-    out = cell.folder / "report.md"
-    out.write_text("\n".join(lines))
-    return out
+    return "\n".join(lines)

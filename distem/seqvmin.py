@@ -52,16 +52,17 @@ SAMPLE_LEAD = 0.01          # Q sampled this fraction of T before the event it p
 RAIL_FRACTION = seqbench.RAIL_FRACTION
 
 
-def targets(cell: Cell) -> dict[str, float]:
+def targets(cell: Cell, spec_path=None) -> dict[str, float]:
     """The specification's lowest working supply of the cell per model section
-    (cell.toml [targets] vmin_v); empty when it names none."""
-    import tomllib
-    path = cell.folder / "cell.toml"
-    t = tomllib.loads(path.read_text()).get("targets", {}).get("vmin_v", {})
-    if not isinstance(t, dict) or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
-                                          for v in t.values()):
-        raise DistemError(f"{path}: [targets] vmin_v must map model sections to volts")
-    return {k: float(v) for k, v in t.items()}
+    (spec/library.toml, measure vmin at each corner); empty when it names none."""
+    from . import spec
+    sp = spec.load(spec_path)
+    out = {}
+    for name in sp.first_corners():
+        v = sp.limit(cell.key, "vmin", name) if cell.key in {c.data["key"] for c in sp.cells} else None
+        if v is not None:
+            out[get_corner(name).model] = float(v)
+    return out
 
 
 def _grid(v: float) -> int:

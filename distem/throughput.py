@@ -10,7 +10,7 @@ went (the step times of its check.json, summed by STEP_GROUPS). Before that,
 the model load time of one ngspice process per corner, with the kit's full
 combined library and with the trimmed copy (distem.models). Repeated; the
 report gives the medians, beside the specification's target of each cell
-(cell.toml [targets] signoff_s, on 2 cores).
+(spec/library.toml, measure signoff_s, on 2 cores).
 
 A cell's characteriser is found by its kind (CHARACTERISERS): the gates'
 distem.characterize, the flops' distem.seqchar. A kind whose module is not in
@@ -101,14 +101,12 @@ def group_of(step: str) -> str:
     return next((g for pre, g in STEP_GROUPS if step.startswith(pre)), "other")
 
 
-def target_s(cell: Cell) -> float | None:
-    """The specification's sign-off time of the cell on 2 cores (cell.toml
-    [targets] signoff_s), or None when it names none."""
-    path = cell.folder / "cell.toml"
-    t = tomllib.loads(path.read_text()).get("targets", {}).get("signoff_s")
-    if t is not None and (isinstance(t, bool) or not isinstance(t, (int, float)) or t <= 0):
-        raise DistemError(f"{path}: [targets] signoff_s must be a positive number of seconds")
-    return None if t is None else float(t)
+def target_s(cell: Cell, spec_path=None) -> float | None:
+    """The specification's sign-off time of the cell on 2 cores (spec/library.toml,
+    measure signoff_s), or None when it names none."""
+    from . import spec
+    v = spec.load(spec_path).limit(cell.key, "signoff_s")
+    return None if v is None else float(v)
 
 
 def summarise(cell: Cell, record: dict, wall: float, ok: bool) -> dict:
@@ -241,8 +239,8 @@ def report_text(res: dict) -> str:
         lines.append(f"| {c} | {f:.2f} | {t:.2f} | {f / t:.0f} |")
     lines += ["", f"## Whole sign-off, {len(res['corners'])} corners a cell ({', '.join(res['corners'])})", "",
               "`distem check <cell>` from a fresh build folder, in a fresh process (nothing reused from an "
-              "earlier run), every step and corner. Target: the specification's (cell.toml [targets] "
-              "signoff_s, on 2 cores). The step groups are the steps' own wall times summed (steps of a "
+              "earlier run), every step and corner. Target: the specification's (spec/library.toml, "
+              "measure signoff_s, on 2 cores). The step groups are the steps' own wall times summed (steps of a "
               "phase run side by side, so the groups add up to more than the wall).", "",
               "| cell | wall (s) | min-max (s) | target (s) | met | every step passed | ngspice processes "
               "| transient analyses | " + " | ".join(f"{g} (s)" for g in GROUPS) + " |",

@@ -37,6 +37,35 @@ def test_block_step_passes(block_run, step):
     assert r.ok, f"{r.line()}  {r.detail}"
 
 
+# The CLK slew at a Distem flop in the committed block report against a fresh
+# run: the flow is seeded and repeats on one machine; 10 % allows another
+# machine's thread order and still tells a clock tree rebuilt.
+CLK_SLEW_AGREE = 0.10
+
+
+def test_committed_block_report_is_the_fresh_run(block_run):
+    """KNOWN_GAPS.md reads flow/distem_block/report.md: the same steps with the
+    same verdicts as a fresh run, the same count of known hd slew violations
+    at each corner, and each Distem flop's CLK slew within CLK_SLEW_AGREE."""
+    from distem import gaps
+    committed = gaps.signoff_table(block.report_path())
+    assert {s: ok for s, (ok, _) in committed.items()} == {s: r.ok for s, r in block_run.items()}, \
+        "run `distem block` and commit flow/distem_block/report.md"
+    for c in all_corners():
+        step = f"block.sta.{c}"
+        old, new = committed[step][1], block_run[step].figure
+        assert gaps.hd_slew_count(old) == gaps.hd_slew_count(new), step
+        for flop in block.block_flops():
+            key = flop.removeprefix("distem__")
+            a, b = gaps.clk_slew(old, key, step), gaps.clk_slew(new, key, step)
+            assert abs(a - b) <= CLK_SLEW_AGREE * b, f"{step} CLK slew at {key}: {a} vs {b}"
+
+
+def test_block_report_text_has_every_step(block_run):
+    text = block.report_text(list(block_run.values()))
+    assert [ln.split(" | ")[0].strip("| ") for ln in text.splitlines() if ln.startswith("| block.")] == list(STEPS)
+
+
 def test_block_routed_sdc_agrees_with_the_spec(block_run):
     res = block.results_dir(paths.BUILD / "block")
     spec = block_spec.load()

@@ -18,9 +18,9 @@ from pathlib import Path
 
 import pytest
 
-from distem import cells, flopreport, liberty, seqbench, seqreport, seqvmin
+from distem import cells, flopreport, liberty, seqbench, seqreport, seqvmin, spec
 from distem.artifacts import Run
-from distem.corners import all_corners
+from distem.corners import all_corners, corner as get_corner
 from distem.errors import DistemError
 
 from conftest import FLOPS
@@ -387,10 +387,14 @@ def test_vmin_target_limits(cell):
 
 
 def test_vmin_targets_are_data(cell, tmp_path):
+    """The lowest-supply targets come from the specification, per model section."""
     t = seqvmin.targets(cell)
+    sp = spec.load()
+    assert t == {get_corner(c).model: sp.limit(cell.key, "vmin", c) for c in sp.first_corners()
+                 if sp.limit(cell.key, "vmin", c) is not None}
     assert all(m in {c.model for c in all_corners().values()} for m in t)
-    folder = tmp_path / cell.key
-    folder.mkdir()
-    (folder / "cell.toml").write_text('[targets]\nvmin_v = { tt = "low" }\n')
-    with pytest.raises(DistemError, match="cell.toml.*vmin_v"):
-        seqvmin.targets(dataclasses.replace(cell, folder=folder))
+    moved = tmp_path / "library.toml"
+    moved.write_text(spec.SPEC.read_text().replace("max = 0.27\nunit = \"V\"", "max = 0.31\nunit = \"V\""))
+    assert seqvmin.targets(cell, moved)["ss"] == 0.31
+
+

@@ -8,7 +8,7 @@ import importlib.util
 
 import pytest
 
-from distem import cells, characterize, check, paths, throughput
+from distem import cells, characterize, check, paths, spec, throughput
 from distem.errors import DistemError
 
 
@@ -93,13 +93,13 @@ def test_steps_are_counted_in_their_group_and_a_phase_line_nowhere():
     assert sum(g.values()) == 14.5
 
 
-def test_the_signoff_target_is_data_and_a_bad_one_is_refused(tmp_path):
-    assert throughput.target_s(cells.get("inv_2")) > 0
-    folder = tmp_path / "inv_2"
-    folder.mkdir()
-    for bad in ('"fast"', "0", "-5", "true"):
-        (folder / "cell.toml").write_text(f"[targets]\nsignoff_s = {bad}\n")
-        with pytest.raises(DistemError, match=r"cell\.toml: \[targets\] signoff_s must be a positive"):
-            throughput.target_s(dataclasses.replace(cells.get("inv_2"), folder=folder))
-    (folder / "cell.toml").write_text("[targets]\n")
-    assert throughput.target_s(dataclasses.replace(cells.get("inv_2"), folder=folder)) is None
+def test_the_signoff_target_is_data_of_the_specification(tmp_path):
+    sp = spec.load()
+    for key in cells.registry():
+        assert throughput.target_s(cells.get(key)) == sp.limit(key, "signoff_s")
+    assert throughput.target_s(cells.get("inv_2")) == 60
+    moved = tmp_path / "library.toml"
+    moved.write_text(spec.SPEC.read_text().replace('cell = "inv_2"\nmax = 60', 'cell = "inv_2"\nmax = 61'))
+    assert throughput.target_s(cells.get("inv_2"), moved) == 61
+
+

@@ -13,8 +13,8 @@ pins on li1, the kit's tap cells). Devices: `nfet_01v8_lvt`, `pfet_01v8`.
 ```
 make        # creates .venv, installs, rebuilds and signs off every registered cell
             # at every corner, writes lib/ and each cell's report (beside its kit
-            # peer), runs the OpenROAD block and the generator's proofs, prints
-            # the summary table
+            # peer), runs the OpenROAD block and the generator's proofs, writes
+            # KNOWN_GAPS.md, prints the summary table
 make test   # sets up what it needs, then runs pytest over everything (what .ci/run calls)
 ```
 
@@ -28,12 +28,46 @@ and fail.
 | where | what |
 |---|---|
 | `cells/<key>/` | one cell, all data: `cell.toml` (name, pins, function; `kind` and `clock` for a sequential cell), `point.toml` (the committed width vector and the bounds the sizing loop may move each key in), `placement.toml` (the column plan), the xschem schematic and symbol (the LVS reference), the Verilog model, `report.md` |
-| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `compose`, `drc_magic` + `templates/drc.tcl.j2`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty/` (one module a job: `write`, `read`, `compare`, `offgrid`, `sta`, and `verify`, the Liberty re-measured by a bench of its own), `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `block_spec`, `drills`, `proofs`, `check`, `cli` |
+| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `compose`, `drc_magic` + `templates/drc.tcl.j2`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty/` (one module a job: `write`, `read`, `compare`, `offgrid`, `sta`, and `verify`, the Liberty re-measured by a bench of its own), `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `block_spec`, `drills`, `proofs`, `check`, `spec` (the specification read and checked), `gaps` (the list computed), `release`, `throughput` / `genbench` / `cibench` (benchmarks), `cli` |
 | `distem/corners.toml` | corners as data (`tt_025C_0v50`, `ss_025C_0v50`, `ff_025C_0v50`) |
 | `lib/` | committed views: LEF per cell, Liberty per corner, Verilog |
 | `flow/distem_block/` | the OpenROAD block: every registered cell between hd flops (`distem block` refuses a block Verilog that leaves one out); `spec.toml` says what it is timed with (clock, I/O delays, derates, design limits, the RC corner of each Liberty corner), and `distem.block_spec` holds `constraint.sdc`, `config.mk`, the routed SDC and the STA script to it |
-| `build/` | run folders (never committed) |
-| `KNOWN_GAPS.md` | the one list of figures not yet met; CI prints it |
+| `spec/library.toml` | the specification as data: the fourteen cells, the corners, every figure target, the use cases' acceptances and the fault drills, each entry citing its section of the specification (`distem.spec` refuses an entry without one, an unknown key, a target without its unit) |
+| `reports/` | benchmark reports (wall times vary from run to run, so the list reads them from here): `throughput.md` (a cell's sign-off and characterisation on 2 cores), `generator.md` (the row generator's time of one point), `ci.md` (`.ci/run` on 2 cores) |
+| `build/` | run folders (never committed); `build/release/distem-<version>/` from `distem release` |
+| `KNOWN_GAPS.md` | the one list of what the specification asks for and is not yet built or met, computed by `distem gaps`; CI prints it and fails when the committed file is not the computed list |
+
+## What is not built yet
+
+`KNOWN_GAPS.md` is the list: CI prints it before anything else. It is not
+written by hand. `distem gaps` reads `spec/library.toml` (what the library
+must be) and what the project holds and measured: the cell registry, `lib/`,
+each cell's committed report (whose steps, verdicts and kit ratios a fresh
+sign-off reproduces in CI), the row generator's proofs, the block's spec and
+report (`flow/distem_block/report.md`, checked against a fresh run), the
+benchmark reports and the drills implemented. It writes a row for each entry
+not met: a cell not registered or with a failing step (its figure targets
+then wait on it), a figure past its target (area in sites or against the kit
+peer, delay and energy against the kit peer, lowest working supply, window,
+times), a use case not built (the detection-window test, the sizing loop's
+Pareto set, the 8-bit adder block), a drill whose cell or code does not
+exist. A check over several corners or cells makes one row per item that
+fails. A row leaves only when what it reads meets its entry; the committed
+file must equal the computed one (`tests/test_gaps.py`), so a row can be
+neither dropped by hand nor left stale. Entries of a later release (scan and
+reset variants, the supply ladder, -40 C) are listed below the table and not
+counted.
+
+```
+distem gaps            # print the list
+distem gaps --write    # write KNOWN_GAPS.md (make does)
+distem release         # build/release/distem-<version>/: LEF, Liberty per corner, Verilog,
+                       # GDS and SPICE built from source, distem.mk for a flow's config.mk;
+                       # refused while the list holds a row, saying how many
+```
+
+Today the library holds three of its fourteen cells (inv_2, error4_1,
+dff_1); the list says what else is missing.
 
 ## Cells
 
@@ -80,8 +114,8 @@ Its sign-off has steps of its own where a gate's would not fit:
   report's bench beside the kit peer (extracted with parasitic C), every
   figure of it against the Liberty, and the lowest supply at which the flop
   still captures a D sequence (10 mV steps, the period scaled with the supply,
-  our inv_2 as drivers on the same supply), judged against `[targets]` in
-  `cell.toml`.
+  our inv_2 as drivers on the same supply), judged against the cell's
+  `vmin` targets in `spec/library.toml`.
 
 ## The row generator (`distem/layout/`)
 
@@ -165,8 +199,10 @@ check`, `distem views`, `distem check` again.
   bounded by breakpoints and a tighter one made them slower.
 - `make throughput` times the whole sign-off of each cell cold (a fresh
   process and build folder, cores 0 and 1, three runs) and writes the medians
-  beside each cell's target (`[targets] signoff_s` in `cell.toml`) to
-  `reports/throughput.md`.
+  beside each cell's target (`signoff_s` in `spec/library.toml`) to
+  `reports/throughput.md`; `make throughput-generator` the row generator's
+  time of one point (`reports/generator.md`), `make throughput-ci` three
+  `.ci/run` on 2 cores each, side by side (`reports/ci.md`).
 
 ## Test order
 

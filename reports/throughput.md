@@ -14,7 +14,7 @@ An inverter's operating point (the deck of distem.throughput.LOAD_DECK), wall ti
 
 ## Whole sign-off, 3 corners a cell (tt_025C_0v50, ss_025C_0v50, ff_025C_0v50)
 
-`distem check <cell>` from a fresh build folder, in a fresh process (nothing reused from an earlier run), every step and corner. Target: the specification's (cell.toml [targets] signoff_s, on 2 cores). The step groups are the steps' own wall times summed (steps of a phase run side by side, so the groups add up to more than the wall).
+`distem check <cell>` from a fresh build folder, in a fresh process (nothing reused from an earlier run), every step and corner. Target: the specification's (spec/library.toml, measure signoff_s, on 2 cores). The step groups are the steps' own wall times summed (steps of a phase run side by side, so the groups add up to more than the wall).
 
 | cell | wall (s) | min-max (s) | target (s) | met | every step passed | ngspice processes | transient analyses | draw (s) | drc (s) | lvs+pex (s) | characterize (s) | verify (s) | sim (s) | report bench (s) | vmin (s) | other (s) |
 |---|---:|---:|---:|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|

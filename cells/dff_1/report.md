@@ -117,7 +117,7 @@ Bench point: CLK slew 61.5 / 64.6 ns (ours, rise / fall) and 62.2 / 65.2 ns (kit
 
 Bench point: CLK slew 5.68 / 4.8 ns (ours, rise / fall) and 5.68 / 4.8 ns (kit); D slew 5.66 / 4.76 ns and 5.7 / 4.81 ns; Q load 10.88 / 10.51 fF and 14.58 / 11.28 fF; clock period 1.642 us and 15.64 us (each 10 x its own Q settling, measured); setup/hold resolution 0.0326 ns and 0.31 ns.
 
-Lowest-supply targets of distem__dff_1 (specification, cell.toml): at most tt 0.20 V, ss 0.27 V: tt_025C_0v50 0.18 V (met); ss_025C_0v50 0.20 V (met).
+Lowest-supply targets of distem__dff_1 (specification, spec/library.toml): at most tt 0.20 V, ss 0.27 V: tt_025C_0v50 0.18 V (met); ss_025C_0v50 0.20 V (met).
 
 ## Cost of the benches
 

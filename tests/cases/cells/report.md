@@ -39,4 +39,4 @@ Routing: wire length on each layer, the rows (y) horizontal wires use, and the v
 | distem__proof_latch | drc.klayout.mixed | PASS | count 0 |
 | distem__proof_latch | capture.tt_025C_0v50 | PASS | 10/10 cycles right |
 
-Target: the flop within 18 sites; a wider one is a row of KNOWN_GAPS.md.
+Targets (spec/library.toml): proof_dff at most 17 sites, proof_latch at most 12 sites, proof_xor2 at most 7 sites, proof_dsff at most 26 sites; a wider proof is a row of KNOWN_GAPS.md.
