@@ -212,6 +212,11 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
         return StepResult(f"liberty.{c}.regen", not probs,
                           f"{len(probs)} figures outside 1 % / 0.5 ps", "\n".join(probs[:20]))
 
+    def liberty_shape(c: str) -> StepResult:
+        """Every table of this cell's group of lib/ monotone and smooth (liberty.shape)."""
+        from .liberty import shape
+        return shape.check(liberty.lib_path(c), [run.cell.name], f"liberty.shape.{c}")
+
     def pex() -> StepResult:
         p = lvs.extract_pex(run)
         return StepResult("extract.pex", p.is_file(), p.name)
@@ -268,6 +273,9 @@ def steps_for(run: Run) -> list[list[tuple[str, Step]]]:
         vmin_steps
         + [(f"sim.{c}", (lambda c=c: kind["sim"](c))) for c in corners]
         + [(f"liberty.{c}.regen", (lambda c=c: liberty_regen(c))) for c in corners]
+        # every table of the committed group judged whole: a wrong entry the benches'
+        # points miss and the regeneration repeats still fails here
+        + [(f"liberty.shape.{c}", (lambda c=c: liberty_shape(c))) for c in corners]
         + [(f"liberty.offgrid.{c}", (lambda c=c: kind["offgrid"](c))) for c in corners]
         + late,
         [(f"report.liberty.{c}", (lambda c=c: kind["report"](c))) for c in corners],

@@ -11,6 +11,7 @@ STEPS = (
      "lef.equal", "lef.pins", "liberty.sta", "verilog.specify"]
     + [f"sim.{c}" for c in CORNERS]
     + [f"liberty.{c}.regen" for c in CORNERS]
+    + [f"liberty.shape.{c}" for c in CORNERS]
     + [f"liberty.offgrid.{c}" for c in CORNERS]
     + [f"liberty.verify.{c}" for c in CORNERS]
     + [f"report.liberty.{c}" for c in CORNERS]

@@ -8,7 +8,9 @@ one module a job.
 * `compare`: a regenerated file against the committed one, within tolerance;
 * `offgrid`: an arc re-simulated between index points, driven by our own
   extracted distem__inv_2, against the table's interpolation;
-* `sta`: OpenSTA reads every file without an error or a warning.
+* `sta`: OpenSTA reads every file without an error or a warning;
+* `shape`: every table of a cell monotone where the physics says so and
+  smooth (each entry against its neighbours' surface).
 
 * `verify`: the independent bench of every entry type of a combinational cell.
 """

@@ -28,7 +28,7 @@ and fail.
 | where | what |
 |---|---|
 | `cells/<key>/` | one cell, all data: `cell.toml` (name, pins, function; `kind` and `clock` for a sequential cell), `point.toml` (the committed width vector and the bounds the sizing loop may move each key in), `placement.toml` (the column plan), the xschem schematic and symbol (the LVS reference), the Verilog model, `report.md` |
-| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `compose`, `drc_magic` + `templates/drc.tcl.j2`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty/` (one module a job: `write`, `read`, `compare`, `offgrid`, `sta`, and `verify`, the Liberty re-measured by a bench of its own), `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `block_spec`, `drills`, `proofs`, `check`, `cli` |
+| `distem/` | one module a stage: `tech` (rules), `layout/` (the row generator, below) + `generate` + `templates/cell.tcl.j2` (Magic Tcl), `draw`, `compose`, `drc_magic` + `templates/drc.tcl.j2`, `klayout_drc`, `schematic`, `lvs`, `bench`, `seqbench`, `characterize`, `liberty/` (one module a job: `write`, `read`, `compare`, `offgrid`, `sta`, `shape` (every table monotone and smooth), and `verify`, the Liberty re-measured by a bench of its own), `lef`, `lef_check`, `kit_xor`, `verilog`, `block`, `block_spec`, `drills`, `proofs`, `check`, `cli` |
 | `distem/corners.toml` | corners as data (`tt_025C_0v50`, `ss_025C_0v50`, `ff_025C_0v50`) |
 | `lib/` | committed views: LEF per cell, Liberty per corner, Verilog |
 | `flow/distem_block/` | the OpenROAD block: every registered cell between hd flops (`distem block` refuses a block Verilog that leaves one out); `spec.toml` says what it is timed with (clock, I/O delays, derates, design limits, the RC corner of each Liberty corner), and `distem.block_spec` holds `constraint.sdc`, `config.mk`, the routed SDC and the STA script to it |
@@ -228,6 +228,19 @@ leakage 5 %.
   section its runs used: `liberty.verify.corner_binding`).
 - **Tables are 5 slews x 6 loads**: a table written transposed is the wrong
   shape, which every reader refuses.
+- **Every table judged whole** (`distem/liberty/shape.py`, sign-off step
+  `liberty.shape.<corner>`): the benches re-measure a table at a few points and
+  the regeneration repeats whatever the characteriser wrote, so every entry of
+  every table of the cell's committed group is judged from the Liberty alone:
+  monotone where the physics says so (delay rising with slew and load, the output
+  slew with load and within 1 % with slew, setup falling with CLK slew and rising
+  with D slew, hold the reverse; internal energy neither), and within a stated
+  fraction of what its neighbours predict (delay 16 %, transition 12 %, energy
+  25 % of the value; setup/hold 15 % of the table's span; worst in lib/ 7.9,
+  5.4, 16.6 and 9.9 %). One entry doubled or halved anywhere fails, a constraint
+  entry wherever it moves by more than the limit (`tests/test_libshape.py`).
+  Each bench's `TOL` entry is pinned by a mutant just past it
+  (`tests/test_tolerance_guards.py`): raising one fails a test.
 - `tests/test_libverify.py` holds each tolerance's cases just inside and just
   outside on each side, and the mutants every committed Liberty must fail: a
   table times 2, rise and fall swapped, the unate sense flipped, the input
