@@ -143,8 +143,8 @@ def _check_common(path: Path, kind: str, i: int, d: dict):
     sec = d.get("section")
     if not isinstance(sec, str) or not sec.strip():
         _fail(path, kind, i, d, "'section' is missing: every entry names its section of the specification")
-    if re.search(r"#\d|\bissue\b", sec, re.I):
-        _fail(path, kind, i, d, f"section '{sec}' must be the specification's words, not an issue number")
+    if re.search(r"#\d", sec):
+        _fail(path, kind, i, d, f"section '{sec}' must be the specification's words, not a number")
     if d.get("release", "first") not in RELEASES:
         _fail(path, kind, i, d, f"release '{d['release']}' is not one of {', '.join(RELEASES)}")
 

@@ -38,8 +38,8 @@ is skipped or xfailed. No release is cut while a row remains (`distem release`).
 | Width of the row generator proof proof_latch | 13 sites (tests/cases/cells/report.md) | at most 12 sites | Row generator, second form, density |
 | Row generator proof proof_xor2 | not built | at most 7 sites | Row generator, second form, density |
 | Row generator proof proof_dsff | not built | at most 26 sites | Row generator, second form, density |
-| Python time of the row generator on proof_dff | not measured (reports/generator.md) | at most 1 s | Row generator, second form, speed |
-| Python time of the row generator on error4_1 | not measured (reports/generator.md) | at most 1 s | Row generator, second form, speed |
+| Python time of the row generator on proof_dff | 115.82 s, median (reports/generator.md) | at most 1 s | Row generator, second form, speed |
+| Python time of the row generator on error4_1 | 5.58 s, median (reports/generator.md) | at most 1 s | Row generator, second form, speed |
 | Timing corner of the block's hd cells at tt_025C_0v50 | sky130_fd_sc_hd__tt_025C_1v80.lib (flow/distem_block/spec.toml; the kit has none below 1.28 V) | hd cells characterised at tt_025C_0v50, beside distem's | The spine, block |
 | Timing corner of the block's hd cells at ss_025C_0v50 | sky130_fd_sc_hd__tt_025C_1v80.lib (flow/distem_block/spec.toml; the kit has none below 1.28 V) | hd cells characterised at ss_025C_0v50, beside distem's | The spine, block |
 | Timing corner of the block's hd cells at ff_025C_0v50 | sky130_fd_sc_hd__tt_025C_1v80.lib (flow/distem_block/spec.toml; the kit has none below 1.28 V) | hd cells characterised at ff_025C_0v50, beside distem's | The spine, block |
