@@ -210,7 +210,9 @@ def forced_short(run: Run) -> tuple[bool, str]:
     try:
         generate.plan(Run.of(cell, folder), route=shorting_router)
     except DistemError as exc:
-        return "refusing to draw" in str(exc), str(exc)[:200]
+        # the short check's own words: another check refusing the damage for
+        # another reason would hide a short check that no longer works
+        return "refusing to draw a short between" in str(exc), str(exc)[:200]
     return False, "the generator accepted a routed short"
 
 

@@ -96,9 +96,12 @@ def test_pins_sit_on_the_hd_li1_track_grid_with_room_for_an_mcon():
         assert all(room.distance(r) >= R.M1_SPACE for r in m1), net
 
 
-def test_shape_check_sees_a_short_a_space_and_a_notch():
+def test_shape_check_sees_a_space_and_a_notch_and_leaves_a_short_to_connectivity():
     a = Shape("li", Rect(0, 0, 170, 500), "A", "locali", "a")
-    assert violations([a, Shape("li", Rect(100, 0, 270, 500), "B", "locali", "b")])[0].startswith("short")
+    overlap = [a, Shape("li", Rect(100, 0, 270, 500), "B", "locali", "b")]
+    assert violations(overlap) == [] and connectivity(overlap)[1] == [{"A", "B"}]     # one conductor: a short
+    corner = [a, Shape("li", Rect(170, 500, 340, 670), "B", "locali", "b")]
+    assert violations(corner)[0].startswith("space 0.000") and connectivity(corner)[1] == []
     assert violations([a, Shape("li", Rect(335, 0, 505, 500), "B", "locali", "b")])[0].startswith("space")
     assert violations([a, Shape("li", Rect(340, 0, 510, 500), "B", "locali", "b")]) == []
     notch = Shape("li", Rect(300, 0, 470, 500), "A", "locali", "c")
@@ -202,7 +205,7 @@ def test_a_router_that_shorts_is_refused():
         r = routing.route(pl, fixed, ports, order)
         r.shapes.append(Shape("li", r.pins["A"].hull(r.pins["Y"]), "A", "locali", "short"))
         return r
-    with pytest.raises(DistemError, match="refusing to draw"):
+    with pytest.raises(DistemError, match="refusing to draw a short between A and .*Y$"):
         build(c.name, fixture_text(c.name), c.placement, c.inputs, c.outputs, route=shorting)
 
 

@@ -8,9 +8,11 @@ Stages, one module each:
   routing    maze router on poly, li1, met1; pins on the hd li1 track grid
   geometry   rectangles in nm and the spacing check every layout passes
   template   the one jinja2 template that writes the Magic Tcl
+  refuse     the checks build refuses a layout by, one kind of fault each
 
 `build` runs them and refuses, naming the net, device or width entry, rather
-than return a layout whose shapes break a spacing rule or short two nets.
+than return a layout whose shapes short or break a net, break a spacing rule,
+leave a notch or a piece under its minimum area.
 """
 from __future__ import annotations
 
@@ -24,9 +26,10 @@ from ..errors import DistemError
 from . import frame as F
 from . import netlist as N
 from . import placement as P
+from . import refuse
 from . import routing
 from . import rules as R
-from .geometry import Rect, Shape, connectivity, small_pieces, violations
+from .geometry import Rect, Shape
 
 
 @dataclass
@@ -78,9 +81,7 @@ def build(name: str, netlist_text: str, plan_path: Path, inputs: tuple[str, ...]
     pl = P.place(nl, plan, ports)
     fr = F.frame(pl.width)
     fixed = pl.shapes + fr.conducting
-    bad = violations([s for s in fixed if s.layer != "gate"])
-    if bad:
-        raise DistemError(f"{name}: the placement itself breaks a rule: " + "; ".join(bad[:3]))
+    refuse.placement(name, [s for s in fixed if s.layer != "gate"])
     order = plan["route"].get("order")
     if key is not None and key in _ROUTES:
         routed = copy.deepcopy(_ROUTES[key])
@@ -89,16 +90,7 @@ def build(name: str, netlist_text: str, plan_path: Path, inputs: tuple[str, ...]
         if key is not None:
             _ROUTES[key] = copy.deepcopy(routed)
     shapes = fixed + routed.shapes
-    drawn = [s for s in shapes if s.layer != "gate" and s.magic]
-    bad = violations(drawn) + small_pieces(drawn)
-    if bad:
-        raise DistemError(f"{name}: refusing to draw, {len(bad)} rule fault(s): " + "; ".join(bad[:3]))
-    pieces, shorts = connectivity(drawn)
-    if shorts:
-        raise DistemError(f"{name}: refusing to draw a short between " + "; ".join(" and ".join(sorted(n)) for n in shorts))
-    opens = sorted(n for n, k in pieces.items() if k > 1)
-    if opens:
-        raise DistemError(f"{name}: refusing to draw, net(s) in several pieces: " + ", ".join(opens))
+    refuse.drawn(name, [s for s in shapes if s.layer != "gate" and s.magic])
     pcs = [s.rect for s in routed.shapes if s.layer == "pc"]
     bridges = F.npc_bridges(pcs, pl.width)
     fills = F.npc_edge_fills([pc.grow(R.NPC_ENC) for pc in pcs] + bridges, pl.width,

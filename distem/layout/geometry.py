@@ -94,11 +94,16 @@ class Shape:
 def violations(shapes: list[Shape]) -> list[str]:
     """Every pair of shapes closer than a spacing rule of distem.layout.rules.
 
-    Conductors: shapes of different nets may neither overlap nor come closer
-    than the rule; two shapes of one net that are not joined (sharing area or
-    an edge) must keep it too (else a notch). Cuts keep their spacing whatever
-    the net. "plain" rules hold between every pair of the two layers. Returns
-    one line per fault, naming both shapes; empty when clean.
+    Conductors: shapes of different nets may not come closer than the rule;
+    two shapes of one net that are not joined (sharing area or an edge) must
+    keep it too (else a notch). Two nets' shapes that join (overlap or abut
+    along an edge on layers that connect) are one conductor: a short, which
+    `connectivity` reports and this check leaves to it, so that each fault has
+    one check that sees it. Shapes of two nets meeting at a corner only are
+    not joined: a spacing fault of 0 um. Cuts keep their spacing whatever the
+    net. "plain" rules hold between every pair of the two layers. Returns one
+    line per fault, starting with its kind ("space" or "notch") and naming
+    both shapes; empty when clean.
     """
     out: list[str] = []
     by_layer: dict[str, list[Shape]] = {}
@@ -121,7 +126,9 @@ def violations(shapes: list[Shape]) -> list[str]:
                     continue
                 if rule.kind == "conductor":
                     if a.net != b.net:
-                        out.append(_fault(la, lb, a, b, d, rule, "short" if d == 0 else "space"))
+                        if a.net is not None and b.net is not None and _connects(a, b):
+                            continue            # one conductor of two nets: connectivity's short
+                        out.append(_fault(la, lb, a, b, d, rule, "space"))
                     elif is_notch(a.rect, b.rect, by_net[("poly" if la == "gatepoly" else la, a.net)]):
                         out.append(_fault(la, lb, a, b, d, rule, "notch"))
                 else:

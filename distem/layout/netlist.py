@@ -133,7 +133,7 @@ def parse(text: str, cell: str) -> Netlist:
         except ValueError:
             raise DistemError(f"{cell}: device {name} has m={m_text}, not a whole number") from None
         if m < 1:
-            raise DistemError(f"{cell}: device {name} has m={m}")
+            raise DistemError(f"{cell}: device {name} has m={m}; a device has one finger at least")
         devices.append(Device(name, row, model, magic, d, g, s, w, l, m, wp, lp))
     else:
         raise DistemError(f"{cell}: '.subckt {cell}' has no .ends")
