@@ -26,8 +26,11 @@ _NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)$")
 _LENGTH = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)um$")
 
 
-def check_units(script: str, source: str = "script") -> None:
-    """Raise DistemError naming the first line with a length that lacks `um`."""
+def check_units(script: str, source: str = "script") -> int:
+    """Raise DistemError naming the first line with a length that lacks `um`;
+    else the number of lengths read (a script whose lengths the check never
+    reached shows as too few)."""
+    lengths = 0
     for n, line in enumerate(script.splitlines(), 1):
         s = line.strip()
         if not s or s.startswith("#"):
@@ -45,7 +48,9 @@ def check_units(script: str, source: str = "script") -> None:
                             f"(Magic would read lambda): {s}")
                     if not _LENGTH.match(w):
                         raise DistemError(f"{source}:{n}: '{w}' is not a length in um: {s}")
+                    lengths += 1
                 break
+    return lengths
 
 
 def environment() -> jinja2.Environment:

@@ -51,7 +51,8 @@ def test_bare_number_refused_with_line(line):
 
 
 def test_lengths_with_um_accepted():
-    generate.check_units("box 0um -0.24um 1.38um 0.24um\nproperty FIXED_BBOX \"0um 0um 1.38um 2.72um\"\n")
+    """Accepted, and every one of the eight lengths read (none skipped)."""
+    assert generate.check_units("box 0um -0.24um 1.38um 0.24um\nproperty FIXED_BBOX \"0um 0um 1.38um 2.72um\"\n") == 8
 
 
 def test_rendered_script_has_um_everywhere(cell, tmp_path):
