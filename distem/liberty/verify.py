@@ -18,9 +18,14 @@ from ideal sources and leakage from its own operating points. This bench:
   script), and reads leakage from DC operating points of a second instance in
   every input state, with gmin at spice.GMIN_STATIC and again ten times lower.
 
-Each arc is re-measured at POINTS (a slew index and a load index of its
-tables): the load is the index value, the slew whatever the driver gives
-near the index value (measured at the pin and looked up there). The stimulus
+Each arc is re-measured at the points `points` plans from its tables' shape
+(a slew index and a load index each, every row and every column of the
+tables at least once: distem.liberty.coverage): the load is the index value,
+the slew whatever the driver gives near the index value (measured at the pin
+and looked up there; the chain's fastest edge at the pin does not reach
+inv_2's first slew row, 3.8 ns at tt, 20 ns measured: that row is aimed at
+but read with no interpolation weight). The step refuses a record whose points leave a row or
+a column of a table it checks unsampled (`coverage_findings`). The stimulus
 (driver capacitor, window) is sized from the committed Liberty; the
 comparison (`compare`) is pure Python on the recorded measurement, so a
 damaged Liberty is judged without simulating again.
@@ -46,6 +51,7 @@ from pathlib import Path
 
 from .. import paths, spice
 from .. import liberty
+from . import coverage
 from ..artifacts import Run
 from ..cells import Cell, registry
 from ..characterize import DRIVER as CHAR_DRIVER
@@ -55,17 +61,21 @@ from ..result import StepResult
 from ..vectors import evaluate
 
 # Tolerances, relative to the Liberty value. Measured: the largest deviation over
-# inv_2 and error4_1 at tt, ss and ff (this bench / the report's bench):
+# inv_2 and error4_1 at tt, ss and ff (this bench at every row and column of the
+# tables, `points` / the report's bench; in brackets at the two points of before):
 TOL = {
-    # cell_rise, cell_fall: 4.8 % (error4_1 B->X rise at ff); report tpd 2.6 %. (With one
+    # cell_rise, cell_fall: 5.3 % (error4_1 C->X rise at ff, slew 18 ns into 1.8 fF) [4.8 %];
+    # report tpd 2.6 %. (With one
     # light driver edge time-scaled to every slew the tables were 7.9 % off at a slow
     # slew into a small load: distem.characterize.SHAPE_LOADS.)
     "delay": 0.10,
-    # rise_transition, fall_transition: 2.5 % (was 9.3 % with the one edge shape)
+    # rise_transition, fall_transition: 5.1 % (inv_2 fall at ff, slew 8.6 ns into 14 fF)
+    # [2.5 %; 9.3 % with the one edge shape]
     "transition": 0.10,
-    # rise_power, fall_power, each under the library's convention: 2.0 %
+    # rise_power, fall_power, each under the library's convention: 2.7 % (inv_2 ff) [2.0 %]
     "energy_edge": 0.05,
-    # rise_power + fall_power against the full cycle's VPWR energy: 0.9 %; report E 0.1 %
+    # rise_power + fall_power against the full cycle's VPWR energy: 1.8 % (inv_2 tt) [0.9 %];
+    # report E 0.1 %
     "energy_sum": 0.05,
     # capacitance, rise_capacitance, fall_capacitance: 0.4 %; report 0.6 %
     "capacitance": 0.10,
@@ -76,10 +86,15 @@ TOL = {
     # tells a swapped edge of a balanced cell (inv_2 at ss: rise and fall 9 % apart).
     "report_delay": 0.05,
 }
-# (slew index, load index) of each re-measured point: low slew with a large load
-# and high slew with a small load, where rise and fall, and a table and its
-# transpose, differ most.
-POINTS = ((2, 3), (3, 1))
+# The re-measured points of an arc's tables: `points` (coverage.spread_points of the
+# tables' shape), from low slew with a large load to high slew with a small load,
+# where rise and fall, and a table and its transpose, differ most.
+CHECKED_TABLES = liberty.DELAY_TABLES + liberty.POWER_TABLES
+GRID_REL = 1e-6               # a point's slew aim and load are its table's index values within this
+# The last slew row is aimed this fraction of its index value: the chain's edge at the pin
+# overshot its aim there by up to 1.3 % (inv_2 at ss, 950 ns), and a slew beyond the table is
+# refused (pin_slew). The row still carries 95 % or more of the interpolation weight.
+TOP_AIM = 0.97
 GMINS = (spice.GMIN_STATIC, spice.GMIN_STATIC / 10)
 DRIVER = CHAR_DRIVER          # the library cell that drives every related pin (as the tables assume)
 STAGE1_CAP = 2e-15            # load of the chain's first stage, F
@@ -144,6 +159,68 @@ def lib_leakage(lib: liberty.Group, cell: Cell) -> dict[str, tuple[str, float]]:
         if g.kind == "leakage_power":
             when = g.attr("when")[0]
             out[state_key(parse_when(when, cell.inputs), cell.inputs)] = (when, float(g.attr("value")[0]))
+    return out
+
+
+# ---------------------------------------------------------------- the points
+
+def points(t: liberty.Table) -> tuple[tuple[int, int], ...]:
+    """(slew index, load index) of each re-measured point of a table of t's shape:
+    every row and every column at least once (coverage.spread_points)."""
+    return coverage.spread_points(len(t.index_1), len(t.index_2))
+
+
+def planned(L: liberty.Group, cell: Cell) -> dict[tuple[str, str, str], dict]:
+    """The points this bench measures of every table it checks: (related pin, pin,
+    table) -> {"points": (i, j) pairs, "shape": (rows, columns)}. Each point is run
+    with the pin rising and falling, so both output edges' tables share the arc's
+    points (those of its cell_rise table, which sets the stimulus)."""
+    out = {}
+    for arc in sensitising(cell):
+        rel, pin = arc["related_pin"], arc["pin"]
+        pts = points(liberty.table(L, cell.name, pin, rel, "cell_rise"))
+        for name in CHECKED_TABLES:
+            t = liberty.table(L, cell.name, pin, rel, name)
+            out[(rel, pin, name)] = {"points": pts, "shape": (len(t.index_1), len(t.index_2))}
+    return out
+
+
+def aim(index: list[float], i: int) -> float:
+    """The slew (ns) a run of row i of a table with this slew index aims its driver at."""
+    return index[i] * (TOP_AIM if i == len(index) - 1 else 1.0)
+
+
+def _on_grid(x: float, grid: list[float], k: int) -> bool:
+    return 0 <= k < len(grid) and abs(x - grid[k]) <= GRID_REL * abs(grid[k])
+
+
+def coverage_findings(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
+    """One finding per table the bench checks (every arc's CHECKED_TABLES): the
+    record's points of that table (the edges whose output edge the table is of,
+    their slew aimed at and their load the table's own index values) sample every
+    row and every column. A missing row or column is named by its index."""
+    out = []
+    for arc in sensitising(cell):
+        rel, pin = arc["related_pin"], arc["pin"]
+        for name in CHECKED_TABLES:
+            where = f"{rel}->{pin} {name}"
+            try:
+                t = liberty.table(lib, cell.name, pin, rel, name)
+            except DistemError as exc:
+                out.append(Finding("coverage", where, "a readable table", str(exc), 0, False))
+                continue
+            edge = "rise" if "rise" in name else "fall"
+            es = [e for e in meas["edges"] if (e["related_pin"], e["pin"], e["out_edge"]) == (rel, pin, edge)]
+            pts = [tuple(e["point"]) for e in es]
+            off = [p for e, p in zip(es, pts) if not (_on_grid(e.get("target_slew_ns", math.nan), t.index_1, p[0])
+                                                      and _on_grid(e["load_pf"], t.index_2, p[1]))]
+            probs = coverage.problems(where, [p for p in pts if p not in off], len(t.index_1), len(t.index_2),
+                                      "slew", "load")
+            if off:
+                probs.append(f"{where}: point(s) {', '.join(map(str, sorted(set(off))))} not at the table's "
+                             "index values")
+            out.append(Finding("coverage", where, "every row and column",
+                               "; ".join(probs) if probs else f"{len(set(pts))} points", 0, not probs))
     return out
 
 
@@ -291,10 +368,10 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
         # One run a point and pin edge: the driver's capacitor puts that edge's slew
         # near the index value (the run's other edge is kept for its energy only),
         # so the table is read close to its own grid, not across a coarse interval.
-        for pt, (i, j), use in ((pt, ij, use) for pt, ij in enumerate(POINTS) for use in ("rise", "fall")):
-            load = t_cell.index_2[j]
-            c_drv = _driver_cap(L, drv, t_cell.index_1[i], pin_cap, use)
-            half = _window(L, cell, drv, arc, t_cell.index_1[i], load, c_drv + pin_cap)
+        for pt, (i, j), use in ((pt, ij, use) for pt, ij in enumerate(points(t_cell)) for use in ("rise", "fall")):
+            load, s_aim = t_cell.index_2[j], aim(t_cell.index_1, i)
+            c_drv = _driver_cap(L, drv, s_aim, pin_cap, use)
+            half = _window(L, cell, drv, arc, s_aim, load, c_drv + pin_cap)
             t0, t1, t2 = SRC_EDGE, SRC_EDGE + half, SRC_EDGE + 2 * half
             k = f"a{a}p{pt}{use[0]}"
             for p in cell.inputs:
@@ -320,6 +397,7 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
                     sc.meas(f"{f}_{tag}e", f"find i({src}) at={tb:.6e}")
             sc.meas(f"{k}_vo0", f"find {outv} at={t0:.6e}")
             plan.append({"key": k, "arc": arc, "point": [i, j], "use": use, "load_pf": load,
+                         "target_slew_ns": t_cell.index_1[i], "aim_slew_ns": s_aim,
                          "c_drv_pf": c_drv, "t": [t0, t1, t2]})
     states = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
     leak_names = []
@@ -367,7 +445,8 @@ def _edges(m: dict, pl: dict, v: float, rec: dict) -> list[dict]:
         q_vpwr, q_vgnd = -q["qp"], q["qn"]          # + to - through a source: delivering is negative
         vpwr += v * q_vpwr
         out.append({"arc": f"{arc['related_pin']}->{arc['pin']}", "related_pin": arc["related_pin"],
-                    "pin": arc["pin"], "point": pl["point"], "run": k,
+                    "pin": arc["pin"], "point": pl["point"], "run": k, "target_slew_ns": pl["target_slew_ns"],
+                    "aim_slew_ns": pl["aim_slew_ns"],
                     "in_edge": "rise" if h == 0 else "fall",
                     "pin_slew_ns": m[f"{f}_ps"] * 1e9, "load_pf": load,
                     "delay_ns": m[f"{f}_d"] * 1e9,
@@ -453,13 +532,27 @@ def _compare(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
         _check(out, f"{e['out_edge']}_transition", where, tt.at(s, ld), e["transition_ns"], "transition")
         tp = liberty.table(lib, cell.name, e["pin"], e["related_pin"], f"{e['out_edge']}_power")
         _check(out, f"{e['out_edge']}_power", where, tp.at(s, ld), e["energy_pj"], "energy_edge")
+    # A run's other edge (kept for the cycle's energy) has the slew its driver gives at the
+    # capacitor set for the aimed edge: at the last slew row it can lie beyond the table
+    # (inv_2 at ff: the pin rising in 263 ns where the row is 100 ns), where the Liberty
+    # holds no entry to judge. Such a cycle is counted, not judged; every arc keeps a judged one.
+    judged: dict[str, list[int]] = {}
     for cy in meas["cycles"]:
         ld = cy["load_pf"]
         sl = cy["slews_ns"]
-        lib_sum = sum(liberty.table(lib, cell.name, cy["pin"], cy["related_pin"], f"{e}_power").at(sl[e], ld)
-                      for e in ("rise", "fall"))
+        tabs = {e: liberty.table(lib, cell.name, cy["pin"], cy["related_pin"], f"{e}_power") for e in ("rise", "fall")}
+        n = judged.setdefault(cy["arc"], [0, 0])
+        if not all(t.index_1[0] <= sl[e] <= t.index_1[-1] for e, t in tabs.items()):
+            n[1] += 1
+            continue
+        n[0] += 1
+        lib_sum = sum(t.at(sl[e], ld) for e, t in tabs.items())
         _check(out, "rise_power+fall_power", f"{cy['arc']} run {cy['run']} (load {ld:g} pF)",
                lib_sum, cy["vpwr_pj"] - ld * 1e-12 * v * v * 1e12, "energy_sum")
+    for arc, (n_in, n_out) in sorted(judged.items()):
+        if not n_in:
+            out.append(Finding("rise_power+fall_power", f"{arc}: cycles with both edges inside the table's slews",
+                               "at least one", f"none of {n_out}", 0, False))
     senses = {}
     for e in meas["edges"]:
         senses.setdefault((e["pin"], e["related_pin"]), set()).add(e["sense"])
@@ -653,7 +746,7 @@ def check(run: Run, corner: str, lib_path: Path | None = None, root: Path | None
     text = Path(lib_path).read_text()
     probs = corner_binding(text, corner)
     lib = liberty.parse(text, str(lib_path))
-    fs = compare(meas, lib, run.cell)
+    fs = compare(meas, lib, run.cell) + coverage_findings(meas, lib, run.cell)
     # the area is the committed LEF's SIZE, the footprint a block places
     from .. import lef_check
     size = lef_check.macro(paths.LIB / f"{run.cell.name}.lef", run.cell.name).size

@@ -28,7 +28,9 @@ sources. This bench:
 
 What `compare` checks, each against TOL (the deviations measured are in the
 comments of TOL): clk-to-Q cell_rise/cell_fall and rise/fall_transition at
-POINTS; Q's rise/fall_power, CLK's and D's internal power (each `when`)
+the energy runs' points (`energy_points`: every row and column of Q's tables,
+and every index of CLK's and D's power tables, at least once);
+Q's rise/fall_power, CLK's and D's internal power (each `when`)
 under the library's convention and their sum over a closed cycle against
 the VPWR energy of that cycle; timing_sense non_unate and timing_type
 rising_edge as the runs show them; setup_rising and hold_rising, rise and
@@ -40,7 +42,8 @@ at the CLK slew the header states; pin capacitance of CLK and D; leakage_power i
 cell_leakage_power at both gmin values; max_transition/max_capacitance; the
 ff group, Q's function and CLK's `clock : true`. `compare` is pure Python on
 the measurement record and the parsed Liberty, so a damaged Liberty is
-judged without simulating again.
+judged without simulating again. The step also refuses a record whose points
+leave a row or a column of a table it checks unsampled (`coverage_findings`).
 
 The library's criterion for every constraint and pulse width (the flop's
 characterisation): a run passes when Q has reached the captured value at
@@ -71,10 +74,11 @@ from ..cells import Cell, registry
 from ..corners import Corner, corner as get_corner
 from ..errors import DistemError
 from ..result import StepResult
+from . import coverage
 from .offgrid import offgrid_agrees
 from .verify import (leakage_findings, DRIVER, GMINS, MID, SETTLE, SLEW_HI, SLEW_LO, SPEED, SRC_EDGE, STAGE1_CAP, Finding,
-                     Script, _driver_cap, _inside, _inst, _sub, corner_binding, parse_output, parse_when,
-                     summary, within)
+                     Script, _driver_cap, _inside, _inst, _on_grid, _sub, aim, corner_binding, parse_output,
+                     parse_when, summary, within)
 
 # Tolerances. Relative to the Liberty value for figures; for constraints and
 # pulse widths the margin either side of the table's value (relative, with
@@ -123,9 +127,8 @@ PUSHOUT = 0.10              # the library's criterion: clk-to-Q at most 1.1 x it
 # push-out, the two agree within 0.5 % of the clk-to-Q; a table halved, doubled or
 # swapped puts its runs far outside the band.
 PUSHOUT_AGREE = 0.01
-# (CLK slew index, load index) of each re-measured clk-to-Q point: low slew with a
-# large load and high slew with a small load (a table and its transpose differ there).
-POINTS = ((2, 3), (3, 1))
+# The clk-to-Q/energy runs' points: `energy_points`, from low CLK slew with a large
+# load to high slew with a small load (a table and its transpose differ there).
 
 
 def constraint_points(n1: int, n2: int) -> dict[tuple[str, str], tuple[tuple[int, int], ...]]:
@@ -141,7 +144,6 @@ def constraint_points(n1: int, n2: int) -> dict[tuple[str, str], tuple[tuple[int
 
 
 CONSTRAINT_LOAD_INDEX = 1   # Q load (clk-to-Q table index_2) of the constraint and pulse runs
-D_SLEW_INDEX = 2            # D slew (D power table index) of the clk-to-Q/energy runs
 WINDOW_FACTOR = 6.0         # a slot = this x (driver delay + clk-to-Q), from the Liberty
 LEAK_HOLD_FACTOR = 400.0    # a leakage hold = this x the largest clk-to-Q of the tables
 LEAK_SETTLE = 0.01          # a hold's current at its middle and end within this (relative)
@@ -282,6 +284,93 @@ def margin(value: float, kind: str, ref_tcq_ns: dict[str, float]) -> float:
     value, at least MARGIN_FLOOR_TCQ of the reference clk-to-Q (mean of both Q edges)."""
     ref = sum(ref_tcq_ns.values()) / len(ref_tcq_ns)
     return max(TOL[kind] * abs(value), MARGIN_FLOOR_TCQ * ref)
+
+
+# ---------------------------------------------------------------- the points
+
+def energy_points(L: liberty.Group, cell: Cell) -> tuple[tuple[int, int, int], ...]:
+    """(CLK slew index, Q load index, D slew index) of each clk-to-Q/energy run: every
+    row and column of Q's tables (coverage.spread_points) and every index of D's power
+    tables at least once, D's slew rising with CLK's (a slow D edge beside a slow CLK)."""
+    t = q_table(L, cell, "cell_rise")
+    nd = len(pin_power(L, cell, _data_pin(cell), f"!{cell.clock}", "rise_power").index)
+    pts = coverage.spread_points(len(t.index_1), len(t.index_2), nd)
+    return tuple((i, j, coverage.spread_index(k, len(pts), nd)) for k, (i, j) in enumerate(pts))
+
+
+def _checked_tables(lib: liberty.Group, cell: Cell) -> list[tuple[str, str, object]]:
+    """Every table this bench checks: (name, what indexes its points, the table),
+    the kind one of "q" (energy runs' (CLK slew, load)), "clk" (their CLK slew),
+    "d" (their D slew), or a constraint's (timing_type, edge)."""
+    clk, d, q = cell.clock, _data_pin(cell), cell.outputs[0]
+    out = [(f"{clk}->{q} {n}", "q", q_table(lib, cell, n)) for n in TABLE_KINDS + PIN_POWER]
+    out += [(f"{clk} {n}", "clk", pin_power(lib, cell, clk, None, n)) for n in PIN_POWER]
+    out += [(f"{d} {n} when {w}", "d", pin_power(lib, cell, d, w, n)) for w in (f"!{clk}", clk) for n in PIN_POWER]
+    out += [(f"{tt} {edge}_constraint", (tt, edge), constraint_table(lib, cell, tt, f"{edge}_constraint"))
+            for (tt, edge) in constraint_points(1, 1)]
+    return out
+
+
+def planned(L: liberty.Group, cell: Cell) -> dict[str, dict]:
+    """The points this bench measures of every table it checks: table name ->
+    {"points": (row, column) pairs, or rows of a one-index table, "shape": its
+    (rows, columns) or (rows,)}."""
+    ep = energy_points(L, cell)
+    out = {}
+    for name, kind, t in _checked_tables(L, cell):
+        if isinstance(t, Table1):
+            pts = [i if kind == "clk" else jd for i, _, jd in ep]
+            out[name] = {"points": pts, "shape": (len(t.index),)}
+        else:
+            pts = ([(i, j) for i, j, _ in ep] if kind == "q"
+                   else list(constraint_points(len(t.index_1), len(t.index_2))[kind]))
+            out[name] = {"points": pts, "shape": (len(t.index_1), len(t.index_2))}
+    return out
+
+
+def coverage_findings(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
+    """One finding per table the bench checks: the record's points of it (energy runs
+    for Q's, CLK's and D's tables; the pass/fail constraint groups for setup and hold),
+    each aimed at the table's own index values, sample every row and every column. A
+    missing row or column is named by its index."""
+    out = []
+    try:
+        tables = _checked_tables(lib, cell)
+    except DistemError as exc:
+        return [Finding("coverage", cell.name, "readable tables", str(exc), 0, False)]
+    for name, kind, t in tables:
+        pts, off = [], []
+        if kind in ("q", "clk", "d"):
+            for er in meas["energy_runs"]:
+                tgt = er.get("target_slew_ns", {})
+                i, j = er["point"]
+                if kind == "q":
+                    p, ok = (i, j), (_on_grid(tgt.get("clk", math.nan), t.index_1, i)
+                                     and _on_grid(er["load_pf"], t.index_2, j))
+                else:
+                    k = i if kind == "clk" else er.get("d_index", -1)
+                    p, ok = k, _on_grid(tgt.get(kind, math.nan), t.index, k)
+                (pts if ok else off).append(p)
+        else:
+            tt, edge = kind
+            for g in meas["constraints"]:
+                if (g["timing_type"], g["constraint"]) != (tt, f"{edge}_constraint") or \
+                        not any(r["role"] in ("pass", "fail") for r in g["runs"]):
+                    continue
+                tgt, (i, j) = g.get("target_slew_ns", {}), g["point"]
+                ok = _on_grid(tgt.get("clk", math.nan), t.index_1, i) and _on_grid(tgt.get("d", math.nan), t.index_2, j)
+                (pts if ok else off).append((i, j))
+        if isinstance(t, Table1):
+            probs = coverage.problems(name, pts, len(t.index), None, "slew")
+        else:
+            probs = coverage.problems(name, pts, len(t.index_1), len(t.index_2),
+                                      "CLK slew", "load" if kind == "q" else "D slew")
+        if off:
+            probs.append(f"{name}: point(s) {', '.join(map(str, sorted(set(off), key=str)))} not at the "
+                         "table's index values")
+        out.append(Finding("coverage", name, "every row and column",
+                           "; ".join(probs) if probs else f"{len(set(pts))} points", 0, not probs))
+    return out
 
 
 # ---------------------------------------------------------------- the deck
@@ -434,16 +523,18 @@ def _slot(dk: _Deck, slew: float, c_clk: float, load: float, extra_ns: float = 0
 
 # ---------------------------------------------------------------- runs
 
-def _energy_run(dk: _Deck, key: str, i: int, j: int) -> dict:
-    """The clk-to-Q/energy run at POINTS (i, j): SLOTS, one event each."""
+def _energy_run(dk: _Deck, key: str, i: int, j: int, jd: int) -> dict:
+    """The clk-to-Q/energy run at CLK slew index i, Q load index j (Q's tables) and
+    D slew index jd (D's power tables): SLOTS, one event each."""
     cell, L = dk.cell, dk.L
     t_rise = q_table(L, cell, "cell_rise")
-    s_clk, load = t_rise.index_1[i], t_rise.index_2[j]
-    d_pow = pin_power(L, cell, dk.d, f"!{cell.clock}", "rise_power")
-    s_d = d_pow.index[min(D_SLEW_INDEX, len(d_pow.index) - 1)]
+    d_index = pin_power(L, cell, dk.d, f"!{cell.clock}", "rise_power").index
+    # the last row aimed inside (verify.aim): a CLK slew beyond the table is refused
+    s_clk, load, s_d = aim(t_rise.index_1, i), t_rise.index_2[j], aim(d_index, jd)
     c_clk = _driver_cap(L, dk.drv, s_clk, dk.pin_cap[cell.clock], "rise")
     c_d = _driver_cap(L, dk.drv, s_d, dk.pin_cap[dk.d], "rise")
-    P = _slot(dk, s_clk, c_clk, load)
+    # the slot holds the slower chain's edge (a slow D beside a fast CLK)
+    P = _slot(dk, s_clk, max(c_clk, c_d), load)
     t0 = SRC_EDGE
     dk.caps(c_clk, c_d, load)
     edges: dict[str, list] = {cell.clock: [], dk.d: []}
@@ -475,13 +566,15 @@ def _energy_run(dk: _Deck, key: str, i: int, j: int) -> dict:
             dk.cross(f"{f}_tq", q, qe, ta)
             dk.slew(f"{f}_qs", q, qe, ta)
         slots.append({"slot": k, "what": what, "pin": name, "edge": edge, "t": [ta, tb]})
-    return {"key": key, "point": [i, j], "load_pf": load, "slot_s": P, "c_clk_pf": c_clk, "c_d_pf": c_d,
-            "target_slew_ns": {"clk": s_clk, "d": s_d}, "slots": slots}
+    return {"key": key, "point": [i, j], "d_index": jd, "load_pf": load, "slot_s": P, "c_clk_pf": c_clk,
+            "c_d_pf": c_d, "target_slew_ns": {"clk": t_rise.index_1[i], "d": d_index[jd]},
+            "aim_slew_ns": {"clk": s_clk, "d": s_d}, "slots": slots}
 
 
 def _read_energy_run(m: dict, pl: dict, v: float, rec: dict) -> dict:
     k0 = pl["key"]
-    out = {"point": pl["point"], "load_pf": pl["load_pf"], "slots": []}
+    out = {"point": pl["point"], "d_index": pl["d_index"], "target_slew_ns": pl["target_slew_ns"],
+           "aim_slew_ns": pl["aim_slew_ns"], "load_pf": pl["load_pf"], "slots": []}
     for s in pl["slots"]:
         f = f"{k0}s{s['slot']}"
         row = {"slot": s["slot"], "what": s["what"], "pin": s["pin"], "edge": s["edge"],
@@ -687,7 +780,7 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
     dk = _Deck(cell, corner, L, folder)
     v = corner.vdd
     lines = dk.lines()
-    energy = [_energy_run(dk, f"e{n}", i, j) for n, (i, j) in enumerate(POINTS)]
+    energy = [_energy_run(dk, f"e{n}", i, j, jd) for n, (i, j, jd) in enumerate(energy_points(L, cell))]
     load = q_table(L, cell, "cell_rise").index_2[CONSTRAINT_LOAD_INDEX]
     groups = []
 
@@ -764,7 +857,7 @@ def measure(cell: Cell, corner: Corner | str, lib_path: Path | None = None,
         rec["energy_runs"].append(_read_energy_run(m, pl, v, rec))
     for g in groups:
         r = _read_group(m, g, v, rec)
-        r.update({k: g[k] for k in ("timing_type", "constraint", "point")})
+        r.update({k: g[k] for k in ("timing_type", "constraint", "point", "target_slew_ns")})
         rec["constraints"].append(r)
     for g in pw:
         r = _read_group(m, g, v, rec)
@@ -1057,7 +1150,8 @@ def check(run: Run, corner: str, lib_path: Path | None = None, root: Path | None
     meas = measure(run.cell, corner, lib_path, folder, out)
     text = Path(lib_path).read_text()
     probs = corner_binding(text, corner)
-    fs = compare(meas, liberty.parse(text, str(lib_path)), run.cell)
+    lib = liberty.parse(text, str(lib_path))
+    fs = compare(meas, lib, run.cell) + coverage_findings(meas, lib, run.cell)
     bad = [f for f in fs if not f.ok]
     detail = "\n".join([*probs, *(f.line() for f in bad[:30])])
     return StepResult(f"liberty.verify.{corner}", not bad and not probs,

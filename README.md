@@ -203,18 +203,28 @@ leakage 5 %.
   characteriser's, drives each related pin through two of our extracted
   `distem__inv_2` (a capacitor sets the slew near a table index), holds the
   other inputs at a sensitising state found from the cell's function, and
-  re-runs one ngspice process with `alter` between runs. Per arc two points
-  (slew index 2 / load index 3, slew index 3 / load index 1), each pin edge
-  its own run: `cell_rise`/`cell_fall` at the output's own edge,
+  re-runs one ngspice process with `alter` between runs. Per arc the points
+  `verify.points` derives from the tables' shape (`distem.liberty.coverage`:
+  max(rows, columns) points along the anti-diagonal, from the smallest slew
+  with the largest load to the largest slew with the smallest load, every row
+  and every column at least once: 6 on a 5 x 6 table; the last slew row aimed
+  3 % inside, since a slew beyond the table is refused), each pin edge its own
+  run. The step refuses a record whose points leave a row or a column of a
+  table it checks unsampled (`coverage` in its summary; the flop bench
+  likewise). Checked: `cell_rise`/`cell_fall` at the output's own edge,
   `rise_`/`fall_transition`, `rise_`/`fall_power` each under the library's
-  convention and their sum against the full cycle's VPWR energy,
+  convention and their sum against the full cycle's VPWR energy (a run
+  whose other edge falls beyond the table's slews is counted, not judged),
   `timing_sense`, pin `capacitance` (rise, fall, mean), `leakage_power` in
   every `when` state and `cell_leakage_power` at gmin 1e-15 S and again at
   1e-16 S, and `max_transition`/`max_capacitance` equal to the tables' largest
   index. Tolerances (`liberty.verify.TOL`, each with the largest deviation
-  measured over both cells and three corners): delay and slew 10 % (4.8 %
-  and 2.5 %), energy per edge 5 % (2.0 %), energy sum 5 % (0.9 %),
-  capacitance 10 % (0.4 %), leakage 5 % (2.0 %).
+  measured over both cells and three corners at every row and column):
+  delay and slew 10 % (5.3 % and 5.1 %), energy per edge 5 % (2.7 %), energy
+  sum 5 % (1.8 %), capacitance 10 % (0.4 %), leakage 5 % (2.0 %). The chain's
+  fastest edge at the pin does not reach every table's first slew row: inv_2's
+  row 0 (3.8 ns at tt, half its own fastest output slew) is aimed at but read
+  with no weight (KNOWN_GAPS.md).
 - **Input edges of the tables**: the driver's real edge captured under three
   loads (`characterize.SHAPE_LOADS`), each index slew taking the one whose
   own slew is nearest. With one lightly loaded edge time-scaled to every
