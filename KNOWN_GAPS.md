@@ -19,3 +19,4 @@ No release is cut while a row remains.
 | Characterisation time of distem__dff_1, three corners on 2 cores | 479 s, median of 3 (reports/throughput.md): 17 ngspice processes, 2150 transients, 1872 of them the 144 setup and hold bisections of 13 runs; the benchmark's model load ran 7.4-7.8 s against 6.0-6.6 s in the benchmark before (a slower machine) | at most 180 s | The plain flop, characterisation |
 | Whole sign-off time of distem__dff_1 on 2 cores | 980 s, median of 3 (829-1076 s, reports/throughput.md); of the steps' own times, characterisation 928 s, report bench beside dfxtp_1 378 s, lowest-supply search 257 s, Liberty bench 156 s, draw 76 s (they run side by side) | at most 300 s | Sign-off at library scale, targets |
 | Wall time of .ci/run on 2 cores | 35.6 min (1354 tests, a fresh clone, empty HOME, cores 2-3, the sign-off benchmark running on cores 0-1): the sign-off fixture 18 min of it, dff_1's sign-off 15.7 min | at most 30 min (every cell then present) | Sign-off at library scale, targets |
+| First slew row of distem__inv_2's tables in the Liberty bench | planned and aimed at (the bench samples every row and column), but the inv_2 chain's fastest edge at inv_2's pin (19.8 ns tt, 74 ns ss, 5.7 ns ff) lies above index 1 (11, 41, 2.6 ns): row 0 (3.8, 14, 0.75 ns, half the cell's own fastest output slew) carries no interpolation weight in any measured point, row 1 at most 49-58 %; error4_1's row 0 69-83 %, every other row of both cells 95 % or more | every row read with at least half the interpolation weight by a real library edge, or no index row below what a library edge reaches | Guards that cannot weaken unseen |
