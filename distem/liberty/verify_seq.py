@@ -56,7 +56,8 @@ Liberty's one value (no `when` on the held state) must lie within the
 tolerance of the span the states measure. Q's is the switching edge's
 energy less the Liberty's own CLK rise_power, the library's convention.
 
-Cost (dff_1): 54 transients in one process, 32 s at tt and ff, 37 s at ss;
+Cost (dff_1): 70 transients in one process (6 clk-to-Q/energy runs), 35 s at
+tt and ff, 54 s at ss on 2 cores beside the other steps;
 the off-grid step one process of one transient, 6-7 s.
 """
 from __future__ import annotations
@@ -89,15 +90,15 @@ TOL = {
     # cell_rise 2.0 % (ff; tt 1.6, ss 0.5), cell_fall 1.5 % (ff; tt 1.2, ss 0.4). Rise and
     # fall differ by 35 % at one point (tt: 297 / 409 ns): a swapped edge fails.
     "delay": 0.05,
-    # rise_transition 0.2 % (ss), fall_transition 0.5 % (ff)
+    # rise_transition 0.5 % (tt; 0.2 % at the two points of before), fall_transition 0.5 % (ff)
     "transition": 0.05,
     # the Liberty's value against the span of the held states' edges: CLK rise_power and
-    # fall_power inside the span at every corner; D 2.2 % (ff fall when CLK); Q 0.7 %
-    # (ff rise). (With CLK windows that held D's edges the committed CLK fall_power had
+    # fall_power inside the span at every corner; D 3.9 % (tt fall when CLK, D slew 15 ns;
+    # 2.2 % at the two points of before); Q 1.1 % (ff rise). (With CLK windows that held D's edges the committed CLK fall_power had
     # been 25 % above every state: this tolerance caught it.)
     "energy_edge": 0.05,
-    # the closed cycle's Liberty energies against its VPWR energy: 0.5 % (ff; tt 0.3,
-    # ss 0.2); 12.4 % with the CLK fall_power above
+    # the closed cycle's Liberty energies against its VPWR energy: 0.6 % (ff; 0.5 % at the
+    # two points of before); 12.4 % with the CLK fall_power above
     "energy_sum": 0.05,
     # capacitance 0.2 %, rise_capacitance 0.2 %, fall_capacitance 0.4 % (ff)
     "capacitance": 0.05,

@@ -72,8 +72,10 @@ Its sign-off has steps of its own where a gate's would not fit:
 - `liberty.verify.<corner>`, `liberty.offgrid.<corner>`, `liberty.order`
   (`distem.liberty.verify_seq`): a bench of its own drives CLK and D through
   our extracted inv_2 and re-measures every entry type; setup, hold and pulse
-  widths by pass and fail runs a margin either side of the table, at points
-  that visit every row and column.
+  widths by pass and fail runs a margin either side of the table; the
+  clk-to-Q, transition and power runs and the constraint runs visit every
+  row and column of every table checked (the step refuses a record that
+  does not).
 - `sta.path` (`distem.sta_path`): OpenSTA times a flop-to-flop path through the
   cell; its clk-to-Q, setup and hold equal the tables.
 - `seqreport.<corner>`, `report.liberty.<corner>`, `seqvmin.<corner>`: the
