@@ -230,7 +230,8 @@ def _meets(t: S.Entry, value: float) -> bool:
 def _target_what(t: S.Entry, key: str | None) -> str:
     names = {"area": "Area", "delay_ratio": "Delay against the kit peer", "energy_ratio": "Energy against the kit peer",
              "vmin": "Lowest working supply", "window": "Detection window", "signoff_s": "Whole sign-off time on 2 cores",
-             "char_s": "Characterisation time, three corners on 2 cores", "bounds": "Width bounds"}
+             "char_s": "Characterisation time, three corners on 2 cores", "bounds": "Width bounds",
+             "slew_reach": "Least weight of a slew row read by the Liberty bench"}
     corner = f" at {t.get('corner')}" if t.get("corner") else ""
     return f"{names.get(t.data['measure'], t.data['measure'])} of distem__{key}{corner}"
 
@@ -265,6 +266,16 @@ def _cell_figure(pj: Project, t: S.Entry, key: str) -> tuple[str, bool]:
         if not mm:
             raise ReportError(f"{pj.report(key)}: step {step} gives no 'window N % of the period'")
         return f"{float(mm.group(1)):g} % of the period", _meets(t, float(mm.group(1)))
+    if m == "slew_reach":
+        step = f"liberty.verify.{corner}"
+        table = signoff_table(pj.report(key))
+        if step not in table:
+            raise ReportError(f"{pj.report(key)}: no step {step}")
+        mm = re.search(r"slew rows read with at least (\d+) % of the interpolation weight \(([^)]*)\)", table[step][1])
+        if not mm:
+            raise ReportError(f"{pj.report(key)}: step {step} gives no 'slew rows read with at least N %'")
+        return (f"{mm.group(1)} % ({mm.group(2)}: the fastest edge of the bench's driver chain lies above it)",
+                _meets(t, float(mm.group(1))))
     if m in ("signoff_s", "char_s"):
         title = ("Whole sign-off, 3 corners a cell" if m == "signoff_s" else "Characterisation alone, 3 corners a cell")
         rows = _bench_rows(pj.p("reports", "throughput.md"), title)

@@ -34,6 +34,7 @@ TARGET_MEASURES: dict[str, tuple[tuple[str, ...], tuple[str, ...]]] = {
     "energy_ratio": (("x kit peer",), ("max",)),
     "vmin": (("V",), ("max",)),
     "window": (("% of period",), ("min",)),
+    "slew_reach": (("%",), ("min",)),
     "signoff_s": (("s",), ("max",)),
     "char_s": (("s",), ("max",)),
     "bounds": (("um",), ("span",)),
@@ -49,8 +50,8 @@ TARGET_MEASURES: dict[str, tuple[tuple[str, ...], tuple[str, ...]]] = {
     "lef_contacts": (("layer",), ()),
 }
 # Measures read at a corner, and those of one cell.
-PER_CORNER = {"delay_ratio", "energy_ratio", "vmin", "window"}
-PER_CELL = {"area", "delay_ratio", "energy_ratio", "vmin", "window", "signoff_s", "char_s", "bounds",
+PER_CORNER = {"delay_ratio", "energy_ratio", "vmin", "window", "slew_reach"}
+PER_CELL = {"area", "delay_ratio", "energy_ratio", "vmin", "window", "slew_reach", "signoff_s", "char_s", "bounds",
             "block_clk_slew"}
 ACCEPTANCE_MEASURES = ("signed_off", "window_test", "report", "liberty_arcs", "block_design")
 

@@ -321,3 +321,45 @@ def test_the_last_row_is_aimed_inside_the_table_and_every_other_at_its_index():
     assert idx[-2] < lv.aim(idx, 4) < idx[-1]
     # the row still carries most of the interpolation weight
     assert (lv.aim(idx, 4) - idx[-2]) / (idx[-1] - idx[-2]) >= 0.95
+
+
+# ---------------------------------------------------------------- how well real edges read each slew row
+
+IDX = [4.0, 10.0, 20.0, 40.0]
+
+
+@pytest.mark.parametrize("values, weights", [
+    ([4.0, 10.0, 20.0, 40.0], [1, 1, 1, 1]),          # at every point: each read whole
+    ([7.0], [0.5, 0.5, 0, 0]),                        # half-way: each neighbour half
+    ([10.0 - 1e-9 * 6], [1e-9, 1 - 1e-9, 0, 0]),      # just inside row 0's reach
+    ([3.999], [0, 0, 0, 0]),                          # below the table: nothing read
+    ([40.001], [0, 0, 0, 0]),                         # above it: nothing read
+    ([12.0, 35.0], [0, 0.8, 0.25, 0.75]),             # each point its best weight
+])
+def test_reach_weighs_each_index_point_linearly(values, weights):
+    assert coverage.reach(values, IDX) == pytest.approx(weights, abs=1e-9)
+
+
+def test_least_reach_names_the_row_a_real_edge_misses():
+    w, where = coverage.least_reach({"A->Y cell_rise": ([4.0, 10.0, 20.0, 40.0], IDX),
+                                     "A->Y cell_fall": ([12.0, 20.0, 40.0], IDX)})
+    assert (w, where) == (0.0, "A->Y cell_fall row 0")
+    w, where = coverage.least_reach({"A->Y cell_fall": ([7.0, 10.0, 20.0, 40.0], IDX)})
+    assert (w, where) == (0.5, "A->Y cell_fall row 0")
+    with pytest.raises(ValueError):
+        coverage.least_reach({})
+
+
+def test_reach_text_reads_the_records_pin_slews():
+    """The gate bench's figure from a record: every edge at its table's own
+    slew index reads each row whole; moved above row 0, row 0 is unread."""
+    cell = cells.get("inv_2")
+    lib = liberty.parse_file(liberty.lib_path("tt_025C_0v50"))
+    edges = []
+    for out in ("rise", "fall"):
+        t = liberty.table(lib, cell.name, "Y", "A", f"cell_{out}")
+        edges += [{"related_pin": "A", "pin": "Y", "out_edge": out, "pin_slew_ns": s} for s in t.index_1]
+    assert lv.reach_text({"edges": edges}, lib, cell).startswith("slew rows read with at least 100 %")
+    moved = [dict(e, pin_slew_ns=max(e["pin_slew_ns"], t.index_1[1])) for e in edges]
+    assert lv.reach_text({"edges": moved}, lib, cell) == \
+        "slew rows read with at least 0 % of the interpolation weight (A->Y cell_rise row 0)"

@@ -388,3 +388,39 @@ def test_the_real_release_is_refused_while_the_list_holds_rows(tmp_path):
     with pytest.raises(release.ReleaseRefused, match=rf"holds {n} rows"):
         release.make(dest=tmp_path / "distem")
     assert not (tmp_path / "distem").exists()
+
+
+REACH = '''
+[[target]]
+measure = "slew_reach"
+cell = "inv_2"
+corner = "{corner}"
+min = 50
+unit = "%"
+section = "Guards that cannot weaken unseen"
+'''
+
+
+def _set_reach(root: Path, key: str, corner: str, pct: int):
+    rep = root / "cells" / key / "report.md"
+    lines = rep.read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith(f"| liberty.verify.{corner} |"))
+    words = f"slew rows read with at least {pct} % of the interpolation weight (A->Y cell_rise row 0)"
+    new, n = re.subn(r"slew rows read with at least \d+ % of the interpolation weight \([^)]*\)", words, lines[k])
+    lines[k] = new if n else lines[k][:-2] + "; " + words + " |"
+    rep.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("pcts, rows", [
+    ((50, 100, 100), []),
+    ((49, 100, 100), ["tt_025C_0v50"]),
+    ((100, 100, 49), ["ff_025C_0v50"]),
+    ((51, 50, 100), []),
+])
+def test_slew_reach_one_corner_past_the_limit_is_one_row(root, tmp_path, pcts, rows):
+    corners = ("tt_025C_0v50", "ss_025C_0v50", "ff_025C_0v50")
+    for c, pct in zip(corners, pcts):
+        _set_reach(root, "inv_2", c, pct)
+    p = _spec(tmp_path, MET.read_text() + "".join(REACH.format(corner=c) for c in corners))
+    rs = [r for r in _rows(root, p) if r.what.startswith("Least weight of a slew row")]
+    assert [r.what.rsplit(" at ", 1)[1] for r in rs] == rows

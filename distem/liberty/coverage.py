@@ -9,6 +9,8 @@ row or a column out (so an edit that shrinks the plan fails the sign-off).
 """
 from __future__ import annotations
 
+import math
+
 
 def _spread(k: int, n: int, m: int) -> int:
     """The k-th of n steps spread evenly over the indices 0..m-1 (m <= n): every
@@ -63,3 +65,36 @@ def problems(table: str, points, rows: int, cols: int | None = None,
     if outside:
         out.append(f"{table} ({shape}): point(s) {', '.join(map(str, outside))} outside the table")
     return out
+
+
+def reach(values, index) -> list[float]:
+    """The largest interpolation weight each point of `index` gets from the
+    measured `values`: a value between two index points weighs them linearly
+    (1 at a point itself, 0 at its neighbours); a value beyond either end reads
+    no point of the table. A point a real edge never comes near weighs 0: a
+    bench that aims at it but cannot reach it has not read it."""
+    idx = list(index)
+    out = [0.0] * len(idx)
+    for v in values:
+        for k in range(len(idx) - 1):
+            a, b = idx[k], idx[k + 1]
+            if a <= v <= b:
+                w = (b - v) / (b - a)
+                out[k], out[k + 1] = max(out[k], w), max(out[k + 1], 1 - w)
+    return out
+
+
+def least_reach(tables: dict[str, tuple[list[float], list[float]]]) -> tuple[float, str]:
+    """(the least weight any index point of any table gets, "<table> row <k>")
+    over tables given as name -> (measured values, index)."""
+    worst, where = math.inf, ""
+    for name, (vals, idx) in tables.items():
+        for k, w in enumerate(reach(vals, idx)):
+            if w < worst:
+                worst, where = w, f"{name} row {k}"
+    if not tables:
+        raise ValueError("no table to judge the reach of")
+    return worst, where
+
+
+REACH_WORDS = "slew rows read with at least {pct:.0f} % of the interpolation weight ({where})"

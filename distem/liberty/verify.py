@@ -194,6 +194,23 @@ def _on_grid(x: float, grid: list[float], k: int) -> bool:
     return 0 <= k < len(grid) and abs(x - grid[k]) <= GRID_REL * abs(grid[k])
 
 
+def reach_text(meas: dict, lib: liberty.Group, cell: Cell) -> str:
+    """How well the driver's real edges read each slew row of the delay tables:
+    the least interpolation weight any row gets from the measured pin slews
+    (coverage.reach). A row below what a library edge reaches is aimed at but
+    not read; KNOWN_GAPS.md reads this figure from the cell's report."""
+    tables = {}
+    for arc in sensitising(cell):
+        rel, pin = arc["related_pin"], arc["pin"]
+        for edge in ("rise", "fall"):
+            t = liberty.table(lib, cell.name, pin, rel, f"cell_{edge}")
+            vals = [e["pin_slew_ns"] for e in meas["edges"]
+                    if (e["related_pin"], e["pin"], e["out_edge"]) == (rel, pin, edge)]
+            tables[f"{rel}->{pin} cell_{edge}"] = (vals, t.index_1)
+    w, where = coverage.least_reach(tables)
+    return coverage.REACH_WORDS.format(pct=100 * w, where=where)
+
+
 def coverage_findings(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
     """One finding per table the bench checks (every arc's CHECKED_TABLES): the
     record's points of that table (the edges whose output edge the table is of,
@@ -756,7 +773,8 @@ def check(run: Run, corner: str, lib_path: Path | None = None, root: Path | None
     bad = [f for f in fs if not f.ok]
     detail = "\n".join([*probs, *(f.line() for f in bad[:30])])
     return StepResult(f"liberty.verify.{corner}", not bad and not probs,
-                      summary(fs) + (f"; corner binding: {len(probs)} problem(s)" if probs else ""), detail)
+                      summary(fs) + "; " + reach_text(meas, lib, run.cell)
+                      + (f"; corner binding: {len(probs)} problem(s)" if probs else ""), detail)
 
 
 def order_check(cells: list[Cell] | None = None, corners: list[str] | None = None) -> StepResult:

@@ -329,6 +329,20 @@ def planned(L: liberty.Group, cell: Cell) -> dict[str, dict]:
     return out
 
 
+def reach_text(meas: dict, lib: liberty.Group, cell: Cell) -> str:
+    """How well the driver's real CLK edges read each CLK slew row of the
+    clk-to-Q tables (coverage.reach, as the gates' verify.reach_text)."""
+    tables = {}
+    for q in cell.outputs:
+        for edge in ("rise", "fall"):
+            t = liberty.table(lib, cell.name, q, cell.clock, f"cell_{edge}")
+            vals = [s["slew_ns"] for er in meas["energy_runs"] for s in er["slots"]
+                    if s["what"] == f"q_{edge}" and "slew_ns" in s]
+            tables[f"{cell.clock}->{q} cell_{edge}"] = (vals, t.index_1)
+    w, where = coverage.least_reach(tables)
+    return coverage.REACH_WORDS.format(pct=100 * w, where=where)
+
+
 def coverage_findings(meas: dict, lib: liberty.Group, cell: Cell) -> list[Finding]:
     """One finding per table the bench checks: the record's points of it (energy runs
     for Q's, CLK's and D's tables; the pass/fail constraint groups for setup and hold),
@@ -1156,7 +1170,8 @@ def check(run: Run, corner: str, lib_path: Path | None = None, root: Path | None
     bad = [f for f in fs if not f.ok]
     detail = "\n".join([*probs, *(f.line() for f in bad[:30])])
     return StepResult(f"liberty.verify.{corner}", not bad and not probs,
-                      summary(fs) + f"; {meas['transients']} transients, 1 ngspice process"
+                      summary(fs) + f"; {meas['transients']} transients, 1 ngspice process; "
+                      + reach_text(meas, lib, run.cell)
                       + (f"; corner binding: {len(probs)} problem(s)" if probs else ""), detail)
 
 
