@@ -78,12 +78,10 @@ def report_text(res: list[dict]) -> str:
 
 
 def main(repeats: int, write: bool, echo=print) -> list[dict]:
+    from .throughput import publish
     res = run(repeats, echo)
-    text = report_text(res)
-    echo(text)
-    if write:
-        if not all(r["ok"] for r in res):
-            raise DistemError("a CI run failed: reports/ci.md is not written")
-        REPORT.write_text(text)
-        echo(f"wrote {REPORT.relative_to(paths.REPO)}")
+    if write and not all(r["ok"] for r in res):
+        echo(report_text(res))
+        raise DistemError("a CI run failed: reports/ci.md is not written")
+    publish(report_text(res), REPORT, write, echo)
     return res

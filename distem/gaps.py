@@ -17,7 +17,6 @@ committed file with the computed one.
 """
 from __future__ import annotations
 
-import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -278,7 +277,7 @@ def _cell_figure(pj: Project, t: S.Entry, key: str) -> tuple[str, bool]:
                 _meets(t, float(mm.group(1))))
     if m in ("signoff_s", "char_s"):
         title = ("Whole sign-off, 3 corners a cell" if m == "signoff_s" else "Characterisation alone, 3 corners a cell")
-        rows = _bench_rows(pj.p("reports", "throughput.md"), title)
+        rows = bench_table(pj.p("reports", "throughput.md"), title)
         if key not in rows:
             return f"not measured (reports/throughput.md has no {key})", False
         v = float(rows[key][0])
@@ -293,11 +292,6 @@ def _cell_figure(pj: Project, t: S.Entry, key: str) -> tuple[str, bool]:
         have_text = ", ".join(f"{k} {lo:g}-{hi:g}" for k, (lo, hi) in sorted(bounds.items()))
         return f"{have_text} (cells/{key}/point.toml)" + (f"; short: {', '.join(short)}" if short else ""), not short
     raise GapsError(f"no reader for measure {m}")
-
-
-def _bench_rows(path: Path, title: str) -> dict[str, list[str]]:
-    rows = bench_table(path, title)
-    return rows
 
 
 def _span_text(t: S.Entry) -> str:

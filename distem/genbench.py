@@ -89,11 +89,7 @@ def report_text(res: dict, repeats: int) -> str:
 
 
 def main(repeats: int, write: bool, echo=print) -> dict:
+    from .throughput import publish
     res = run(CASES, repeats, echo)
-    text = report_text(res, repeats)
-    echo(text)
-    if write:
-        REPORT.parent.mkdir(parents=True, exist_ok=True)
-        REPORT.write_text(text)
-        echo(f"wrote {REPORT.relative_to(paths.REPO)}")
+    publish(report_text(res, repeats), REPORT, write, echo)
     return res

@@ -290,10 +290,14 @@ def main(cell_keys: list[str], repeats: int, write: bool, echo=print) -> dict:
         raise DistemError(f"--repeat {repeats}: at least one run")
     cells = [get_cell(k) for k in (cell_keys or THROUGHPUT_CELLS)]
     res = run(cells, repeats, echo)
-    text = report_text(res)
+    publish(report_text(res), REPORT, write, echo)
+    return res
+
+
+def publish(text: str, path: Path, write: bool, echo=print) -> None:
+    """Print a benchmark's report; with --write, commit-ready at `path`."""
     echo(text)
     if write:
-        REPORT.parent.mkdir(parents=True, exist_ok=True)
-        REPORT.write_text(text)
-        echo(f"wrote {REPORT.relative_to(paths.REPO)}")
-    return res
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        echo(f"wrote {path.relative_to(paths.REPO)}")

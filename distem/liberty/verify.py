@@ -205,7 +205,7 @@ def reach_text(meas: dict, lib: liberty.Group, cell: Cell) -> str:
         for edge in ("rise", "fall"):
             t = liberty.table(lib, cell.name, pin, rel, f"cell_{edge}")
             vals = [e["pin_slew_ns"] for e in meas["edges"]
-                    if (e["related_pin"], e["pin"], e["out_edge"]) == (rel, pin, edge)]
+                    if (e["related_pin"], e["pin"], e["out_edge"]) == (rel, pin, edge) and "pin_slew_ns" in e]
             tables[f"{rel}->{pin} cell_{edge}"] = (vals, t.index_1)
     w, where = coverage.least_reach(tables)
     return coverage.REACH_WORDS.format(pct=100 * w, where=where)
@@ -233,12 +233,18 @@ def coverage_findings(meas: dict, lib: liberty.Group, cell: Cell) -> list[Findin
                                                       and _on_grid(e["load_pf"], t.index_2, p[1]))]
             probs = coverage.problems(where, [p for p in pts if p not in off], len(t.index_1), len(t.index_2),
                                       "slew", "load")
-            if off:
-                probs.append(f"{where}: point(s) {', '.join(map(str, sorted(set(off))))} not at the table's "
-                             "index values")
-            out.append(Finding("coverage", where, "every row and column",
-                               "; ".join(probs) if probs else f"{len(set(pts))} points", 0, not probs))
+            out.append(coverage_finding(where, probs, pts, off))
     return out
+
+
+def coverage_finding(where: str, probs: list[str], pts: list, off: list) -> "Finding":
+    """The coverage finding of one table: its missing rows and columns (probs)
+    and the points not aimed at the table's own index values (off)."""
+    if off:
+        probs = probs + [f"{where}: point(s) {', '.join(map(str, sorted(set(off), key=str)))} not at the "
+                         "table's index values"]
+    return Finding("coverage", where, "every row and column",
+                   "; ".join(probs) if probs else f"{len(set(pts))} points", 0, not probs)
 
 
 # ---------------------------------------------------------------- the deck

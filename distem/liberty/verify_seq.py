@@ -77,7 +77,7 @@ from ..errors import DistemError
 from ..result import StepResult
 from . import coverage
 from .offgrid import offgrid_agrees
-from .verify import (leakage_findings, DRIVER, GMINS, MID, SETTLE, SLEW_HI, SLEW_LO, SPEED, SRC_EDGE, STAGE1_CAP, Finding,
+from .verify import (coverage_finding, leakage_findings, DRIVER, GMINS, MID, SETTLE, SLEW_HI, SLEW_LO, SPEED, SRC_EDGE, STAGE1_CAP, Finding,
                      Script, _driver_cap, _inside, _inst, _on_grid, _sub, aim, corner_binding, parse_output,
                      parse_when, summary, within)
 
@@ -336,7 +336,7 @@ def reach_text(meas: dict, lib: liberty.Group, cell: Cell) -> str:
     for q in cell.outputs:
         for edge in ("rise", "fall"):
             t = liberty.table(lib, cell.name, q, cell.clock, f"cell_{edge}")
-            vals = [s["slew_ns"] for er in meas["energy_runs"] for s in er["slots"]
+            vals = [s["slew_ns"] for er in meas["energy_runs"] for s in er.get("slots", [])
                     if s["what"] == f"q_{edge}" and "slew_ns" in s]
             tables[f"{cell.clock}->{q} cell_{edge}"] = (vals, t.index_1)
     w, where = coverage.least_reach(tables)
@@ -380,11 +380,7 @@ def coverage_findings(meas: dict, lib: liberty.Group, cell: Cell) -> list[Findin
         else:
             probs = coverage.problems(name, pts, len(t.index_1), len(t.index_2),
                                       "CLK slew", "load" if kind == "q" else "D slew")
-        if off:
-            probs.append(f"{name}: point(s) {', '.join(map(str, sorted(set(off), key=str)))} not at the "
-                         "table's index values")
-        out.append(Finding("coverage", name, "every row and column",
-                           "; ".join(probs) if probs else f"{len(set(pts))} points", 0, not probs))
+        out.append(coverage_finding(name, probs, pts, off))
     return out
 
 
