@@ -8,6 +8,7 @@ SPEC: {"gds": PATH, "cell": CELL,
        "queries": [[layer, datatype, [x1, y1, x2, y2] or null], ...]}
 OUT: one area in um2 a query: the layer's shapes in CELL and its subcells,
 merged, within the box if one is given.
+With "cells": [CELL, ...] in place of "cell", OUT is {CELL: [areas], ...}.
 """
 import json
 import sys
@@ -19,17 +20,21 @@ def main(spec_path, out):
     spec = json.load(open(spec_path))
     ly = db.Layout()
     ly.read(spec["gds"])
-    if not ly.has_cell(spec["cell"]):
-        sys.exit(f"klayout_areas: no cell {spec['cell']} in {spec['gds']}")
-    cell = ly.cell(spec["cell"])
-    areas = []
-    for layer, dtype, box in spec["queries"]:
-        li = ly.find_layer(layer, dtype)
-        r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
-        if box is not None:
-            r = r & db.Region(db.DBox(*box).to_itype(ly.dbu))
-        areas.append(r.area() * ly.dbu ** 2)
-    json.dump(areas, open(out, "w"))
+    names = spec["cells"] if "cells" in spec else [spec["cell"]]
+    result = {}
+    for name in names:
+        if not ly.has_cell(name):
+            sys.exit(f"klayout_areas: no cell {name} in {spec['gds']}")
+        cell = ly.cell(name)
+        areas = []
+        for layer, dtype, box in spec["queries"]:
+            li = ly.find_layer(layer, dtype)
+            r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
+            if box is not None:
+                r = r & db.Region(db.DBox(*box).to_itype(ly.dbu))
+            areas.append(r.area() * ly.dbu ** 2)
+        result[name] = areas
+    json.dump(result if "cells" in spec else result[names[0]], open(out, "w"))
 
 
 if __name__ == "__main__":
