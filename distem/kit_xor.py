@@ -124,8 +124,9 @@ BOUND_STRIP_DBU = 100
 #  - unrelated area added inside a kit cell's footprint, a of its area u:
 #    fraction a / (u + a), 0.0909 for 10 %; area removed: a / u.
 # 0.10 catches a kit cell with up to 11 % of its area added (10 %: 0.0909)
-# or under 10 % removed, every single edit above but diode_2's, and keeps
-# our nearest cell (0.129) clear; 0.08 let a 10 % addition (0.091) through.
+# or under 10 % removed, every single edit above but diode_2's and
+# bleeder_1's taller diffusion (0.108), and keeps our nearest cell (0.129)
+# clear; 0.08 let a 10 % addition (0.091) through.
 NEAR_COPY_FRACTION = 0.10
 
 
