@@ -17,6 +17,7 @@ import pytest
 from distem import cells, kit_xor, paths
 from distem.artifacts import Run
 from distem.errors import DistemError
+from distem.lef_check import macro as lef_macro
 from gdscases import layer_areas, make_gds
 
 INV2 = "sky130_fd_sc_hd__inv_2"
@@ -374,11 +375,17 @@ def test_empty_kit_cell_is_compared_only_at_its_own_size(scratch):
     assert res.equal == () and res.near == ()
 
 
-WIDTHS = sorted({w for w, _ in kit_sizes().values()})
+KIT_WIDTHS = sorted({w for w, _ in kit_sizes().values()})
+# A whole run at the narrowest and the widest kit width (the ends of the
+# selection) and at each kit width a registered cell has (the windows our cells
+# are judged in); a run at a wide kit cell costs about 10 s, so not at all 30.
+OUR_WIDTHS = {round(float(lef_macro(paths.LIB / f"{c.name}.lef", c.name).size[0]), 2)
+              for c in cells.registry().values()}
+WIDTHS = sorted({KIT_WIDTHS[0], KIT_WIDTHS[-1]} | {w for w in KIT_WIDTHS if round(w, 2) in OUR_WIDTHS})
 
 
 @pytest.mark.parametrize("width", WIDTHS, ids=[f"{w:.2f}" for w in WIDTHS])
-def test_every_kit_width_is_compared(scratch, width):
+def test_the_kit_cells_that_fit_a_width_are_compared(scratch, width):
     # The first kit cell of each width, copied with a boundary of its LEF SIZE:
     # every kit cell that fits in it is compared, and the copy is caught.
     cell = min(n for n, (kw, _) in kit_sizes().items() if abs(kw - width) < 1e-6)
