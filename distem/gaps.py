@@ -294,6 +294,14 @@ def _cell_figure(pj: Project, t: S.Entry, key: str) -> tuple[str, bool]:
     raise GapsError(f"no reader for measure {m}")
 
 
+def _target_phrase(t: S.Entry) -> str:
+    """A cell's target in a few words: "area at most 18 sites"."""
+    what = _target_what(t, "x").split(" of ")[0].lower()
+    corner = f" at {t.get('corner')}" if t.get("corner") else ""
+    limit = _span_text(t) if t.data["measure"] == "bounds" else _limit_text(t)
+    return f"{what}{corner} {limit}"
+
+
 def _span_text(t: S.Entry) -> str:
     return "bounds spanning " + ", ".join(f"{k} {lo:g}-{hi:g}" for k, (lo, hi) in t.data["span"].items()) + " um"
 
@@ -305,10 +313,7 @@ def cell_rows(pj: Project) -> list[Row]:
         probs = pj.cell_problems(key)
         targets = pj.spec.cell_targets(key)
         if probs:
-            tt = "; ".join(f"{_target_what(t, key).split(' of ')[0].lower()}"
-                           f"{' at ' + t.get('corner') if t.get('corner') else ''} "
-                           f"{_limit_text(t) or _span_text(t) if t.data['measure'] == 'bounds' else _limit_text(t)}"
-                           for t in targets if t.data["measure"] != "block_clk_slew")
+            tt = "; ".join(_target_phrase(t) for t in targets if t.data["measure"] != "block_clk_slew")
             out.append(Row(f"Cell distem__{key} ({e.data['kind']}, {e.data['function']}; beside {e.data['kit_peer']})",
                            "; ".join(probs),
                            "registered, every sign-off step passing at every corner, in lib/"

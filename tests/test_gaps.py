@@ -424,3 +424,54 @@ def test_slew_reach_one_corner_past_the_limit_is_one_row(root, tmp_path, pcts, r
     p = _spec(tmp_path, MET.read_text() + "".join(REACH.format(corner=c) for c in corners))
     rs = [r for r in _rows(root, p) if r.what.startswith("Least weight of a slew row")]
     assert [r.what.rsplit(" at ", 1)[1] for r in rs] == rows
+
+
+# ------------------------------------------------------------------ benchmark figures
+
+CI_TARGET = '''
+[[target]]
+measure = "ci_minutes"
+max = 30
+unit = "min"
+section = "Sign-off at library scale, targets"
+'''
+
+
+@pytest.mark.parametrize("walls, row", [((29.0, 30.0, 31.0), False), ((30.1, 30.2, 29.0), True),
+                                        ((40.0, 40.0, 10.0), True)])
+def test_ci_minutes_read_from_the_benchmark_report_on_each_side(root, tmp_path, walls, row):
+    """reports/ci.md as distem.cibench writes it; the median of the passing runs
+    is judged (30.0 at a 30 min target is met, 30.1 is not)."""
+    from distem import cibench
+    res = [{"cores": f"{2 * i},{2 * i + 1}", "ok": True, "wall_min": w, "passed": 1400} for i, w in enumerate(walls)]
+    (root / "reports" / "ci.md").write_text(cibench.report_text(res))
+    p = _spec(tmp_path, MET.read_text() + CI_TARGET)
+    rs = [r for r in _rows(root, p) if r.what == "Wall time of .ci/run on 2 cores"]
+    assert bool(rs) is row
+    if row:
+        assert rs[0].measured.startswith(f"{sorted(walls)[1]:g} min, median")
+
+
+def test_ci_minutes_not_measured_is_a_row(root, tmp_path):
+    (root / "reports" / "ci.md").unlink(missing_ok=True)
+    p = _spec(tmp_path, MET.read_text() + CI_TARGET)
+    assert [r.measured for r in _rows(root, p)] == ["not measured (reports/ci.md)"]
+
+
+GEN_TARGET = '''
+[[target]]
+measure = "generator_s"
+cell = "error4_1"
+max = {s}
+unit = "s"
+section = "Row generator, second form, speed"
+'''
+
+
+@pytest.mark.parametrize("limit, row", [(0.99, True), (1.0, False)])
+def test_generator_time_read_from_the_benchmark_report_on_each_side(root, tmp_path, limit, row):
+    from distem import genbench
+    res = {"error4_1": [{"seconds": s, "sites": 6} for s in (0.9, 1.0, 1.2)]}
+    (root / "reports" / "generator.md").write_text(genbench.report_text(res, 3))
+    p = _spec(tmp_path, MET.read_text() + GEN_TARGET.format(s=limit))
+    assert any(r.what == "Python time of the row generator on error4_1" for r in _rows(root, p)) is row

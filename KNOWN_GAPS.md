@@ -7,18 +7,21 @@ implemented). Do not edit: CI compares this file with the computed list.
 The one list of what the specification asks for and is not yet built or met. CI prints it; nothing else
 is skipped or xfailed. No release is cut while a row remains (`distem release`).
 
-55 rows.
+59 rows.
 
 | what | measured | target | specification |
 |---|---|---|---|
-| Cell distem__inv_1 (combinational, Y = !A; beside sky130_fd_sc_hd__inv_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
+| Cell distem__inv_1 (combinational, Y = !A; beside sky130_fd_sc_hd__inv_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
 | Lowest working supply of distem__inv_2 at tt_025C_0v50 | not measured (no lowest-supply search for this kind of cell) | at most 0.2 V | Use cases, the sizing loop |
 | Lowest working supply of distem__inv_2 at ss_025C_0v50 | not measured (no lowest-supply search for this kind of cell) | at most 0.27 V | Use cases, the sizing loop |
-| Cell distem__inv_4 (combinational, Y = !A; beside sky130_fd_sc_hd__inv_4) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
-| Cell distem__nand2_1 (combinational, Y = !(A&B); beside sky130_fd_sc_hd__nand2_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
-| Cell distem__nor2_1 (combinational, Y = !(A|B); beside sky130_fd_sc_hd__nor2_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
-| Cell distem__xor2_1 (combinational, X = A^B; beside sky130_fd_sc_hd__xor2_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
-| Cell distem__dly4_1 (combinational, X = A (a delay of four stages); beside sky130_fd_sc_hd__dlygate4sd1_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
+| Least weight of a slew row read by the Liberty bench of distem__inv_2 at tt_025C_0v50 | 0 % (A->Y cell_rise row 0: the fastest edge of the bench's driver chain lies above it) | at least 50 % | Guards that cannot weaken unseen |
+| Least weight of a slew row read by the Liberty bench of distem__inv_2 at ss_025C_0v50 | 0 % (A->Y cell_rise row 0: the fastest edge of the bench's driver chain lies above it) | at least 50 % | Guards that cannot weaken unseen |
+| Least weight of a slew row read by the Liberty bench of distem__inv_2 at ff_025C_0v50 | 0 % (A->Y cell_rise row 0: the fastest edge of the bench's driver chain lies above it) | at least 50 % | Guards that cannot weaken unseen |
+| Cell distem__inv_4 (combinational, Y = !A; beside sky130_fd_sc_hd__inv_4) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
+| Cell distem__nand2_1 (combinational, Y = !(A&B); beside sky130_fd_sc_hd__nand2_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
+| Cell distem__nor2_1 (combinational, Y = !(A|B); beside sky130_fd_sc_hd__nor2_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
+| Cell distem__xor2_1 (combinational, X = A^B; beside sky130_fd_sc_hd__xor2_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
+| Cell distem__dly4_1 (combinational, X = A (a delay of four stages); beside sky130_fd_sc_hd__dlygate4sd1_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
 | Area of distem__dff_1 | 20 sites (9.20 um), 1.25 x sky130_fd_sc_hd__dfxtp_1 (16 sites) | at most 18 sites | The plain flop, against the kit |
 | Characterisation time, three corners on 2 cores of distem__dff_1 | 478.8 s, median (reports/throughput.md) | at most 180 s | The plain flop, throughput |
 | Whole sign-off time on 2 cores of distem__dff_1 | 980.2 s, median (reports/throughput.md) | at most 300 s | Sign-off at library scale, targets |
@@ -26,11 +29,12 @@ is skipped or xfailed. No release is cut while a row remains (`distem release`).
 | CLK slew at the block's distem__dff_1 at tt_025C_0v50 | 0.061 ns from the hd clock tree (timed with hd's 1.8 V Liberty), below distem__dff_1's smallest CLK slew index 11 ns: OpenSTA extrapolates | clock cells timed at 0.5 V, CLK slews inside the tables | The plain flop, block |
 | CLK slew at the block's distem__dff_1 at ss_025C_0v50 | 0.064 ns from the hd clock tree (timed with hd's 1.8 V Liberty), below distem__dff_1's smallest CLK slew index 48 ns: OpenSTA extrapolates | clock cells timed at 0.5 V, CLK slews inside the tables | The plain flop, block |
 | CLK slew at the block's distem__dff_1 at ff_025C_0v50 | 0.061 ns from the hd clock tree (timed with hd's 1.8 V Liberty), below distem__dff_1's smallest CLK slew index 3.3 ns: OpenSTA extrapolates | clock cells timed at 0.5 V, CLK slews inside the tables | The plain flop, block |
-| Cell distem__dsff_1 (flop, Q = IQ at rising CLK; ERR = shadow latch (transparent while CLK is high) differs from Q; beside sky130_fd_sc_hd__dfxtp_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 26 sites; delay against the kit peer at tt_025C_0v50 at most 0.12 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.5 x kit peer; detection window at tt_025C_0v50 at least 40 % of period; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
-| Cell distem__dsff_2 (flop, as dsff_1, Q and ERR at drive 2; beside sky130_fd_sc_hd__dfxtp_2) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The library as data, cells |
-| Cell distem__tdff_1 (flop, Q = IQ at rising CLK; ERR = a D transition inside the detection window; beside sky130_fd_sc_hd__dfxtp_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
-| Cell distem__cnry_1 (flop, Q = IQ at rising CLK; ERR = a canary flop behind its own delay differs from Q; beside sky130_fd_sc_hd__dfxtp_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
-| Cell distem__slatch_1 (latch, Q = sticky: set by ERR, held until cleared; beside sky130_fd_sc_hd__dlxtp_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V | The mission, cells |
+| Least weight of a slew row read by the Liberty bench of distem__dff_1 at ff_025C_0v50 | 45 % (CLK->Q cell_rise row 0: the fastest edge of the bench's driver chain lies above it) | at least 50 % | Guards that cannot weaken unseen |
+| Cell distem__dsff_1 (flop, Q = IQ at rising CLK; ERR = shadow latch (transparent while CLK is high) differs from Q; beside sky130_fd_sc_hd__dfxtp_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 26 sites; delay against the kit peer at tt_025C_0v50 at most 0.12 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.5 x kit peer; detection window at tt_025C_0v50 at least 40 % of period; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
+| Cell distem__dsff_2 (flop, as dsff_1, Q and ERR at drive 2; beside sky130_fd_sc_hd__dfxtp_2) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The library as data, cells |
+| Cell distem__tdff_1 (flop, Q = IQ at rising CLK; ERR = a D transition inside the detection window; beside sky130_fd_sc_hd__dfxtp_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
+| Cell distem__cnry_1 (flop, Q = IQ at rising CLK; ERR = a canary flop behind its own delay differs from Q; beside sky130_fd_sc_hd__dfxtp_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
+| Cell distem__slatch_1 (latch, Q = sticky: set by ERR, held until cleared; beside sky130_fd_sc_hd__dlxtp_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
 | Lowest working supply of distem__error4_1 at tt_025C_0v50 | not measured (no lowest-supply search for this kind of cell) | at most 0.2 V | Use cases, the sizing loop |
 | Lowest working supply of distem__error4_1 at ss_025C_0v50 | not measured (no lowest-supply search for this kind of cell) | at most 0.27 V | Use cases, the sizing loop |
 | Wall time of .ci/run on 2 cores | not measured (reports/ci.md) | at most 30 min | Sign-off at library scale, targets |

@@ -289,6 +289,21 @@ leakage 5 %.
   entry wherever it moves by more than the limit (`tests/test_libshape.py`).
   Each bench's `TOL` entry is pinned by a mutant just past it
   (`tests/test_tolerance_guards.py`): raising one fails a test.
+- **No near copy of a kit cell** (`distem/kit_xor.py`, step `kit_xor`): every
+  sky130_fd_sc_hd cell no wider and no taller than ours, at every site offset
+  (and every 5 nm offset a column-area bound cannot rule out), under four
+  orientations, compared over the kit cell's own footprint on diff, poly and
+  met1 off the rails: XOR over union below 0.10 fails. A kit cell padded by a
+  site, beside another, or with about 10 % added inside its footprint is
+  caught (`tests/test_kit_xor.py`); 0.43 % of kit-against-kit windows fall
+  below the limit, the kit reusing its own layouts.
+- **Refusals of the row generator** (`distem/layout/refuse.py`): each kind of
+  fault (short, open net, spacing, notch, minimum area, placement) is refused by
+  its own check in its own words, and each raise has a planted case that only it
+  catches (`tests/test_refusals.py`: with that raise removed, its case passes).
+- **Every test asserts** (`tests/test_suite_asserts.py`): each test function
+  holds an assert, a `pytest.raises`, or a call to a helper that does; a planted
+  file under `tests/cases/suite/` is flagged for exactly its empty test.
 - `tests/test_libverify.py` holds each tolerance's cases just inside and just
   outside on each side, and the mutants every committed Liberty must fail: a
   table times 2, rise and fall swapped, the unate sense flipped, the input
@@ -296,8 +311,9 @@ leakage 5 %.
   leakage `when` states swapped, capacitance halved, another corner's tables.
 
 Other commands: `distem proofs`, `distem layout`, `distem views`, `distem
-block`, `distem report`, `distem summary`, `distem throughput`; the Makefile
-has `cells`, `views`, `block`, `drills`, `throughput`.
+block`, `distem report`, `distem summary`, `distem throughput`, `distem gaps`,
+`distem release`; the Makefile has `cells`, `views`, `block`, `drills`, `gaps`,
+`release`, `throughput`, `throughput-generator`, `throughput-ci`.
 
 ## Models and simulation cost
 
