@@ -103,3 +103,14 @@ def test_the_signoff_target_is_data_of_the_specification(tmp_path):
     assert throughput.target_s(cells.get("inv_2"), moved) == 61
 
 
+
+
+@pytest.mark.parametrize("text, n", [
+    ("PASSED tests/test_a.py::test_b\n1914 passed in 1506.30s (0:25:06)\n", 1914),
+    ("==== 3 failed, 1911 passed in 1506.30s (0:25:06) ====\n", 1911),
+    ("PASSED tests/test_a.py::test_b\n==== 2 errors in 3.00s ====\n", None),
+    ("", None),
+])
+def test_the_ci_benchmark_reads_pytests_summary_line(text, n):
+    from distem import cibench
+    assert cibench.passed(text) == n

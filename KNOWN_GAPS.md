@@ -7,7 +7,7 @@ implemented). Do not edit: CI compares this file with the computed list.
 The one list of what the specification asks for and is not yet built or met. CI prints it; nothing else
 is skipped or xfailed. No release is cut while a row remains (`distem release`).
 
-59 rows.
+58 rows.
 
 | what | measured | target | specification |
 |---|---|---|---|
@@ -37,13 +37,12 @@ is skipped or xfailed. No release is cut while a row remains (`distem release`).
 | Cell distem__slatch_1 (latch, Q = sticky: set by ERR, held until cleared; beside sky130_fd_sc_hd__dlxtp_1) | not built | registered, every sign-off step passing at every corner, in lib/; then area at most 1.15 x kit peer; delay against the kit peer at tt_025C_0v50 at most 0.1 x kit peer; energy against the kit peer at tt_025C_0v50 at most 1.1 x kit peer; lowest working supply at tt_025C_0v50 at most 0.2 V; lowest working supply at ss_025C_0v50 at most 0.27 V; least weight at tt_025C_0v50 at least 50 %; least weight at ss_025C_0v50 at least 50 %; least weight at ff_025C_0v50 at least 50 % | The mission, cells |
 | Lowest working supply of distem__error4_1 at tt_025C_0v50 | not measured (no lowest-supply search for this kind of cell) | at most 0.2 V | Use cases, the sizing loop |
 | Lowest working supply of distem__error4_1 at ss_025C_0v50 | not measured (no lowest-supply search for this kind of cell) | at most 0.27 V | Use cases, the sizing loop |
-| Wall time of .ci/run on 2 cores | not measured (reports/ci.md) | at most 30 min | Sign-off at library scale, targets |
 | Width of the row generator proof proof_dff | 20 sites (tests/cases/cells/report.md) | at most 17 sites | Row generator, second form, density |
 | Width of the row generator proof proof_latch | 13 sites (tests/cases/cells/report.md) | at most 12 sites | Row generator, second form, density |
 | Row generator proof proof_xor2 | not built | at most 7 sites | Row generator, second form, density |
 | Row generator proof proof_dsff | not built | at most 26 sites | Row generator, second form, density |
-| Python time of the row generator on proof_dff | 115.82 s, median (reports/generator.md) | at most 1 s | Row generator, second form, speed |
-| Python time of the row generator on error4_1 | 5.58 s, median (reports/generator.md) | at most 1 s | Row generator, second form, speed |
+| Python time of the row generator on proof_dff | 44.14 s, median (reports/generator.md) | at most 1 s | Row generator, second form, speed |
+| Python time of the row generator on error4_1 | 3.7 s, median (reports/generator.md) | at most 1 s | Row generator, second form, speed |
 | Timing corner of the block's hd cells at tt_025C_0v50 | sky130_fd_sc_hd__tt_025C_1v80.lib (flow/distem_block/spec.toml; the kit has none below 1.28 V) | hd cells characterised at tt_025C_0v50, beside distem's | The spine, block |
 | Timing corner of the block's hd cells at ss_025C_0v50 | sky130_fd_sc_hd__tt_025C_1v80.lib (flow/distem_block/spec.toml; the kit has none below 1.28 V) | hd cells characterised at ss_025C_0v50, beside distem's | The spine, block |
 | Timing corner of the block's hd cells at ff_025C_0v50 | sky130_fd_sc_hd__tt_025C_1v80.lib (flow/distem_block/spec.toml; the kit has none below 1.28 V) | hd cells characterised at ff_025C_0v50, beside distem's | The spine, block |
