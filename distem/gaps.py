@@ -158,6 +158,7 @@ class Project:
         self.spec = spec if spec is not None else S.load()
         self._cells: dict[str, object] = {}
         self._libs: dict[str, object] = {}
+        self._problems: dict[str, list[str]] = {}
 
     def p(self, *parts: str) -> Path:
         return self.root.joinpath(*parts)
@@ -184,7 +185,12 @@ class Project:
         return not self.cell_problems(key)
 
     def cell_problems(self, key: str) -> list[str]:
-        """Why cell `key` is not a built cell of the library, or []."""
+        """Why cell `key` is not a built cell of the library, or [] (read once)."""
+        if key not in self._problems:
+            self._problems[key] = self._cell_problems(key)
+        return self._problems[key]
+
+    def _cell_problems(self, key: str) -> list[str]:
         c = self.cell(key)
         if c is None:
             return ["not built"]

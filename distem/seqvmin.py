@@ -57,12 +57,8 @@ def targets(cell: Cell, spec_path=None) -> dict[str, float]:
     (spec/library.toml, measure vmin at each corner); empty when it names none."""
     from . import spec
     sp = spec.load(spec_path)
-    out = {}
-    for name in sp.first_corners():
-        v = sp.limit(cell.key, "vmin", name) if cell.key in {c.data["key"] for c in sp.cells} else None
-        if v is not None:
-            out[get_corner(name).model] = float(v)
-    return out
+    limits = {name: sp.limit(cell.key, "vmin", name) for name in sp.first_corners()}
+    return {get_corner(name).model: float(v) for name, v in limits.items() if v is not None}
 
 
 def _grid(v: float) -> int:
